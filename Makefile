@@ -1,0 +1,51 @@
+# pointbias build
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+CELLS := driver_core
+
+.PHONY: all netlist layout test signoff clean
+
+# keep the device GDS between runs
+.SECONDARY:
+
+all: netlist layout
+
+netlist: $(CELLS:%=build/netlist/%.spice)
+
+layout: $(CELLS:%=build/gds/%.gds)
+
+# netlist a schematic in batch
+# Make replaces only the first % of a prerequisite, so the stem is expanded a
+# second time to reach design/CELL/CELL.sch.
+.SECONDEXPANSION:
+build/netlist/%.spice: design/$$*/$$*.sch design/xschemrc
+	mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile design/xschemrc \
+	    -o build/netlist -N $*.spice design/$*/$*.sch
+	test -s $@
+
+# draw the kit devices into one GDS
+build/gds/%_devices.gds: layout/devices.py layout/widths.csv
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/devices.py \
+	    -rd cell=$* -rd output=$@
+
+# place, route and label in Magic
+build/gds/%.gds: layout/%.tcl layout/common.tcl layout/widths.csv build/gds/%_devices.gds
+	mkdir -p build/magic
+	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/$*.tcl < /dev/null
+	test -s $@
+
+test:
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/driver.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+# pointbias package index
+
+package ifneeded pointbias::density 0.1 [list source [file join $dir density.tcl]]

@@ -1,0 +1,243 @@
+# Driver core resistor tests
+
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set netlist [file join $root build netlist driver_core.spice]
+set folder [file join $root build test resistors]
+
+# kit model values at the typical corner
+set targets {
+    degeneration_p_ohm 3.03
+    degeneration_n_ohm 3.03
+    load_p_ohm 100.0
+    load_n_ohm 100.0
+}
+set tolerance 0.02
+
+proc case {name} {
+    return [file join $::here cases $name]
+}
+
+proc progress {message} {
+    puts "resistors: $message"
+    flush stdout
+}
+
+# find a program on PATH
+proc program {name} {
+    foreach directory [split [expr {[info exists ::env(PATH)] ? $::env(PATH) : ""}] :] {
+        if {$directory eq ""} {
+            continue
+        }
+        set path [file join $directory $name]
+        if {[file isfile $path] && [file executable $path]} {
+            return $path
+        }
+    }
+    error "$name not found on PATH"
+}
+
+# copy the degeneration lines of one half from the netlist
+proc degeneration {netlist side} {
+    if {![file isfile $netlist]} {
+        error "$netlist not found; run make netlist first"
+    }
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match -nocase x* $line] && [lindex $line 1] eq "emitter_$side"
+                && [string match -nocase *rppd* $line]} {
+            lappend lines $line
+        }
+    }
+    if {$lines eq {}} {
+        error "$netlist: no rppd on emitter_$side"
+    }
+    return $lines
+}
+
+# write the deck beside a copy of the kit's .spiceinit
+proc deck {folder netlist} {
+    set lines [concat [degeneration $netlist p] [degeneration $netlist n]]
+
+    # The load is read through an instance of the cell, which also checks
+    # that the netlist loads and that VCC, OUTP and OUTN sit where the port
+    # order puts them. The emitter nodes are inside the cell, so the
+    # degeneration segments are copied out of the netlist and driven alone.
+    # With every npn13G2 at zero bias the log shows a NaN note from the
+    # self-heating limiter on the first Newton step, and gmin stepping then
+    # converges to the same currents.
+    set text [join [list \
+        "driver_core resistors" \
+        ".lib cornerRES.lib res_typ" \
+        ".lib cornerHBT.lib hbt_typ" \
+        ".include $netlist" \
+        "" \
+        "* loads, with every npn13G2 off" \
+        "xcore vcc 0 0 0 0 outp outn driver_core" \
+        "vcc vcc 0 10m" \
+        "voutp outp 0 0" \
+        "voutn outn 0 0" \
+        "" \
+        "* degeneration segments copied from the netlist" \
+        {*}$lines \
+        "vemitter_p emitter_p 0 10m" \
+        "vemitter_n emitter_n 0 10m" \
+        "" \
+        ".control" \
+        "op" \
+        "let load_p = 0.01 / voutp#branch" \
+        "let load_n = 0.01 / voutn#branch" \
+        "let degeneration_p = -0.01 / vemitter_p#branch" \
+        "let degeneration_n = -0.01 / vemitter_n#branch" \
+        {echo "degeneration_p_ohm = $&degeneration_p"} \
+        {echo "degeneration_n_ohm = $&degeneration_n"} \
+        {echo "load_p_ohm = $&load_p"} \
+        {echo "load_n_ohm = $&load_n"} \
+        ".endc" \
+        ".end"] \n]
+
+    # check the kit location
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set; set it to the folder that holds ihp-sg13g2"
+    }
+
+    # empty the run folder so that no old log is read
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set channel [open [file join $folder resistors.cir] w]
+    puts $channel $text
+    close $channel
+}
+
+# run ngspice in batch on one thread and return its log
+proc simulate {folder} {
+    set ngspice [program ngspice]
+    set log [file join $folder ngspice.log]
+    set status [catch {
+        exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
+            sh -c {cd "$1" && exec "$2" -b resistors.cir} sh $folder $ngspice \
+            >& $log
+    } message options]
+    if {$status != 0} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            error "ngspice exited with status [lindex $code 2], see $log"
+        }
+        return -options $options $message
+    }
+    return $log
+}
+
+# read the name = value lines of a log
+proc figures {log} {
+    if {![file isfile $log]} {
+        error "$log: log not found"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+
+    set figures [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "$log line $number: value '$value' of $name is not a number"
+        }
+        dict set figures $name $value
+    }
+    if {[dict size $figures] == 0} {
+        error "$log: the run printed no 'name = value' line"
+    }
+    return $figures
+}
+
+# compare each figure with its target
+proc failures {figures targets tolerance} {
+    set failures {}
+    dict for {name target} $targets {
+        if {![dict exists $figures $name]} {
+            error "figure $name missing from the run"
+        }
+        set value [dict get $figures $name]
+        set deviation [expr {abs($value - $target) / $target}]
+        if {$deviation > $tolerance} {
+            lappend failures [list $name $value $target]
+        }
+    }
+    return $failures
+}
+
+# simulated values
+test typical {degeneration and loads are within 2 % of the kit model values} -body {
+    progress "netlist $netlist"
+    deck $folder $netlist
+    progress "running ngspice in $folder"
+    set figures [figures [simulate $folder]]
+    dict for {name target} $targets {
+        progress "$name = [dict get $figures $name] (target $target)"
+    }
+    failures $figures $targets $tolerance
+} -result {}
+
+# limits, both sides of each
+test limit-high {a value 1.99 % high passes and 2.01 % high fails} -body {
+    failures {a 3.0903 b 102.01} {a 3.0300 b 100.0} 0.02
+} -result {{b 102.01 100.0}}
+
+test limit-low {a value 1.99 % low passes and 2.01 % low fails} -body {
+    failures {a 2.9691 b 98.01} {a 3.0300 b 100.0} 0.02
+} -result {{a 2.9691 3.0300}}
+
+test missing-figure {a target with no figure is an error} -body {
+    failures {load_p_ohm 100.0} {load_p_ohm 100.0 load_n_ohm 100.0} 0.02
+} -returnCodes error -result {figure load_n_ohm missing from the run}
+
+# reading the log
+test read-figures {name = value lines are read, other lines skipped} -body {
+    figures [case resistors_figures.log]
+} -result {degeneration_p_ohm 3.02887 load_p_ohm 100.294}
+
+test no-value {a log with no value is an error} -body {
+    figures [case resistors_no_value.log]
+} -returnCodes error -match glob -result {*resistors_no_value.log: the run printed no 'name = value' line}
+
+test garbled-value {a value that is no number names its line} -body {
+    figures [case resistors_garbled.log]
+} -returnCodes error -match glob -result {*resistors_garbled.log line 3: value '3.O3' of degeneration_p_ohm is not a number}
+
+test missing-log {a missing log is an error} -body {
+    figures [case resistors_absent.log]
+} -returnCodes error -match glob -result {*resistors_absent.log: log not found}
+
+# missing inputs
+test missing-netlist {a missing netlist is an error} -body {
+    degeneration [case resistors_absent.spice] p
+} -returnCodes error -match glob -result {*resistors_absent.spice not found; run make netlist first}
+
+test no-degeneration {a netlist with no rppd on the emitter node is an error} -body {
+    degeneration [case resistors_no_degeneration.spice] n
+} -returnCodes error -match glob -result {*resistors_no_degeneration.spice: no rppd on emitter_n}
+
+test missing-ngspice {a PATH without ngspice is an error} -setup {
+    set path $env(PATH)
+    set env(PATH) [file join $here cases]
+} -body {
+    program ngspice
+} -cleanup {
+    set env(PATH) $path
+} -returnCodes error -result {ngspice not found on PATH}
+
+cleanupTests

@@ -1,0 +1,64 @@
+# pointbias
+
+pointbias is a Tcl tool that sizes bipolar RF gain stages on IHP SG13G2 and builds them into signed-off blocks. Its first block is a differential cascode transmit driver for 2.4 GHz that runs from 2.5 V. The driver's core cell, driver_core, holds the npn13G2 input pair with its dummies, the cascode devices, the rppd degeneration and load resistors, and the substrate ring. This first release carries driver_core through schematic, layout and sign-off. The input match, the bias replica and the sizing tool follow.
+
+## Quick start
+
+On a fresh machine with the tools below, run these two commands from the repository root.
+
+```
+make
+make test
+```
+
+`make` builds every netlist and layout from source into build/. `make test` runs the tests, and CI calls it too.
+
+## Tools you need
+
+| tool | used for |
+|---|---|
+| ngspice | simulation of the testbenches |
+| xschem | netlisting the schematics |
+| Magic | placing, routing and labelling the layout, and extraction |
+| KLayout | drawing the kit's PCells, and the kit's DRC and LVS decks |
+| netgen | LVS |
+| tclsh with tcllib | the pointbias package and its tests |
+| `signoff` | the project's sign-off command, which judges what the build made |
+
+The builds expect the IHP SG13G2 PDK in $PDK_ROOT/ihp-sg13g2 (PDK_ROOT=/opt/pdk) and PDK=ihp-sg13g2 in the environment. If your shell sets PDK to another kit, set it to ihp-sg13g2 before you run make.
+
+You sign off the driver with this command.
+
+```
+signoff run signoff/driver.toml
+```
+
+A run takes minutes, so start it in the background. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed on signoff/pending, and the run still prints those items. Reports and logs go to build/signoff/driver/.
+
+## Continuous integration
+
+.ci/run installs the Debian packages it needs when they are missing (make, tcl and tcllib) and checks for the other tools. It then runs `make` and `make test`, prints signoff/pending and runs `signoff run signoff/driver.toml`, whose exit status decides the run. It prints the time of each step and the total.
+
+## Repository layout
+
+| path | contents |
+|---|---|
+| design/ | the xschem schematics and symbols, and design/xschemrc |
+| layout/ | the KLayout device script, the Magic assembly scripts and the width table |
+| lib/pointbias/ | the Tcl package |
+| signoff/ | driver.toml, the locked limits driver.limits.toml, and pending |
+| tests/ | tcltest files, with their inputs in tests/cases/ |
+| .ci/run | the CI script |
+| build/ | everything that make and signoff write, never committed |
+
+## The width table
+
+layout/widths.csv holds one row for each current path of the layout. A row gives the path's name, its layer, the largest average current it carries in mA, and either the drawn width in um (metal1 to metal5, rppd) or the number of contacts or vias in parallel (cont, via1 to via4). The current is the largest average at the P1dB drive over the corners, and the layout script takes its widths and cut counts from this table.
+
+The package pointbias::density holds every row to the current densities of the SG13G2 Process Specification (section 2.15 and the rppd table of section 2.8). A row that is narrower than the layer's minimum width, or that carries more than its width or cut count allows, fails. So does an unreadable row. You check the table with this command, which prints one line for each row and exits 1 on any failure.
+
+```
+tclsh lib/pointbias/density.tcl layout/widths.csv
+```
+
+tests/density.test holds the committed table to these limits, and checks a row at each limit and just past it with the inputs in tests/cases/.
