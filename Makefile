@@ -37,6 +37,7 @@ build/gds/%_devices.gds: layout/devices.py layout/widths.csv
 # place, route and label in Magic
 build/gds/%.gds: layout/%.tcl layout/common.tcl layout/widths.csv build/gds/%_devices.gds
 	mkdir -p build/magic
+	rm -f $@
 	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    ../../layout/$*.tcl < /dev/null
 	test -s $@

@@ -71,3 +71,37 @@ proc port_label {name layer index x1 y1 x2 y2} {
     label $name c $layer
     port make $index
 }
+
+# count the cuts that a via area holds at the least
+# Magic puts cuts on a global grid, so one row and one column may be lost,
+# and arrays of more than three rows need the wider pitch of V1.b1.
+proc cuts_at_least {width height} {
+    set pitch 0.41
+    if {$width > 1.42 && $height > 1.42} {
+        set pitch 0.48
+    }
+    set columns [expr {int(floor(($width - 0.2) / $pitch))}]
+    set rows [expr {int(floor(($height - 0.2) / $pitch))}]
+    if {$columns < 1 || $rows < 1} {
+        return 0
+    }
+    return [expr {$columns * $rows}]
+}
+
+# stop when a drawn width is under the table's
+proc require_width {table name drawn} {
+    set needed [widths_get $table $name width_um]
+    if {$drawn + 1e-6 < $needed} {
+        error "$name is drawn [format %.3f $drawn] um wide, the width table needs $needed um"
+    }
+    puts "width $name: drawn [format %.3f $drawn] um, table $needed um"
+}
+
+# stop when a via area holds fewer cuts than the table's
+proc require_cuts {table name drawn} {
+    set needed [widths_get $table $name cuts]
+    if {$drawn < $needed} {
+        error "$name holds at least $drawn cuts, the width table needs $needed"
+    }
+    puts "cuts $name: at least $drawn, table $needed"
+}

@@ -33,6 +33,7 @@ set vcas_low 28.6
 set vcas_high 29.4
 set load_y 30.6
 set load_length 6.1
+set load_width [widths_get $widths load_body width_um]
 set supply_height [widths_get $widths vcc_strap width_um]
 set block_top_y -4.2
 set segment_width [expr {[widths_get $widths degeneration_body width_um] / 4.0}]
@@ -62,7 +63,7 @@ place npn13G2_nx10 q2_n $cascode_x(n) $cascode_y
 
 # place the loads over the cascodes
 foreach side {p n} {
-    set load_x($side) [expr {$cascode_x($side) + 0.55}]
+    set load_x($side) [expr {$cascode_x($side) - 0.925 + ([collector_right 10] + 0.925 - $load_width) / 2.0}]
     place rppd_load rl_$side $load_x($side) $load_y
 }
 
@@ -141,7 +142,7 @@ draw metal3 [expr {$wire_p - 0.1}] $vcas_low [expr {$wire_n + 0.6}] $vcas_high
 set vcc_low [expr {$load_y + $load_length + 0.13}]
 set vcc_high [expr {$vcc_low + $supply_height}]
 foreach side {p n} {
-    draw via1 [expr {$load_x($side) + 0.02}] $vcc_low [expr {$load_x($side) + 16.48}] [expr {$vcc_low + 0.62}]
+    draw via1 [expr {$load_x($side) + 0.02}] $vcc_low [expr {$load_x($side) + $load_width - 0.02}] [expr {$vcc_low + 0.62}]
 }
 draw metal2 [expr {$row_left - 0.5}] $vcc_low [expr {$row_right + 0.5}] $vcc_high
 
@@ -258,6 +259,39 @@ foreach {name side index} {OUTP p 6 OUTN n 7} {
     set x [expr {$cascode_x($side) + 2.0}]
     port_label $name metal1 $index $x [expr {$cascode_y + 4.0}] [expr {$x + 1.0}] [expr {$cascode_y + 5.0}]
 }
+
+# hold the drawing to the width table
+# Input device rows count one device, degeneration and load rows one half,
+# supply rows the whole cell. A contact bar counts as the square contacts
+# that its length holds at the 0.34 um pitch.
+set q1_width [expr {[collector_right 8] + 0.925}]
+set q2_width [expr {[collector_right 10] + 0.925}]
+set head_length [expr {$head_high - $head_low}]
+set bar_contacts [expr {int(floor(($segment_width - 0.14 + 0.18) / 0.34))}]
+require_width $widths q1_collector_strap $q1_width
+require_cuts $widths q1_collector_via1 [cuts_at_least [expr {$q1_width - 0.6}] [expr {$bus_height - 0.6}]]
+require_width $widths q1_emitter_strap $q1_width
+require_width $widths cascode_bus $bus_height
+require_width $widths q2_emitter_strap $q2_width
+require_width $widths q2_base_wire 0.5
+require_width $widths q1_base_wire 0.5
+require_width $widths degeneration_body [expr {4 * $segment_width}]
+require_cuts $widths degeneration_head_cont [expr {4 * $bar_contacts}]
+require_cuts $widths degeneration_head_via1 [expr {2 * [cuts_at_least [expr {$segment_pitch - 1.26}] [expr {$head_length - 0.1}]]}]
+require_width $widths degeneration_ground_plate [expr {2 * $plate_width}]
+require_cuts $widths degeneration_ground_via1 [expr {4 * [cuts_at_least [expr {$plate_width - 0.2}] 1.2]}]
+require_width $widths degeneration_tie $tie_width
+require_cuts $widths degeneration_tie_via2 [cuts_at_least [expr {[collector_right 8] - 1.525}] $tie_width]
+set load_via [cuts_at_least [expr {$load_width - 0.04}] 0.62]
+require_width $widths load_body $load_width
+require_cuts $widths load_head_cont [expr {int(floor(($load_width - 0.14 + 0.18) / 0.34))}]
+require_cuts $widths load_head_via1 $load_via
+require_width $widths output_strap $q2_width
+require_width $widths vcc_strap $supply_height
+require_cuts $widths vcc_via1 [expr {2 * $load_via}]
+require_width $widths gnd_strap [expr {$gnd_top - $outer_bottom}]
+require_cuts $widths gnd_via1 [expr {8 * [cuts_at_least [expr {$plate_width - 0.2}] 1.2]}]
+require_width $widths ring_metal1 $ring_width
 
 # write the layout
 select top cell

@@ -1,0 +1,90 @@
+Design review
+=============
+
+This table tracks the findings of the design review of the plan. It has one row for each finding, DR1 to DR8, and one row for each case of the second review of the plan that was found to hold, numbered from SR1. The failing cases and their figures come from those reviews. Each row names the test or run that covers it. Where no test covers a row yet, the row says so and names the part that will cover it.
+
+What is built
+-------------
+
+Only the core cell driver_core is built now. It holds both cascode halves, the rppd degeneration of four 16.5 um by 0.5 um segments in parallel in each half, the rppd load of 16.5 um by 6.1 um, two dummy npn13G2 and a substrate ring. It has an xschem schematic, and ``make layout`` builds its layout from the layout scripts and the width table. In ``signoff run signoff/driver.toml``, drc, lvs and pex pass for driver_core.
+
+No bench exists yet. The Tcl package holds only pointbias::density, and the bias replica and the input match are not drawn. A row that depends on any of these parts has no test yet.
+
+Review table
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or the reason for none
+     - covered by
+   * - DR1
+     - The bias replica and its emitter follower sit above the 1.5 V vce_peak row at every corner, and the replica above the model's vce_max of 1.6 V. The hotter replica also sets the core current 6 to 10 % low.
+     - serious
+     - The replica is cascoded by an npn13G2 whose base is on VCAS, and the follower's collector is fed through a diode-connected npn13G2. Every npn13G2 is listed with its VCE.
+     - No test yet. The dc bench (vce_max_v) and the p1db bench (vce_peak_v) at all five corners will cover it. Neither bench nor the bias replica is built yet.
+   * - DR2
+     - Sizing rppd from rsh alone ignores the model's end resistance and width correction. The 3 ohm degeneration came out 4.6 ohm and the gain fell below 10 dB at slow_hot.
+     - serious
+     - The card module reads the whole rppd model, and one R(W, L, T) function serves sizing, emit and layout.
+     - tests/resistors.test holds the degeneration and load of driver_core to an ngspice op of the kit's rppd model, within 2 % of 3.03 ohm and 100 ohm. The row's own test, R(W, L, T) within 1 % of an ngspice op at a short and a long geometry, is open because the card module is not built yet.
+   * - DR3
+     - With the degeneration halved in layout, the core current rises and IMD3 at -5 dBm output improves, so the IMD3 row cannot fail. A fault entry left pending would block every release.
+     - serious
+     - The fault is caught by LVS, by the supply_current_drive row and by the project's IMD3 check at the clean design's drive.
+     - No test yet. Three fault entries on one patch will cover it, with the project's IMD3 check. The faults, the benches and the IMD3 check are not built yet.
+   * - DR4
+     - ngspice's default fft applies a Hanning window and builds its frequency scale from N - 1 steps, so a true -46 dBc product reads -34 dBc and fails the IMD3 row.
+     - serious
+     - Tone amplitudes come from a DFT at the exact tone frequencies over one beat period. The fft is not used for figures.
+     - No test yet. The two-tone DFT measurement test, on a synthetic two-tone with unequal products in both sidebands, within 0.1 dB, will cover it. The measurement is not built yet.
+   * - DR5
+     - A fault entry on the IMD3 row would re-run the whole row, 35 twotone runs, on every landing. That takes the faults over their 10 min budget and CI to about 66 min against its 60 min limit.
+     - serious
+     - The IMD3 fault check is the project's own single run, and the twotone bench makes one transient unless the tone power misses. The budget is redone from measured times, and no sample, corner or fault is dropped.
+     - The CI time printed by .ci/run. It prints the time of each step and the total now. The bench budget is not measured yet because no bench is built.
+   * - DR6
+     - Widths sized for the 11 mA rest current overload the rppd and its head contacts at the P1dB drive, and signoff does not check current density.
+     - moderate
+     - Every path is sized for the largest average current at P1dB over the corners, from one table. The layout script reads its widths from that table.
+     - tests/density.test holds layout/widths.csv to the current densities of the SG13G2 Process Specification, section 2.15 and the rppd table of section 2.8.
+   * - DR7
+     - The I0 null moves with the self-heating switch and with VCE, so VT/(2R) can match the self-heated run only because two errors cancel.
+     - moderate
+     - The sweep's VCE and method are fixed. The tool adds its high-injection term and is held to the selft = 0 run. The selft = 1 null is printed beside the tool's electrothermal estimate, and a residual beyond 15 % is listed as a miss.
+     - No test yet. The null test will cover it. The null derivation and its sweep are not built yet.
+   * - DR8
+     - A sensitivity run whose patch missed, or whose patched card was never loaded, looks like a real run, because cornerHBT.lib can load the original card by a relative include.
+     - moderate
+     - Each run reads back the moved term at the bias point and fails unless it moved with the expected sign and size.
+     - No test yet. The sensitivity test will cover it. The sensitivity sweep is not built yet.
+   * - SR1
+     - The stability row cannot see the common mode, where the pair with no tail has its full gain, because the ac bench has only differential ports and VB and VCAS are virtual grounds. Nor can it see the closed loop of the replica, its cascode and the emitter follower, whose poles may leave little phase margin.
+     - serious
+     - A compensation is planned for the replica loop, a dominant pole and a pull-down current for the follower. It is not applied yet because the bias replica is not built.
+     - No test yet. A loop-gain bench for the replica loop and a common-mode stability bench with a supply impedance, at every corner and each with a limit in the project's own configuration, will cover it. The bias replica and the ac bench are not built yet. The row stands on signoff/pending as pointbias:miss:replica_loop_stability.
+
+The replica loop of SR1
+-----------------------
+
+The loop has two poles of note. The first is at VB, where the follower's output resistance meets the 10 pF bypass. The second is at the replica's collector, a node of high impedance. The figures below are hand estimates, not simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - quantity
+     - formula
+     - estimate
+   * - follower output resistance at 50 uA
+     - 26 mV / 50 uA
+     - 520 ohm
+   * - pole at VB with 10 pF
+     - 1 / (2 pi x 520 ohm x 10 pF)
+     - 31 MHz
+
+The pole at VB lies just under the 40 MHz tone spacing, where the plan needs VB to be low in impedance for the two-tone products. The replica loop's compensation must therefore keep VB stiff at 40 MHz as well as stable, and the twotone bench reads both sidebands to show any second-order interaction through VB.
