@@ -2,6 +2,30 @@
 
 pointbias is a Tcl tool that sizes bipolar RF gain stages on IHP SG13G2 and builds them into signed-off blocks. Its first block is a differential cascode transmit driver for 2.4 GHz that runs from 2.5 V. The driver's core cell, driver_core, holds the npn13G2 input pair with its dummies, the cascode devices, the rppd degeneration and load resistors, and the substrate ring. This first release carries driver_core through schematic, layout and sign-off. The input match, the bias replica and the sizing tool follow.
 
+## The driver core
+
+driver_core is the core of the 2.4 GHz driver. Each half is a cascode. Two npn13G2 input devices with 8 emitters each carry the signal current through an npn13G2 cascode with 10 emitters into an rppd load on VCC. The input devices' emitters go to ground through an rppd degeneration of four segments in parallel. The two halves form a pseudo-differential pair with no tail, so you bias the bases at INP and INN and the cascode bases at VCAS from outside the cell.
+
+| port | direction | description |
+|---|---|---|
+| VCC | supply | 2.5 V |
+| GND | supply | ground and substrate |
+| INP, INN | input | bases of the input devices |
+| VCAS | input | bases of both cascodes |
+| OUTP, OUTN | output | cascode collectors, each with its load to VCC |
+
+| device | per half | size |
+|---|---|---|
+| input npn13G2 | 2 | Nx = 8 |
+| cascode npn13G2 | 1 | Nx = 10 |
+| degeneration rppd | 4 in parallel | w = 16.5 um, l = 0.5 um, about 3.03 ohm together |
+| load rppd | 1 | w = 16.5 um, l = 6.1 um, about 100 ohm |
+| dummy npn13G2 | one at each end of the input row | Nx = 8, every terminal on GND |
+
+The resistances are the kit model's at the typical corner, from tests/resistors.test.
+
+The layout places the four input devices as a common-centroid row, P N N P, at a 21 um pitch with a dummy at each end. Each input device has its own pair of degeneration segments under it, so the segments interleave in the same order. The emitters of each half are tied into one node, the P half on Metal3 across the row. Two Metal2 buses join the input collectors to the cascodes above them, and the loads sit over the cascodes. A continuous p+ substrate ring on GND surrounds the cell. Every port is labelled on metal in the top cell. VCC and GND are on Metal2, INP, INN and VCAS on Metal3, and OUTP and OUTN on Metal1.
+
 ## Quick start
 
 On a fresh machine with the tools below, run these two commands from the repository root.
