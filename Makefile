@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CELLS := driver_core
 
-.PHONY: all netlist layout test signoff clean
+.PHONY: all netlist layout check-ring test signoff clean
 
 # keep the device GDS between runs
 .SECONDARY:
@@ -41,6 +41,10 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl layout/widths.csv build/gds/%_de
 	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    ../../layout/$*.tcl < /dev/null
 	test -s $@
+
+# hold the layout to the project's substrate ring rule
+check-ring: build/gds/driver_core.gds
+	klayout -zz -r layout/check_ring.py -rd gds=build/gds/driver_core.gds -rd cell=driver_core
 
 test:
 	tclsh tests/all.tcl

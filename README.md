@@ -68,16 +68,17 @@ A run takes minutes, so start it in the background. Only a last line of SIGNOFF 
 | path | contents |
 |---|---|
 | design/ | the xschem schematics and symbols, and design/xschemrc |
+| doc/ | the project's design review table |
 | layout/ | the KLayout device script, the Magic assembly scripts and the width table |
 | lib/pointbias/ | the Tcl package |
 | signoff/ | driver.toml, the locked limits driver.limits.toml, and pending |
-| tests/ | tcltest files, with their inputs in tests/cases/ |
+| tests/ | tcltest files, with their inputs in tests/cases/ and the fault patches in tests/faults/ |
 | .ci/run | the CI script |
 | build/ | everything that make and signoff write, never committed |
 
 ## The width table
 
-layout/widths.csv holds one row for each current path of the layout. A row gives the path's name, its layer, the largest average current it carries in mA, and either the drawn width in um (metal1 to metal5, rppd) or the number of contacts or vias in parallel (cont, via1 to via4). The current is the largest average at the P1dB drive over the corners, and the layout script takes its widths and cut counts from this table.
+layout/widths.csv holds one row for each current path of the layout. A row gives the path's name, its layer, the largest average current it carries in mA, and either the drawn width in um (metal1 to metal5, rppd) or the number of contacts or vias in parallel (cont, via1 to via4). The current is the largest average at the P1dB drive over the corners. These currents are the plan's estimates, 14 mA a half and 30 mA for the supplies, because no bench of the project has measured them yet. The layout script takes its widths from this table, and it stops with an error when a drawn width, or the least number of cuts that a via area holds, falls under the table's.
 
 The package pointbias::density holds every row to the current densities of the SG13G2 Process Specification (section 2.15 and the rppd table of section 2.8). A row that is narrower than the layer's minimum width, or that carries more than its width or cut count allows, fails. So does an unreadable row. You check the table with this command, which prints one line for each row and exits 1 on any failure.
 
@@ -86,3 +87,23 @@ tclsh lib/pointbias/density.tcl layout/widths.csv
 ```
 
 tests/density.test holds the committed table to these limits, and checks a row at each limit and just past it with the inputs in tests/cases/.
+
+## The substrate ring rule
+
+The kit's DRC deck does not see a missing substrate ring, so the project holds the layout to its own rule. The ring must be one closed loop of p+ Activ outside NWell, with Metal1 over its contacts and no stretch longer than 6 um without a contact (LU.d1 of the SG13G2 Layout Rules). Every npn13G2 must lie inside it. You run the rule with this command.
+
+```
+make check-ring
+```
+
+tests/ring.test runs it on the built layout and on small layouts that tests/cases/ring_cases.py writes, each with one fault.
+
+## Faults
+
+signoff plants each fault of the specification in a copy of the project and requires a check to fail. The fault patches are in tests/faults/, and each says in its first lines that it is a deliberate test bug.
+
+| fault | patch | caught by |
+|---|---|---|
+| substrate ring removed | tests/faults/ring_removed.patch | lvs, and `make check-ring` |
+
+The other faults of the specification stand on signoff/pending until the parts they test are built.
