@@ -15,12 +15,9 @@ proc collector_right {nx} {expr {0.925 + 1.85 * ($nx - 1)}}
 proc base_right {nx} {expr {0.975 + 1.85 * ($nx - 1)}}
 set collector_low 1.02
 set collector_high 1.46
-set emitter_low -0.785
 set emitter_high 0.77
 set base_low -1.26
 set base_high -1.02
-set npn_bottom -3.33
-set npn_top 3.78
 
 # floorplan in um
 set pitch 21.0
@@ -48,7 +45,6 @@ set row {dummy_l dummy 0 q1a_1 p 1 q1b_1 n 2 q1b_2 n 3 q1a_2 p 4 dummy_r dummy 5
 foreach {name side index} $row {
     set x [expr {$row_x0 + $index * $pitch}]
     dict set row_x $name $x
-    dict set row_side $name $side
     place npn13G2_nx8 $name $x 0
 }
 set row_left 0.0
@@ -56,7 +52,6 @@ set row_right [expr {$row_x0 + 5 * $pitch + 16.3}]
 
 # place the cascodes over the outer halves
 set cascode_x(p) 14.0
-set cascode_x(n) [expr {$row_right - 14.0 - [collector_right 10] - 0.925 + 0.925}]
 set cascode_x(n) [expr {$row_right - ($cascode_x(p) - 0.925) - [collector_right 10]}]
 place npn13G2_nx10 q2_p $cascode_x(p) $cascode_y
 place npn13G2_nx10 q2_n $cascode_x(n) $cascode_y
@@ -247,7 +242,6 @@ foreach {x1 y1 x2 y2} [list \
 }
 
 # label the ports on metal
-set port_index 1
 port_label VCC metal2 1 [expr {$row_left}] [expr {$vcc_high - 1.0}] [expr {$row_left + 1.0}] $vcc_high
 port_label GND metal2 2 [expr {$row_left}] [expr {$gnd_top - 1.0}] [expr {$row_left + 1.0}] $gnd_top
 lassign $inp_band low high
