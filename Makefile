@@ -35,7 +35,8 @@ build/gds/%_devices.gds: layout/devices.py layout/widths.csv
 	    -rd cell=$* -rd output=$@
 
 # place, route and label in Magic
-build/gds/%.gds: layout/%.tcl layout/common.tcl layout/widths.csv build/gds/%_devices.gds
+build/gds/%.gds: layout/%.tcl layout/common.tcl layout/widths.csv lib/pointbias/density.tcl \
+    build/gds/%_devices.gds
 	mkdir -p build/magic
 	rm -f $@
 	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) \

@@ -1,42 +1,32 @@
 # Layout helpers
 
+# load the width table's reader
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require pointbias::density
+
 # read the width table into a dict of rows
+# A table that breaks the current densities is refused here, so no layout is
+# ever drawn from it.
 proc widths_read {path} {
-    set handle [open $path]
-    set lines [split [read $handle] "\n"]
-    close $handle
     set table [dict create]
-    set header {}
-    foreach line $lines {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [split $line ","]
-        if {$header eq ""} {
-            set header $fields
-            continue
-        }
-        set row [dict create]
-        foreach key $header value $fields {
-            dict set row $key $value
-        }
+    foreach row [::pointbias::density::read_table $path] {
         dict set table [dict get $row name] $row
     }
-    if {[dict size $table] == 0} {
-        error "$path holds no rows"
+    set failures [::pointbias::density::check $path]
+    if {[llength $failures] > 0} {
+        error "$path breaks the current densities: $failures"
     }
     return $table
 }
 
 # look up one width or cut count
 proc widths_get {table name field} {
-    if {![dict exists $table $name $field]} {
-        error "width table has no $field for $name"
+    if {![dict exists $table $name]} {
+        error "width table has no row $name"
     }
     set value [dict get $table $name $field]
-    if {![string is double -strict $value]} {
-        error "width table: $name $field is not a number: '$value'"
+    if {$value eq ""} {
+        error "width table row $name has no $field"
     }
     return $value
 }
@@ -90,7 +80,7 @@ proc cuts_at_least {width height} {
 
 # stop when a drawn width is under the table's
 proc require_width {table name drawn} {
-    set needed [widths_get $table $name width_um]
+    set needed [widths_get $table $name width]
     if {$drawn + 1e-6 < $needed} {
         error "$name is drawn [format %.3f $drawn] um wide, the width table needs $needed um"
     }

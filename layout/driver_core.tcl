@@ -23,18 +23,18 @@ set base_high -1.02
 set pitch 21.0
 set row_x0 3.35
 set bus_a_low 4.8
-set bus_height [widths_get $widths cascode_bus width_um]
+set bus_height [widths_get $widths cascode_bus width]
 set bus_gap 0.8
 set cascode_y 24.25
 set vcas_low 28.6
 set vcas_high 29.4
 set load_y 30.6
 set load_length 6.1
-set load_width [widths_get $widths load_body width_um]
-set supply_height [widths_get $widths vcc_strap width_um]
+set load_width [widths_get $widths load_body width]
+set supply_height [widths_get $widths vcc_strap width]
 set block_top_y -4.2
-set segment_width [expr {[widths_get $widths degeneration_body width_um] / 4.0}]
-set plate_width [expr {[widths_get $widths degeneration_ground_plate width_um] / 2.0}]
+set segment_width [expr {[widths_get $widths degeneration_body width] / 4.0}]
+set plate_width [expr {[widths_get $widths degeneration_ground_plate width] / 2.0}]
 set inp_band {-22.3 -21.5}
 set inn_band {-23.5 -22.7}
 set gnd_top -24.6
@@ -160,7 +160,7 @@ foreach {name side index} $row {
 # tie each half's emitters into one degeneration node
 # The P devices sit at both ends of the row, so their tie runs on Metal3 over
 # the N straps. By symmetry it carries only the imbalance between the devices.
-set tie_width [widths_get $widths degeneration_tie width_um]
+set tie_width [widths_get $widths degeneration_tie width]
 set tie_high -8.4
 set tie_low [expr {$tie_high - $tie_width}]
 foreach name {q1a_1 q1a_2} {

@@ -86,7 +86,7 @@ The package pointbias::density holds every row to the current densities of the S
 tclsh lib/pointbias/density.tcl layout/widths.csv
 ```
 
-tests/density.test holds the committed table to these limits, and checks a row at each limit and just past it with the inputs in tests/cases/.
+tests/density.test holds the committed table to these limits, and checks a row at each limit and just past it with the inputs in tests/cases/. The layout script reads the table through the same package and refuses a table that breaks a limit. tests/layout.test checks the script's width and cut checks, and holds its least cut count of one via area to the cuts that Magic drew there.
 
 ## The substrate ring rule
 
