@@ -78,6 +78,13 @@ proc cuts_at_least {width height} {
     return [expr {$columns * $rows}]
 }
 
+# count the contacts that an rppd head's contact bar stands for
+# The PCell draws one bar 0.07 um inside each end of the head. It counts as
+# the square contacts that its length holds at the 0.34 um pitch.
+proc bar_contacts {resistor_width} {
+    return [expr {int(floor(($resistor_width - 0.14 + 0.18) / 0.34))}]
+}
+
 # stop when a drawn width is under the table's
 proc require_width {table name drawn} {
     set needed [widths_get $table $name width]

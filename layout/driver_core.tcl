@@ -39,6 +39,7 @@ set inp_band {-22.3 -21.5}
 set inn_band {-23.5 -22.7}
 set gnd_top -24.6
 set ring_width 1.2
+set wire_width 0.5
 
 # place the input row as ABBA with end dummies
 set row {dummy_l dummy 0 q1a_1 p 1 q1b_1 n 2 q1b_2 n 3 q1a_2 p 4 dummy_r dummy 5}
@@ -125,9 +126,9 @@ set wire_p [expr {$cascode_x(p) - 2.2}]
 set wire_n [expr {$cascode_x(n) + [base_right 10] + 1.0}]
 draw metal1 $wire_p [expr {$cascode_y + $base_low}] [expr {$cascode_x(p) - 0.9}] [expr {$cascode_y + $base_high}]
 draw metal1 [expr {$cascode_x(n) + [base_right 10] - 0.1}] [expr {$cascode_y + $base_low}] \
-    [expr {$wire_n + 0.5}] [expr {$cascode_y + $base_high}]
+    [expr {$wire_n + $wire_width}] [expr {$cascode_y + $base_high}]
 foreach wire [list $wire_p $wire_n] {
-    draw metal1 $wire [expr {$cascode_y + $base_low}] [expr {$wire + 0.5}] $vcas_high
+    draw metal1 $wire [expr {$cascode_y + $base_low}] [expr {$wire + $wire_width}] $vcas_high
     draw via1 [expr {$wire - 0.1}] $vcas_low [expr {$wire + 0.6}] $vcas_high
     draw via2 [expr {$wire - 0.1}] $vcas_low [expr {$wire + 0.6}] $vcas_high
 }
@@ -185,7 +186,7 @@ foreach {name side index} $row {
         lassign $inn_band low high
     }
     draw metal1 $wire $base_low [expr {$x - 0.9}] $base_high
-    draw metal1 $wire $low [expr {$wire + 0.5}] $base_high
+    draw metal1 $wire $low [expr {$wire + $wire_width}] $base_high
     draw via1 [expr {$wire - 0.1}] $low [expr {$wire + 0.6}] $high
     draw via2 [expr {$wire - 0.1}] $low [expr {$wire + 0.6}] $high
     dict set band_wire $name $wire
@@ -256,21 +257,19 @@ foreach {name side index} {OUTP p 6 OUTN n 7} {
 
 # hold the drawing to the width table
 # Input device rows count one device, degeneration and load rows one half,
-# supply rows the whole cell. A contact bar counts as the square contacts
-# that its length holds at the 0.34 um pitch.
+# supply rows the whole cell.
 set q1_width [expr {[collector_right 8] + 0.925}]
 set q2_width [expr {[collector_right 10] + 0.925}]
 set head_length [expr {$head_high - $head_low}]
-set bar_contacts [expr {int(floor(($segment_width - 0.14 + 0.18) / 0.34))}]
 require_width $widths q1_collector_strap $q1_width
 require_cuts $widths q1_collector_via1 [cuts_at_least [expr {$q1_width - 0.6}] [expr {$bus_height - 0.6}]]
 require_width $widths q1_emitter_strap $q1_width
 require_width $widths cascode_bus $bus_height
 require_width $widths q2_emitter_strap $q2_width
-require_width $widths q2_base_wire 0.5
-require_width $widths q1_base_wire 0.5
+require_width $widths q2_base_wire $wire_width
+require_width $widths q1_base_wire $wire_width
 require_width $widths degeneration_body [expr {4 * $segment_width}]
-require_cuts $widths degeneration_head_cont [expr {4 * $bar_contacts}]
+require_cuts $widths degeneration_head_cont [expr {4 * [bar_contacts $segment_width]}]
 require_cuts $widths degeneration_head_via1 [expr {2 * [cuts_at_least [expr {$segment_pitch - 1.26}] [expr {$head_length - 0.1}]]}]
 require_width $widths degeneration_ground_plate [expr {2 * $plate_width}]
 require_cuts $widths degeneration_ground_via1 [expr {4 * [cuts_at_least [expr {$plate_width - 0.2}] 1.2]}]
@@ -278,7 +277,7 @@ require_width $widths degeneration_tie $tie_width
 require_cuts $widths degeneration_tie_via2 [cuts_at_least [expr {[collector_right 8] - 1.525}] $tie_width]
 set load_via [cuts_at_least [expr {$load_width - 0.04}] 0.62]
 require_width $widths load_body $load_width
-require_cuts $widths load_head_cont [expr {int(floor(($load_width - 0.14 + 0.18) / 0.34))}]
+require_cuts $widths load_head_cont [bar_contacts $load_width]
 require_cuts $widths load_head_via1 $load_via
 require_width $widths output_strap $q2_width
 require_width $widths vcc_strap $supply_height

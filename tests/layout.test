@@ -84,6 +84,10 @@ test cuts-too-narrow {a 0.6 um strip may hold none} -body {
     cuts_at_least 0.6 10
 } -result 0
 
+test bar-contacts {a 16.5 um head's 16.36 um bar stands for 48 contacts} -body {
+    bar_contacts 16.5
+} -result 48
+
 # least count against the cuts Magic drew
 # The first input device's collector via area lies over cascode bus A. Its
 # least count must not exceed what the GDS holds, and must be near it.
