@@ -1,0 +1,112 @@
+# ngspice batch runs
+
+package require Tcl 8.6
+package provide pointbias::spice 0.1
+
+namespace eval ::pointbias::spice {
+    namespace export run figures program kit_root
+}
+
+# find a program on PATH
+proc ::pointbias::spice::program {name} {
+    set path [expr {[info exists ::env(PATH)] ? $::env(PATH) : ""}]
+    foreach directory [split $path :] {
+        if {$directory eq ""} {
+            continue
+        }
+        set candidate [file join $directory $name]
+        if {[file isfile $candidate] && [file executable $candidate]} {
+            return $candidate
+        }
+    }
+    error "$name not found on PATH" {} {POINTBIAS SPICE}
+}
+
+# locate a kit under PDK_ROOT
+proc ::pointbias::spice::kit_root {{kit ihp-sg13g2}} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set; set it to the folder that holds $kit" {} {POINTBIAS SPICE}
+    }
+    set root [file join $::env(PDK_ROOT) $kit]
+    if {![file isdirectory $root]} {
+        error "kit '$kit' not found: $root is not a folder" {} {POINTBIAS SPICE}
+    }
+    return $root
+}
+
+# read the name = value lines of a log
+proc ::pointbias::spice::figures {log} {
+    if {![file isfile $log]} {
+        error "$log: log not found" {} {POINTBIAS SPICE}
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+
+    set result [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+            error "$log line $number: value '$value' of $name is not a number" {} {POINTBIAS SPICE}
+        }
+        dict set result $name $value
+    }
+    if {[dict size $result] == 0} {
+        error "$log: the run printed no 'name = value' line" {} {POINTBIAS SPICE}
+    }
+    return $result
+}
+
+# write a deck into an empty run folder and simulate it
+#
+# The folder is emptied first so that no old log is read. Extra files are a
+# dict of name and text, written beside the deck.
+proc ::pointbias::spice::run {folder deck {files {}}} {
+    set ngspice [program ngspice]
+    set init [file join [kit_root] libs.tech ngspice .spiceinit]
+    if {![file isfile $init]} {
+        error "$init not found" {} {POINTBIAS SPICE}
+    }
+
+    # fill the run folder
+    file delete -force $folder
+    file mkdir $folder
+    file copy $init $folder
+    dict set files deck.cir $deck
+    dict for {name text} $files {
+        set channel [open [file join $folder $name] w]
+        puts $channel $text
+        close $channel
+    }
+
+    # run on one thread; a failing run names its log
+    set log [file join $folder ngspice.log]
+    set status [catch {
+        exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
+            sh -c {cd "$1" && exec "$2" -b deck.cir} sh $folder $ngspice \
+            >& $log
+    } message options]
+    if {$status != 0} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            error "ngspice exited with status [lindex $code 2], see $log" {} {POINTBIAS SPICE}
+        }
+        return -options $options $message
+    }
+
+    # ngspice can exit 0 after an error in the control block
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\b} $line]} {
+            error "ngspice reported '[string trim $line]', see $log" {} {POINTBIAS SPICE}
+        }
+    }
+    return [figures $log]
+}
