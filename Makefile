@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CELLS := driver_core
 
-.PHONY: all netlist layout check-ring test signoff clean
+.PHONY: all netlist layout check-ring check-imd3 test signoff clean
 
 # keep the device GDS between runs
 .SECONDARY:
@@ -46,6 +46,10 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl layout/widths.csv lib/pointbias/
 # hold the layout to the project's substrate ring rule
 check-ring: build/gds/driver_core.gds
 	klayout -zz -r layout/check_ring.py -rd gds=build/gds/driver_core.gds -rd cell=driver_core
+
+# hold the tool's IMD3 to the hand calculation and to the two-tone deck
+check-imd3:
+	tclsh tests/all.tcl -file imd3.test
 
 test:
 	tclsh tests/all.tcl

@@ -3,10 +3,20 @@
 package require Tcl 8.6
 
 set here [file dirname [file normalize [info script]]]
-set files [lsort [glob -nocomplain -directory $here *.test]]
+
+# take -file PATTERN to run only some files
+set options {}
+set pattern *.test
+foreach {name value} $argv {
+    if {$name eq "-file"} {
+        set pattern $value
+    } else {
+        lappend options $name $value
+    }
+}
+set files [lsort [glob -nocomplain -directory $here $pattern]]
 
 # print each test as it passes unless told otherwise
-set options $argv
 if {"-verbose" ni $options} {
     lappend options -verbose pe
 }

@@ -6,6 +6,8 @@ configure {*}$argv
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+lappend auto_path [file join $root lib]
+package require pointbias::spice
 set netlist [file join $root build netlist driver_core.spice]
 set folder [file join $root build test resistors]
 
@@ -25,20 +27,6 @@ proc case {name} {
 proc progress {message} {
     puts "resistors: $message"
     flush stdout
-}
-
-# find a program on PATH
-proc program {name} {
-    foreach directory [split [expr {[info exists ::env(PATH)] ? $::env(PATH) : ""}] :] {
-        if {$directory eq ""} {
-            continue
-        }
-        set path [file join $directory $name]
-        if {[file isfile $path] && [file executable $path]} {
-            return $path
-        }
-    }
-    error "$name not found on PATH"
 }
 
 # copy the degeneration lines of one half from the netlist
@@ -63,8 +51,8 @@ proc degeneration {netlist side} {
     return $lines
 }
 
-# write the deck beside a copy of the kit's .spiceinit
-proc deck {folder netlist} {
+# the deck of both halves
+proc deck {netlist} {
     set lines [concat [degeneration $netlist p] [degeneration $netlist n]]
 
     # The load is read through an instance of the cell, which also checks
@@ -74,7 +62,7 @@ proc deck {folder netlist} {
     # With every npn13G2 at zero bias the log shows a NaN note from the
     # self-heating limiter on the first Newton step, and gmin stepping then
     # converges to the same currents.
-    set text [join [list \
+    return [join [list \
         "driver_core resistors" \
         ".lib cornerRES.lib res_typ" \
         ".lib cornerHBT.lib hbt_typ" \
@@ -103,65 +91,6 @@ proc deck {folder netlist} {
         {echo "load_n_ohm = $&load_n"} \
         ".endc" \
         ".end"] \n]
-
-    # check the kit location
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set; set it to the folder that holds ihp-sg13g2"
-    }
-
-    # empty the run folder so that no old log is read
-    file delete -force $folder
-    file mkdir $folder
-    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    set channel [open [file join $folder resistors.cir] w]
-    puts $channel $text
-    close $channel
-}
-
-# run ngspice in batch on one thread and return its log
-proc simulate {folder} {
-    set ngspice [program ngspice]
-    set log [file join $folder ngspice.log]
-    set status [catch {
-        exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
-            sh -c {cd "$1" && exec "$2" -b resistors.cir} sh $folder $ngspice \
-            >& $log
-    } message options]
-    if {$status != 0} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            error "ngspice exited with status [lindex $code 2], see $log"
-        }
-        return -options $options $message
-    }
-    return $log
-}
-
-# read the name = value lines of a log
-proc figures {log} {
-    if {![file isfile $log]} {
-        error "$log: log not found"
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-
-    set figures [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            continue
-        }
-        if {![string is double -strict $value]} {
-            error "$log line $number: value '$value' of $name is not a number"
-        }
-        dict set figures $name $value
-    }
-    if {[dict size $figures] == 0} {
-        error "$log: the run printed no 'name = value' line"
-    }
-    return $figures
 }
 
 # compare each figure with its target
@@ -183,9 +112,9 @@ proc failures {figures targets tolerance} {
 # simulated values
 test typical {degeneration and loads are within 2 % of the kit model values} -body {
     progress "netlist $netlist"
-    deck $folder $netlist
+    set deck [deck $netlist]
     progress "running ngspice in $folder"
-    set figures [figures [simulate $folder]]
+    set figures [::pointbias::spice::run $folder $deck]
     dict for {name target} $targets {
         progress "$name = [dict get $figures $name] (target $target)"
     }
@@ -207,19 +136,19 @@ test missing-figure {a target with no figure is an error} -body {
 
 # reading the log
 test read-figures {name = value lines are read, other lines skipped} -body {
-    figures [case resistors_figures.log]
+    ::pointbias::spice::figures [case resistors_figures.log]
 } -result {degeneration_p_ohm 3.02887 load_p_ohm 100.294}
 
 test no-value {a log with no value is an error} -body {
-    figures [case resistors_no_value.log]
+    ::pointbias::spice::figures [case resistors_no_value.log]
 } -returnCodes error -match glob -result {*resistors_no_value.log: the run printed no 'name = value' line}
 
 test garbled-value {a value that is no number names its line} -body {
-    figures [case resistors_garbled.log]
+    ::pointbias::spice::figures [case resistors_garbled.log]
 } -returnCodes error -match glob -result {*resistors_garbled.log line 3: value '3.O3' of degeneration_p_ohm is not a number}
 
 test missing-log {a missing log is an error} -body {
-    figures [case resistors_absent.log]
+    ::pointbias::spice::figures [case resistors_absent.log]
 } -returnCodes error -match glob -result {*resistors_absent.log: log not found}
 
 # missing inputs
@@ -235,7 +164,7 @@ test missing-ngspice {a PATH without ngspice is an error} -setup {
     set path $env(PATH)
     set env(PATH) [file join $here cases]
 } -body {
-    program ngspice
+    ::pointbias::spice::program ngspice
 } -cleanup {
     set env(PATH) $path
 } -returnCodes error -result {ngspice not found on PATH}

@@ -4,7 +4,35 @@ package require Tcl 8.6
 package provide pointbias::spice 0.1
 
 namespace eval ::pointbias::spice {
-    namespace export run figures program kit_root
+    namespace export run figures program kit_root value decimal
+    variable scales {t 12 g 9 meg 6 k 3 m -3 u -6 n -9 p -12 f -15}
+}
+
+# check for a plain decimal number, never inf, nan or hex
+proc ::pointbias::spice::decimal {text} {
+    return [regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]
+}
+
+# read a number in SPICE notation, such as 2.4g or 25n
+proc ::pointbias::spice::value {text} {
+    variable scales
+
+    # split the digits, the exponent and the scale
+    set text [string trim $text]
+    if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+))(?:[eE]([+-]?[0-9]+))?(t|g|meg|k|m|u|n|p|f)?$} \
+            $text -> digits exponent scale]} {
+        error "'$text' is not a number in SPICE notation" {} {POINTBIAS SPICE}
+    }
+
+    # Adding the scale to the exponent keeps 25n exact, where 25 * 1e-9
+    # would round.
+    if {$exponent eq ""} {
+        set exponent 0
+    }
+    if {$scale ne ""} {
+        set exponent [expr {[scan $exponent %d] + [dict get $scales [string tolower $scale]]}]
+    }
+    return [expr {double("${digits}e$exponent")}]
 }
 
 # find a program on PATH
@@ -104,7 +132,7 @@ proc ::pointbias::spice::run {folder deck {files {}}} {
     set text [read $channel]
     close $channel
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\b} $line]} {
+        if {[regexp -nocase {^\s*error\y} $line]} {
             error "ngspice reported '[string trim $line]', see $log" {} {POINTBIAS SPICE}
         }
     }

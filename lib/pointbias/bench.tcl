@@ -1,0 +1,197 @@
+# Testbench runs
+
+package require Tcl 8.6
+package require pointbias::spice
+package require pointbias::dft
+package provide pointbias::bench 0.1
+
+namespace eval ::pointbias::bench {
+    namespace export half_twotone
+
+    variable decks [file join [file dirname [file dirname [file dirname \
+        [file normalize [info script]]]]] bench]
+
+    variable half_required {nx ic re rs rl amp}
+    variable half_defaults {f1 2.40e9 f2 2.44e9 vce 1.0 selft 0 corner typ}
+    variable corners {typ bcs wcs}
+
+    # the kit's npn13G2 scales from 1 to 10 emitters
+    variable largest_nx 10
+
+    # a bias within 0.1 % of the target
+    variable bias_tolerance 1e-3
+}
+
+proc ::pointbias::bench::progress {message} {
+    puts stderr "bench: $message"
+    flush stderr
+}
+
+proc ::pointbias::bench::read_text {path} {
+    # read a deck
+    if {![file isfile $path]} {
+        error "$path: deck not found" {} {POINTBIAS BENCH}
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::pointbias::bench::half_parameters {params} {
+    variable half_required
+    variable half_defaults
+    variable corners
+    variable largest_nx
+
+    # merge with the defaults and refuse unknown names
+    if {[catch {dict size $params}]} {
+        error "parameters must be a dict, got '$params'" {} {POINTBIAS BENCH}
+    }
+    set known [concat $half_required [dict keys $half_defaults]]
+    dict for {name text} $params {
+        if {$name ni $known} {
+            error "unknown parameter '$name', expected one of: $known" {} {POINTBIAS BENCH}
+        }
+    }
+    foreach name $half_required {
+        if {![dict exists $params $name]} {
+            error "parameter '$name' is missing" {} {POINTBIAS BENCH}
+        }
+    }
+    set params [dict merge $half_defaults $params]
+
+    # read the numbers in SPICE notation
+    set result [dict create]
+    foreach name {nx ic re rs rl amp f1 f2 vce selft} {
+        set text [dict get $params $name]
+        if {[catch {::pointbias::spice::value $text} number]} {
+            error "parameter $name: $number" {} {POINTBIAS BENCH}
+        }
+        dict set result $name $number
+    }
+
+    # check each value
+    dict with result {}
+    if {$nx != round($nx) || $nx < 1 || $nx > $largest_nx} {
+        error "nx must be a whole number from 1 to $largest_nx, got $nx" {} {POINTBIAS BENCH}
+    }
+    foreach name {ic re rs rl amp f1 f2 vce} {
+        if {[dict get $result $name] <= 0} {
+            error "$name must be positive, got [dict get $result $name]" {} {POINTBIAS BENCH}
+        }
+    }
+    if {$f2 <= $f1 || 2 * $f1 <= $f2} {
+        error "need 0 < f2 - f1 < f1, got f1 $f1 Hz and f2 $f2 Hz" {} {POINTBIAS BENCH}
+    }
+    if {$selft ni {0 1 0.0 1.0}} {
+        error "selft must be 0 or 1, got $selft" {} {POINTBIAS BENCH}
+    }
+    set corner [dict get $params corner]
+    if {$corner ni $corners} {
+        error "corner must be one of $corners, got '$corner'" {} {POINTBIAS BENCH}
+    }
+    dict set result nx [expr {int(round($nx))}]
+    dict set result selft [expr {int($selft)}]
+    dict set result corner $corner
+    return $result
+}
+
+proc ::pointbias::bench::half_params_file {parameters} {
+    # one .param line a value, then the corner section
+    set lines {}
+    foreach name {nx ic re rs rl vce amp f1 f2 selft} {
+        lappend lines [format ".param %s = %.12g" $name [dict get $parameters $name]]
+    }
+    lappend lines ".lib cornerHBT.lib hbt_[dict get $parameters corner]"
+    return [join $lines \n]
+}
+
+proc ::pointbias::bench::log_errors {folder} {
+    # collect the error lines of a run's log
+    set log [file join $folder ngspice.log]
+    if {![file isfile $log]} {
+        return {}
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set errors {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\y} $line]} {
+            lappend errors [string trim $line]
+        }
+    }
+    return $errors
+}
+
+proc ::pointbias::bench::check_bias {ic_a ic} {
+    variable bias_tolerance
+
+    # compare the printed current with the target
+    if {![::pointbias::spice::decimal $ic_a] || abs($ic_a / $ic - 1.0) > $bias_tolerance} {
+        error "half_twotone: collector current $ic_a A is not within 0.1 % of $ic A" \
+            {} {POINTBIAS BENCH}
+    }
+    return $ic_a
+}
+
+proc ::pointbias::bench::half_twotone {folder params} {
+    variable decks
+
+    # check the parameters
+    set parameters [half_parameters $params]
+    dict with parameters {}
+
+    # run the deck
+    set deck [read_text [file join $decks half_twotone.cir]]
+    set files [dict create params.spice [half_params_file $parameters]]
+    progress "half_twotone: nx $nx, ic $ic A, re $re ohm, rs $rs ohm, rl $rl ohm, amp $amp V, $corner, in $folder"
+    set begin [clock milliseconds]
+    set status [catch {::pointbias::spice::run $folder $deck $files} figures]
+    progress [format "half_twotone: ngspice took %.2f s" \
+        [expr {([clock milliseconds] - $begin) / 1000.0}]]
+    if {$status} {
+        set errors [log_errors $folder]
+        if {[llength $errors] > 0} {
+            append figures "; the log says: [join $errors {; }]"
+        }
+        error "half_twotone: $figures" {} {POINTBIAS BENCH}
+    }
+
+    # check the bias
+    foreach name {ic_a vbb_v vce_v} {
+        if {![dict exists $figures $name]} {
+            error "half_twotone: the run printed no $name" {} {POINTBIAS BENCH}
+        }
+    }
+    set ic_a [dict get $figures ic_a]
+    check_bias $ic_a $ic
+    progress "half_twotone: ic_a = $ic_a, vbb_v = [dict get $figures vbb_v], vce_v = [dict get $figures vce_v]"
+
+    # measure one beat period from the first grid point
+    set samples [::pointbias::dft::read_wrdata [file join $folder collector.txt]]
+    set start [lindex $samples 0 0]
+    set period [expr {1.0 / ($f2 - $f1)}]
+    set frequencies [list $f1 $f2 [expr {2.0 * $f1 - $f2}] [expr {2.0 * $f2 - $f1}]]
+    set amplitudes [::pointbias::dft::amplitudes $samples $start $period $frequencies]
+    set measured [::pointbias::dft::imd3 $amplitudes $f1 $f2]
+
+    # output power and transducer gain per tone
+    set tone_v [dict get $measured tone_v]
+    set pout_w [expr {$tone_v ** 2 / (2.0 * $rl)}]
+    set available_w [expr {$amp ** 2 / (8.0 * $rs)}]
+    set result [dict create \
+        ic_a $ic_a \
+        vbb_v [dict get $figures vbb_v] \
+        vce_v [dict get $figures vce_v] \
+        imd3_dbc [dict get $measured imd3_dbc] \
+        lower_dbc [dict get $measured lower_dbc] \
+        upper_dbc [dict get $measured upper_dbc] \
+        tone_v $tone_v \
+        pout_dbm [expr {10.0 * log10($pout_w / 1e-3)}] \
+        gain_db [expr {10.0 * log10($pout_w / $available_w)}]]
+    progress [format "half_twotone: imd3_dbc = %.2f, pout_dbm = %.2f, gain_db = %.2f" \
+        [dict get $result imd3_dbc] [dict get $result pout_dbm] [dict get $result gain_db]]
+    return $result
+}

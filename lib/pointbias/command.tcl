@@ -1,0 +1,236 @@
+# pointbias command line
+
+package require Tcl 8.6
+package require pointbias::card 0.1
+package require pointbias::spice 0.1
+package require pointbias::twotone 0.1
+package provide pointbias::command 0.1
+
+namespace eval ::pointbias::command {
+    namespace export main
+
+    variable usage {usage:
+  pointbias card --nx N [--corner typ|bcs|wcs] [--temp C] [--selft 0|1]
+  pointbias resistor --type rppd|rsil|rhigh --w W --l L [--corner typ|bcs|wcs] [--temp C]
+  pointbias predict --nx N --ic I --re R --rs R --rl R --freq F (--pout DBM,... | --amp V,...)
+                    [--corner typ|bcs|wcs] [--temp C] [--vce V] [--spacing F] [--table]
+Values take SPICE notation (11m, 0.5u, 2.4g, 40meg). Lists are comma-separated.}
+}
+
+# read a comma-separated list of numbers
+proc ::pointbias::command::numbers {text} {
+    set values {}
+    foreach item [split $text ,] {
+        lappend values [::pointbias::spice::value $item]
+    }
+    if {$values eq {}} {
+        error "empty list" {} {POINTBIAS COMMAND}
+    }
+    return $values
+}
+
+# split --name value pairs against the names a command takes
+proc ::pointbias::command::options {arguments known flags} {
+    set result [dict create]
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments option]
+        if {![regexp {^--([a-z]+)$} $option -> name]} {
+            error "expected an option, got '$option'" {} {POINTBIAS USAGE}
+        }
+        if {$name in $flags} {
+            dict set result $name 1
+            continue
+        }
+        if {$name ni $known} {
+            error "unknown option --$name" {} {POINTBIAS USAGE}
+        }
+        if {[dict exists $result $name]} {
+            error "--$name given twice" {} {POINTBIAS USAGE}
+        }
+        if {[llength $arguments] == 0} {
+            error "--$name needs a value" {} {POINTBIAS USAGE}
+        }
+        set arguments [lassign $arguments value]
+        dict set result $name $value
+    }
+    return $result
+}
+
+# take a required option
+proc ::pointbias::command::required {settings name} {
+    if {![dict exists $settings $name]} {
+        error "--$name is required" {} {POINTBIAS USAGE}
+    }
+    return [dict get $settings $name]
+}
+
+# take an optional option
+proc ::pointbias::command::optional {settings name default} {
+    if {[dict exists $settings $name]} {
+        return [dict get $settings $name]
+    }
+    return $default
+}
+
+# read the emitter count
+proc ::pointbias::command::emitters {text} {
+    if {![regexp {^[0-9]+$} $text]} {
+        error "--nx takes a whole number of emitters, got '$text'" {} {POINTBIAS USAGE}
+    }
+    return [scan $text %d]
+}
+
+proc ::pointbias::command::progress {message} {
+    puts stderr "pointbias: $message"
+    flush stderr
+}
+
+proc ::pointbias::command::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# pointbias card
+proc ::pointbias::command::card {arguments} {
+    set settings [options $arguments {nx corner temp selft} {}]
+    set nx [emitters [required $settings nx]]
+    set corner [optional $settings corner typ]
+    set temp [::pointbias::spice::value [optional $settings temp 27]]
+    set extra {}
+    if {[dict exists $settings selft]} {
+        lappend extra -selft [dict get $settings selft]
+    }
+    progress "reading npn13G2 Nx = $nx at corner $corner, $temp C"
+    set terms [::pointbias::card::hbt -nx $nx -corner $corner -temp $temp {*}$extra]
+    dict for {name value} $terms {
+        if {[string is double -strict $value]} {
+            figure $name $value
+        } else {
+            puts "$name = $value"
+        }
+    }
+}
+
+# pointbias resistor
+proc ::pointbias::command::resistor {arguments} {
+    set settings [options $arguments {type w l corner temp} {}]
+    set type [required $settings type]
+    set w [::pointbias::spice::value [required $settings w]]
+    set l [::pointbias::spice::value [required $settings l]]
+    set corner [optional $settings corner typ]
+    set temp [::pointbias::spice::value [optional $settings temp 27]]
+    progress [format "evaluating %s w = %g m, l = %g m at corner %s, %g C" $type $w $l $corner $temp]
+    figure r_ohm [::pointbias::card::resistor $type $w $l -corner $corner -temp $temp]
+}
+
+# pointbias predict
+proc ::pointbias::command::predict {arguments} {
+    set settings [options $arguments {nx ic re rs rl freq pout amp corner temp vce spacing} {table}]
+    set nx [emitters [required $settings nx]]
+    set corner [optional $settings corner typ]
+    set temp [::pointbias::spice::value [optional $settings temp 27]]
+    set request [dict create \
+        ic [::pointbias::spice::value [required $settings ic]] \
+        re [::pointbias::spice::value [required $settings re]] \
+        rs [::pointbias::spice::value [required $settings rs]] \
+        rl [::pointbias::spice::value [required $settings rl]] \
+        freq [::pointbias::spice::value [required $settings freq]] \
+        vce [::pointbias::spice::value [optional $settings vce 1.0]] \
+        spacing [::pointbias::spice::value [optional $settings spacing 40meg]]]
+    if {[dict exists $settings pout] == [dict exists $settings amp]} {
+        error "give either --pout or --amp" {} {POINTBIAS USAGE}
+    }
+    if {[dict exists $settings pout]} {
+        dict set request pout [numbers [dict get $settings pout]]
+    } else {
+        dict set request amp [numbers [dict get $settings amp]]
+    }
+
+    # predict
+    progress "reading npn13G2 Nx = $nx at corner $corner, $temp C"
+    set terms [::pointbias::card::hbt -nx $nx -corner $corner -temp $temp]
+    progress "solving the bias and the two-tone products"
+    set prediction [::pointbias::twotone::predict $terms $request]
+
+    # print the terms used
+    set gp [dict get $prediction gp]
+    set bias [dict get $prediction bias]
+    set taylor [dict get $prediction taylor]
+    set half [dict get $prediction half]
+    puts "corner = $corner"
+    foreach {name value} [list \
+            nx $nx temp_c $temp ic_a [dict get $bias ic] vce_v [dict get $bias vce] \
+            vbe_v [dict get $bias vbe_external] vbei_v [dict get $bias vbe] \
+            vt_v [dict get $bias vt] qb [dict get $bias qb] \
+            is_a [dict get $gp is] nf [dict get $gp nf] bf [dict get $gp bf] \
+            ikf_a [dict get $gp ikf] vaf_v [dict get $gp vaf] \
+            rb_ohm [dict get $gp rb] rb_bias_ohm [dict get $gp rb_bias] \
+            re_model_ohm [dict get $gp re] rc_ohm [dict get $gp rc] \
+            cje_f [dict get $gp cje] vje_v [dict get $gp vje] mje [dict get $gp mje] \
+            cjc_f [dict get $gp cjc] vjc_v [dict get $gp vjc] mjc [dict get $gp mjc] \
+            tf_s [dict get $gp tf] \
+            gm_s [dict get $taylor gm] i2_a_per_v2 [dict get $taylor i2] \
+            i3_a_per_v3 [dict get $taylor i3] gpi_s [dict get $taylor gpi] \
+            cdep0_f [dict get $taylor cdep0] cdep1_f_per_v [dict get $taylor cdep1] \
+            cdep2_f_per_v2 [dict get $taylor cdep2] \
+            cbe0_f [dict get $taylor cbe0] cbe1_f_per_v [dict get $taylor cbe1] \
+            cbe2_f_per_v2 [dict get $taylor cbe2] \
+            rs_ohm [dict get $half rs] re_total_ohm [dict get $half emitter_resistance] \
+            rb_total_ohm [dict get $half base_resistance] rl_ohm [dict get $half rl] \
+            f1_hz [dict get $prediction f1] f2_hz [dict get $prediction f2]] {
+        figure $name $value
+    }
+
+    # print one result, or one line a drive
+    set results [dict get $prediction results]
+    if {[llength $results] == 1} {
+        set result [lindex $results 0]
+        foreach name {imd3_dbc gain_db pout_dbm amp_v lower_dbc upper_dbc} {
+            figure $name [dict get $result $name]
+        }
+    } else {
+        puts [format "# %-10s %-12s %-10s %-10s" pout_dbm amp_v imd3_dbc gain_db]
+        foreach result $results {
+            puts [format "%-12.3f %-12.5g %-10.2f %-10.2f" [dict get $result pout_dbm] \
+                [dict get $result amp_v] [dict get $result imd3_dbc] [dict get $result gain_db]]
+        }
+    }
+
+    # print the output table on request
+    if {[dict exists $settings table]} {
+        foreach result $results {
+            set amplitude [dict get $result amp_v]
+            puts [format "# output table at amp_v = %.5g" $amplitude]
+            puts [format "# %-10s %-14s %-12s" product frequency_hz amplitude_v]
+            foreach row [::pointbias::twotone::table $half \
+                    [dict get $prediction f1] [dict get $prediction f2] $amplitude] {
+                lassign $row product frequency value
+                puts [format "%-12s %-14.6g %-12.5g" $product $frequency \
+                    [::pointbias::twotone::magnitude $value]]
+            }
+        }
+    }
+}
+
+# run one command and return the exit status
+proc ::pointbias::command::main {arguments} {
+    variable usage
+    set arguments [lassign $arguments verb]
+    if {$verb ni {card resistor predict}} {
+        puts stderr $usage
+        return 2
+    }
+    if {[catch {$verb $arguments} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "POINTBIAS" && [lindex $code 1] eq "USAGE"} {
+            puts stderr "pointbias $verb: $message"
+            puts stderr $usage
+            return 2
+        }
+        if {[lindex $code 0] ne "POINTBIAS"} {
+            puts stderr [dict get $options -errorinfo]
+        }
+        puts stderr "pointbias $verb: error: $message"
+        return 1
+    }
+    return 0
+}

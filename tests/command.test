@@ -1,0 +1,156 @@
+# Command line tests
+
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root lib]
+package require pointbias::command
+package require pointbias::card
+
+set command [file join $root bin pointbias]
+
+proc progress {message} {
+    puts "command: $message"
+    flush stdout
+}
+
+# run bin/pointbias and return its exit status, stdout and stderr
+proc pointbias {args} {
+    set errors [file join $::root build test command stderr.txt]
+    file mkdir [file dirname $errors]
+    set status [catch {exec [info nameofexecutable] $::command {*}$args 2> $errors} output options]
+    set code 0
+    if {$status != 0} {
+        set error_code [dict get $options -errorcode]
+        if {[lindex $error_code 0] ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        set code [lindex $error_code 2]
+    }
+    set channel [open $errors]
+    set stderr [read $channel]
+    close $channel
+    return [list $code $output $stderr]
+}
+
+# read name = value lines from the output
+proc values {output} {
+    set result [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+# SPICE notation
+test number-suffixes {numbers take the SPICE scale suffixes} -body {
+    lmap text {11m 0.5u 2.4g 40meg 3 1e-3 -5 10U 2.4G} {
+        format %.6g [::pointbias::spice::value $text]
+    }
+} -result {0.011 5e-07 2.4e+09 4e+07 3 0.001 -5 1e-05 2.4e+09}
+
+test number-garbled {a number with a stray letter is an error} -body {
+    ::pointbias::spice::value 11x
+} -returnCodes error -result {'11x' is not a number in SPICE notation}
+
+test number-two-points {a number with two points is an error} -body {
+    ::pointbias::spice::value 1.2.3
+} -returnCodes error -result {'1.2.3' is not a number in SPICE notation}
+
+test number-empty {an empty value is an error} -body {
+    ::pointbias::spice::value ""
+} -returnCodes error -result {'' is not a number in SPICE notation}
+
+# pointbias card
+test card-figures {card prints the model's terms as name = value} -body {
+    lassign [pointbias card --nx 8 --corner typ --temp 27] code output stderr
+    set figures [values $output]
+    set card [::pointbias::card::hbt -nx 8 -corner typ -temp 27]
+    list $code [expr {abs([dict get $figures cje] / [dict get $card cje] - 1) < 1e-5}] \
+        [expr {[llength [lmap name {is nf cje pe me cjc pc mc re rbx rbi rcx rci tf ikf} {
+            if {[dict exists $figures $name]} {continue}; set name}]] == 0}]
+} -result {0 1 1}
+
+test card-progress {progress goes to stderr and figures to stdout} -body {
+    lassign [pointbias card --nx 8] code output stderr
+    list [string match *pointbias:* $output] [string match "pointbias: reading*" $stderr]
+} -result {0 1}
+
+test card-nx-past-limit {card refuses 11 emitters} -body {
+    lassign [pointbias card --nx 11] code output stderr
+    list $code [string match "*nx must be*from 1 to 10*" $stderr]
+} -result {1 1}
+
+# pointbias resistor
+test resistor-value {resistor prints r_ohm of the kit's rppd} -body {
+    lassign [pointbias resistor --type rppd --w 10u --l 0.5u --corner typ --temp 27] code output
+    list $code [format %.2f [dict get [values $output] r_ohm]]
+} -result {0 19.98}
+
+test resistor-unknown-type {an unknown resistor type is an error} -body {
+    lassign [pointbias resistor --type rpoly --w 10u --l 0.5u] code output stderr
+    list $code [string match "*rpoly*" $stderr]
+} -result {1 1}
+
+# pointbias predict
+test predict-one {one drive prints imd3_dbc, gain_db and the terms used} -body {
+    lassign [pointbias predict --nx 8 --ic 11m --re 3 --rs 50 --rl 33 --freq 2.4g --pout -5] code output
+    set figures [values $output]
+    list $code [expr {[dict get $figures imd3_dbc] < -30}] [dict exists $figures gain_db] \
+        [dict exists $figures gm_s] [dict exists $figures cbe2_f_per_v2] [dict get $figures pout_dbm]
+} -result {0 1 1 1 1 -5}
+
+test predict-list {a list of drives prints one line each} -body {
+    lassign [pointbias predict --nx 8 --ic 11m --re 3 --rs 50 --rl 33 --freq 2.4g --pout -15,-10,-5] code output
+    set rows [lsearch -all -inline -regexp [split $output \n] {^-?[0-9.]+\s}]
+    list $code [llength $rows] [lmap row $rows {lindex $row 0}]
+} -result {0 3 {-15.000 -10.000 -5.000}}
+
+test predict-amp {a source amplitude may stand for the output power} -body {
+    lassign [pointbias predict --nx 8 --ic 11m --re 3 --rs 50 --rl 33 --freq 2.4g --amp 10m] code output
+    list $code [dict get [values $output] amp_v]
+} -result {0 0.01}
+
+test predict-slope {IMD3 rises 2 dB for each dB of output in back-off} -body {
+    lassign [pointbias predict --nx 8 --ic 11m --re 3 --rs 50 --rl 33 --freq 2.4g --pout -25,-20] code output
+    set rows [lsearch -all -inline -regexp [split $output \n] {^-?[0-9.]+\s}]
+    set slope [expr {([lindex $rows 1 2] - [lindex $rows 0 2]) / 5.0}]
+    expr {abs($slope - 2.0) < 0.05}
+} -result 1
+
+test predict-table {--table prints the output table} -body {
+    lassign [pointbias predict --nx 8 --ic 11m --re 3 --rs 50 --rl 33 --freq 2.4g --pout -5 --table] code output
+    list $code [llength [lsearch -all -regexp [split $output \n] {^(dc|w1|w2|2w1-w2|2w2-w1|3w1)\s}]]
+} -result {0 6}
+
+test predict-missing-ic {predict without --ic is a usage error} -body {
+    lassign [pointbias predict --nx 8 --re 3 --rs 50 --rl 33 --freq 2.4g --pout -5] code output stderr
+    list $code [string match "*--ic is required*" $stderr]
+} -result {2 1}
+
+test predict-both-drives {predict with --pout and --amp is a usage error} -body {
+    lassign [pointbias predict --nx 8 --ic 11m --re 3 --rs 50 --rl 33 --freq 2.4g --pout -5 --amp 10m] code output stderr
+    list $code [string match "*give either --pout or --amp*" $stderr]
+} -result {2 1}
+
+test predict-unknown-option {an unknown option is a usage error} -body {
+    lassign [pointbias predict --nx 8 --current 11m] code output stderr
+    list $code [string match "*unknown option --current*" $stderr]
+} -result {2 1}
+
+test predict-garbled-value {a garbled value is an error} -body {
+    lassign [pointbias predict --nx 8 --ic 11q --re 3 --rs 50 --rl 33 --freq 2.4g --pout -5] code output stderr
+    list $code [string match "*'11q' is not a number in SPICE notation*" $stderr]
+} -result {1 1}
+
+test unknown-verb {an unknown command prints the usage} -body {
+    lassign [pointbias size --nx 8] code output stderr
+    list $code [string match "usage:*" $stderr]
+} -result {2 1}
+
+cleanupTests
