@@ -8,7 +8,7 @@ What is built
 
 Only the core cell driver_core is built now. It holds both cascode halves, the rppd degeneration of four 16.5 um by 0.5 um segments in parallel in each half, the rppd load of 16.5 um by 6.1 um, two dummy npn13G2 and a substrate ring. It has an xschem schematic, and ``make layout`` builds its layout from the layout scripts and the width table. In ``signoff run signoff/driver.toml``, drc, lvs and pex pass for driver_core.
 
-No bench exists yet. The Tcl package holds only pointbias::density, and the bias replica and the input match are not drawn. A row that depends on any of these parts has no test yet.
+The Tcl package reads the kit's model cards, maps the VBIC terms onto the Gummel-Poon terms, and predicts gain and IMD3 of one half against drive. The half two-tone deck, bench/half_twotone.cir, and its DFT measurement serve the tool's tests. No bench of the driver exists yet, and the bias replica and the input match are not drawn. A row that depends on any of these parts has no test yet.
 
 Review table
 ------------
@@ -31,7 +31,7 @@ Review table
      - Sizing rppd from rsh alone ignores the model's end resistance and width correction. The 3 ohm degeneration came out 4.6 ohm and the gain fell below 10 dB at slow_hot.
      - serious
      - The card module reads the whole rppd model, and one R(W, L, T) function serves sizing, emit and layout.
-     - tests/resistors.test holds the degeneration and load of driver_core to an ngspice op of the kit's rppd model, within 2 % of 3.03 ohm and 100 ohm. The row's own test, R(W, L, T) within 1 % of an ngspice op at a short and a long geometry, is open because the card module is not built yet.
+     - tests/card.test holds R(W, L, T) of the card module within 1 % of an ngspice op of the kit resistor, for rppd at 10 um by 0.5 um and 1 um by 20 um, at 100 C and at res_wcs, and for one rsil and one rhigh. Its run on this commit agreed within 0.001 % at every point, and gave 19.98 ohm for 10 um by 0.5 um. tests/resistors.test holds the degeneration and load of driver_core to an ngspice op, within 2 % of 3.03 ohm and 100 ohm. The layout scripts and the schematic do not take their lengths from the R(W, L, T) function yet.
    * - DR3
      - With the degeneration halved in layout, the core current rises and IMD3 at -5 dBm output improves, so the IMD3 row cannot fail. A fault entry left pending would block every release.
      - serious
@@ -41,7 +41,7 @@ Review table
      - ngspice's default fft applies a Hanning window and builds its frequency scale from N - 1 steps, so a true -46 dBc product reads -34 dBc and fails the IMD3 row.
      - serious
      - Tone amplitudes come from a DFT at the exact tone frequencies over one beat period. The fft is not used for figures.
-     - No test yet. The two-tone DFT measurement test, on a synthetic two-tone with unequal products in both sidebands, within 0.1 dB, will cover it. The measurement is not built yet.
+     - tests/dft.test feeds pointbias::dft synthetic two-tones with products at -40 and -46 dBc, in both orders, built in Tcl and made by ngspice through wrdata, and requires both sidebands within 0.1 dB. The driver's twotone bench is not built yet, and will take its amplitudes from the same measurement.
    * - DR5
      - A fault entry on the IMD3 row would re-run the whole row, 35 twotone runs, on every landing. That takes the faults over their 10 min budget and CI to about 66 min against its 60 min limit.
      - serious

@@ -1,6 +1,6 @@
 # pointbias
 
-pointbias is a Tcl tool that sizes bipolar RF gain stages on IHP SG13G2 and builds them into signed-off blocks. Its first block is a differential cascode transmit driver for 2.4 GHz that runs from 2.5 V. The driver's core cell, driver_core, holds the npn13G2 input pair with its dummies, the cascode devices, the rppd degeneration and load resistors, and the substrate ring. This first release carries driver_core through schematic, layout and sign-off. The input match, the bias replica and the sizing tool follow.
+pointbias is a Tcl tool that sizes bipolar RF gain stages on IHP SG13G2 and builds them into signed-off blocks. Its first block is a differential cascode transmit driver for 2.4 GHz that runs from 2.5 V. The driver's core cell, driver_core, holds the npn13G2 input pair with its dummies, the cascode devices, the rppd degeneration and load resistors, and the substrate ring. This first release carries driver_core through schematic, layout and sign-off. It also holds the tool's first step, which predicts the gain and IMD3 of one half of a stage from the kit's model card. The input match, the bias replica and the tool's sizing search follow.
 
 ## The driver core
 
@@ -25,6 +25,77 @@ driver_core is the core of the 2.4 GHz driver. Each half is a cascode. Two npn13
 The resistances are the kit model's at the typical corner, from tests/resistors.test.
 
 The layout places the four input devices as a common-centroid row, P N N P, at a 21 um pitch with a dummy at each end. Each input device has its own pair of degeneration segments under it, so the segments interleave in the same order. The emitters of each half are tied into one node, the P half on Metal3 across the row. Two Metal2 buses join the input collectors to the cascodes above them, and the loads sit over the cascodes. A continuous p+ substrate ring on GND surrounds the cell. Every port is labelled on metal in the top cell. VCC and GND are on Metal2, INP, INN and VCAS on Metal3, and OUTP and OUTN on Metal1.
+
+## The pointbias tool
+
+pointbias reads the kit's npn13G2 model card and predicts the gain and the third-order intermodulation of one half of a gain stage. A half is one degenerated common-emitter npn13G2 with its source and load resistance. The tool maps the VBIC terms of the card onto the Gummel-Poon terms at the bias point, expands the collector current and the B-E charge to third order, and sums their two-tone products through the half's source, base and emitter resistances. This follows Linearity of Power AlGaAs/GaAs HBTs, chapter 6, sections 6.2 to 6.4, with the Cbe terms derived in code from the depletion formula. The second-order products that return through the degeneration are part of the third-order result, and Cbc and the Early effect are left out.
+
+You run the tool from the repository root. Options take values in SPICE notation (11m, 0.5u, 2.4g, 40meg), lists are comma-separated, progress goes to stderr and figures go to stdout.
+
+| command | prints |
+|---|---|
+| `bin/pointbias card --nx 8 --corner typ --temp 27` | every evaluated term of the npn13G2 model card, under the model's own names |
+| `bin/pointbias resistor --type rppd --w 10u --l 0.5u --corner typ --temp 27` | r_ohm of rppd, rsil or rhigh from the kit's whole resistor model |
+| `bin/pointbias predict --nx 8 --ic 11m --re 3 --rs 50 --rl 33 --freq 2.4g --pout -5` | the terms used for the half, then imd3_dbc and gain_db |
+
+The corner is typ, bcs or wcs. In predict, --re is the external degeneration, to which the tool adds the model's RE. --pout is the output power per tone in rl, in dBm, and --amp may stand in its place as the source's EMF in volts per tone. The second tone sits --spacing (default 40meg) above --freq, the device's VCE is --vce (default 1.0 V), and --table adds the two-tone output table. gain_db is the transducer gain of the half from a source of resistance rs into rl, and imd3_dbc is the worse of the two sidebands.
+
+### An example
+
+This is the plan's driver half at 11 mA, asked for three output levels.
+
+```
+bin/pointbias predict --nx 8 --ic 11m --re 3 --rs 50 --rl 33 --freq 2.4g --pout -15,-10,-5
+```
+
+The run of this command on the kit's typical card ends with these lines, after the terms it used (gm_s = 0.3104 at qb = 1.79, because IKF of 18 mA bends the collector current).
+
+```
+# pout_dbm   amp_v        imd3_dbc   gain_db
+-15.000      0.013768     -64.93     18.24
+-10.000      0.024574     -54.83     18.21
+-5.000       0.044239     -44.51     18.10
+```
+
+tests/imd3.test runs the half two-tone deck, bench/half_twotone.cir, at the same bias with the kit's npn13G2 and self-heating off, and asks the tool for IMD3 at the output power that the deck measured. Its run on this commit gave these figures.
+
+| figure | deck | tool |
+|---|---|---|
+| output power per tone | -9.90 dBm | -9.90 dBm |
+| IMD3 | -54.10 dBc | -54.62 dBc |
+| transducer gain | 18.16 dB | 18.21 dB |
+
+### The two-tone deck
+
+bench/half_twotone.cir holds one half with ideal sources and resistors, which is right for a characterisation bench. Its control block finds the base bias for the collector current and the VCE you ask for, then runs one transient, settles for two beat periods and writes the collector voltage over one beat period on a uniform grid. pointbias::dft takes the tone amplitudes from a DFT at the exact tone frequencies over that period. ngspice's fft is not used for figures, because its default window spreads each tone into the neighbouring 40 MHz bins (design review DR4). You can run the measurement on any wrdata file with this command.
+
+```
+tclsh lib/pointbias/dft.tcl --f1 2.40g --f2 2.44g --start 50n --period 25n FILE
+```
+
+### The package
+
+| module | job |
+|---|---|
+| card | reads cornerHBT.lib and cornerRES.lib, picks a .LIB section, follows its .include and evaluates the npn13G2 terms for Nx, corner and temperature, and R(W, L, T) of rppd, rsil and rhigh |
+| gp | maps the VBIC terms, at their temperature, onto the Gummel-Poon terms at a bias point |
+| taylor | gm, the Taylor terms I1, I2 and I3 of the collector current, and the Taylor terms of Cbe |
+| twotone | the two-tone output table and IMD3 against drive for one half |
+| spice | runs ngspice in batch on one thread in a run folder of its own and reads its 'name = value' lines |
+| dft | the DFT of a two-tone at its exact frequencies, and IMD3 from it |
+| bench | runs the half two-tone deck |
+| command | the command line of bin/pointbias |
+
+Each kind of figure is held to a second source by the tests.
+
+| figure | second source | test |
+|---|---|---|
+| card terms | the library text by hand | tests/card.test |
+| R(W, L, T) | ngspice op of the kit resistor, within 1 % | tests/card.test |
+| gm, I2, I3 and the Cbe terms | fits to an ngspice sweep of the kit device, below and above FC PE | tests/taylor.test |
+| VBE at a current, 27 C and 100 C | ngspice op of the kit device | tests/taylor.test |
+| IMD3 | a hand calculation, within 0.01 dB, and the two-tone deck, within 3 dB | tests/imd3.test |
+| DFT amplitudes | synthetic two-tones with products at -40 and -46 dBc in both orders, within 0.1 dB | tests/dft.test |
 
 ## Quick start
 
@@ -61,12 +132,14 @@ A run takes minutes, so start it in the background. Only a last line of SIGNOFF 
 
 ## Continuous integration
 
-.ci/run installs the Debian packages it needs when they are missing (make, tcl and tcllib) and checks for the other tools. It then runs `make` and `make test`, prints signoff/pending and runs `signoff run signoff/driver.toml`, whose exit status decides the run. It prints the time of each step and the total.
+.ci/run installs the Debian packages it needs when they are missing (make, patch, tcl and tcllib) and checks for the other tools. It then runs `make` and `make test`, prints signoff/pending and runs `signoff run signoff/driver.toml`, whose exit status decides the run. It prints the time of each step and the total.
 
 ## Repository layout
 
 | path | contents |
 |---|---|
+| bench/ | the ngspice decks of the tool |
+| bin/pointbias | the command |
 | design/ | the xschem schematics and symbols, and design/xschemrc |
 | doc/ | the project's design review table |
 | layout/ | the KLayout device script, the Magic assembly scripts and the width table |
@@ -105,5 +178,7 @@ signoff plants each fault of the specification in a copy of the project and requ
 | fault | patch | caught by |
 |---|---|---|
 | substrate ring removed | tests/faults/ring_removed.patch | lvs, and `make check-ring` |
+| square dropped in the IMD3 formula | tests/faults/square_dropped.patch | `make check-imd3`, both its tests |
+| 3/4 swapped with 9/4 | tests/faults/coefficient_swap.patch | `make check-imd3`, both its tests |
 
-The other faults of the specification stand on signoff/pending until the parts they test are built.
+`make check-imd3` runs tests/imd3.test, the IMD3 checks against the hand calculation and the two-tone deck. tests/faults.test also plants both tool patches in a copy of the tool and requires both checks to fail. The other faults of the specification stand on signoff/pending until the parts they test are built.
