@@ -7,24 +7,12 @@ configure {*}$argv
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set folder [file join $root build test faults]
+lappend auto_path [file join $root lib]
+package require pointbias::spice
 
 proc progress {message} {
     puts "faults: $message"
     flush stdout
-}
-
-# find a program on PATH
-proc program {name} {
-    foreach directory [split [expr {[info exists ::env(PATH)] ? $::env(PATH) : ""}] :] {
-        if {$directory eq ""} {
-            continue
-        }
-        set path [file join $directory $name]
-        if {[file isfile $path] && [file executable $path]} {
-            return $path
-        }
-    }
-    error "$name not found on PATH"
 }
 
 # copy the tool and its tests, and plant a patch
@@ -41,7 +29,7 @@ proc planted {name patch} {
             error "$path not found"
         }
         progress "planting $patch in $copy"
-        exec [program patch] -p1 -d $copy -i $path
+        exec [::pointbias::spice::program patch] -p1 -d $copy -i $path
     }
     return $copy
 }

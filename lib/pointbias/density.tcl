@@ -1,6 +1,10 @@
 # Current density check
 
 package require Tcl 8.6
+
+# The command-line entry finds its sibling packages from here.
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require pointbias::spice 0.1
 package provide pointbias::density 0.1
 
 namespace eval ::pointbias::density {
@@ -28,11 +32,6 @@ namespace eval ::pointbias::density {
     # A row at exactly its limit passes. The relative margin only absorbs
     # binary rounding, such as 0.3 * 3 coming out below 0.9.
     variable rounding 1e-9
-}
-
-proc ::pointbias::density::number {text} {
-    # accept decimal numbers only, never inf, nan or hex
-    return [regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]
 }
 
 proc ::pointbias::density::read_table {path} {
@@ -92,7 +91,7 @@ proc ::pointbias::density::read_table {path} {
         }
 
         # check the current
-        if {![number $current]} {
+        if {![::pointbias::spice::decimal $current]} {
             error "$where: current_ma '$current' is not a number" {} {POINTBIAS DENSITY}
         }
         if {$current <= 0} {
@@ -101,7 +100,7 @@ proc ::pointbias::density::read_table {path} {
 
         # check a wire row
         if {[dict exists $wires $layer]} {
-            if {![number $width]} {
+            if {![::pointbias::spice::decimal $width]} {
                 error "$where: width_um '$width' of a $layer row is not a number" {} {POINTBIAS DENSITY}
             }
             if {$width <= 0} {
