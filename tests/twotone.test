@@ -9,6 +9,9 @@ set root [file dirname $here]
 lappend auto_path [file join $root lib]
 package require pointbias::card
 package require pointbias::twotone
+package require pointbias::bench
+
+set folder [file join $root build test twotone]
 
 proc progress {message} {
     puts "twotone: $message"
@@ -94,5 +97,27 @@ test predict-needs-one-drive {predict refuses both pout and amp} -body {
 test predict-negative-load {a negative load is an error} -body {
     ::pointbias::twotone::predict [::pointbias::card::hbt -nx 8] {ic 11e-3 re 3 rs 50 rl -33 freq 2.4e9 pout -5}
 } -returnCodes error -result {rl must be a resistance of 0 ohm or more, got '-33'}
+
+# the tool against the deck at the corner cards
+#
+# The same comparison as tests/imd3.test, at the bcs and wcs HBT sections,
+# so that the corner factors reach both sides.
+test corners-deck {at bcs and wcs the tool's IMD3 is within 3 dB and its gain within 1 dB of the deck} -body {
+    set verdicts {}
+    foreach corner {bcs wcs} {
+        set point [dict create nx 8 ic 11e-3 re 3 rs 50 rl 33 vce 1.0 amp 0.025 selft 0 corner $corner]
+        set measured [::pointbias::bench::half_twotone [file join $folder $corner] $point]
+        set prediction [::pointbias::twotone::predict [::pointbias::card::hbt -nx 8 -corner $corner -temp 27] \
+            [dict create ic 11e-3 re 3 rs 50 rl 33 vce 1.0 freq 2.40e9 pout [dict get $measured pout_dbm]]]
+        set predicted [lindex [dict get $prediction results] 0]
+        progress [format "%s: deck IMD3 %.2f dBc, gain %.2f dB; tool IMD3 %.2f dBc, gain %.2f dB" $corner \
+            [dict get $measured imd3_dbc] [dict get $measured gain_db] \
+            [dict get $predicted imd3_dbc] [dict get $predicted gain_db]]
+        lappend verdicts \
+            [expr {abs([dict get $predicted imd3_dbc] - [dict get $measured imd3_dbc]) <= 3.0}] \
+            [expr {abs([dict get $predicted gain_db] - [dict get $measured gain_db]) <= 1.0}]
+    }
+    set verdicts
+} -result {1 1 1 1}
 
 cleanupTests
