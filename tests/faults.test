@@ -40,7 +40,7 @@ proc run_checks {copy} {
     set channel [open |[list {*}$command < /dev/null 2>@1] r]
     set last ""
     while {[gets $channel line] >= 0} {
-        puts "  $line"
+        puts "  copy> $line"
         flush stdout
         if {[regexp {^\d+ passed, \d+ failed$} $line]} {
             set last $line
