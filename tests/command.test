@@ -47,25 +47,6 @@ proc values {output} {
     return $result
 }
 
-# SPICE notation
-test number-suffixes {numbers take the SPICE scale suffixes} -body {
-    lmap text {11m 0.5u 2.4g 40meg 3 1e-3 -5 10U 2.4G} {
-        format %.6g [::pointbias::spice::value $text]
-    }
-} -result {0.011 5e-07 2.4e+09 4e+07 3 0.001 -5 1e-05 2.4e+09}
-
-test number-garbled {a number with a stray letter is an error} -body {
-    ::pointbias::spice::value 11x
-} -returnCodes error -result {'11x' is not a number in SPICE notation}
-
-test number-two-points {a number with two points is an error} -body {
-    ::pointbias::spice::value 1.2.3
-} -returnCodes error -result {'1.2.3' is not a number in SPICE notation}
-
-test number-empty {an empty value is an error} -body {
-    ::pointbias::spice::value ""
-} -returnCodes error -result {'' is not a number in SPICE notation}
-
 # pointbias card
 test card-figures {card prints the model's terms as name = value} -body {
     lassign [pointbias card --nx 8 --corner typ --temp 27] code output stderr

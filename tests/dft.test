@@ -238,13 +238,18 @@ test one-column {a line with one column names its line} -body {
 } -returnCodes error -match glob -result {*dft_one_column.txt line 3: expected a time and a value, got '1.000000000000e-10'}
 
 # SPICE notation
-test value-scales {SPICE scales read as numbers} -body {
-    lmap text {2.4g 25n 1meg 10m 3 1.5e-3k 4U} {::pointbias::spice::value $text}
-} -result {2400000000.0 2.5e-8 1000000.0 0.01 3.0 1.5 4e-6}
+# worse sideband, both orders
+test worse-lower {the lower sideband is picked when it is worse} -body {
+    ::pointbias::dft::worse -40.0 -46.0
+} -result -40.0
 
-test value-garbled {a unit after the scale is an error} -body {
-    ::pointbias::spice::value 2.4ghz
-} -returnCodes error -result {'2.4ghz' is not a number in SPICE notation}
+test worse-upper {the upper sideband is picked when it is worse} -body {
+    ::pointbias::dft::worse -46.0 -40.0
+} -result -40.0
+
+test worse-garbled {a sideband that is no number is an error} -body {
+    ::pointbias::dft::worse -46.0 nan
+} -returnCodes error -result {sideband 'nan' is not a number}
 
 # command-line entry
 test command-good {the command prints the figures of the committed two-tone} -body {

@@ -71,7 +71,7 @@ test missing-ngspice {a PATH without ngspice is an error} -setup {
 
 test unknown-kit {an unknown kit name is an error} -body {
     ::pointbias::spice::kit_root nokit
-} -returnCodes error -match glob -result {kit 'nokit' not found: *nokit is not a folder}
+} -returnCodes error -match glob -result {unknown kit 'nokit': *nokit is not a folder}
 
 test no-pdk-root {an unset PDK_ROOT is an error} -setup {
     set saved $env(PDK_ROOT)
@@ -85,5 +85,32 @@ test no-pdk-root {an unset PDK_ROOT is an error} -setup {
 test missing-log {a missing log is an error} -body {
     ::pointbias::spice::figures [file join $folder no_such.log]
 } -returnCodes error -match glob -result {*no_such.log: log not found}
+
+# SPICE notation, read by the command line, the deck runner and dft.tcl
+test number-suffixes {numbers take the SPICE scale suffixes} -body {
+    lmap text {11m 0.5u 2.4g 40meg 3 1e-3 -5 10U 2.4G} {
+        format %.6g [::pointbias::spice::value $text]
+    }
+} -result {0.011 5e-07 2.4e+09 4e+07 3 0.001 -5 1e-05 2.4e+09}
+
+test number-garbled {a number with a stray letter is an error} -body {
+    ::pointbias::spice::value 11x
+} -returnCodes error -result {'11x' is not a number in SPICE notation}
+
+test number-two-points {a number with two points is an error} -body {
+    ::pointbias::spice::value 1.2.3
+} -returnCodes error -result {'1.2.3' is not a number in SPICE notation}
+
+test number-empty {an empty value is an error} -body {
+    ::pointbias::spice::value ""
+} -returnCodes error -result {'' is not a number in SPICE notation}
+
+test value-scales {SPICE scales read as numbers} -body {
+    lmap text {2.4g 25n 1meg 10m 3 1.5e-3k 4U} {::pointbias::spice::value $text}
+} -result {2400000000.0 2.5e-8 1000000.0 0.01 3.0 1.5 4e-6}
+
+test value-garbled {a unit after the scale is an error} -body {
+    ::pointbias::spice::value 2.4ghz
+} -returnCodes error -result {'2.4ghz' is not a number in SPICE notation}
 
 cleanupTests

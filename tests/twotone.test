@@ -51,19 +51,6 @@ test table-memoryless {with no memory the table follows table 6.1: 3w1 is a thir
     format %.6f [expr {[dict get $amplitude 3w1] / [dict get $amplitude 2w1-w2]}]
 } -result 0.333333
 
-# worse sideband, both orders
-test worse-lower {the lower sideband is picked when it is worse} -body {
-    ::pointbias::twotone::worse -40.0 -46.0
-} -result -40.0
-
-test worse-upper {the upper sideband is picked when it is worse} -body {
-    ::pointbias::twotone::worse -46.0 -40.0
-} -result -40.0
-
-test worse-garbled {a sideband that is no number is an error} -body {
-    ::pointbias::twotone::worse -46.0 nan
-} -returnCodes error -result {sideband 'nan' is not a number}
-
 # drive search
 # The ideal half's output per tone is 2.2222 A - 76.2 A^3 (rl = 100 ohm,
 # a1 = 1/45 S, (9/4) rl |a3| = 76.2). It peaks at A = 98.6 mV with 146.1 mV,

@@ -1,6 +1,7 @@
 # Kit model cards
 
 package require Tcl 8.6
+package require pointbias::spice 0.1
 package provide pointbias::card 0.1
 
 namespace eval ::pointbias::card {
@@ -167,40 +168,31 @@ proc ::pointbias::card::Peek {} {
     return [lindex $tokens $index]
 }
 
-# comparisons, the loosest binding
-proc ::pointbias::card::Comparison {} {
+# one level of left-grouping binary operators
+proc ::pointbias::card::Binary {operators next} {
     variable index
-    set left [Sum]
-    while {[lindex [Peek] 0] eq "operator" && [lindex [Peek] 1] in {< > <= >= == !=}} {
+    set left [$next]
+    while {[lindex [Peek] 0] eq "operator" && [lindex [Peek] 1] in $operators} {
         set operator [lindex [Peek] 1]
         incr index
-        set left "($left $operator [Sum])"
+        set left "($left $operator [$next])"
     }
     return $left
+}
+
+# comparisons, the loosest binding
+proc ::pointbias::card::Comparison {} {
+    return [Binary {< > <= >= == !=} Sum]
 }
 
 # sums and differences
 proc ::pointbias::card::Sum {} {
-    variable index
-    set left [Product]
-    while {[lindex [Peek] 0] eq "operator" && [lindex [Peek] 1] in {+ -}} {
-        set operator [lindex [Peek] 1]
-        incr index
-        set left "($left $operator [Product])"
-    }
-    return $left
+    return [Binary {+ -} Product]
 }
 
 # products and quotients
 proc ::pointbias::card::Product {} {
-    variable index
-    set left [Unary]
-    while {[lindex [Peek] 0] eq "operator" && [lindex [Peek] 1] in {* /}} {
-        set operator [lindex [Peek] 1]
-        incr index
-        set left "($left $operator [Unary])"
-    }
-    return $left
+    return [Binary {* /} Unary]
 }
 
 # a sign before a power
@@ -308,12 +300,8 @@ proc ::pointbias::card::library {name {kit ihp-sg13g2}} {
     if {![regexp {^[A-Za-z0-9_][A-Za-z0-9_.-]*$} $kit]} {
         Fail "unknown kit '$kit'"
     }
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        Fail "PDK_ROOT is not set; set it to the folder that holds $kit"
-    }
-    set root [file join $::env(PDK_ROOT) $kit]
-    if {![file isdirectory $root]} {
-        Fail "unknown kit '$kit': $root is not a folder"
+    if {[catch {::pointbias::spice::kit_root $kit} root]} {
+        Fail $root
     }
     set path [file join $root libs.tech ngspice models $name]
     if {![file isfile $path]} {
@@ -611,7 +599,22 @@ proc ::pointbias::card::Resolve {scope name} {
     error "unknown name '$name'" {} {POINTBIAS EXPRESSION}
 }
 
-# evaluate one definition once, naming it on failure
+# evaluate one definition, naming it on failure
+proc ::pointbias::card::Evaluate {scope name definition} {
+    set status [catch {Value [dict get $definition text] [list [namespace current]::Resolve $scope]} \
+                    result options]
+    if {$status == 0} {
+        return $result
+    }
+    if {[dict get $options -errorcode] eq {POINTBIAS CARD}} {
+        return -options $options $result
+    }
+    return -code error -errorcode {POINTBIAS CARD} \
+        "parameter $name = '[dict get $definition text]' in [dict get $definition file]\
+         line [dict get $definition line]: $result"
+}
+
+# evaluate a definition of a scope once
 proc ::pointbias::card::Define {scope name} {
     variable definitions
     variable values
@@ -624,16 +627,10 @@ proc ::pointbias::card::Define {scope name} {
     }
 
     lappend pending "$scope $name"
-    set definition [dict get $definitions $scope $name]
-    set status [catch {Value [dict get $definition text] [list [namespace current]::Resolve $scope]} \
-                    result options]
+    set status [catch {Evaluate $scope $name [dict get $definitions $scope $name]} result options]
     set pending [lrange $pending 0 end-1]
     if {$status != 0} {
-        if {[dict get $options -errorcode] eq {POINTBIAS CARD}} {
-            return -options $options $result
-        }
-        Fail "parameter $name = '[dict get $definition text]' in [dict get $definition file]\
-              line [dict get $definition line]: $result"
+        return -options $options $result
     }
     dict set values $scope $name $result
     return $result
@@ -641,19 +638,9 @@ proc ::pointbias::card::Define {scope name} {
 
 # evaluate a dict of definitions in a scope
 proc ::pointbias::card::Evaluated {scope pairs} {
-    variable definitions
     set result [dict create]
     dict for {name definition} $pairs {
-        set status [catch {Value [dict get $definition text] [list [namespace current]::Resolve $scope]} \
-                        value options]
-        if {$status != 0} {
-            if {[dict get $options -errorcode] eq {POINTBIAS CARD}} {
-                return -options $options $value
-            }
-            Fail "parameter $name = '[dict get $definition text]' in [dict get $definition file]\
-                  line [dict get $definition line]: $value"
-        }
-        dict set result $name $value
+        dict set result $name [Evaluate $scope $name $definition]
     }
     return $result
 }
@@ -723,7 +710,7 @@ proc ::pointbias::card::Options {defaults arguments} {
 
 # accept a decimal number
 proc ::pointbias::card::Number {label value} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+    if {![::pointbias::spice::decimal $value]} {
         Fail "$label must be a number, got '$value'"
     }
     return [expr {double($value)}]

@@ -8,7 +8,7 @@ package require pointbias::spice 0.1
 package provide pointbias::dft 0.1
 
 namespace eval ::pointbias::dft {
-    namespace export read_wrdata amplitudes imd3 main
+    namespace export read_wrdata amplitudes worse imd3 main
 
     # A sample may sit this far from its grid time, as a fraction of the
     # step. Raw transient points move by far more than this.
@@ -181,6 +181,16 @@ proc ::pointbias::dft::amplitudes {samples start period frequencies} {
     return $result
 }
 
+# the worse of two sidebands, the greater in dBc
+proc ::pointbias::dft::worse {lower upper} {
+    foreach value [list $lower $upper] {
+        if {![string is double -strict $value] || $value != $value} {
+            error "sideband '$value' is not a number" {} {POINTBIAS DFT}
+        }
+    }
+    return [expr {$lower > $upper ? $lower : $upper}]
+}
+
 proc ::pointbias::dft::lookup {amplitudes frequency} {
     # match a frequency by value, not by spelling
     dict for {key amplitude} $amplitudes {
@@ -215,8 +225,7 @@ proc ::pointbias::dft::imd3 {amplitudes f1 f2} {
     # each product against its own tone
     set lower_dbc [expr {20.0 * log10($lower / $tone1)}]
     set upper_dbc [expr {20.0 * log10($upper / $tone2)}]
-    set worse [expr {$lower_dbc > $upper_dbc ? $lower_dbc : $upper_dbc}]
-    return [dict create imd3_dbc $worse lower_dbc $lower_dbc upper_dbc $upper_dbc \
+    return [dict create imd3_dbc [worse $lower_dbc $upper_dbc] lower_dbc $lower_dbc upper_dbc $upper_dbc \
         tone_v [expr {($tone1 + $tone2) / 2.0}]]
 }
 

@@ -57,7 +57,7 @@ proc ::pointbias::spice::kit_root {{kit ihp-sg13g2}} {
     }
     set root [file join $::env(PDK_ROOT) $kit]
     if {![file isdirectory $root]} {
-        error "kit '$kit' not found: $root is not a folder" {} {POINTBIAS SPICE}
+        error "unknown kit '$kit': $root is not a folder" {} {POINTBIAS SPICE}
     }
     return $root
 }

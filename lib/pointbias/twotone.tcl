@@ -1,6 +1,7 @@
 # Two-tone products of a degenerated half
 
 package require Tcl 8.6
+package require pointbias::dft 0.1
 package require pointbias::gp 0.1
 package require pointbias::taylor 0.1
 package provide pointbias::twotone 0.1
@@ -15,7 +16,7 @@ package provide pointbias::twotone 0.1
 # second-order products that return through the degeneration are part of the
 # third-order result. Cbc and the Early effect are left out.
 namespace eval ::pointbias::twotone {
-    namespace export half kernel compression table worse imd3 drive predict magnitude
+    namespace export half kernel compression table imd3 drive predict magnitude
     variable pi 3.14159265358979323846
 }
 
@@ -200,16 +201,6 @@ proc ::pointbias::twotone::table {half f1 f2 amplitude} {
     return $rows
 }
 
-# the worse of two sidebands, the greater in dBc
-proc ::pointbias::twotone::worse {lower upper} {
-    foreach value [list $lower $upper] {
-        if {![string is double -strict $value] || $value != $value} {
-            error "sideband '$value' is not a number" {} {POINTBIAS TWOTONE}
-        }
-    }
-    return [expr {$lower > $upper ? $lower : $upper}]
-}
-
 # IMD3, output power and gain at one drive
 #
 # IMD3 is 10 log10 |V(2w1 - w2) / V(w1)|^2 for each sideband against its
@@ -230,7 +221,7 @@ proc ::pointbias::twotone::imd3 {half f1 f2 amplitude} {
     set pout [expr {$tone_1 * $tone_1 / (2.0 * $rl)}]
     set available [expr {$amplitude * $amplitude / (8.0 * $rs)}]
     return [dict create \
-        imd3_dbc [worse $lower $upper] \
+        imd3_dbc [::pointbias::dft::worse $lower $upper] \
         lower_dbc $lower upper_dbc $upper \
         tone_v $tone_1 amp_v $amplitude \
         pout_dbm [expr {10.0 * log10($pout / 1e-3)}] \
