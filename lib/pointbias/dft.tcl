@@ -22,35 +22,7 @@ namespace eval ::pointbias::dft {
 }
 
 proc ::pointbias::dft::read_wrdata {path} {
-    # open the file
-    if {![file isfile $path]} {
-        error "$path: wrdata file not found" {} {POINTBIAS DFT}
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    # read one sample a line
-    set samples {}
-    set line_number 0
-    foreach line $lines {
-        incr line_number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        if {[llength $fields] != 2 || ![::pointbias::spice::decimal [lindex $fields 0]]
-                || ![::pointbias::spice::decimal [lindex $fields 1]]} {
-            error "$path line $line_number: expected a time and a value, got '[string trim $line]'" \
-                {} {POINTBIAS DFT}
-        }
-        lappend samples [list [expr {double([lindex $fields 0])}] \
-            [expr {double([lindex $fields 1])}]]
-    }
-    if {[llength $samples] == 0} {
-        error "$path: no samples" {} {POINTBIAS DFT}
-    }
-    return $samples
+    return [::pointbias::spice::wrdata $path "a time and a value"]
 }
 
 proc ::pointbias::dft::window {samples start period} {

@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide pointbias::spice 0.1
 
 namespace eval ::pointbias::spice {
-    namespace export run figures program kit_root value decimal
+    namespace export run figures wrdata program kit_root value decimal
     variable scales {t 12 g 9 meg 6 k 3 m -3 u -6 n -9 p -12 f -15}
 }
 
@@ -88,6 +88,39 @@ proc ::pointbias::spice::figures {log} {
         error "$log: the run printed no 'name = value' line" {} {POINTBIAS SPICE}
     }
     return $result
+}
+
+# two columns of numbers written by wrdata
+proc ::pointbias::spice::wrdata {path what} {
+    # open the file
+    if {![file isfile $path]} {
+        error "$path: wrdata file not found" {} {POINTBIAS SPICE}
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    # read one sample a line
+    set samples {}
+    set line_number 0
+    foreach line $lines {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != 2 || ![::pointbias::spice::decimal [lindex $fields 0]]
+                || ![::pointbias::spice::decimal [lindex $fields 1]]} {
+            error "$path line $line_number: expected $what, got '[string trim $line]'" \
+                {} {POINTBIAS SPICE}
+        }
+        lappend samples [list [expr {double([lindex $fields 0])}] \
+            [expr {double([lindex $fields 1])}]]
+    }
+    if {[llength $samples] == 0} {
+        error "$path: no samples" {} {POINTBIAS SPICE}
+    }
+    return $samples
 }
 
 # write a deck into an empty run folder and simulate it
