@@ -60,6 +60,37 @@ test series-divide {1 / (1 - d) is 1 + d + d^2 + d^3} -body {
     near_series [::pointbias::taylor::divide $one $denominator] {1 1 1 1} 1e-12
 } -result ok
 
+test series-compose {exp of ln(1 + d) is 1 + d} -body {
+    set outer [::pointbias::taylor::exponential [::pointbias::taylor::variable_series 0.0]]
+    set inner [::pointbias::taylor::logarithm [::pointbias::taylor::offset 1.0 \
+        [::pointbias::taylor::variable_series 0.0]]]
+    near_series [::pointbias::taylor::compose $outer $inner] {1 1 0 0} 1e-12
+} -result ok
+
+test series-revert {the inverse of exp(2 + d) is ln(e^2 + d)} -body {
+    set series [::pointbias::taylor::exponential [::pointbias::taylor::variable_series 2.0]]
+    set e2 [expr {exp(2.0)}]
+    near_series [::pointbias::taylor::revert $series 2.0] \
+        [list 2.0 [expr {1.0 / $e2}] [expr {-0.5 / $e2 ** 2}] [expr {1.0 / (3.0 * $e2 ** 3)}]] 1e-12
+} -result ok
+
+# The higher terms of the identity are held to 1e-12 over a step of 26 mV.
+test series-revert-round-trip {a series of its inverse is the identity} -body {
+    set x [::pointbias::taylor::variable_series 3e-4]
+    set series [::pointbias::taylor::add [::pointbias::taylor::scale 0.026 \
+        [::pointbias::taylor::logarithm [::pointbias::taylor::scale 1e16 $x]]] \
+        [::pointbias::taylor::scale 38.0 $x]]
+    set inverse [::pointbias::taylor::revert $series 3e-4]
+    set identity [::pointbias::taylor::compose $series $inverse]
+    list [near [lindex $identity 0] [lindex $series 0] 1e-12] [near [lindex $identity 1] 1.0 1e-12] \
+        [expr {abs([lindex $identity 2] * 0.026) < 1e-12}] \
+        [expr {abs([lindex $identity 3] * 0.026 ** 2) < 1e-12}]
+} -result {1 1 1 1}
+
+test series-revert-flat {a series of zero slope has no inverse} -body {
+    ::pointbias::taylor::revert {1.0 0.0 1.0 0.0} 0.0
+} -returnCodes error -result {series reversion at a zero slope}
+
 test series-bad-power {a power of a negative value is an error} -body {
     ::pointbias::taylor::power [::pointbias::taylor::variable_series -1.0] 0.5
 } -returnCodes error -result {series power of a non-positive value -1.0}

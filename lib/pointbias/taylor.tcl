@@ -9,7 +9,8 @@ package provide pointbias::taylor 0.1
 # typed derivative.
 namespace eval ::pointbias::taylor {
     namespace export variable_series constant add subtract scale offset multiply divide \
-        exponential power logarithm depletion transport collector base charge terms
+        exponential power logarithm compose revert depletion transport collector base charge \
+        terms
 
     # Boltzmann constant over the elementary charge, in V/K
     variable k_over_q 8.617333262e-5
@@ -133,6 +134,41 @@ proc ::pointbias::taylor::logarithm {a} {
         lappend f [expr {$sum / $a0}]
     }
     return $f
+}
+
+# a series of a series
+#
+# The outer series is f(x0 + d). The inner series g(u0 + e) gives the
+# argument, and its value term must be x0, so that only its higher terms
+# move the outer one. Horner steps in powers of g - x0.
+proc ::pointbias::taylor::compose {outer inner} {
+    set step [lreplace $inner 0 0 0.0]
+    set result [constant [lindex $outer end]]
+    for {set k [expr {[llength $outer] - 2}]} {$k >= 0} {incr k -1} {
+        set result [offset [lindex $outer $k] [multiply $result $step]]
+    }
+    return $result
+}
+
+# the inverse of a series
+#
+# Given f(x0 + d), returns x(f0 + e), the series of the argument against
+# the value. Each pass corrects one more term of the inverse by Newton's
+# step on f(x(e)) = f0 + e.
+proc ::pointbias::taylor::revert {series x0} {
+    variable order
+    set slope [lindex $series 1]
+    if {$slope == 0.0} {
+        error "series reversion at a zero slope" {} {POINTBIAS TAYLOR}
+    }
+    set target [variable_series [lindex $series 0]]
+    set inverse [constant $x0]
+    lset inverse 1 [expr {1.0 / $slope}]
+    for {set pass 1} {$pass < $order} {incr pass} {
+        set residual [subtract [compose $series $inverse] $target]
+        set inverse [subtract $inverse [scale [expr {1.0 / $slope}] $residual]]
+    }
+    return $inverse
 }
 
 # normalised depletion charge of a junction
