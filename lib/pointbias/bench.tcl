@@ -3,10 +3,11 @@
 package require Tcl 8.6
 package require pointbias::spice
 package require pointbias::dft
+package require pointbias::null
 package provide pointbias::bench 0.1
 
 namespace eval ::pointbias::bench {
-    namespace export half_twotone
+    namespace export half_twotone null_sweep
 
     variable decks [file join [file dirname [file dirname [file dirname \
         [file normalize [info script]]]]] bench]
@@ -14,6 +15,11 @@ namespace eval ::pointbias::bench {
     variable half_required {nx ic re rs rl amp}
     variable half_defaults {f1 2.40e9 f2 2.44e9 vce 1.0 selft 0 corner typ}
     variable corners {typ bcs wcs}
+
+    # The null sweep runs the base from 0.6 to 0.95 V in 0.5 mV steps, which
+    # holds the null of Nx = 1 to 10 with 0 to 30 ohm.
+    variable null_required {nx re}
+    variable null_defaults {vce 1.0 selft 0 corner typ temp 27 start 0.6 stop 0.95 step 0.5m}
 
     # the kit's npn13G2 scales from 1 to 10 emitters
     variable largest_nx 10
@@ -38,44 +44,71 @@ proc ::pointbias::bench::read_text {path} {
     return $text
 }
 
-proc ::pointbias::bench::half_parameters {params} {
-    variable half_required
-    variable half_defaults
+proc ::pointbias::bench::merge_parameters {params required defaults} {
     variable corners
-    variable largest_nx
 
     # merge with the defaults and refuse unknown names
     if {[catch {dict size $params}]} {
         error "parameters must be a dict, got '$params'" {} {POINTBIAS BENCH}
     }
-    set known [concat $half_required [dict keys $half_defaults]]
+    set known [concat $required [dict keys $defaults]]
     dict for {name text} $params {
         if {$name ni $known} {
             error "unknown parameter '$name', expected one of: $known" {} {POINTBIAS BENCH}
         }
     }
-    foreach name $half_required {
+    foreach name $required {
         if {![dict exists $params $name]} {
             error "parameter '$name' is missing" {} {POINTBIAS BENCH}
         }
     }
-    set params [dict merge $half_defaults $params]
+    set params [dict merge $defaults $params]
 
     # read the numbers in SPICE notation
     set result [dict create]
-    foreach name {nx ic re rs rl amp f1 f2 vce selft} {
-        set text [dict get $params $name]
+    dict for {name text} $params {
+        if {$name eq "corner"} {
+            continue
+        }
         if {[catch {::pointbias::spice::value $text} number]} {
             error "parameter $name: $number" {} {POINTBIAS BENCH}
         }
         dict set result $name $number
     }
 
-    # check each value
-    dict with result {}
+    # check the shared values
+    set corner [dict get $params corner]
+    if {$corner ni $corners} {
+        error "corner must be one of $corners, got '$corner'" {} {POINTBIAS BENCH}
+    }
+    dict set result corner $corner
+    dict set result nx [emitters [dict get $result nx]]
+    dict set result selft [switch_value [dict get $result selft]]
+    return $result
+}
+
+proc ::pointbias::bench::emitters {nx} {
+    variable largest_nx
     if {$nx != round($nx) || $nx < 1 || $nx > $largest_nx} {
         error "nx must be a whole number from 1 to $largest_nx, got $nx" {} {POINTBIAS BENCH}
     }
+    return [expr {int(round($nx))}]
+}
+
+proc ::pointbias::bench::switch_value {selft} {
+    if {$selft ni {0 1 0.0 1.0}} {
+        error "selft must be 0 or 1, got $selft" {} {POINTBIAS BENCH}
+    }
+    return [expr {int($selft)}]
+}
+
+proc ::pointbias::bench::half_parameters {params} {
+    variable half_required
+    variable half_defaults
+    set result [merge_parameters $params $half_required $half_defaults]
+
+    # check each value
+    dict with result {}
     foreach name {ic re rs rl amp f1 f2 vce} {
         if {[dict get $result $name] <= 0} {
             error "$name must be positive, got [dict get $result $name]" {} {POINTBIAS BENCH}
@@ -84,16 +117,6 @@ proc ::pointbias::bench::half_parameters {params} {
     if {$f2 <= $f1 || 2 * $f1 <= $f2} {
         error "need 0 < f2 - f1 < f1, got f1 $f1 Hz and f2 $f2 Hz" {} {POINTBIAS BENCH}
     }
-    if {$selft ni {0 1 0.0 1.0}} {
-        error "selft must be 0 or 1, got $selft" {} {POINTBIAS BENCH}
-    }
-    set corner [dict get $params corner]
-    if {$corner ni $corners} {
-        error "corner must be one of $corners, got '$corner'" {} {POINTBIAS BENCH}
-    }
-    dict set result nx [expr {int(round($nx))}]
-    dict set result selft [expr {int($selft)}]
-    dict set result corner $corner
     return $result
 }
 
@@ -194,4 +217,58 @@ proc ::pointbias::bench::half_twotone {folder params} {
     progress [format "half_twotone: imd3_dbc = %.2f, pout_dbm = %.2f, gain_db = %.2f" \
         [dict get $result imd3_dbc] [dict get $result pout_dbm] [dict get $result gain_db]]
     return $result
+}
+
+proc ::pointbias::bench::null_parameters {params} {
+    variable null_required
+    variable null_defaults
+    set result [merge_parameters $params $null_required $null_defaults]
+
+    # check each value
+    dict with result {}
+    if {$re < 0} {
+        error "re must be zero or positive, got $re" {} {POINTBIAS BENCH}
+    }
+    foreach name {vce step} {
+        if {[dict get $result $name] <= 0} {
+            error "$name must be positive, got [dict get $result $name]" {} {POINTBIAS BENCH}
+        }
+    }
+    if {$stop <= $start} {
+        error "need start < stop, got $start V and $stop V" {} {POINTBIAS BENCH}
+    }
+    return $result
+}
+
+proc ::pointbias::bench::null_sweep {folder params} {
+    variable decks
+
+    # check the parameters
+    set parameters [null_parameters $params]
+    dict with parameters {}
+
+    # write one .param line a value, then the corner section
+    set lines {}
+    foreach name {nx re vce selft temp start stop step} {
+        lappend lines [format ".param %s = %.12g" $name [dict get $parameters $name]]
+    }
+    lappend lines ".lib cornerHBT.lib hbt_$corner"
+
+    # run the deck
+    set deck [read_text [file join $decks null_sweep.cir]]
+    progress "null_sweep: nx $nx, re $re ohm, vce $vce V, selft $selft, $corner, $temp C, in $folder"
+    set status [catch {::pointbias::spice::run $folder $deck \
+        [dict create params.spice [join $lines \n]]} figures]
+    if {$status} {
+        set errors [log_errors $folder]
+        if {[llength $errors] > 0} {
+            append figures "; the log says: [join $errors {; }]"
+        }
+        error "null_sweep: $figures" {} {POINTBIAS BENCH}
+    }
+
+    # find the null
+    set i0 [::pointbias::null::sweep [file join $folder sweep.txt]]
+    progress [format "null_sweep: i0_a = %.6g over %s points" $i0 [dict get $figures points]]
+    return [dict merge $figures [dict create i0_a $i0]]
 }
