@@ -9,6 +9,7 @@ set root [file dirname $here]
 lappend auto_path [file join $root lib]
 package require pointbias::command
 package require pointbias::card
+package require pointbias::null
 
 set command [file join $root bin pointbias]
 
@@ -127,6 +128,37 @@ test predict-unknown-option {an unknown option is a usage error} -body {
 test predict-garbled-value {a garbled value is an error} -body {
     lassign [pointbias predict --nx 8 --ic 11q --re 3 --rs 50 --rl 33 --freq 2.4g --pout -5] code output stderr
     list $code [string match "*'11q' is not a number in SPICE notation*" $stderr]
+} -result {1 1}
+
+# pointbias null
+test null-figures {null prints i0_a and the terms it used} -body {
+    lassign [pointbias null --nx 1 --re 10 --vce 1.0 --corner typ --temp 27] code output
+    set figures [values $output]
+    set card [::pointbias::card::hbt -nx 1 -corner typ -temp 27]
+    set estimate [::pointbias::null::estimate $card 10 1.0]
+    list $code [expr {abs([dict get $figures i0_a] / [dict get $estimate i0_a] - 1) < 1e-5}] \
+        [expr {[llength [lmap name {nf vt_v ikf_a bf re_model_ohm rb_bias_ohm r_series_ohm
+            i0_diode_a rth_k_per_w r_thermal_ohm i0_electrothermal_a} {
+            if {[dict exists $figures $name]} {continue}; set name}]] == 0}]
+} -result {0 1 1}
+
+test null-sweep {null --sweep prints both simulated nulls beside the tool's} -body {
+    set runs [file join $::root build test command null]
+    lassign [pointbias null --nx 1 --re 10 --sweep --folder $runs] code output
+    set figures [values $output]
+    list $code [file isfile [file join $runs selft0 sweep.txt]] [file isfile [file join $runs selft1 sweep.txt]] \
+        [expr {abs([dict get $figures i0_residual]) < 0.15}] \
+        [dict exists $figures i0_sweep_selft1_a] [dict exists $figures i0_electrothermal_residual]
+} -result {0 1 1 1 1 1}
+
+test null-missing-re {null without --re is a usage error} -body {
+    lassign [pointbias null --nx 1] code output stderr
+    list $code [string match "*--re is required*" $stderr]
+} -result {2 1}
+
+test null-negative-re {a negative emitter resistance is an error} -body {
+    lassign [pointbias null --nx 1 --re -5] code output stderr
+    list $code [string match "*emitter resistance must be zero or positive*" $stderr]
 } -result {1 1}
 
 test unknown-verb {an unknown command prints the usage} -body {

@@ -4,6 +4,8 @@ package require Tcl 8.6
 package require pointbias::card 0.1
 package require pointbias::spice 0.1
 package require pointbias::twotone 0.1
+package require pointbias::null 0.1
+package require pointbias::bench 0.1
 package provide pointbias::command 0.1
 
 namespace eval ::pointbias::command {
@@ -14,6 +16,8 @@ namespace eval ::pointbias::command {
   pointbias resistor --type rppd|rsil|rhigh --w W --l L [--corner typ|bcs|wcs] [--temp C]
   pointbias predict --nx N --ic I --re R --rs R --rl R --freq F (--pout DBM,... | --amp V,...)
                     [--corner typ|bcs|wcs] [--temp C] [--vce V] [--spacing F] [--table]
+  pointbias null --nx N --re R [--vce V] [--corner typ|bcs|wcs] [--temp C]
+                 [--sweep] [--folder DIR]
 Values take SPICE notation (11m, 0.5u, 2.4g, 40meg). Lists are comma-separated.}
 }
 
@@ -211,11 +215,48 @@ proc ::pointbias::command::predict {arguments} {
     }
 }
 
+# pointbias null
+proc ::pointbias::command::null {arguments} {
+    set settings [options $arguments {nx re vce corner temp folder} {sweep}]
+    set nx [emitters [required $settings nx]]
+    set re [::pointbias::spice::value [required $settings re]]
+    set vce [::pointbias::spice::value [optional $settings vce 1.0]]
+    set corner [optional $settings corner typ]
+    set temp [::pointbias::spice::value [optional $settings temp 27]]
+    set folder [optional $settings folder [file join build null]]
+
+    # estimate
+    progress "reading npn13G2 Nx = $nx at corner $corner, $temp C"
+    set card [::pointbias::card::hbt -nx $nx -corner $corner -temp $temp]
+    progress "searching the null of d3I/dV3 with $re ohm at VCE = $vce V"
+    set estimate [::pointbias::null::estimate $card $re $vce]
+    dict for {name value} $estimate {
+        if {[string is double -strict $value]} {
+            figure $name $value
+        } else {
+            puts "$name = $value"
+        }
+    }
+
+    # run both bias sweeps on request
+    if {![dict exists $settings sweep]} {
+        return
+    }
+    foreach selft {0 1} tool {i0 i0_electrothermal} {
+        set run [file join $folder selft$selft]
+        set sweep [::pointbias::bench::null_sweep $run [dict create \
+            nx $nx re $re vce $vce selft $selft corner $corner temp $temp]]
+        set simulated [dict get $sweep i0_a]
+        figure i0_sweep_selft${selft}_a $simulated
+        figure ${tool}_residual [expr {[dict get $estimate ${tool}_a] / $simulated - 1.0}]
+    }
+}
+
 # run one command and return the exit status
 proc ::pointbias::command::main {arguments} {
     variable usage
     set arguments [lassign $arguments verb]
-    if {$verb ni {card resistor predict}} {
+    if {$verb ni {card resistor predict null}} {
         puts stderr $usage
         return 2
     }
