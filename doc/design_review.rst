@@ -56,7 +56,7 @@ Review table
      - The I0 null moves with the self-heating switch and with VCE, so VT/(2R) can match the self-heated run only because two errors cancel.
      - moderate
      - The sweep's VCE and method are fixed. The tool adds its high-injection term and is held to the selft = 0 run. The selft = 1 null is printed beside the tool's electrothermal estimate, and a residual beyond 15 % is listed as a miss.
-     - No test yet. The null test will cover it. The null derivation and its sweep are not built yet.
+     - tests/null.test runs bench/null_sweep.cir at VCE = 1.0 V with selft = 0 and selft = 1 for 10 and 24 ohm. It holds the tool's I0 within 15 % of the selft = 0 null and its electrothermal estimate within 15 % of the selft = 1 null, and prints all four beside each other. The README's section on the I0 null gives the figures.
    * - DR8
      - A sensitivity run whose patch missed, or whose patched card was never loaded, looks like a real run, because cornerHBT.lib can load the original card by a relative include.
      - moderate

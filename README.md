@@ -37,6 +37,7 @@ You run the tool from the repository root. Options take values in SPICE notation
 | `bin/pointbias card --nx 8 --corner typ --temp 27` | every evaluated term of the npn13G2 model card, under the model's own names |
 | `bin/pointbias resistor --type rppd --w 10u --l 0.5u --corner typ --temp 27` | r_ohm of rppd, rsil or rhigh from the kit's whole resistor model |
 | `bin/pointbias predict --nx 8 --ic 11m --re 3 --rs 50 --rl 33 --freq 2.4g --pout -5` | the terms used for the half, then imd3_dbc and gain_db |
+| `bin/pointbias null --nx 1 --re 10 --vce 1.0 --corner typ --temp 27` | the terms used, then the null current i0_a and its electrothermal estimate |
 
 The corner is typ, bcs or wcs. In predict, --re is the external degeneration, to which the tool adds the model's RE. --pout is the output power per tone in rl, in dBm, and --amp may stand in its place as the source's EMF in volts per tone. The second tone sits --spacing (default 40meg) above --freq, the device's VCE is --vce (default 1.0 V), and --table adds the two-tone output table. gain_db is the transducer gain of the half from a source of resistance rs into rl, and imd3_dbc is the worse of the two sidebands.
 
@@ -65,6 +66,27 @@ tests/imd3.test runs the half two-tone deck, bench/half_twotone.cir, at the same
 | IMD3 | -54.10 dBc | -54.62 dBc |
 | transducer gain | 18.16 dB | 18.21 dB |
 
+### The I0 null
+
+A junction with a series resistance R has a collector current whose third derivative against the applied voltage changes sign at one current, the null I0. For an ideal diode, V = NF VT ln(I/IS) + I R and the null is NF VT / (2 R). `pointbias null` writes V against the collector current as a series from the kit model, with its high-injection qb, the base current, rbx + rbi/qb and RE, and adds --re in the emitter. It reverts that series to I(V) and reads d3I/dV3 from the inverse, so no derivative is typed by hand. It then searches the current where d3I/dV3 changes sign.
+
+| figure | meaning |
+|---|---|
+| r_series_ohm | the model's series resistance referred to the collector current, (RE + re)(1 + 1/BF) + rb/BF |
+| i0_diode_a | NF VT / (2 r_series_ohm), the closed form with no high injection |
+| i0_a | the null of the model's series, isothermal |
+| r_thermal_ohm | self-heating as a series resistance, (dVBE/dT) rth VCE, which is negative |
+| i0_electrothermal_a | the null with r_thermal_ohm added to the series |
+
+With --sweep the command also runs bench/null_sweep.cir twice, with self-heating off and on, in build/null/ (or --folder). The deck holds the device's VCE at --vce, sweeps the base from 0.6 to 0.95 V in 0.5 mV steps and writes the collector current. pointbias::null takes the null where the third difference of that current changes sign, and it fails when the sign never changes or changes more than once. tests/null.test runs the sweeps at Nx = 1, VCE = 1.0 V, typ and 27 C. Its run on this commit printed these nulls.
+
+| emitter resistance | tool, isothermal | sweep, selft = 0 | tool, electrothermal | sweep, selft = 1 |
+|---|---|---|---|---|
+| 10 ohm | 0.2941 mA | 0.2941 mA | 0.3840 mA | 0.3513 mA |
+| 24 ohm | 0.2214 mA | 0.2214 mA | 0.2691 mA | 0.2524 mA |
+
+The closed form gives 0.3403 mA at 10 ohm, 16 % above the isothermal sweep, because IKF of 2.25 mA adds to the series resistance. The tool's isothermal null is held within 15 % of the selft = 0 sweep and its electrothermal estimate within 15 % of the selft = 1 sweep. The electrothermal estimate is cruder at higher current. A run of `bin/pointbias null --nx 10 --re 0 --sweep` outside the tests gave 6.36 mA against 5.39 mA from the selft = 1 sweep, 18 % high, while the isothermal null agreed with its sweep within 0.02 %.
+
 ### The two-tone deck
 
 bench/half_twotone.cir holds one half with ideal sources and resistors, which is right for a characterisation bench. Its control block finds the base bias for the collector current and the VCE you ask for, then runs one transient, settles for two beat periods and writes the collector voltage over one beat period on a uniform grid. pointbias::dft takes the tone amplitudes from a DFT at the exact tone frequencies over that period. ngspice's fft is not used for figures, because its default window spreads each tone into the neighbouring 40 MHz bins (design review DR4). You can run the measurement on any wrdata file with this command.
@@ -81,9 +103,10 @@ tclsh lib/pointbias/dft.tcl --f1 2.40g --f2 2.44g --start 50n --period 25n FILE
 | gp | maps the VBIC terms, at their temperature, onto the Gummel-Poon terms at a bias point |
 | taylor | gm, the Taylor terms I1, I2 and I3 of the collector current, and the Taylor terms of Cbe |
 | twotone | the two-tone output table and IMD3 against drive for one half |
+| null | d3I/dV3 against current of a device with emitter resistance, its null I0, and the null of a bias sweep |
 | spice | runs ngspice in batch on one thread in a run folder of its own and reads its 'name = value' lines |
 | dft | the DFT of a two-tone at its exact frequencies, and IMD3 from it |
-| bench | runs the half two-tone deck |
+| bench | runs the half two-tone deck and the null sweep |
 | command | the command line of bin/pointbias |
 
 Each kind of figure is held to a second source by the tests.
@@ -96,6 +119,9 @@ Each kind of figure is held to a second source by the tests.
 | VBE at a current, 27 C and 100 C | ngspice op of the kit device | tests/taylor.test |
 | IMD3 | a hand calculation, within 0.01 dB, and the two-tone deck, within 3 dB | tests/imd3.test |
 | DFT amplitudes | synthetic two-tones with products at -40 and -46 dBc in both orders, within 0.1 dB | tests/dft.test |
+| d3I/dV3 of a diode with series resistance | the closed form VT I (VT - 2 I R) / (VT + I R)^5, two currents each side of the null | tests/null.test |
+| I0 of the kit device | the bias sweep of bench/null_sweep.cir, 10 and 24 ohm, within 15 % | tests/null.test |
+| null of a sweep | a synthetic diode sweep against VT / (2 R), within 0.1 % | tests/null.test |
 
 ## Quick start
 
