@@ -93,6 +93,17 @@ proc ::pointbias::command::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
+# print a dict, numbers as figures and names as they are
+proc ::pointbias::command::figures {values} {
+    dict for {name value} $values {
+        if {[string is double -strict $value]} {
+            figure $name $value
+        } else {
+            puts "$name = $value"
+        }
+    }
+}
+
 # pointbias card
 proc ::pointbias::command::card {arguments} {
     set settings [options $arguments {nx corner temp selft} {}]
@@ -104,14 +115,7 @@ proc ::pointbias::command::card {arguments} {
         lappend extra -selft [dict get $settings selft]
     }
     progress "reading npn13G2 Nx = $nx at corner $corner, $temp C"
-    set terms [::pointbias::card::hbt -nx $nx -corner $corner -temp $temp {*}$extra]
-    dict for {name value} $terms {
-        if {[string is double -strict $value]} {
-            figure $name $value
-        } else {
-            puts "$name = $value"
-        }
-    }
+    figures [::pointbias::card::hbt -nx $nx -corner $corner -temp $temp {*}$extra]
 }
 
 # pointbias resistor
@@ -230,13 +234,7 @@ proc ::pointbias::command::null {arguments} {
     set card [::pointbias::card::hbt -nx $nx -corner $corner -temp $temp]
     progress "searching the null of d3I/dV3 with $re ohm at VCE = $vce V"
     set estimate [::pointbias::null::estimate $card $re $vce]
-    dict for {name value} $estimate {
-        if {[string is double -strict $value]} {
-            figure $name $value
-        } else {
-            puts "$name = $value"
-        }
-    }
+    figures $estimate
 
     # run both bias sweeps on request
     if {![dict exists $settings sweep]} {
