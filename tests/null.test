@@ -236,23 +236,22 @@ foreach resistance $resistances {
 }
 
 # print the comparison
+proc column {estimate sweeps selft tool} {
+    if {![dict exists $sweeps $selft i0_a]} {
+        return [list failed -]
+    }
+    set simulated [dict get $sweeps $selft i0_a]
+    return [list [format %.5g $simulated] \
+        [format %+.2f%% [expr {100.0 * ([dict get $estimate $tool] / $simulated - 1.0)}]]]
+}
 puts "null: npn13G2 Nx = 1, VCE = 1.0 V, typ, 27 C, ngspice runs of this test in [file join build test null]"
 puts [format "null: %-8s %-12s %-12s %-9s %-15s %-12s %-9s %s" \
     r_ohm tool_i0_a selft0_i0_a residual electrothermal selft1_i0_a residual runs]
 dict for {resistance entry} $table {
     lassign $entry estimate sweeps
-    set row [list $resistance [dict get $estimate i0_a]]
-    set simulated [expr {[dict exists $sweeps 0 i0_a] ? [dict get $sweeps 0 i0_a] : "failed"}]
-    set thermal [expr {[dict exists $sweeps 1 i0_a] ? [dict get $sweeps 1 i0_a] : "failed"}]
-    set residual_0 [expr {$simulated eq "failed" ? "-" :
-        [format %+.2f%% [expr {100.0 * ([dict get $estimate i0_a] / $simulated - 1.0)}]]}]
-    set residual_1 [expr {$thermal eq "failed" ? "-" :
-        [format %+.2f%% [expr {100.0 * ([dict get $estimate i0_electrothermal_a] / $thermal - 1.0)}]]}]
     puts [format "null: %-8s %-12.5g %-12s %-9s %-15.5g %-12s %-9s %s" \
-        $resistance [dict get $estimate i0_a] \
-        [expr {$simulated eq "failed" ? $simulated : [format %.5g $simulated]}] $residual_0 \
-        [dict get $estimate i0_electrothermal_a] \
-        [expr {$thermal eq "failed" ? $thermal : [format %.5g $thermal]}] $residual_1 \
+        $resistance [dict get $estimate i0_a] {*}[column $estimate $sweeps 0 i0_a] \
+        [dict get $estimate i0_electrothermal_a] {*}[column $estimate $sweeps 1 i0_electrothermal_a] \
         "re${resistance}_selft0, re${resistance}_selft1"]
 }
 

@@ -88,6 +88,11 @@ proc ::pointbias::null::temperature_slope {card current vce} {
     return [expr {($above - $below) / (2.0 * $temperature_step)}]
 }
 
+proc ::pointbias::null::no_sign_change {lowest highest} {
+    error [format "d3I/dV3 does not change sign between %.4g A and %.4g A" $lowest $highest] \
+        {} {POINTBIAS NULL}
+}
+
 # d3I/dV3 of the device at a collector current
 #
 # With thermal set, self-heating enters as the series resistance
@@ -130,8 +135,7 @@ proc ::pointbias::null::search {card vce r thermal} {
         set low_value $value
     }
     if {$high eq {}} {
-        error [format "d3I/dV3 does not change sign between %.4g A and %.4g A" $lowest $highest] \
-            {} {POINTBIAS NULL}
+        no_sign_change $lowest $highest
     }
 
     # bisect in ln(I)
@@ -219,8 +223,7 @@ proc ::pointbias::null::crossing {pairs} {
         }
     }
     if {[llength $nulls] == 0} {
-        error [format "d3I/dV3 does not change sign between %.4g A and %.4g A" \
-            [lindex $pairs 0 0] [lindex $pairs end 0]] {} {POINTBIAS NULL}
+        no_sign_change [lindex $pairs 0 0] [lindex $pairs end 0]
     }
     if {[llength $nulls] > 1} {
         error "d3I/dV3 changes sign [llength $nulls] times, at [join [lmap current $nulls {
