@@ -69,6 +69,40 @@ test missing-ngspice {a PATH without ngspice is an error} -setup {
     set env(PATH) $path
 } -returnCodes error -result {ngspice not found on PATH}
 
+# parallel runs
+test parallel-order {parallel runs come back in the order of the jobs, whichever ends first} -body {
+    progress "running five decks on two workers"
+    set jobs {}
+    foreach k {1 2 3 4 5} {
+        lappend jobs [list [file join $folder parallel_$k] \
+            [deck [list "let k = $k" {echo "k = $&k"}]]]
+    }
+    lmap outcome [::pointbias::spice::run_parallel $jobs 2] {
+        lassign $outcome code figures
+        list $code [dict get $figures k]
+    }
+} -result {{0 1} {0 2} {0 3} {0 4} {0 5}}
+
+test parallel-failure {a failed run is returned as an error and the others go on} -body {
+    set jobs [list \
+        [list [file join $folder parallel_good] [deck {{echo "x = 1"}}]] \
+        [list [file join $folder parallel_bad] [deck {{echo "x = 1"} "quit 3"}]] \
+        [list [file join $folder parallel_silent] [deck {}]]]
+    set patterns {{x 1} {ngspice exited with status 3, see *ngspice.log} {*the run printed no 'name = value' line}}
+    lmap outcome [::pointbias::spice::run_parallel $jobs 3] pattern $patterns {
+        lassign $outcome code result
+        list $code [string match $pattern $result]
+    }
+} -result {{0 1} {1 1} {1 1}}
+
+test parallel-workers {a worker count that is no whole number is an error} -body {
+    ::pointbias::spice::run_parallel {} 0
+} -returnCodes error -result {workers must be a whole number of 1 or more, got '0'}
+
+test cores {the machine has at least one core} -body {
+    expr {[::pointbias::spice::cores] >= 1}
+} -result 1
+
 test unknown-kit {an unknown kit name is an error} -body {
     ::pointbias::spice::kit_root nokit
 } -returnCodes error -match glob -result {unknown kit 'nokit': *nokit is not a folder}

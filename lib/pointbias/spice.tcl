@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide pointbias::spice 0.1
 
 namespace eval ::pointbias::spice {
-    namespace export run figures wrdata program kit_root value decimal
+    namespace export run run_parallel cores version figures wrdata program kit_root value decimal
     variable scales {t 12 g 9 meg 6 k 3 m -3 u -6 n -9 p -12 f -15}
 }
 
@@ -48,6 +48,15 @@ proc ::pointbias::spice::program {name} {
         }
     }
     error "$name not found on PATH" {} {POINTBIAS SPICE}
+}
+
+# version name of the ngspice on PATH, such as ngspice-45
+proc ::pointbias::spice::version {} {
+    set text [exec [program ngspice] -v]
+    if {![regexp {\m(ngspice-[0-9][0-9A-Za-z.+-]*)} $text -> name]} {
+        error "ngspice -v printed no version: [string range $text 0 200]" {} {POINTBIAS SPICE}
+    }
+    return $name
 }
 
 # locate a kit under PDK_ROOT
@@ -123,18 +132,15 @@ proc ::pointbias::spice::wrdata {path what} {
     return $samples
 }
 
-# write a deck into an empty run folder and simulate it
+# write a deck into an empty run folder
 #
 # The folder is emptied first so that no old log is read. Extra files are a
 # dict of name and text, written beside the deck.
-proc ::pointbias::spice::run {folder deck {files {}}} {
-    set ngspice [program ngspice]
+proc ::pointbias::spice::fill {folder deck {files {}}} {
     set init [file join [kit_root] libs.tech ngspice .spiceinit]
     if {![file isfile $init]} {
         error "$init not found" {} {POINTBIAS SPICE}
     }
-
-    # fill the run folder
     file delete -force $folder
     file mkdir $folder
     file copy $init $folder
@@ -144,14 +150,21 @@ proc ::pointbias::spice::run {folder deck {files {}}} {
         puts $channel $text
         close $channel
     }
+}
 
-    # run on one thread; a failing run names its log
+# command line of one batch run on one thread, logging to ngspice.log
+proc ::pointbias::spice::command {folder} {
+    return [list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
+        sh -c {cd "$1" && exec "$2" -b deck.cir > ngspice.log 2>&1} \
+        sh $folder [program ngspice]]
+}
+
+# turn a run's exit into figures or an error
+#
+# ngspice can exit 0 after an error in the control block, so the log is
+# searched for error lines as well.
+proc ::pointbias::spice::outcome {folder status message options} {
     set log [file join $folder ngspice.log]
-    set status [catch {
-        exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
-            sh -c {cd "$1" && exec "$2" -b deck.cir} sh $folder $ngspice \
-            >& $log
-    } message options]
     if {$status != 0} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
@@ -159,8 +172,9 @@ proc ::pointbias::spice::run {folder deck {files {}}} {
         }
         return -options $options $message
     }
-
-    # ngspice can exit 0 after an error in the control block
+    if {![file isfile $log]} {
+        error "$log: log not found" {} {POINTBIAS SPICE}
+    }
     set channel [open $log]
     set text [read $channel]
     close $channel
@@ -170,4 +184,84 @@ proc ::pointbias::spice::run {folder deck {files {}}} {
         }
     }
     return [figures $log]
+}
+
+# write a deck into an empty run folder and simulate it
+proc ::pointbias::spice::run {folder deck {files {}}} {
+    set command [command $folder]
+    fill $folder $deck $files
+    set status [catch {exec {*}$command} message options]
+    return [outcome $folder $status $message $options]
+}
+
+# number of cores of this machine
+proc ::pointbias::spice::cores {} {
+    set text [exec [program nproc]]
+    if {![regexp {^[0-9]+$} $text] || $text < 1} {
+        error "nproc printed '$text', not a number of cores" {} {POINTBIAS SPICE}
+    }
+    return $text
+}
+
+# run decks side by side, at most workers at a time
+#
+# Each job is a list of folder, deck and files as run takes them. Returns
+# one list of catch code and result a job, in the order of the jobs, so a
+# failed run does not stop the others.
+proc ::pointbias::spice::run_parallel {jobs workers} {
+    variable ended
+    if {![regexp {^[0-9]+$} $workers] || $workers < 1} {
+        error "workers must be a whole number of 1 or more, got '$workers'" {} {POINTBIAS SPICE}
+    }
+    set count [llength $jobs]
+    set outcomes [lrepeat $count {}]
+    set running [dict create]
+    set next 0
+    set ended {}
+
+    while {$next < $count || [dict size $running] > 0} {
+        # start jobs while a worker is free
+        while {$next < $count && [dict size $running] < $workers} {
+            lassign [lindex $jobs $next] folder deck files
+            set status [catch {
+                set command [command $folder]
+                fill $folder $deck $files
+                open |$command r
+            } channel options]
+            if {$status} {
+                lset outcomes $next [list $status $channel]
+            } else {
+                fconfigure $channel -blocking 0
+                fileevent $channel readable [list ::pointbias::spice::Ended $channel]
+                dict set running $channel [list $next $folder]
+            }
+            incr next
+        }
+        if {[dict size $running] == 0} {
+            continue
+        }
+
+        # collect every run that has ended
+        vwait ::pointbias::spice::ended
+        foreach channel $ended {
+            lassign [dict get $running $channel] index folder
+            dict unset running $channel
+            fconfigure $channel -blocking 1
+            set status [catch {close $channel} message options]
+            set status [catch {outcome $folder $status $message $options} result]
+            lset outcomes $index [list $status $result]
+        }
+        set ended {}
+    }
+    return $outcomes
+}
+
+# note a run whose pipe has closed
+proc ::pointbias::spice::Ended {channel} {
+    variable ended
+    read $channel
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        lappend ended $channel
+    }
 }
