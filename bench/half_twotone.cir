@@ -106,6 +106,16 @@ echo "vbb_v = $&vbb_op"
 echo "vce_v = $&vce_now"
 echo "op_runs = $&k"
 
+* junction voltages and capacitances of the device at the bias point
+let vbei_now = @q.xq.qnpn13g2[vbe]
+let vbci_now = @q.xq.qnpn13g2[vbc]
+let cbe_now = @q.xq.qnpn13g2[cbe]
+let cbc_now = @q.xq.qnpn13g2[cbc]
+echo "vbei_v = $&vbei_now"
+echo "vbci_v = $&vbci_now"
+echo "cbe_f = $&cbe_now"
+echo "cbc_f = $&cbc_now"
+
 * two tones, one beat period on a uniform grid
 run
 linearize v(c)

@@ -11,7 +11,7 @@ package require pointbias::bench
 
 set folders [file join $root build test bench]
 set typical {nx 8 ic 11m re 3 rs 50 rl 33 vce 1.0 amp 10m f1 2.40g f2 2.44g selft 0 corner typ}
-set figure_names {ic_a vbb_v vce_v imd3_dbc lower_dbc upper_dbc tone_v pout_dbm gain_db}
+set figure_names {ic_a vbb_v vce_v vbei_v vbci_v cbe_f cbc_f imd3_dbc lower_dbc upper_dbc tone_v pout_dbm gain_db}
 
 proc progress {message} {
     puts "bench: $message"
@@ -62,6 +62,24 @@ test half-impossible {a bias of 1 A fails the deck, and no figure comes back} -b
     run_half impossible [dict replace $typical ic 1]
 } -returnCodes error -match glob -result {half_twotone: ngspice exited with status 1, see *ngspice.log; the log says: error: bias search missed ic by more than 0.1 % after 20 op runs*}
 
+# runs side by side
+test half-parallel {two runs side by side give the figures of the same runs one at a time} -body {
+    set serial [run_half typical_again $typical]
+    set runs [list \
+        [list [file join $folders parallel_low] [dict replace $typical amp 5m]] \
+        [list [file join $folders parallel_typical] $typical]]
+    lassign [::pointbias::bench::half_parallel $runs 2] low parallel
+    list [expr {[dict get $low tone_v] < [dict get $parallel tone_v]}] \
+        [expr {$serial eq $parallel}]
+} -result {1 1}
+
+test half-parallel-failure {a failed run among parallel runs is named with its folder} -body {
+    set runs [list \
+        [list [file join $folders parallel_good] $typical] \
+        [list [file join $folders parallel_impossible] [dict replace $typical ic 1]]]
+    ::pointbias::bench::half_parallel $runs 2
+} -returnCodes error -match glob -result {1 of 2 runs failed: */parallel_impossible: half_twotone: ngspice exited with status 1*}
+
 # bias limit, both sides
 test bias-within {a current 0.099 % off its target passes} -body {
     ::pointbias::bench::check_bias 0.01101089 11e-3
@@ -90,6 +108,22 @@ test params-file {the runner writes one .param a value and the corner section} -
 .param f2 = 2440000000
 .param selft = 1
 .lib cornerHBT.lib hbt_wcs}
+
+test params-library {a copy of the corner library is named by its absolute path} -body {
+    set copy [file join $folders library cornerHBT.lib]
+    file mkdir [file dirname $copy]
+    close [open $copy w]
+    lindex [split [::pointbias::bench::half_params_file [::pointbias::bench::half_parameters \
+        [dict replace $typical library $copy]]] \n] end
+} -result ".lib [file join $folders library cornerHBT.lib] hbt_typ"
+
+test params-library-relative {a relative path to a corner library is an error} -body {
+    ::pointbias::bench::half_parameters [dict replace $typical library models/cornerHBT.lib]
+} -returnCodes error -result {library must be cornerHBT.lib or an absolute path without spaces or quotes, got 'models/cornerHBT.lib'}
+
+test params-library-missing {a missing corner library is an error} -body {
+    ::pointbias::bench::half_parameters [dict replace $typical library /no/such/cornerHBT.lib]
+} -returnCodes error -result {/no/such/cornerHBT.lib: corner library not found}
 
 test params-defaults {f1, f2, vce, selft and corner have defaults} -body {
     set parameters [::pointbias::bench::half_parameters {nx 8 ic 11m re 3 rs 50 rl 33 amp 10m}]

@@ -7,14 +7,17 @@ package require pointbias::null
 package provide pointbias::bench 0.1
 
 namespace eval ::pointbias::bench {
-    namespace export half_twotone null_sweep
+    namespace export half_twotone half_parallel null_sweep
 
     variable decks [file join [file dirname [file dirname [file dirname \
         [file normalize [info script]]]]] bench]
 
     variable half_required {nx ic re rs rl amp}
-    variable half_defaults {f1 2.40e9 f2 2.44e9 vce 1.0 selft 0 corner typ}
+    variable half_defaults {f1 2.40e9 f2 2.44e9 vce 1.0 selft 0 corner typ library cornerHBT.lib}
     variable corners {typ bcs wcs}
+
+    # parameters that are names, not numbers
+    variable names {corner library}
 
     # The null sweep runs the base from 0.6 to 0.95 V in 0.5 mV steps, which
     # holds the null of Nx = 1 to 10 with 0 to 30 ohm.
@@ -46,6 +49,7 @@ proc ::pointbias::bench::read_text {path} {
 
 proc ::pointbias::bench::merge_parameters {params required defaults} {
     variable corners
+    variable names
 
     # merge with the defaults and refuse unknown names
     if {[catch {dict size $params}]} {
@@ -67,7 +71,7 @@ proc ::pointbias::bench::merge_parameters {params required defaults} {
     # read the numbers in SPICE notation
     set result [dict create]
     dict for {name text} $params {
-        if {$name eq "corner"} {
+        if {$name in $names} {
             continue
         }
         if {[catch {::pointbias::spice::value $text} number]} {
@@ -82,6 +86,9 @@ proc ::pointbias::bench::merge_parameters {params required defaults} {
         error "corner must be one of $corners, got '$corner'" {} {POINTBIAS BENCH}
     }
     dict set result corner $corner
+    if {[dict exists $params library]} {
+        dict set result library [library [dict get $params library]]
+    }
     dict set result nx [emitters [dict get $result nx]]
     dict set result selft [switch_value [dict get $result selft]]
     return $result
@@ -93,6 +100,22 @@ proc ::pointbias::bench::emitters {nx} {
         error "nx must be a whole number from 1 to $largest_nx, got $nx" {} {POINTBIAS BENCH}
     }
     return [expr {int(round($nx))}]
+}
+
+# The HBT corner library is the kit's cornerHBT.lib, found on the kit's
+# source path, or a copy named by its absolute path.
+proc ::pointbias::bench::library {path} {
+    if {$path eq "cornerHBT.lib"} {
+        return $path
+    }
+    if {[file pathtype $path] ne "absolute" || [regexp {[\s'"]} $path]} {
+        error "library must be cornerHBT.lib or an absolute path without spaces or quotes, got '$path'" \
+            {} {POINTBIAS BENCH}
+    }
+    if {![file isfile $path]} {
+        error "$path: corner library not found" {} {POINTBIAS BENCH}
+    }
+    return $path
 }
 
 proc ::pointbias::bench::switch_value {selft} {
@@ -126,7 +149,7 @@ proc ::pointbias::bench::half_params_file {parameters} {
     foreach name {nx ic re rs rl vce amp f1 f2 selft} {
         lappend lines [format ".param %s = %.12g" $name [dict get $parameters $name]]
     }
-    lappend lines ".lib cornerHBT.lib hbt_[dict get $parameters corner]"
+    lappend lines ".lib [dict get $parameters library] hbt_[dict get $parameters corner]"
     return [join $lines \n]
 }
 
@@ -159,21 +182,16 @@ proc ::pointbias::bench::check_bias {ic_a ic} {
     return $ic_a
 }
 
-proc ::pointbias::bench::half_twotone {folder params} {
+# deck and files of a half two-tone run
+proc ::pointbias::bench::half_job {folder parameters} {
     variable decks
-
-    # check the parameters
-    set parameters [half_parameters $params]
-    dict with parameters {}
-
-    # run the deck
     set deck [read_text [file join $decks half_twotone.cir]]
-    set files [dict create params.spice [half_params_file $parameters]]
-    progress "half_twotone: nx $nx, ic $ic A, re $re ohm, rs $rs ohm, rl $rl ohm, amp $amp V, $corner, in $folder"
-    set begin [clock milliseconds]
-    set status [catch {::pointbias::spice::run $folder $deck $files} figures]
-    progress [format "half_twotone: ngspice took %.2f s" \
-        [expr {([clock milliseconds] - $begin) / 1000.0}]]
+    return [list $folder $deck [dict create params.spice [half_params_file $parameters]]]
+}
+
+# figures of a half two-tone run from its log and waveform
+proc ::pointbias::bench::half_result {folder parameters status figures} {
+    dict with parameters {}
     if {$status} {
         set errors [log_errors $folder]
         if {[llength $errors] > 0} {
@@ -183,9 +201,9 @@ proc ::pointbias::bench::half_twotone {folder params} {
     }
 
     # check the bias
-    foreach name {ic_a vbb_v vce_v} {
+    foreach name {ic_a vbb_v vce_v vbei_v vbci_v cbe_f cbc_f} {
         if {![dict exists $figures $name]} {
-            error "half_twotone: the run printed no $name" {} {POINTBIAS BENCH}
+            error "half_twotone: the run in $folder printed no $name" {} {POINTBIAS BENCH}
         }
     }
     set ic_a [dict get $figures ic_a]
@@ -204,19 +222,68 @@ proc ::pointbias::bench::half_twotone {folder params} {
     set tone_v [dict get $measured tone_v]
     set pout_w [expr {$tone_v ** 2 / (2.0 * $rl)}]
     set available_w [expr {$amp ** 2 / (8.0 * $rs)}]
-    set result [dict create \
-        ic_a $ic_a \
-        vbb_v [dict get $figures vbb_v] \
-        vce_v [dict get $figures vce_v] \
-        imd3_dbc [dict get $measured imd3_dbc] \
-        lower_dbc [dict get $measured lower_dbc] \
-        upper_dbc [dict get $measured upper_dbc] \
-        tone_v $tone_v \
-        pout_dbm [expr {10.0 * log10($pout_w / 1e-3)}] \
-        gain_db [expr {10.0 * log10($pout_w / $available_w)}]]
-    progress [format "half_twotone: imd3_dbc = %.2f, pout_dbm = %.2f, gain_db = %.2f" \
-        [dict get $result imd3_dbc] [dict get $result pout_dbm] [dict get $result gain_db]]
+    set result [dict create ic_a $ic_a]
+    foreach name {vbb_v vce_v vbei_v vbci_v cbe_f cbc_f} {
+        dict set result $name [dict get $figures $name]
+    }
+    foreach name {imd3_dbc lower_dbc upper_dbc} {
+        dict set result $name [dict get $measured $name]
+    }
+    dict set result tone_v $tone_v
+    dict set result pout_dbm [expr {10.0 * log10($pout_w / 1e-3)}]
+    dict set result gain_db [expr {10.0 * log10($pout_w / $available_w)}]
+    progress [format "half_twotone: imd3_dbc = %.2f, pout_dbm = %.2f, gain_db = %.2f in %s" \
+        [dict get $result imd3_dbc] [dict get $result pout_dbm] [dict get $result gain_db] $folder]
     return $result
+}
+
+proc ::pointbias::bench::half_twotone {folder params} {
+    # check the parameters
+    set parameters [half_parameters $params]
+    dict with parameters {}
+
+    # run the deck
+    progress "half_twotone: nx $nx, ic $ic A, re $re ohm, rs $rs ohm, rl $rl ohm, amp $amp V, $corner, in $folder"
+    set begin [clock milliseconds]
+    set status [catch {::pointbias::spice::run {*}[half_job $folder $parameters]} figures]
+    progress [format "half_twotone: ngspice took %.2f s" \
+        [expr {([clock milliseconds] - $begin) / 1000.0}]]
+    return [half_result $folder $parameters $status $figures]
+}
+
+# half two-tone runs side by side
+#
+# runs is a list of folder and parameters. Every run ends before the first
+# error, naming its folder, is raised. Returns one result a run, in order.
+proc ::pointbias::bench::half_parallel {runs workers} {
+    # check every run first
+    set checked {}
+    set jobs {}
+    foreach run $runs {
+        lassign $run folder params
+        set parameters [half_parameters $params]
+        lappend checked $parameters
+        lappend jobs [half_job $folder $parameters]
+    }
+
+    # run them all, then read each
+    progress "half_parallel: [llength $jobs] runs on $workers workers"
+    set outcomes [::pointbias::spice::run_parallel $jobs $workers]
+    set results {}
+    set failures {}
+    foreach run $runs parameters $checked outcome $outcomes {
+        lassign $outcome status figures
+        if {[catch {half_result [lindex $run 0] $parameters $status $figures} result]} {
+            lappend failures "[lindex $run 0]: $result"
+            continue
+        }
+        lappend results $result
+    }
+    if {[llength $failures] > 0} {
+        error "[llength $failures] of [llength $runs] runs failed: [join $failures {; }]" \
+            {} {POINTBIAS BENCH}
+    }
+    return $results
 }
 
 proc ::pointbias::bench::null_parameters {params} {
