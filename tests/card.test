@@ -319,6 +319,10 @@ test missing-section {a missing section is an error} -body {
     ::pointbias::card::parse [case card_sections.lib] hbt_bcs
 } -returnCodes error -match glob -result {*card_sections.lib: no .LIB section 'hbt_bcs'}
 
+test missing-library-copy {a missing copy of the corner library is an error} -body {
+    ::pointbias::card::hbt -library /no/such/cornerHBT.lib
+} -returnCodes error -result {/no/such/cornerHBT.lib: library not found}
+
 test missing-include {a missing .include target is an error} -body {
     ::pointbias::card::parse [case card_missing_include.lib] hbt_typ
 } -returnCodes error -match glob \
@@ -374,7 +378,7 @@ test hbt-selft {selft other than 0 or 1 is an error} -body {
 
 test hbt-unknown-option {an unknown option is an error} -body {
     ::pointbias::card::hbt -emitters 8
-} -returnCodes error -result {unknown option '-emitters'; use -kit, -nx, -corner, -temp, -section, -selft}
+} -returnCodes error -result {unknown option '-emitters'; use -kit, -library, -nx, -corner, -temp, -section, -selft}
 
 test hbt-unknown-kit {an unknown kit is an error} -body {
     ::pointbias::card::hbt -kit nokit

@@ -726,8 +726,10 @@ proc ::pointbias::card::Corner {corner} {
 }
 
 # VBIC terms of npn13G2 at an emitter count, corner and temperature
+#
+# -library names a copy of cornerHBT.lib in place of the kit's.
 proc ::pointbias::card::hbt {args} {
-    set options [Options {-kit ihp-sg13g2 -nx 8 -corner typ -temp 27 -section "" -selft ""} $args]
+    set options [Options {-kit ihp-sg13g2 -library "" -nx 8 -corner typ -temp 27 -section "" -selft ""} $args]
     dict with options {}
 
     # check the options
@@ -752,7 +754,11 @@ proc ::pointbias::card::hbt {args} {
     }
 
     # read and evaluate the card
-    set card [parse [library cornerHBT.lib ${-kit}] $section]
+    set path ${-library}
+    if {$path eq ""} {
+        set path [library cornerHBT.lib ${-kit}]
+    }
+    set card [parse $path $section]
     set result [model $card npn13G2 npn13G2_NX_vbic $overrides $temp]
     foreach {name value} [list nx $nx temp $temp corner $corner section $section] {
         if {[dict exists $result $name]} {
