@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CELLS := driver_core
 
-.PHONY: all netlist layout check-ring check-imd3 test signoff clean
+.PHONY: all netlist layout check-ring check-imd3 sensitivity test signoff clean
 
 # keep the device GDS between runs
 .SECONDARY:
@@ -50,6 +50,10 @@ check-ring: build/gds/driver_core.gds
 # hold the tool's IMD3 to the hand calculation and to the two-tone deck
 check-imd3:
 	tclsh tests/all.tcl -file imd3.test
+
+# move each junction term and write doc/sensitivity.md
+sensitivity:
+	bin/pointbias sensitivity
 
 test:
 	tclsh tests/all.tcl

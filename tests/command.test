@@ -161,6 +161,16 @@ test null-negative-re {a negative emitter resistance is an error} -body {
     list $code [string match "*emitter resistance must be zero or positive*" $stderr]
 } -result {1 1}
 
+test sensitivity-jobs {sensitivity with --jobs 0 is a usage error} -body {
+    lassign [pointbias sensitivity --jobs 0] code output stderr
+    list $code [string match "*--jobs takes a whole number of 1 or more, got '0'*" $stderr]
+} -result {2 1}
+
+test sensitivity-unknown-option {sensitivity with an unknown option is a usage error} -body {
+    lassign [pointbias sensitivity --terms cje] code output stderr
+    list $code [string match "*unknown option --terms*" $stderr]
+} -result {2 1}
+
 test unknown-verb {an unknown command prints the usage} -body {
     lassign [pointbias size --nx 8] code output stderr
     list $code [string match "usage:*" $stderr]

@@ -6,6 +6,7 @@ package require pointbias::spice 0.1
 package require pointbias::twotone 0.1
 package require pointbias::null 0.1
 package require pointbias::bench 0.1
+package require pointbias::sensitivity 0.1
 package provide pointbias::command 0.1
 
 namespace eval ::pointbias::command {
@@ -18,6 +19,7 @@ namespace eval ::pointbias::command {
                     [--corner typ|bcs|wcs] [--temp C] [--vce V] [--spacing F] [--table]
   pointbias null --nx N --re R [--vce V] [--corner typ|bcs|wcs] [--temp C]
                  [--sweep] [--folder DIR]
+  pointbias sensitivity [--folder DIR] [--output FILE] [--jobs N]
 Values take SPICE notation (11m, 0.5u, 2.4g, 40meg). Lists are comma-separated.}
 }
 
@@ -250,11 +252,47 @@ proc ::pointbias::command::null {arguments} {
     }
 }
 
+# pointbias sensitivity
+proc ::pointbias::command::sensitivity {arguments} {
+    set settings [options $arguments {folder output jobs} {}]
+    set folder [optional $settings folder [file join build sensitivity]]
+    set output [optional $settings output [file join doc sensitivity.md]]
+    set jobs [optional $settings jobs ""]
+    if {$jobs ne "" && (![regexp {^[0-9]+$} $jobs] || $jobs < 1)} {
+        error "--jobs takes a whole number of 1 or more, got '$jobs'" {} {POINTBIAS USAGE}
+    }
+
+    # The page names the command without --output and --jobs, which do not
+    # change it, so that a run to another file can be compared with it.
+    set command "bin/pointbias sensitivity"
+    if {[dict exists $settings folder]} {
+        append command " --folder $folder"
+    }
+
+    # run and write the page
+    set result [::pointbias::sensitivity::sweep $folder $jobs]
+    set text [::pointbias::sensitivity::report $result $command]
+    file mkdir [file dirname $output]
+    set channel [open $output w]
+    puts -nonewline $channel $text
+    close $channel
+    progress "wrote $output"
+
+    # print the most sensitive terms
+    foreach label [dict keys [dict get $result levels]] {
+        foreach figure {imd3 gain} {
+            set pick [::pointbias::sensitivity::most_sensitive [dict get $result rows] ${figure}_db_$label]
+            puts "most_sensitive_${figure}_$label = [dict get $pick name]"
+            figure ${figure}_change_${label}_db [dict get $pick ${figure}_db_$label]
+        }
+    }
+}
+
 # run one command and return the exit status
 proc ::pointbias::command::main {arguments} {
     variable usage
     set arguments [lassign $arguments verb]
-    if {$verb ni {card resistor predict null}} {
+    if {$verb ni {card resistor predict null sensitivity}} {
         puts stderr $usage
         return 2
     }
