@@ -8,7 +8,7 @@ What is built
 
 Only the core cell driver_core is built now. It holds both cascode halves, the rppd degeneration of four 16.5 um by 0.5 um segments in parallel in each half, the rppd load of 16.5 um by 6.1 um, two dummy npn13G2 and a substrate ring. It has an xschem schematic, and ``make layout`` builds its layout from the layout scripts and the width table. In ``signoff run signoff/driver.toml``, drc, lvs and pex pass for driver_core.
 
-The Tcl package reads the kit's model cards, maps the VBIC terms onto the Gummel-Poon terms, and predicts gain and IMD3 of one half against drive. The half two-tone deck, bench/half_twotone.cir, and its DFT measurement serve the tool's tests. No bench of the driver exists yet, and the bias replica and the input match are not drawn. A row that depends on any of these parts has no test yet.
+The Tcl package reads the kit's model cards, maps the VBIC terms onto the Gummel-Poon terms, and predicts gain and IMD3 of one half against drive. It finds the I0 null and runs the sensitivity sweep of the junction terms. The half two-tone deck, bench/half_twotone.cir, and its DFT measurement serve the tool's tests. No bench of the driver exists yet, and the bias replica and the input match are not drawn. A row that depends on any of these parts has no test yet.
 
 Review table
 ------------
@@ -61,7 +61,7 @@ Review table
      - A sensitivity run whose patch missed, or whose patched card was never loaded, looks like a real run, because cornerHBT.lib can load the original card by a relative include.
      - moderate
      - Each run reads back the moved term at the bias point and fails unless it moved with the expected sign and size.
-     - No test yet. The sensitivity test will cover it. The sensitivity sweep is not built yet.
+     - tests/sensitivity.test. Every run of the sweep reads back Cbe or Cbc at the bias point and fails unless the change lies within 10 % of the depletion change that the factor asks for. The test plants a patch that is never written into the card, and benches that load the kit's card in place of the copy, each in a copy of the tool, and requires both to fail the read-back. Each run's copy of cornerHBT.lib names every included file by its absolute path.
    * - SR1
      - The stability row cannot see the common mode, where the pair with no tail has its full gain, because the ac bench has only differential ports and VB and VCAS are virtual grounds. Nor can it see the closed loop of the replica, its cascode and the emitter follower, whose poles may leave little phase margin.
      - serious

@@ -38,6 +38,7 @@ You run the tool from the repository root. Options take values in SPICE notation
 | `bin/pointbias resistor --type rppd --w 10u --l 0.5u --corner typ --temp 27` | r_ohm of rppd, rsil or rhigh from the kit's whole resistor model |
 | `bin/pointbias predict --nx 8 --ic 11m --re 3 --rs 50 --rl 33 --freq 2.4g --pout -5` | the terms used for the half, then imd3_dbc and gain_db |
 | `bin/pointbias null --nx 1 --re 10 --vce 1.0 --corner typ --temp 27` | the terms used, then the null current i0_a and its electrothermal estimate |
+| `bin/pointbias sensitivity` | writes doc/sensitivity.md, then the term and step that move IMD3 and gain most at each level |
 
 The corner is typ, bcs or wcs. In predict, --re is the external degeneration, to which the tool adds the model's RE. --pout is the output power per tone in rl, in dBm, and --amp may stand in its place as the source's EMF in volts per tone. The second tone sits --spacing (default 40meg) above --freq, the device's VCE is --vce (default 1.0 V), and --table adds the two-tone output table. gain_db is the transducer gain of the half from a source of resistance rs into rl, and imd3_dbc is the worse of the two sidebands.
 
@@ -87,6 +88,26 @@ With --sweep the command also runs bench/null_sweep.cir twice, with self-heating
 
 The closed form gives 0.3403 mA at 10 ohm, 16 % above the isothermal sweep, because IKF of 2.25 mA adds to the series resistance. The tool's isothermal null is held within 15 % of the selft = 0 sweep and its electrothermal estimate within 15 % of the selft = 1 sweep. The electrothermal estimate is cruder at higher current. A run of `bin/pointbias null --nx 10 --re 0 --sweep` outside the tests gave 6.36 mA against 5.39 mA from the selft = 1 sweep, 18 % high, while the isothermal null agreed with its sweep within 0.02 %.
 
+### The sensitivity sweep
+
+`bin/pointbias sensitivity` moves each junction term of npn13G2 by +10 % and by -10 % and simulates one degenerated half with each card, as Linearity of Power AlGaAs/GaAs HBTs, chapter 5, does on a Gummel-Poon model. The terms are CJE, PE and ME of Cbe and CJC, PC and MC of Cbc. The command writes doc/sensitivity.md, a generated page with one row a term and step. Each row gives the change of IMD3 and gain beside the change that the tool predicts from the same card. You can also run it as `make sensitivity`.
+
+Each run has a folder of its own in build/sensitivity/ (or --folder). Its models/ folder holds a patched copy of sg13g2_hbt_mod.lib, in which the term's line of .subckt npn13G2 reads `'(value)*1.1'` or `'(value)*0.9'`. Beside it is a copy of cornerHBT.lib whose .include lines name their files by absolute paths, because the kit's relative .include could load the original card. The kit's card is never edited. The half runs in bench/half_twotone.cir at the driver's plan point, at two levels of available source power per tone. The deck finds the base bias again for each card, so every run has the same collector current. The nominal run and the 12 moved runs make 26 ngspice runs, which go side by side on --jobs workers (by default, the number of cores), one thread each.
+
+| plan point | value |
+|---|---|
+| emitters (Nx) | 8 |
+| collector current | 11 mA |
+| VCE | 1.0 V |
+| degeneration | 3 ohm |
+| source and load resistance | 50 ohm and 33 ohm |
+| available power per tone | -32 dBm and -22 dBm |
+| corner | typ, 27 C, self-heating off |
+
+Every run reads back the capacitance that its term shapes at the bias point, Cbe for CJE, PE and ME and Cbc for CJC, PC and MC. Its change from the nominal run must have the expected sign and lie within 10 % of the change in depletion capacitance that the factor asks for, or the sweep fails (design review DR8). A patch that missed its line and a patched card that was never loaded both leave the capacitance where it was. tests/sensitivity.test plants each of these in a copy of the tool and requires the read-back to fail.
+
+The page that tests/sensitivity.test regenerated on this commit shows small moves. No junction term moves IMD3 by more than 0.04 dB or gain by more than 0.002 dB, so the junction capacitances add little to IMD3 at this bias. Most of the 87 fF of Cbe at 11 mA is diffusion charge, which no junction term moves, and CJE +10 % raises Cbe by 2.18 fF, 2.5 %. PC and MC move IMD3 most at -22 dBm, and a more nonlinear Cbc (MC up or PC down) raises IMD3, as Linearity of Power AlGaAs/GaAs HBTs, section 5.2, found for MJC and VJC. The tool leaves Cbc out, so it predicts no change for CJC, PC and MC. For CJE, PE and ME its changes have the simulated sign and are as small. A probe outside the tests, with steps of 0.1 % in place of 10 %, moved IMD3 at -22 dBm by less than 0.001 dB for PC and MC. The scatter of the transient is thus under 0.001 dB there, well below the changes that PC and MC make at 10 %.
+
 ### The two-tone deck
 
 bench/half_twotone.cir holds one half with ideal sources and resistors, which is right for a characterisation bench. Its control block finds the base bias for the collector current and the VCE you ask for, then runs one transient, settles for two beat periods and writes the collector voltage over one beat period on a uniform grid. pointbias::dft takes the tone amplitudes from a DFT at the exact tone frequencies over that period. ngspice's fft is not used for figures, because its default window spreads each tone into the neighbouring 40 MHz bins (design review DR4). You can run the measurement on any wrdata file with this command.
@@ -104,9 +125,10 @@ tclsh lib/pointbias/dft.tcl --f1 2.40g --f2 2.44g --start 50n --period 25n FILE
 | taylor | gm, the Taylor terms I1, I2 and I3 of the collector current, and the Taylor terms of Cbe |
 | twotone | the two-tone output table and IMD3 against drive for one half |
 | null | d3I/dV3 against current of a device with emitter resistance, its null I0, and the null of a bias sweep |
-| spice | runs ngspice in batch on one thread in a run folder of its own and reads its 'name = value' lines |
+| spice | runs ngspice in batch on one thread in a run folder of its own, or several side by side, and reads their 'name = value' lines |
 | dft | the DFT of a two-tone at its exact frequencies, and IMD3 from it |
-| bench | runs the half two-tone deck and the null sweep |
+| bench | runs the half two-tone deck, alone or side by side, and the null sweep |
+| sensitivity | patches a copy of the model card, runs the sweep, reads each moved term back and writes the sensitivity page |
 | command | the command line of bin/pointbias |
 
 Each kind of figure is held to a second source by the tests.
@@ -122,6 +144,9 @@ Each kind of figure is held to a second source by the tests.
 | d3I/dV3 of a diode with series resistance | the closed form VT I (VT - 2 I R) / (VT + I R)^5, two currents each side of the null | tests/null.test |
 | I0 of the kit device | the bias sweep of bench/null_sweep.cir, 10 and 24 ohm, within 15 % | tests/null.test |
 | null of a sweep | a synthetic diode sweep against VT / (2 R), within 0.1 % | tests/null.test |
+| Cbe change of CJE +10 % | a hand calculation of the depletion capacitance, within 1 % | tests/sensitivity.test |
+| IMD3 and gain changes | CJE +10 % set by the kit's own vbic_cje in a copy of the typical section, within 2 % | tests/sensitivity.test |
+| the tool's changes | the prediction with PE scaled in the card's terms, within 1e-9 dB | tests/sensitivity.test |
 
 ## Quick start
 
@@ -167,7 +192,7 @@ A run takes minutes, so start it in the background. Only a last line of SIGNOFF 
 | bench/ | the ngspice decks of the tool |
 | bin/pointbias | the command |
 | design/ | the xschem schematics and symbols, and design/xschemrc |
-| doc/ | the project's design review table |
+| doc/ | the project's design review table and the generated sensitivity page |
 | layout/ | the KLayout device script, the Magic assembly scripts and the width table |
 | lib/pointbias/ | the Tcl package |
 | signoff/ | driver.toml, the locked limits driver.limits.toml, and pending |
@@ -208,3 +233,5 @@ signoff plants each fault of the specification in a copy of the project and requ
 | 3/4 swapped with 9/4 | tests/faults/coefficient_swap.patch | `make check-imd3`, both its tests |
 
 `make check-imd3` runs tests/imd3.test, the IMD3 checks against the hand calculation and the two-tone deck. tests/faults.test also plants both tool patches in a copy of the tool and requires both checks to fail. The other faults of the specification stand on signoff/pending until the parts they test are built.
+
+tests/sensitivity.test plants two more patches of its own, tests/faults/sensitivity_patch_missed.patch and tests/faults/sensitivity_card_unloaded.patch, in copies of the tool. Each must fail the read-back of the sensitivity sweep.
