@@ -79,6 +79,10 @@ test patch-unknown-term {a term that the card does not hold is an error} -body {
     ::pointbias::sensitivity::patch [read_file $kit_card] cjx 1.1 kit
 } -returnCodes error -result {kit: .subckt npn13G2 holds no term 'cjx'}
 
+test patch-term-pattern {a term that is no name is an error, not a pattern} -body {
+    ::pointbias::sensitivity::patch [read_file $kit_card] c.e 1.1 kit
+} -returnCodes error -result {term must be a name, got 'c.e'}
+
 test patch-two-lines {a term set on two lines is an error} -body {
     ::pointbias::sensitivity::patch [read_file [case sensitivity_card.lib]] me 1.1 card
 } -returnCodes error -result {card: .subckt npn13G2 sets me on 2 lines}

@@ -25,7 +25,7 @@ namespace eval ::pointbias::sensitivity {
     variable steps {up 1.1 down 0.9}
 
     # the driver's plan point for one half
-    variable plan {nx 8 ic 11m re 3 rs 50 rl 33 vce 1.0 selft 0 corner typ}
+    variable plan {nx 8 ic 11m re 3 rs 50 rl 33 vce 1.0 f1 2.40g f2 2.44g selft 0 corner typ}
 
     # two levels of available source power per tone in dBm, the high one
     # giving about -4 dBm per tone at the collector
@@ -67,6 +67,9 @@ proc ::pointbias::sensitivity::write_text {path text} {
 # A card without that subcircuit, or a term that it does not set on a line
 # of its own, is an error.
 proc ::pointbias::sensitivity::patch {text term factor {source card}} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $term]} {
+        error "term must be a name, got '$term'" {} {POINTBIAS SENSITIVITY}
+    }
     if {![string is double -strict $factor] || $factor <= 0} {
         error "factor must be a positive number, got '$factor'" {} {POINTBIAS SENSITIVITY}
     }
@@ -273,10 +276,11 @@ proc ::pointbias::sensitivity::amplitude {power_dbm rs} {
 # tool's IMD3 and gain at each level from a card
 proc ::pointbias::sensitivity::predicted {card amplitudes} {
     variable plan
-    set settings [dict create \
-        ic [::pointbias::spice::value [dict get $plan ic]] \
-        re [dict get $plan re] rs [dict get $plan rs] rl [dict get $plan rl] \
-        vce [dict get $plan vce] freq 2.40e9 spacing 40e6 amp $amplitudes]
+    foreach name {ic re rs rl vce f1 f2} {
+        set $name [::pointbias::spice::value [dict get $plan $name]]
+    }
+    set settings [dict create ic $ic re $re rs $rs rl $rl vce $vce \
+        freq $f1 spacing [expr {$f2 - $f1}] amp $amplitudes]
     set results [dict get [::pointbias::twotone::predict $card $settings] results]
     return [lmap result $results {
         list [dict get $result imd3_dbc] [dict get $result gain_db]
@@ -426,8 +430,11 @@ The deck finds the base bias again for each card, so every run has the same coll
     lappend lines [row [list "degeneration" "[dict get $plan re] ohm"]]
     lappend lines [row [list "source resistance" "[dict get $plan rs] ohm"]]
     lappend lines [row [list "load resistance" "[dict get $plan rl] ohm"]]
-    lappend lines [row [list "tones" "2.40 and 2.44 GHz"]]
-    lappend lines [row [list "corner" "[dict get $plan corner], 27 C, self-heating off"]]
+    lappend lines [row [list "tones" [format "%.2f and %.2f GHz" \
+        [expr {[::pointbias::spice::value [dict get $plan f1]] / 1e9}] \
+        [expr {[::pointbias::spice::value [dict get $plan f2]] / 1e9}]]]]
+    lappend lines [row [list "corner" "[dict get $plan corner], 27 C, self-heating\
+[dict get {0 off 1 on} [dict get $plan selft]]"]]
     lappend lines [row [list "internal B-E voltage" [format "%.4f V" [dict get $bias vbei_v]]]]
     lappend lines [row [list "Cbe" [format "%.2f fF" [expr {[dict get $bias cbe_f] * 1e15}]]]]
     lappend lines [row [list "Cbc" [format "%.3f fF" [expr {[dict get $bias cbc_f] * 1e15}]]]]
