@@ -323,9 +323,11 @@ proc ::pointbias::sensitivity::sweep {folder {workers ""} {terms ""}} {
 
     # write each run's card and library
     set benches {}
+    set libraries [dict create]
     foreach run $runs {
         lassign $run name term step factor
         set library [prepare [file join $folder $name models] $term $factor]
+        dict set libraries $name $library
         foreach label [dict keys $levels] amp $amplitudes {
             set params [dict merge $plan [dict create amp $amp library $library]]
             lappend benches [list [file join $folder $name $label] $params]
@@ -340,8 +342,7 @@ proc ::pointbias::sensitivity::sweep {folder {workers ""} {terms ""}} {
     set figures [dict create]
     foreach run $runs {
         lassign $run name
-        set library [file join [file normalize $folder] $name models cornerHBT.lib]
-        set card [::pointbias::card::hbt -library $library -nx [dict get $plan nx] \
+        set card [::pointbias::card::hbt -library [dict get $libraries $name] -nx [dict get $plan nx] \
             -corner [dict get $plan corner] -selft [dict get $plan selft]]
         set simulated [lrange $results 0 [expr {[dict size $levels] - 1}]]
         set results [lrange $results [dict size $levels] end]
