@@ -273,18 +273,14 @@ proc ::pointbias::command::sensitivity {arguments} {
     set result [::pointbias::sensitivity::sweep $folder $jobs]
     set text [::pointbias::sensitivity::report $result $command]
     file mkdir [file dirname $output]
-    set channel [open $output w]
-    puts -nonewline $channel $text
-    close $channel
+    ::pointbias::sensitivity::write_text $output $text
     progress "wrote $output"
 
     # print the most sensitive terms
-    foreach label [dict keys [dict get $result levels]] {
-        foreach figure {imd3 gain} {
-            set pick [::pointbias::sensitivity::most_sensitive [dict get $result rows] ${figure}_db_$label]
-            puts "most_sensitive_${figure}_$label = [dict get $pick name]"
-            figure ${figure}_change_${label}_db [dict get $pick ${figure}_db_$label]
-        }
+    foreach item [::pointbias::sensitivity::picks $result] {
+        lassign $item label figure pick
+        puts "most_sensitive_${figure}_$label = [dict get $pick name]"
+        figure ${figure}_change_${label}_db [dict get $pick ${figure}_db_$label]
     }
 }
 

@@ -15,8 +15,8 @@ package provide pointbias::sensitivity 0.1
 # does on a Gummel-Poon model. The half deck finds the base bias again for
 # each card, so the collector current stays the same.
 namespace eval ::pointbias::sensitivity {
-    namespace export patch corner_library prepare capacitance expected readback \
-        most_sensitive sweep report
+    namespace export patch corner_library prepare shape capacitance expected readback \
+        most_sensitive picks sweep report write_text
 
     # each junction term and the capacitance it shapes
     variable shapes {cje cbe pe cbe me cbe cjc cbc pc cbc mc cbc}
@@ -200,6 +200,16 @@ proc ::pointbias::sensitivity::capacitance {terms which voltage} {
     error "unknown capacitance '$which', expected cbe or cbc" {} {POINTBIAS SENSITIVITY}
 }
 
+# capacitance that a term shapes, cbe or cbc
+proc ::pointbias::sensitivity::shape {term} {
+    variable shapes
+    if {![dict exists $shapes $term]} {
+        error "no read-back for term '$term', expected one of: [dict keys $shapes]" \
+            {} {POINTBIAS SENSITIVITY}
+    }
+    return [dict get $shapes $term]
+}
+
 # expected change of the capacitance that a term shapes
 #
 # The card is the nominal one. The term is scaled in it by the factor that
@@ -207,12 +217,7 @@ proc ::pointbias::sensitivity::capacitance {terms which voltage} {
 # voltage (vbei_v, vbci_v), so a patch that missed its line still expects
 # the change that the factor asks for.
 proc ::pointbias::sensitivity::expected {card term factor nominal moved} {
-    variable shapes
-    if {![dict exists $shapes $term]} {
-        error "no read-back for term '$term', expected one of: [dict keys $shapes]" \
-            {} {POINTBIAS SENSITIVITY}
-    }
-    set which [dict get $shapes $term]
+    set which [shape $term]
     set voltage [dict get {cbe vbei_v cbc vbci_v} $which]
 
     # map both cards to the run temperature
@@ -268,6 +273,20 @@ proc ::pointbias::sensitivity::most_sensitive {rows figure} {
     return $best
 }
 
+# the most sensitive row of IMD3 and of gain at each level
+#
+# Returns a list of level label, figure (imd3 or gain) and row.
+proc ::pointbias::sensitivity::picks {result} {
+    set picks {}
+    foreach label [dict keys [dict get $result levels]] {
+        foreach figure {imd3 gain} {
+            lappend picks [list $label $figure \
+                [most_sensitive [dict get $result rows] ${figure}_db_$label]]
+        }
+    }
+    return $picks
+}
+
 # source amplitude in volts for an available power per tone
 proc ::pointbias::sensitivity::amplitude {power_dbm rs} {
     return [expr {sqrt(8.0 * $rs * 1e-3 * pow(10.0, $power_dbm / 10.0))}]
@@ -289,14 +308,10 @@ proc ::pointbias::sensitivity::predicted {card amplitudes} {
 
 # the runs: nominal first, then each term up and down
 proc ::pointbias::sensitivity::runs {terms} {
-    variable shapes
     variable steps
     set runs [list [list nominal "" "" 1.0]]
     foreach term $terms {
-        if {![dict exists $shapes $term]} {
-            error "no read-back for term '$term', expected one of: [dict keys $shapes]" \
-                {} {POINTBIAS SENSITIVITY}
-        }
+        shape $term
         dict for {step factor} $steps {
             lappend runs [list ${term}_$step $term $step $factor]
         }
@@ -358,7 +373,7 @@ proc ::pointbias::sensitivity::sweep {folder {workers ""} {terms ""}} {
         lassign $run name term step factor
         set moved [dict get $figures $name]
         set moved_bias [lindex [dict get $moved simulated] 0]
-        set which [dict get $shapes $term]
+        set which [shape $term]
         set measured [expr {[dict get $moved_bias ${which}_f] - [dict get $nominal_bias ${which}_f]}]
         set change [expected [dict get $nominal card] $term $factor $nominal_bias $moved_bias]
         set ratio [readback "$which of run $name" $measured $change]
@@ -405,8 +420,11 @@ proc ::pointbias::sensitivity::row {cells} {
 #
 # command is the command line that made the sweep, written into the page.
 proc ::pointbias::sensitivity::report {result command} {
+    variable steps
     dict with result {}
-    set step_names {up "+10 %" down "-10 %"}
+    set step_names [dict map {step factor} $steps {
+        format "%+.0f %%" [expr {($factor - 1.0) * 100.0}]
+    }]
     set capacitance_names {cbe Cbe cbc Cbc}
     set simulated [dict get $nominal simulated]
     set predicted [dict get $nominal predicted]
@@ -498,13 +516,11 @@ available power per tone. A negative IMD3 change is an improvement." ""
     lappend lines ""
 
     # most sensitive term at each level
-    dict for {label level} $levels {
-        foreach figure {imd3 gain} name {IMD3 gain} {
-            set pick [most_sensitive $rows ${figure}_db_$label]
-            lappend lines "At $level dBm, $name moves most for\
-[string toupper [dict get $pick term]] [dict get $step_names [dict get $pick step]]\
+    foreach item [picks $result] {
+        lassign $item label figure pick
+        lappend lines "At [dict get $levels $label] dBm, [dict get {imd3 IMD3 gain gain} $figure]\
+moves most for [string toupper [dict get $pick term]] [dict get $step_names [dict get $pick step]]\
 ([change [dict get $pick ${figure}_db_$label]] dB)."
-        }
     }
     return "[join $lines \n]\n"
 }
