@@ -7,16 +7,18 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CELLS := driver_core
 
-.PHONY: all netlist layout check-ring check-imd3 sensitivity test signoff clean
+.PHONY: all netlist layout extract check-ring check-imd3 sensitivity test signoff clean
 
 # keep the device GDS between runs
 .SECONDARY:
 
-all: netlist layout
+all: netlist layout extract
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 
 layout: $(CELLS:%=build/gds/%.gds)
+
+extract: $(CELLS:%=build/extracted/%.spice)
 
 # netlist a schematic in batch
 # Make replaces only the first % of a prerequisite, so the stem is expanded a
@@ -43,6 +45,13 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl layout/widths.csv lib/pointbias/
 	    ../../layout/$*.tcl < /dev/null
 	test -s $@
 
+# extract the layout with wire resistance for the characterisation tests
+# signoff writes the netlist that its own benches simulate, flat and with the
+# schematic's port order.
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/driver.toml
+	signoff extract signoff/driver.toml $*
+	test -s $@
+
 # hold the layout to the project's substrate ring rule
 check-ring: build/gds/driver_core.gds
 	klayout -zz -r layout/check_ring.py -rd gds=build/gds/driver_core.gds -rd cell=driver_core
@@ -55,7 +64,7 @@ check-imd3:
 sensitivity:
 	bin/pointbias sensitivity
 
-test:
+test: all
 	tclsh tests/all.tcl
 
 signoff: all

@@ -35,9 +35,21 @@ set supply_height [widths_get $widths vcc_strap width]
 set block_top_y -4.2
 set segment_width [expr {[widths_get $widths degeneration_body width] / 4.0}]
 set plate_width [expr {[widths_get $widths degeneration_ground_plate width] / 2.0}]
-set inp_band {-22.3 -21.5}
-set inn_band {-23.5 -22.7}
-set gnd_top -24.6
+set segment_pitch 7.0
+set head_low [expr {$block_top_y - $segment_width + 0.02}]
+set head_high [expr {$block_top_y - 0.02}]
+
+# ground plates, islands and plane
+# The base bands sit under the plane with the wide-metal space of Mn.f.
+set island_space 0.3
+set plate_low [expr {$head_low - 0.1}]
+set island_high [expr {$block_top_y - $island_space}]
+set plane_low [expr {$plate_low - 0.1}]
+set plane_high -2.0
+set inp_high [expr {$plane_low - 0.65}]
+set inp_band [list [expr {$inp_high - 0.8}] $inp_high]
+set inn_band [list [expr {$inp_high - 2.0}] [expr {$inp_high - 1.2}]]
+set gnd_top [expr {$inp_high - 3.1}]
 set ring_width 1.2
 set wire_width 0.5
 
@@ -66,7 +78,6 @@ foreach side {p n} {
 # place the degeneration segments under each input device
 # Each device gets a pair turned opposite ways, so that both emitter heads
 # meet in the middle and both ground heads face outwards.
-set segment_pitch 2.6
 foreach {name side index} $row {
     if {$side eq "dummy"} {
         continue
@@ -79,8 +90,6 @@ foreach {name side index} $row {
     place rppd_degeneration rd_${name}_b $bx [expr {$block_top_y - $segment_width}] 270
     dict set block $name [list $ax $bx]
 }
-set head_low [expr {$block_top_y - $segment_width + 0.02}]
-set head_high [expr {$block_top_y - 0.02}]
 
 # draw the input devices' collector straps and via rows
 foreach {name side index} $row {
@@ -142,36 +151,55 @@ foreach side {p n} {
 }
 draw metal2 [expr {$row_left - 0.5}] $vcc_low [expr {$row_right + 0.5}] $vcc_high
 
-# draw the emitter straps, degeneration heads and ground plates
+# draw each input device's own emitter strap and heads
+# The strap runs at the device's full width down to the segments, then
+# narrows to the strip between the ground islands.
 foreach {name side index} $row {
     if {$side eq "dummy"} {
         continue
     }
     set x [dict get $row_x $name]
     lassign [dict get $block $name] ax bx
-    draw metal2 [expr {$x - 0.925}] $head_low [expr {$x + [collector_right 8]}] [expr {$emitter_high}]
+    draw metal2 [expr {$x - 0.925}] $block_top_y [expr {$x + [collector_right 8]}] $emitter_high
+    draw metal2 [expr {$ax - 0.13 + $island_space}] $plate_low [expr {$bx + 0.13 - $island_space}] $block_top_y
     draw metal1 [expr {$ax + 0.63}] $head_low [expr {$bx - 0.63}] $head_high
-    draw via1 [expr {$ax + 0.63}] [expr {$head_low + 0.05}] [expr {$bx - 0.63}] [expr {$head_high - 0.05}]
-    draw metal1 [expr {$ax - 0.13 - $plate_width}] [expr {$gnd_top - 1.4}] [expr {$ax - 0.13}] $head_high
-    draw metal1 [expr {$bx + 0.13}] [expr {$gnd_top - 1.4}] [expr {$bx + 0.13 + $plate_width}] $head_high
-    draw via1 [expr {$ax - 0.13 - $plate_width + 0.1}] [expr {$gnd_top - 1.3}] [expr {$ax - 0.23}] [expr {$gnd_top - 0.1}]
-    draw via1 [expr {$bx + 0.23}] [expr {$gnd_top - 1.3}] [expr {$bx + 0.03 + $plate_width}] [expr {$gnd_top - 0.1}]
+    draw via1 [expr {$ax + 0.73}] [expr {$head_low + 0.05}] [expr {$bx - 0.73}] [expr {$head_high - 0.05}]
 }
 
-# tie each half's emitters into one degeneration node
-# The P devices sit at both ends of the row, so their tie runs on Metal3 over
-# the N straps. By symmetry it carries only the imbalance between the devices.
-set tie_width [widths_get $widths degeneration_tie width]
-set tie_high -8.4
-set tie_low [expr {$tie_high - $tie_width}]
-foreach name {q1a_1 q1a_2} {
-    set x [dict get $row_x $name]
-    draw via2 [expr {$x + 0.3}] $tie_low [expr {$x + [collector_right 8] - 1.225}] $tie_high
+# draw each plate pair and its via stack to the ground plane
+foreach {name side index} $row {
+    if {$side eq "dummy"} {
+        continue
+    }
+    lassign [dict get $block $name] ax bx
+    foreach {left right cut_left cut_right} [list \
+            [expr {$ax - 0.13 - $plate_width}] [expr {$ax - 0.13}] \
+            [expr {$ax - 0.13 - $plate_width + 0.1}] [expr {$ax - 0.71}] \
+            [expr {$bx + 0.13}] [expr {$bx + 0.13 + $plate_width}] \
+            [expr {$bx + 0.71}] [expr {$bx + 0.03 + $plate_width}]] {
+        draw metal1 $left $plate_low $right $head_high
+        draw metal2 $left $plate_low $right $island_high
+        foreach layer {via1 via2} {
+            draw $layer $cut_left [expr {$plate_low + 0.1}] $cut_right [expr {$island_high - 0.1}]
+        }
+    }
 }
-draw metal3 [expr {[dict get $row_x q1a_1] - 0.925}] $tie_low \
-    [expr {[dict get $row_x q1a_2] + [collector_right 8]}] $tie_high
-draw metal2 [expr {[dict get $row_x q1b_1] + [collector_right 8]}] $tie_low \
-    [expr {[dict get $row_x q1b_2] - 0.925}] $tie_high
+
+# draw the ground plane over the row
+# Metal3 to Metal5 are stacked so that the return along the row adds little,
+# and the dummies' ground columns tap it at both ends.
+set plane_left [expr {[dict get $row_x dummy_l] - 0.925}]
+set plane_right [expr {[dict get $row_x dummy_r] + [collector_right 8]}]
+foreach layer {metal3 metal4 metal5} {
+    draw $layer $plane_left $plane_low $plane_right $plane_high
+}
+foreach layer {via3 via4} {
+    draw $layer [expr {$plane_left + 0.1}] [expr {$plane_low + 0.1}] [expr {$plane_right - 0.1}] [expr {$plane_high - 0.1}]
+}
+foreach name {dummy_l dummy_r} {
+    set x [dict get $row_x $name]
+    draw via2 [expr {$x - 0.825}] [expr {$plane_low + 0.1}] [expr {$x + [collector_right 8] - 0.1}] [expr {$plane_high - 0.1}]
+}
 
 # bring the input bases down to their bands
 foreach {name side index} $row {
@@ -244,7 +272,10 @@ foreach {x1 y1 x2 y2} [list \
 
 # label the ports on metal
 port_label VCC metal2 1 [expr {$row_left}] [expr {$vcc_high - 1.0}] [expr {$row_left + 1.0}] $vcc_high
-port_label GND metal2 2 [expr {$row_left}] [expr {$gnd_top - 1.0}] [expr {$row_left + 1.0}] $gnd_top
+set plane_center [expr {([dict get $row_x q1b_1] + [dict get $row_x q1b_2] + [collector_right 8] - 0.925) / 2.0}]
+set plane_middle [expr {($plane_low + $plane_high) / 2.0}]
+port_label GND metal5 2 [expr {$plane_center - 0.5}] [expr {$plane_middle - 0.5}] \
+    [expr {$plane_center + 0.5}] [expr {$plane_middle + 0.5}]
 lassign $inp_band low high
 port_label INP metal3 3 [dict get $band_wire q1a_1] $low [expr {[dict get $band_wire q1a_1] + 0.5}] $high
 lassign $inn_band low high
@@ -263,18 +294,24 @@ set q2_width [expr {[collector_right 10] + 0.925}]
 set head_length [expr {$head_high - $head_low}]
 require_width $widths q1_collector_strap $q1_width
 require_cuts $widths q1_collector_via1 [cuts_at_least [expr {$q1_width - 0.6}] [expr {$bus_height - 0.6}]]
-require_width $widths q1_emitter_strap $q1_width
+set strip_width [expr {$segment_pitch + 0.26 - 2 * $island_space}]
+require_width $widths q1_emitter_strap $strip_width
 require_width $widths cascode_bus $bus_height
 require_width $widths q2_emitter_strap $q2_width
 require_width $widths q2_base_wire $wire_width
 require_width $widths q1_base_wire $wire_width
 require_width $widths degeneration_body [expr {4 * $segment_width}]
 require_cuts $widths degeneration_head_cont [expr {4 * [bar_contacts $segment_width]}]
-require_cuts $widths degeneration_head_via1 [expr {2 * [cuts_at_least [expr {$segment_pitch - 1.26}] [expr {$head_length - 0.1}]]}]
+require_cuts $widths degeneration_head_via1 [expr {2 * [cuts_at_least [expr {$segment_pitch - 1.46}] [expr {$head_length - 0.1}]]}]
 require_width $widths degeneration_ground_plate [expr {2 * $plate_width}]
-require_cuts $widths degeneration_ground_via1 [expr {4 * [cuts_at_least [expr {$plate_width - 0.2}] 1.2]}]
-require_width $widths degeneration_tie $tie_width
-require_cuts $widths degeneration_tie_via2 [cuts_at_least [expr {[collector_right 8] - 1.525}] $tie_width]
+set plate_cuts [cuts_at_least [expr {$plate_width - 0.68}] [expr {$island_high - $plate_low - 0.2}]]
+require_cuts $widths degeneration_ground_via1 [expr {4 * $plate_cuts}]
+require_width $widths degeneration_ground_island [expr {2 * $plate_width}]
+require_cuts $widths degeneration_ground_via2 [expr {4 * $plate_cuts}]
+set plane_cuts [cuts_at_least [expr {$plane_right - $plane_left - 0.2}] [expr {$plane_high - $plane_low - 0.2}]]
+require_width $widths ground_plane [expr {$plane_high - $plane_low}]
+require_cuts $widths ground_plane_via3 $plane_cuts
+require_cuts $widths ground_plane_via4 $plane_cuts
 set load_via [cuts_at_least [expr {$load_width - 0.04}] 0.62]
 require_width $widths load_body $load_width
 require_cuts $widths load_head_cont [bar_contacts $load_width]
@@ -283,7 +320,7 @@ require_width $widths output_strap $q2_width
 require_width $widths vcc_strap $supply_height
 require_cuts $widths vcc_via1 [expr {2 * $load_via}]
 require_width $widths gnd_strap [expr {$gnd_top - $outer_bottom}]
-require_cuts $widths gnd_via1 [expr {8 * [cuts_at_least [expr {$plate_width - 0.2}] 1.2]}]
+require_cuts $widths gnd_via1 [cuts_at_least [expr {$outer_right - $outer_left - 0.2}] [expr {$ring_width - 0.2}]]
 require_width $widths ring_metal1 $ring_width
 
 # write the layout

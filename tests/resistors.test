@@ -12,9 +12,12 @@ set netlist [file join $root build netlist driver_core.spice]
 set folder [file join $root build test resistors]
 
 # kit model values at the typical corner
+# Each input device has its own pair of degeneration segments.
 set targets {
-    degeneration_p_ohm 3.03
-    degeneration_n_ohm 3.03
+    degeneration_p1_ohm 5.68
+    degeneration_p2_ohm 5.68
+    degeneration_n1_ohm 5.68
+    degeneration_n2_ohm 5.68
     load_p_ohm 100.0
     load_n_ohm 100.0
 }
@@ -29,8 +32,8 @@ proc progress {message} {
     flush stdout
 }
 
-# copy the degeneration lines of one half from the netlist
-proc degeneration {netlist side} {
+# copy the degeneration lines of one input device from the netlist
+proc degeneration {netlist device} {
     if {![file isfile $netlist]} {
         error "$netlist not found; run make netlist first"
     }
@@ -40,20 +43,23 @@ proc degeneration {netlist side} {
 
     set lines {}
     foreach line [split $text \n] {
-        if {[string match -nocase x* $line] && [lindex $line 1] eq "emitter_$side"
+        if {[string match -nocase x* $line] && [lindex $line 1] eq "emitter_$device"
                 && [string match -nocase *rppd* $line]} {
             lappend lines $line
         }
     }
     if {$lines eq {}} {
-        error "$netlist: no rppd on emitter_$side"
+        error "$netlist: no rppd on emitter_$device"
     }
     return $lines
 }
 
 # the deck of both halves
 proc deck {netlist} {
-    set lines [concat [degeneration $netlist p] [degeneration $netlist n]]
+    set lines {}
+    foreach device {p1 p2 n1 n2} {
+        lappend lines {*}[degeneration $netlist $device]
+    }
 
     # The load is read through an instance of the cell, which also checks
     # that the netlist loads and that VCC, OUTP and OUTN sit where the port
@@ -76,17 +82,23 @@ proc deck {netlist} {
         "" \
         "* degeneration segments copied from the netlist" \
         {*}$lines \
-        "vemitter_p emitter_p 0 10m" \
-        "vemitter_n emitter_n 0 10m" \
+        "vemitter_p1 emitter_p1 0 10m" \
+        "vemitter_p2 emitter_p2 0 10m" \
+        "vemitter_n1 emitter_n1 0 10m" \
+        "vemitter_n2 emitter_n2 0 10m" \
         "" \
         ".control" \
         "op" \
         "let load_p = 0.01 / voutp#branch" \
         "let load_n = 0.01 / voutn#branch" \
-        "let degeneration_p = -0.01 / vemitter_p#branch" \
-        "let degeneration_n = -0.01 / vemitter_n#branch" \
-        {echo "degeneration_p_ohm = $&degeneration_p"} \
-        {echo "degeneration_n_ohm = $&degeneration_n"} \
+        "let degeneration_p1 = -0.01 / vemitter_p1#branch" \
+        "let degeneration_p2 = -0.01 / vemitter_p2#branch" \
+        "let degeneration_n1 = -0.01 / vemitter_n1#branch" \
+        "let degeneration_n2 = -0.01 / vemitter_n2#branch" \
+        {echo "degeneration_p1_ohm = $&degeneration_p1"} \
+        {echo "degeneration_p2_ohm = $&degeneration_p2"} \
+        {echo "degeneration_n1_ohm = $&degeneration_n1"} \
+        {echo "degeneration_n2_ohm = $&degeneration_n2"} \
         {echo "load_p_ohm = $&load_p"} \
         {echo "load_n_ohm = $&load_n"} \
         ".endc" \
@@ -153,12 +165,12 @@ test missing-log {a missing log is an error} -body {
 
 # missing inputs
 test missing-netlist {a missing netlist is an error} -body {
-    degeneration [case resistors_absent.spice] p
+    degeneration [case resistors_absent.spice] p1
 } -returnCodes error -match glob -result {*resistors_absent.spice not found; run make netlist first}
 
 test no-degeneration {a netlist with no rppd on the emitter node is an error} -body {
-    degeneration [case resistors_no_degeneration.spice] n
-} -returnCodes error -match glob -result {*resistors_no_degeneration.spice: no rppd on emitter_n}
+    degeneration [case resistors_no_degeneration.spice] n1
+} -returnCodes error -match glob -result {*resistors_no_degeneration.spice: no rppd on emitter_n1}
 
 test missing-ngspice {a PATH without ngspice is an error} -setup {
     set path $env(PATH)

@@ -23,22 +23,22 @@ N 210 -240 190 -240 {lab=INP}
 N 250 -240 310 -240 {lab=GND}
 N 510 -240 490 -240 {lab=INP}
 N 550 -240 610 -240 {lab=GND}
-N 160 -130 160 -160 {lab=emitter_p}
+N 160 -130 160 -160 {lab=emitter_p1}
 N 160 -70 160 -40 {lab=GND}
-N 320 -130 320 -160 {lab=emitter_p}
+N 320 -130 320 -160 {lab=emitter_p1}
 N 320 -70 320 -40 {lab=GND}
-N 480 -130 480 -160 {lab=emitter_p}
+N 480 -130 480 -160 {lab=emitter_p2}
 N 480 -70 480 -40 {lab=GND}
-N 640 -130 640 -160 {lab=emitter_p}
+N 640 -130 640 -160 {lab=emitter_p2}
 N 640 -70 640 -40 {lab=GND}
-N 250 -210 250 -160 {lab=emitter_p}
-N 550 -210 550 -160 {lab=emitter_p}
-N 160 -160 250 -160 {lab=emitter_p}
-N 250 -160 320 -160 {lab=emitter_p}
-N 320 -160 480 -160 {lab=emitter_p}
-N 480 -160 550 -160 {lab=emitter_p}
-N 550 -160 640 -160 {lab=emitter_p}
-N 640 -160 700 -160 {lab=emitter_p}
+N 250 -210 250 -160 {lab=emitter_p1}
+N 550 -210 550 -160 {lab=emitter_p2}
+N 160 -160 250 -160 {lab=emitter_p1}
+N 100 -160 160 -160 {lab=emitter_p1}
+N 250 -160 320 -160 {lab=emitter_p1}
+N 480 -160 550 -160 {lab=emitter_p2}
+N 550 -160 640 -160 {lab=emitter_p2}
+N 640 -160 700 -160 {lab=emitter_p2}
 N 160 -40 320 -40 {lab=GND}
 N 320 -40 480 -40 {lab=GND}
 N 480 -40 640 -40 {lab=GND}
@@ -59,22 +59,22 @@ N 1110 -240 1090 -240 {lab=INN}
 N 1150 -240 1210 -240 {lab=GND}
 N 1410 -240 1390 -240 {lab=INN}
 N 1450 -240 1510 -240 {lab=GND}
-N 1060 -130 1060 -160 {lab=emitter_n}
+N 1060 -130 1060 -160 {lab=emitter_n1}
 N 1060 -70 1060 -40 {lab=GND}
-N 1220 -130 1220 -160 {lab=emitter_n}
+N 1220 -130 1220 -160 {lab=emitter_n1}
 N 1220 -70 1220 -40 {lab=GND}
-N 1380 -130 1380 -160 {lab=emitter_n}
+N 1380 -130 1380 -160 {lab=emitter_n2}
 N 1380 -70 1380 -40 {lab=GND}
-N 1540 -130 1540 -160 {lab=emitter_n}
+N 1540 -130 1540 -160 {lab=emitter_n2}
 N 1540 -70 1540 -40 {lab=GND}
-N 1150 -210 1150 -160 {lab=emitter_n}
-N 1450 -210 1450 -160 {lab=emitter_n}
-N 1060 -160 1150 -160 {lab=emitter_n}
-N 1150 -160 1220 -160 {lab=emitter_n}
-N 1220 -160 1380 -160 {lab=emitter_n}
-N 1380 -160 1450 -160 {lab=emitter_n}
-N 1450 -160 1540 -160 {lab=emitter_n}
-N 1540 -160 1600 -160 {lab=emitter_n}
+N 1150 -210 1150 -160 {lab=emitter_n1}
+N 1450 -210 1450 -160 {lab=emitter_n2}
+N 1060 -160 1150 -160 {lab=emitter_n1}
+N 1000 -160 1060 -160 {lab=emitter_n1}
+N 1150 -160 1220 -160 {lab=emitter_n1}
+N 1380 -160 1450 -160 {lab=emitter_n2}
+N 1450 -160 1540 -160 {lab=emitter_n2}
+N 1540 -160 1600 -160 {lab=emitter_n2}
 N 1060 -40 1220 -40 {lab=GND}
 N 1220 -40 1380 -40 {lab=GND}
 N 1380 -40 1540 -40 {lab=GND}
@@ -118,8 +118,8 @@ model=npn13G2
 spiceprefix=X
 Nx=8
 }
-C {sg13g2_pr/rppd.sym} 160 -100 0 0 {name=Rdegeneration_p1
-w=16.5e-6
+C {sg13g2_pr/rppd.sym} 160 -100 0 0 {name=Rdegeneration_p1a
+w=17.6e-6
 l=0.5e-6
 model=rppd
 body=GND
@@ -127,8 +127,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/rppd.sym} 320 -100 0 0 {name=Rdegeneration_p2
-w=16.5e-6
+C {sg13g2_pr/rppd.sym} 320 -100 0 0 {name=Rdegeneration_p1b
+w=17.6e-6
 l=0.5e-6
 model=rppd
 body=GND
@@ -136,8 +136,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/rppd.sym} 480 -100 0 0 {name=Rdegeneration_p3
-w=16.5e-6
+C {sg13g2_pr/rppd.sym} 480 -100 0 0 {name=Rdegeneration_p2a
+w=17.6e-6
 l=0.5e-6
 model=rppd
 body=GND
@@ -145,8 +145,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/rppd.sym} 640 -100 0 0 {name=Rdegeneration_p4
-w=16.5e-6
+C {sg13g2_pr/rppd.sym} 640 -100 0 0 {name=Rdegeneration_p2b
+w=17.6e-6
 l=0.5e-6
 model=rppd
 body=GND
@@ -178,8 +178,8 @@ model=npn13G2
 spiceprefix=X
 Nx=8
 }
-C {sg13g2_pr/rppd.sym} 1060 -100 0 0 {name=Rdegeneration_n1
-w=16.5e-6
+C {sg13g2_pr/rppd.sym} 1060 -100 0 0 {name=Rdegeneration_n1a
+w=17.6e-6
 l=0.5e-6
 model=rppd
 body=GND
@@ -187,8 +187,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/rppd.sym} 1220 -100 0 0 {name=Rdegeneration_n2
-w=16.5e-6
+C {sg13g2_pr/rppd.sym} 1220 -100 0 0 {name=Rdegeneration_n1b
+w=17.6e-6
 l=0.5e-6
 model=rppd
 body=GND
@@ -196,8 +196,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/rppd.sym} 1380 -100 0 0 {name=Rdegeneration_n3
-w=16.5e-6
+C {sg13g2_pr/rppd.sym} 1380 -100 0 0 {name=Rdegeneration_n2a
+w=17.6e-6
 l=0.5e-6
 model=rppd
 body=GND
@@ -205,8 +205,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/rppd.sym} 1540 -100 0 0 {name=Rdegeneration_n4
-w=16.5e-6
+C {sg13g2_pr/rppd.sym} 1540 -100 0 0 {name=Rdegeneration_n2b
+w=17.6e-6
 l=0.5e-6
 model=rppd
 body=GND
@@ -233,7 +233,8 @@ C {devices/lab_pin.sym} 190 -240 0 0 {name=l6 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 310 -240 2 0 {name=l7 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 490 -240 0 0 {name=l8 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 610 -240 2 0 {name=l9 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 700 -160 2 0 {name=l10 sig_type=std_logic lab=emitter_p}
+C {devices/lab_pin.sym} 700 -160 2 0 {name=l10 sig_type=std_logic lab=emitter_p2}
+C {devices/lab_pin.sym} 100 -160 0 0 {name=l31 sig_type=std_logic lab=emitter_p1}
 C {devices/lab_pin.sym} 700 -40 2 0 {name=l11 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 1300 -610 1 0 {name=l12 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 1260 -490 0 0 {name=l13 sig_type=std_logic lab=OUTN}
@@ -244,7 +245,8 @@ C {devices/lab_pin.sym} 1090 -240 0 0 {name=l17 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1210 -240 2 0 {name=l18 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 1390 -240 0 0 {name=l19 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1510 -240 2 0 {name=l20 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 1600 -160 2 0 {name=l21 sig_type=std_logic lab=emitter_n}
+C {devices/lab_pin.sym} 1600 -160 2 0 {name=l21 sig_type=std_logic lab=emitter_n2}
+C {devices/lab_pin.sym} 1000 -160 0 0 {name=l32 sig_type=std_logic lab=emitter_n1}
 C {devices/lab_pin.sym} 1600 -40 2 0 {name=l22 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 400 30 1 0 {name=l23 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 340 80 0 0 {name=l24 sig_type=std_logic lab=GND}
