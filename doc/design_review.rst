@@ -1,12 +1,12 @@
 Design review
 =============
 
-This table tracks the findings of the design review of the plan. It has one row for each finding, DR1 to DR8, and one row for each case of the second review of the plan that was found to hold, numbered from SR1. The failing cases and their figures come from those reviews. Each row names the test or run that covers it. Where no test covers a row yet, the row says so and names the part that will cover it.
+This table tracks the findings of the design review of the plan. It has one row for each finding, DR1 to DR8, and one row for each case of the second review of the plan that was found to hold, numbered from SR1. DR9 and DR11 come from the review of the first core layout. The failing cases and their figures come from those reviews. Each row names the test or run that covers it. Where no test covers a row yet, the row says so and names the part that will cover it.
 
 What is built
 -------------
 
-Only the core cell driver_core is built now. It holds both cascode halves, the rppd degeneration of four 16.5 um by 0.5 um segments in parallel in each half, the rppd load of 16.5 um by 6.1 um, two dummy npn13G2 and a substrate ring. It has an xschem schematic, and ``make layout`` builds its layout from the layout scripts and the width table. In ``signoff run signoff/driver.toml``, drc, lvs and pex pass for driver_core.
+Only the core cell driver_core is built now. It holds both cascode halves, two input devices in each half with their own emitter nodes, a pair of 17.6 um by 0.5 um rppd degeneration segments under each input device, the rppd load of 16.5 um by 6.1 um, two dummy npn13G2 and a substrate ring. It has an xschem schematic, and ``make layout`` builds its layout from the layout scripts and the width table. ``make extract`` writes signoff's rc extraction of it. In ``signoff run signoff/driver.toml``, drc, lvs and pex pass for driver_core with parasitics = "rc".
 
 The Tcl package reads the kit's model cards, maps the VBIC terms onto the Gummel-Poon terms, and predicts gain and IMD3 of one half against drive. It finds the I0 null and runs the sensitivity sweep of the junction terms. The half two-tone deck, bench/half_twotone.cir, and its DFT measurement serve the tool's tests. No bench of the driver exists yet, and the bias replica and the input match are not drawn. A row that depends on any of these parts has no test yet.
 
@@ -31,7 +31,7 @@ Review table
      - Sizing rppd from rsh alone ignores the model's end resistance and width correction. The 3 ohm degeneration came out 4.6 ohm and the gain fell below 10 dB at slow_hot.
      - serious
      - The card module reads the whole rppd model, and one R(W, L, T) function serves sizing, emit and layout.
-     - tests/card.test holds R(W, L, T) of the card module within 1 % of an ngspice op of the kit resistor, for rppd at 10 um by 0.5 um and 1 um by 20 um, at 100 C and at res_wcs, and for one rsil and one rhigh. Its run on this commit agreed within 0.001 % at every point, and gave 19.98 ohm for 10 um by 0.5 um. tests/resistors.test holds the degeneration and load of driver_core to an ngspice op, within 2 % of 3.03 ohm and 100 ohm. The layout scripts and the schematic do not take their lengths from the R(W, L, T) function yet.
+     - tests/card.test holds R(W, L, T) of the card module within 1 % of an ngspice op of the kit resistor, for rppd at 10 um by 0.5 um and 1 um by 20 um, at 100 C and at res_wcs, and for one rsil and one rhigh. Its run on this commit agreed within 0.001 % at every point, and gave 19.98 ohm for 10 um by 0.5 um. tests/resistors.test holds the degeneration of each input device and the loads of driver_core to an ngspice op, within 2 % of 5.68 ohm and 100 ohm. The layout scripts and the schematic do not take their lengths from the R(W, L, T) function yet.
    * - DR3
      - With the degeneration halved in layout, the core current rises and IMD3 at -5 dBm output improves, so the IMD3 row cannot fail. A fault entry left pending would block every release.
      - serious
@@ -62,6 +62,16 @@ Review table
      - moderate
      - Each run reads back the moved term at the bias point and fails unless it moved with the expected sign and size.
      - tests/sensitivity.test. Every run of the sweep reads back Cbe or Cbc at the bias point and fails unless the change lies within 10 % of the depletion change that the factor asks for. The test plants a patch that is never written into the card, and benches that load the kit's card in place of the copy, each in a copy of the tool, and requires both to fail the read-back. Each run's copy of cornerHBT.lib names every included file by its absolute path.
+   * - DR9
+     - The core was extracted with signoff's default "c", so no wire resistance reached any bench. With "rc", the Metal3 tie that joined the P devices across the ABBA row, and Magic's joining of both devices' emitter wires into one node, put 5.19 and 4.97 ohm in the halves instead of 3.03 ohm. At the same current the gain fell from 12.4 dB on the schematic to 10.85 dB on the extraction.
+     - serious
+     - signoff/driver.toml sets parasitics = "rc" for every drawn cell. Each input device has its own emitter node (emitter_p1, emitter_p2, emitter_n1 and emitter_n2) with its own pair of segments under it, in the schematic and the layout, and no tie crosses the row. The segments are 17.6 um wide, so that each device's path is about 6.0 ohm with its wiring.
+     - tests/emitter.test measures the emitter path of every input device on the rc extraction and holds it within 10 % of 6.0 ohm. tests/core.test holds the core's gain on the extraction within 0.5 dB of the schematic's at 22 mA. On signoff's extraction as it stands both fail, because signoff places each npn13G2's emitter port on one emitter finger and adds about 1.2 ohm a device. Both misses stand on signoff/pending as tool rows. The stand-in sets that port resistor to the strap's hand calculation. It holds every device within 0.5 % of 6.0 ohm, and the gain within 0.13 dB.
+   * - DR11
+     - The emitter-path figure as first written compared each device with its own rppd, while the ground return is shared. The 17.6 um Metal2 GND strap labelled at one end added 0.16 to 0.47 ohm along the row, so the far devices sat 16 to 18 % above their rppd.
+     - moderate
+     - The figure is taken with the same current forced into all four emitter nodes at once and held to twice the half's degeneration target of 3.0 ohm. Each plate pair has its own Via1 and Via2 stack to a ground plane of Metal3, Metal4 and Metal5 over the row, with the GND label at its centre. The replica's emitter path is not drawn yet, so its wiring ratio waits for the replica.
+     - tests/emitter.test forces 1 mA into all four emitter nodes at once and holds each device within 10 % of 6.0 ohm and the two devices of a half within 5 % of each other. It also holds each figure within 2 % of a hand calculation from the drawn squares and the sheet and cut resistances of the kit's Magic extraction deck. The comparison of the core current with the replica's at every corner needs the dc bench, which is not built yet.
    * - SR1
      - The stability row cannot see the common mode, where the pair with no tail has its full gain, because the ac bench has only differential ports and VB and VCAS are virtual grounds. Nor can it see the closed loop of the replica, its cascode and the emitter follower, whose poles may leave little phase margin.
      - serious
