@@ -153,24 +153,6 @@ proc ::pointbias::bench::half_params_file {parameters} {
     return [join $lines \n]
 }
 
-proc ::pointbias::bench::log_errors {folder} {
-    # collect the error lines of a run's log
-    set log [file join $folder ngspice.log]
-    if {![file isfile $log]} {
-        return {}
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    set errors {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\y} $line]} {
-            lappend errors [string trim $line]
-        }
-    }
-    return $errors
-}
-
 proc ::pointbias::bench::check_bias {ic_a ic} {
     variable bias_tolerance
 
@@ -193,7 +175,7 @@ proc ::pointbias::bench::half_job {folder parameters} {
 proc ::pointbias::bench::half_result {folder parameters status figures} {
     dict with parameters {}
     if {$status} {
-        set errors [log_errors $folder]
+        set errors [::pointbias::spice::log_errors $folder]
         if {[llength $errors] > 0} {
             append figures "; the log says: [join $errors {; }]"
         }
@@ -327,7 +309,7 @@ proc ::pointbias::bench::null_sweep {folder params} {
     set status [catch {::pointbias::spice::run $folder $deck \
         [dict create params.spice [join $lines \n]]} figures]
     if {$status} {
-        set errors [log_errors $folder]
+        set errors [::pointbias::spice::log_errors $folder]
         if {[llength $errors] > 0} {
             append figures "; the log says: [join $errors {; }]"
         }

@@ -134,24 +134,6 @@ proc ::pointbias::core::result {folder figures current} {
     return $result
 }
 
-proc ::pointbias::core::log_errors {folder} {
-    # collect the error lines of a run's log
-    set log [file join $folder ngspice.log]
-    if {![file isfile $log]} {
-        return {}
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    set errors {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\y} $line]} {
-            lappend errors [string trim $line]
-        }
-    }
-    return $errors
-}
-
 # gain of driver_core from a 100 ohm source into a 100 ohm load
 #
 # Options: -ic, the VCC current of both halves (default 22m). Returns a
@@ -189,7 +171,7 @@ proc ::pointbias::core::gain {netlist folder args} {
     # run the deck
     progress "netlist $netlist, VCC current [format %g [expr {$current * 1e3}]] mA, in $folder"
     if {[catch {::pointbias::spice::run $folder $text [dict create params.spice $params]} figures]} {
-        set errors [log_errors $folder]
+        set errors [::pointbias::spice::log_errors $folder]
         if {[llength $errors] > 0} {
             append figures "; the log says: [join $errors {; }]"
         }

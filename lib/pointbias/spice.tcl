@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide pointbias::spice 0.1
 
 namespace eval ::pointbias::spice {
-    namespace export run run_parallel cores version figures wrdata program kit_root value decimal
+    namespace export run run_parallel cores version figures wrdata program kit_root value decimal log_errors
     variable scales {t 12 g 9 meg 6 k 3 m -3 u -6 n -9 p -12 f -15}
 }
 
@@ -175,15 +175,30 @@ proc ::pointbias::spice::outcome {folder status message options} {
     if {![file isfile $log]} {
         error "$log: log not found" {} {POINTBIAS SPICE}
     }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\y} $line]} {
-            error "ngspice reported '[string trim $line]', see $log" {} {POINTBIAS SPICE}
-        }
+    set errors [log_errors $folder]
+    if {[llength $errors] > 0} {
+        error "ngspice reported '[lindex $errors 0]', see $log" {} {POINTBIAS SPICE}
     }
     return [figures $log]
+}
+
+# collect the error lines of a run's log
+# A run with no log has none, and the caller reports the missing log.
+proc ::pointbias::spice::log_errors {folder} {
+    set log [file join $folder ngspice.log]
+    if {![file isfile $log]} {
+        return {}
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set errors {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\y} $line]} {
+            lappend errors [string trim $line]
+        }
+    }
+    return $errors
 }
 
 # write a deck into an empty run folder and simulate it
