@@ -26,7 +26,7 @@ The resistances are the kit model's at the typical corner, from tests/resistors.
 
 The layout places the four input devices as a common-centroid row, P N N P, at a 21 um pitch with a dummy at each end. Each input device has its own pair of degeneration segments under it, so the segments interleave in the same order. The device's Metal2 emitter strap comes straight down to the emitter heads in the middle of its pair, and no tie joins the emitters of a half. The ground heads face outwards onto two Metal1 plates. Each plate pair goes up through its own Via1 and Via2 arrays to a ground plane of Metal3, Metal4 and Metal5 that covers the row. Two Metal2 buses join the input collectors to the cascodes above them, and the loads sit over the cascodes. A continuous p+ substrate ring on GND surrounds the cell, and the dummies' ground columns tie the ring's strap to the plane at both ends. Every port is labelled on metal in the top cell. GND is labelled on Metal5 at the centre of the plane, so the P devices at both ends of the row see the same return. VCC is on Metal2, INP, INN and VCAS are on Metal3, and OUTP and OUTN are on Metal1.
 
-The degeneration of a half is 3.0 ohm counting its wiring, as the architecture's operating point asks. The segments alone give 2.84 ohm a half, and the wiring of the layout adds the rest.
+The degeneration of a half is 3.0 ohm counting its wiring, as the architecture's operating point asks, in the stand-in figures below. The segments alone give 2.84 ohm a half, and the wiring of the layout adds the rest.
 
 ### The emitter path
 
@@ -38,7 +38,7 @@ tclsh lib/pointbias/emitter.tcl --target 3.0 build/extracted/driver_core.spice
 
 signoff's extraction names the four emitter nets emitter, emitter_, emitter__ and emitter___, not by the schematic's names, so the figures are given by half. The two devices of a half read the same, because the row and the plane are symmetric about the GND label.
 
-signoff's extraction places each npn13G2's emitter port on the Metal1 of one emitter finger. The one resistor from the port into the strap, 1.341 ohm, therefore draws the device's whole current through that finger's two Via1 cuts, while the kit's device ends at its Metal2 emitter pin. A Magic run outside the tests, on signoff's own flat layout with the port label moved onto the Metal2 pin, gave 0.176 ohm for the same resistor. The check on signoff's extraction fails by this, and it stands on signoff/pending as a tool miss. As its stand-in, `--port OHM` sets each input device's port resistor to the strap's hand calculation, 0.132 ohm. The run of tests/emitter.test on this commit gave these figures.
+signoff's extraction places each npn13G2's emitter port on the Metal1 of one emitter finger. The one resistor from the port into the strap, 1.341 ohm, therefore draws the device's whole current through that finger's two Via1 cuts, while the kit's device ends at its Metal2 emitter pin. A Magic run outside the tests, on signoff's own flat layout with the port label moved onto the Metal2 pin at the device's centre, gave 0.181 ohm for the same resistor. The check on signoff's extraction fails by this, and it stands on signoff/pending as a tool miss. As its stand-in, `--port OHM` sets each input device's port resistor to the strap's hand calculation, 0.132 ohm. The run of tests/emitter.test on this commit gave these figures.
 
 | half | signoff's extraction | stand-in | hand calculation |
 |---|---|---|---|
