@@ -57,23 +57,10 @@ proc ::pointbias::core::check_netlist {path} {
     if {[regexp {[\s'"]} $path]} {
         error "$path: the deck's .include takes no path with spaces or quotes" {} {POINTBIAS CORE}
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    # join continuation lines
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string index [string trimleft $line] 0] eq "+" && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range [string trimleft $line] 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-
     # collect the ports of each .subckt driver_core
     set found {}
-    foreach line $lines {
+    foreach statement [::pointbias::spice::statements $path] {
+        set line [lindex $statement 1]
         set fields [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $fields 0]] ne ".subckt"
                 || [string tolower [lindex $fields 1]] ne "driver_core"} {

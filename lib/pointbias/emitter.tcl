@@ -40,43 +40,6 @@ proc ::pointbias::emitter::Fail {message} {
     error $message {} {POINTBIAS EMITTER}
 }
 
-# read the statements of a netlist, continuation lines joined
-#
-# Returns a list of line number and text, one a statement, with comment and
-# blank lines left out. The line number is that of the statement's first line.
-proc ::pointbias::emitter::Statements {path} {
-    if {![file isfile $path]} {
-        Fail "$path: netlist not found"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set statements {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set text [string trim $line]
-
-        # skip comments and blank lines
-        if {$text eq "" || [string index $text 0] eq "*"} {
-            continue
-        }
-
-        # join a continuation to its statement
-        if {[string index $text 0] eq "+"} {
-            if {[llength $statements] == 0} {
-                Fail "$path line $number: expected a statement before the continuation line"
-            }
-            lassign [lindex $statements end] first joined
-            lset statements end [list $first "$joined [string range $text 1 end]"]
-            continue
-        }
-        lappend statements [list $number $text]
-    }
-    return $statements
-}
-
 # read a number of an element line
 proc ::pointbias::emitter::Number {where what text} {
     if {[catch {::pointbias::spice::value $text} value]} {
@@ -159,7 +122,7 @@ proc ::pointbias::emitter::Instance {where fields} {
 # netlist order. Lines outside the subcircuit are not read.
 proc ::pointbias::emitter::read_netlist {path {subckt driver_core}} {
     variable halves
-    set statements [Statements $path]
+    set statements [::pointbias::spice::statements $path]
 
     # find the subcircuit
     set start -1

@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide pointbias::spice 0.1
 
 namespace eval ::pointbias::spice {
-    namespace export run run_parallel cores version figures wrdata program kit_root value decimal log_errors
+    namespace export run run_parallel cores version figures wrdata program kit_root value decimal log_errors statements
     variable scales {t 12 g 9 meg 6 k 3 m -3 u -6 n -9 p -12 f -15}
 }
 
@@ -97,6 +97,44 @@ proc ::pointbias::spice::figures {log} {
         error "$log: the run printed no 'name = value' line" {} {POINTBIAS SPICE}
     }
     return $result
+}
+
+# read the statements of a netlist, continuation lines joined
+#
+# Returns a list of line number and text, one a statement, with comment and
+# blank lines left out. The line number is that of the statement's first line.
+proc ::pointbias::spice::statements {path} {
+    if {![file isfile $path]} {
+        error "$path: netlist not found" {} {POINTBIAS SPICE}
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set statements {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim $line]
+
+        # skip comments and blank lines
+        if {$text eq "" || [string index $text 0] eq "*"} {
+            continue
+        }
+
+        # join a continuation to its statement
+        if {[string index $text 0] eq "+"} {
+            if {[llength $statements] == 0} {
+                error "$path line $number: expected a statement before the continuation line" \
+                    {} {POINTBIAS SPICE}
+            }
+            lassign [lindex $statements end] first joined
+            lset statements end [list $first "$joined [string range $text 1 end]"]
+            continue
+        }
+        lappend statements [list $number $text]
+    }
+    return $statements
 }
 
 # two columns of numbers written by wrdata
