@@ -13,3 +13,4 @@ package ifneeded pointbias::command 0.1 [list source [file join $dir command.tcl
 package ifneeded pointbias::sensitivity 0.1 [list source [file join $dir sensitivity.tcl]]
 package ifneeded pointbias::emitter 0.1 [list source [file join $dir emitter.tcl]]
 package ifneeded pointbias::core 0.1 [list source [file join $dir core.tcl]]
+package ifneeded pointbias::stress 0.1 [list source [file join $dir stress.tcl]]
