@@ -5,9 +5,11 @@ export PDK := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-CELLS := driver_core
+# cells with a schematic, and those with a layout too
+CELLS := driver_core driver_bias driver
+LAYOUTS := driver_core
 
-.PHONY: all netlist layout extract check-ring check-imd3 sensitivity test signoff clean
+.PHONY: all netlist layout extract emit check-ring check-imd3 sensitivity test signoff clean
 
 # keep the device GDS between runs
 .SECONDARY:
@@ -16,9 +18,15 @@ all: netlist layout extract
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(LAYOUTS:%=build/gds/%.gds)
 
-extract: $(CELLS:%=build/extracted/%.spice)
+extract: $(LAYOUTS:%=build/extracted/%.spice)
+
+# write the driver's schematics, symbols and dc bench from its sizing
+# The written files are committed, and tests/emit.test holds them to a fresh
+# emit, so run this after each change of the sizing or the tool.
+emit:
+	bin/pointbias emit design/driver/sizing.tcl
 
 # netlist a schematic in batch
 # Make replaces only the first % of a prerequisite, so the stem is expanded a
@@ -29,6 +37,10 @@ build/netlist/%.spice: design/$$*/$$*.sch design/xschemrc
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile design/xschemrc \
 	    -o build/netlist -N $*.spice design/$*/$*.sch
 	test -s $@
+
+# the driver's netlist holds its cells' subcircuits too
+build/netlist/driver.spice: design/driver/driver.sym \
+    $(foreach cell,driver_core driver_bias,design/$(cell)/$(cell).sch design/$(cell)/$(cell).sym)
 
 # draw the kit devices into one GDS
 build/gds/%_devices.gds: layout/devices.py layout/widths.csv

@@ -7,6 +7,7 @@ package require pointbias::twotone 0.1
 package require pointbias::null 0.1
 package require pointbias::bench 0.1
 package require pointbias::sensitivity 0.1
+package require pointbias::emit 0.1
 package provide pointbias::command 0.1
 
 namespace eval ::pointbias::command {
@@ -20,6 +21,7 @@ namespace eval ::pointbias::command {
   pointbias null --nx N --re R [--vce V] [--corner typ|bcs|wcs] [--temp C]
                  [--sweep] [--folder DIR]
   pointbias sensitivity [--folder DIR] [--output FILE] [--jobs N]
+  pointbias emit SIZING [--folder DIR]
 Values take SPICE notation (11m, 0.5u, 2.4g, 40meg). Lists are comma-separated.}
 }
 
@@ -284,11 +286,35 @@ proc ::pointbias::command::sensitivity {arguments} {
     }
 }
 
+# pointbias emit
+proc ::pointbias::command::emit {arguments} {
+    if {[llength $arguments] == 0 || [string match --* [lindex $arguments 0]]} {
+        error "emit needs a sizing file" {} {POINTBIAS USAGE}
+    }
+    set arguments [lassign $arguments sizing]
+    set settings [options $arguments {folder} {}]
+    set folder [optional $settings folder .]
+
+    # write the files and print the derived sizes
+    set derived [::pointbias::emit::write $sizing $folder]
+    foreach file [::pointbias::emit::files] {
+        progress "wrote [file join $folder $file]"
+    }
+    figure replica_current_a [dict get $derived replica_current]
+    figure replica_ohm [dict get $derived replica_ohm]
+    foreach name {replica_l match_l nmos_resistor_l pmos_resistor_l vcas_pull_l} {
+        figure ${name}_m [dict get $derived $name]
+    }
+    foreach name {nmos_feed nmos_pull pmos_output pmos_vcas} {
+        puts "${name}_fingers = [dict get $derived $name]"
+    }
+}
+
 # run one command and return the exit status
 proc ::pointbias::command::main {arguments} {
     variable usage
     set arguments [lassign $arguments verb]
-    if {$verb ni {card resistor predict null sensitivity}} {
+    if {$verb ni {card resistor predict null sensitivity emit}} {
         puts stderr $usage
         return 2
     }

@@ -14,3 +14,5 @@ package ifneeded pointbias::sensitivity 0.1 [list source [file join $dir sensiti
 package ifneeded pointbias::emitter 0.1 [list source [file join $dir emitter.tcl]]
 package ifneeded pointbias::core 0.1 [list source [file join $dir core.tcl]]
 package ifneeded pointbias::stress 0.1 [list source [file join $dir stress.tcl]]
+package ifneeded pointbias::xschem 0.1 [list source [file join $dir xschem.tcl]]
+package ifneeded pointbias::emit 0.1 [list source [file join $dir emit.tcl]]

@@ -1,0 +1,80 @@
+# Sizing without the input emitter count
+
+# pointbias emit reads this file as one dict, with these comment lines
+# dropped. Values are in SI units, without SPICE scales.
+
+# supply and reference current
+supply 2.5
+ibias 100e-6
+
+# core, each half
+core {
+    input_count 2
+    cascode_nx 10
+    dummy_nx 8
+    collector_current 11e-3
+    degeneration_count 2
+    degeneration_w 17.6e-6
+    degeneration_l 0.5e-6
+    load_w 16.5e-6
+    load_l 6.1e-6
+
+    # The half's degeneration as extracted with its wiring, in ohm, which
+    # the replica's resistor is scaled from.
+    degeneration_extracted 3.0
+}
+
+# input match from INP and INN to VB
+match {
+    resistance 50
+    w 4e-6
+}
+
+# replica and its cascode
+replica {
+    nx 1
+    cascode_nx 1
+    resistor_w 4.4e-6
+}
+
+# follower onto VB, its collector diode and its pull-down current
+follower {
+    nx 1
+    feed_nx 1
+    pull_down 500e-6
+}
+
+# VCAS stack and its follower
+vcas {
+    voltage 1.40
+    stack_current 125e-6
+    stack_nx 1
+    resistor_w 1e-6
+    resistor_l 19e-6
+    follower_nx 1
+    pull_down 100e-6
+    pull_down_w 1e-6
+}
+
+# bias mirrors, by finger
+mirror {
+    nmos_w 2.5e-6
+    nmos_l 2e-6
+    nmos_reference 8
+    nmos_drop 0.29
+    pmos_w 2.5e-6
+    pmos_l 1e-6
+    pmos_reference 4
+    pmos_current 125e-6
+    pmos_drop 0.3
+    resistor_w 1e-6
+}
+
+# unit cap_cmim and the count on each node
+capacitors {
+    w 58e-6
+    l 58e-6
+    follower_base 4
+    vb 2
+    vcas 1
+}

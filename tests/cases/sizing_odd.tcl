@@ -1,0 +1,2 @@
+# Sizing with an odd number of words
+supply 2.5 ibias

@@ -1,0 +1,257 @@
+# Emit tests
+
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root lib]
+package require pointbias::spice
+package require pointbias::emit
+
+set folder [file join $root build test emit]
+set sizing [file join $root design driver sizing.tcl]
+set netlist [file join $root build netlist driver.spice]
+
+proc case {name} {
+    return [file join $::here cases $name]
+}
+
+proc progress {message} {
+    puts "emit: $message"
+    flush stdout
+}
+
+# read a file whole
+proc slurp {path} {
+    set channel [open $path]
+    fconfigure $channel -translation binary
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# emit a fresh copy into a scratch folder
+file delete -force [file join $folder fresh]
+progress "emitting $sizing into [file join $folder fresh]"
+set derived [::pointbias::emit::write $sizing [file join $folder fresh]]
+
+# a fresh emit against the committed files
+test reemit {a fresh emit equals every committed file byte for byte} -body {
+    set differ {}
+    foreach file [::pointbias::emit::files] {
+        set committed [file join $root $file]
+        set fresh [file join $folder fresh $file]
+        if {![file isfile $committed] || [slurp $committed] ne [slurp $fresh]} {
+            lappend differ $file
+        }
+    }
+    progress "[llength [::pointbias::emit::files]] files compared, [llength $differ] differ"
+    set differ
+} -result {}
+
+test headers {every emitted file names the sizing file in its first lines} -body {
+    set missing {}
+    foreach file [::pointbias::emit::files] {
+        set head [lrange [split [slurp [file join $root $file]] \n] 0 2]
+        if {![string match "*written by pointbias emit from design/driver/sizing.tcl*" $head]} {
+            lappend missing $file
+        }
+    }
+    set missing
+} -result {}
+
+# derived sizes by hand
+# The core half has 2 devices of 8 emitters at 11 mA and 3.0 ohm, so the
+# replica of one emitter carries 11 mA / 16 through 16 x 3.0 ohm.
+test replica {the replica's current and resistance are the core half's scaled by its emitters} -body {
+    list [format %.4f [expr {[dict get $derived replica_current] * 1e6}]] \
+        [format %.3f [dict get $derived replica_ohm]] [dict get $derived replica_scale]
+} -result {687.5000 48.000 32.0}
+
+# 8 reference fingers carry 100 uA, so 125 uA and 500 uA take 10 and 40.
+# 4 pmos fingers carry 125 uA, so 687.5 uA and 125 uA take 22 and 4.
+test fingers {the mirror fingers are the bias currents over the reference's} -body {
+    dict filter $derived key nmos_feed nmos_pull pmos_output pmos_vcas
+} -result {nmos_feed 10 nmos_pull 40 pmos_output 22 pmos_vcas 4}
+
+# the emitted resistors against ngspice
+# Each resistor line is taken from the driver's netlist as xschem wrote it
+# and simulated with the kit's rppd at typical and 27 C.
+proc netlist_line {name} {
+    foreach statement [::pointbias::spice::statements $::netlist] {
+        set line [lindex $statement 1]
+        if {[string equal -nocase [lindex $line 0] X$name]} {
+            return $line
+        }
+    }
+    error "$::netlist: no instance X$name"
+}
+
+proc simulated {name} {
+    set line [netlist_line $name]
+    if {![regexp {\mw=(\S+)} $line -> width] || ![regexp {\ml=(\S+)} $line -> length]} {
+        error "X$name has no w and l: $line"
+    }
+    set deck [join [list \
+        "emitted resistor $name" \
+        ".lib cornerRES.lib res_typ" \
+        ".temp 27" \
+        "xr a b 0 rppd w=$width l=$length b=0" \
+        "va a 0 1m" \
+        "vb b 0 0" \
+        ".control" \
+        "op" \
+        "let r = 1m / vb#branch" \
+        {echo "r_ohm = $&r"} \
+        ".endc" \
+        ".end"] \n]
+    set figures [::pointbias::spice::run [file join $::folder resistor $name] $deck]
+    if {![dict exists $figures r_ohm]} {
+        error "resistor $name: ngspice printed no r_ohm"
+    }
+    return [dict get $figures r_ohm]
+}
+
+# Targets: 3.0 x 16, 50, 0.29 V / 100 uA, 0.3 V / 125 uA, 1.40 V / 100 uA.
+foreach {name target} {Rreplica 48.0 Rmatch_p 50.0 Rnmos_cascode 2900.0 Rpmos_cascode 2400.0
+        Rvcas_pull 14000.0} {
+    test resistor-$name "X$name simulates within 1 % of $target ohm" -constraints {} -body {
+        set ohm [simulated $name]
+        progress [format "X%s: %.3f ohm in ngspice, target %.1f ohm, %+.3f %%" $name $ohm $target \
+            [expr {100.0 * ($ohm / $target - 1)}]]
+        expr {abs($ohm / $target - 1) <= 0.01}
+    } -result 1
+}
+
+# the netlists that xschem wrote in batch from the committed schematics
+test netlists {xschem netlisted each emitted cell with its ports in order} -body {
+    set result {}
+    foreach {cell ports} {
+        driver_core {VCC GND INP INN VCAS OUTP OUTN}
+        driver_bias {VCC GND IBIAS VB VCAS}
+        driver {VCC GND INP INN OUTP OUTN IBIAS}
+    } {
+        set found {}
+        foreach statement [::pointbias::spice::statements [file join $root build netlist $cell.spice]] {
+            set line [lindex $statement 1]
+            if {[string equal -nocase [lindex $line 0] .subckt] && [lindex $line 1] eq $cell} {
+                set found [lrange $line 2 end]
+            }
+        }
+        lappend result [expr {$found eq $ports}]
+    }
+    set result
+} -result {1 1 1}
+
+# the dc bench against the netlist
+# Walk the driver's netlist as xschem wrote it to every kit device, and
+# compare the npn13G2 and sg13_lv devices with the bench's table lines.
+proc devices {subckts cell path} {
+    set result {}
+    foreach line [dict get $subckts $cell] {
+        set fields [regexp -all -inline {\S+} $line]
+        set name [lindex $fields 0]
+        set model {}
+        foreach field [lrange $fields 1 end] {
+            if {[string match *=* $field]} {
+                break
+            }
+            set model $field
+        }
+        if {[dict exists $subckts $model]} {
+            lappend result {*}[devices $subckts $model [concat $path [list [string tolower $name]]]]
+        } elseif {$model eq "npn13G2"} {
+            lappend result [list npn [join [concat $path [list $name]] .]]
+        } elseif {[string match sg13_lv_* $model]} {
+            lappend result [list lv [join [concat $path [list $name]] .]]
+        }
+    }
+    return $result
+}
+
+test bench-devices {the dc bench lists every npn13G2 and sg13_lv device of the netlist} -body {
+    # collect each subcircuit's lines
+    set subckts [dict create]
+    set cell {}
+    foreach statement [::pointbias::spice::statements $netlist] {
+        set line [lindex $statement 1]
+        set first [string tolower [lindex $line 0]]
+        if {$first eq ".subckt"} {
+            set cell [lindex $line 1]
+            dict set subckts $cell {}
+        } elseif {$first eq ".ends"} {
+            set cell {}
+        } elseif {$cell ne "" && [string match x* $first]} {
+            dict lappend subckts $cell $line
+        }
+    }
+    set expected [lsort [devices $subckts driver {}]]
+
+    # read the bench's table lines
+    set listed {}
+    foreach line [split [slurp [file join $root bench dc.cir]] \n] {
+        if {[regexp {^echo "(npn|lv) (\S+) } $line -> kind name]} {
+            lappend listed [list $kind $name]
+        }
+    }
+    progress "[llength $expected] devices in the netlist, [llength $listed] in the bench"
+    list [llength $expected] [expr {$expected eq [lsort $listed]}]
+} -result {26 1}
+
+# bad sizing files
+proc failure {name} {
+    set path [case sizing_$name.tcl]
+    if {![catch {::pointbias::emit::write $path [file join $::folder bad $name]} message options]} {
+        return "no error"
+    }
+    progress "sizing_$name: $message"
+    list [lindex [dict get $options -errorcode] 0] [llength [split $message \n]] $message
+}
+
+foreach {name words} {
+    missing {sizing file not found}
+    garbled {not one Tcl dict}
+    odd {not one Tcl dict}
+    no_section {section mirror is missing}
+    missing_key {core input_nx is missing}
+    nx_past {core input_nx must be a whole number from 1 to 10, got '11'}
+    zero_count {core degeneration_count must be a whole number of 1 or more, got '0'}
+    negative {supply must be a positive number, got '-2.5'}
+    scaled {ibias must be a positive number, got '100u'}
+    fingers {follower pull-down: 40.8 fingers is not a whole number}
+    short_resistor {under the 0.5 um the kit draws}
+} {
+    test bad-$name "sizing_$name fails with one line naming the input" -body {
+        lassign [failure $name] code lines message
+        list $code $lines [string match "*$words*" $message]
+    } -result {POINTBIAS 1 1}
+}
+
+# list the files under a folder
+proc written {directory} {
+    set result [glob -nocomplain -directory $directory -type f *]
+    foreach inner [glob -nocomplain -directory $directory -type d *] {
+        lappend result {*}[written $inner]
+    }
+    return $result
+}
+
+test bad-nothing-written {a bad sizing file writes no file} -body {
+    written [file join $folder bad]
+} -result {}
+
+# the command on a bad file
+test command-bad {pointbias emit on a bad file prints one line and exits 1} -body {
+    set errors [file join $folder command.stderr]
+    set printed [file join $folder command.stdout]
+    set status [catch {exec [file join $root bin pointbias] emit [case sizing_nx_past.tcl] \
+        --folder [file join $folder bad command] > $printed 2> $errors} output options]
+    set code [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}]
+    set message [string trim [slurp $errors]]
+    progress "command: $message"
+    list $code [llength [split $message \n]] [slurp $printed]
+} -result {1 1 {}}
+
+cleanupTests
