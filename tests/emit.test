@@ -125,6 +125,46 @@ foreach {name target} {Rreplica 48.0 Rmatch_p 50.0 Rnmos_cascode 2900.0 Rpmos_ca
     } -result 1
 }
 
+# the emitted capacitors against ngspice
+# The hand value of a cap_cmim is 1.5 fF/um2 over its area and 40 aF/um
+# along its edge, the kit's typical cmim_core.
+proc capacitance {node} {
+    set lines {}
+    set hand 0.0
+    foreach statement [::pointbias::spice::statements $::netlist] {
+        set line [lindex $statement 1]
+        if {[lindex $line end-3] ne "cap_cmim" || ![string equal -nocase [lindex $line 1] $node]} {
+            continue
+        }
+        regexp {\mw=(\S+)} $line -> width
+        regexp {\ml=(\S+)} $line -> length
+        set w [expr {[::pointbias::spice::value $width] * 1e6}]
+        set l [expr {[::pointbias::spice::value $length] * 1e6}]
+        set hand [expr {$hand + 1.5e-15 * $w * $l + 40e-18 * 2 * ($w + $l)}]
+        lappend lines "[lindex $line 0] top 0 cap_cmim w=$width l=$length m=1"
+    }
+    if {$lines eq {}} {
+        error "$::netlist: no cap_cmim on $node"
+    }
+    set deck [join [list "emitted capacitors on $node" ".lib cornerCAP.lib cap_typ" ".temp 27" \
+        {*}$lines "vtop top 0 dc 0 ac 1" ".control" "ac lin 1 1meg 1meg" \
+        "let c = -imag(i(vtop)) / (2 * pi * 1e6)" {echo "c_f = $&c"} ".endc" ".end"] \n]
+    set figures [::pointbias::spice::run [file join $::folder capacitor $node] $deck]
+    if {![dict exists $figures c_f]} {
+        error "capacitors on $node: ngspice printed no c_f"
+    }
+    return [list [llength $lines] [dict get $figures c_f] $hand]
+}
+
+foreach node {follower_base VB VCAS} count {4 2 1} {
+    test capacitors-$node "the $count cap_cmim on $node simulate within 0.5 % of the hand value" -body {
+        lassign [capacitance $node] found farad hand
+        progress [format "%s: %d cap_cmim, %.3f pF in ngspice, %.3f pF by hand" $node $found \
+            [expr {$farad * 1e12}] [expr {$hand * 1e12}]]
+        list $found [expr {abs($farad / $hand - 1) <= 0.005}]
+    } -result [list $count 1]
+}
+
 # the netlists that xschem wrote in batch from the committed schematics
 test netlists {xschem netlisted each emitted cell with its ports in order} -body {
     set result {}
