@@ -1,14 +1,16 @@
 Design review
 =============
 
-This table tracks the findings of the design review of the plan. It has one row for each finding, DR1 to DR8, and one row for each case of the second review of the plan that was found to hold, numbered from SR1. DR9 and DR11 come from the review of the first core layout. The failing cases and their figures come from those reviews. Each row names the test or run that covers it. Where no test covers a row yet, the row says so and names the part that will cover it.
+This table tracks the findings of the design review of the plan. It has one row for each finding, DR1 to DR8, and one row for each case of the second review of the plan that was found to hold, numbered from SR1. DR9, DR10 and DR11 come from the review of the first core layout and the changed plan. The failing cases and their figures come from those reviews. Each row names the test or run that covers it. Where no test covers a row yet, the row says so and names the part that will cover it.
 
 What is built
 -------------
 
-Only the core cell driver_core is built now. It holds both cascode halves, two input devices in each half with their own emitter nodes, a pair of 17.6 um by 0.5 um rppd degeneration segments under each input device, the rppd load of 16.5 um by 6.1 um, two dummy npn13G2 and a substrate ring. It has an xschem schematic, and ``make layout`` builds its layout from the layout scripts and the width table. ``make extract`` writes signoff's rc extraction of it. In ``signoff run signoff/driver.toml``, drc, lvs and pex pass for driver_core with parasitics = "rc".
+The whole driver is built at schematic level. ``bin/pointbias emit design/driver/sizing.tcl`` writes its schematics, driver on top with driver_core and the bias cell driver_bias below, and its dc bench. The bias cell holds the nmos and pmos mirrors from IBIAS, the replica with its cascode, the follower onto VB with its collector diode and its 0.5 mA pull-down, the VCAS stack and its follower, the cap from the replica's collector node to GND and the bypass caps of VB and VCAS. The match is two 50 ohm rppd from INP and INN to VB. The driver has no layout yet.
 
-The Tcl package reads the kit's model cards, maps the VBIC terms onto the Gummel-Poon terms, and predicts gain and IMD3 of one half against drive. It finds the I0 null and runs the sensitivity sweep of the junction terms. The half two-tone deck, bench/half_twotone.cir, and its DFT measurement serve the tool's tests. No bench of the driver exists yet, and the bias replica and the input match are not drawn. A row that depends on any of these parts has no test yet.
+The core cell driver_core is carried through layout. It holds both cascode halves, two input devices in each half with their own emitter nodes, a pair of 17.6 um by 0.5 um rppd degeneration segments under each input device, the rppd load of 16.5 um by 6.1 um, two dummy npn13G2 and a substrate ring. Its xschem schematic is the emitted one, and ``make layout`` builds its layout from the layout scripts and the width table. ``make extract`` writes signoff's rc extraction of it. In ``signoff run signoff/driver.toml``, drc, lvs and pex pass for driver_core with parasitics = "rc".
+
+The Tcl package reads the kit's model cards, maps the VBIC terms onto the Gummel-Poon terms, and predicts gain and IMD3 of one half against drive. It finds the I0 null and runs the sensitivity sweep of the junction terms. The half two-tone deck, bench/half_twotone.cir, and its DFT measurement serve the tool's tests. The driver's dc bench is built, and its ac, twotone, p1db, noise, loop and cm benches are not. A row that depends on any of these benches has no test yet.
 
 Review table
 ------------
@@ -26,12 +28,12 @@ Review table
      - The bias replica and its emitter follower sit above the 1.5 V vce_peak row at every corner, and the replica above the model's vce_max of 1.6 V. The hotter replica also sets the core current 6 to 10 % low.
      - serious
      - The replica is cascoded by an npn13G2 whose base is on VCAS, and the follower's collector is fed through a diode-connected npn13G2. Every npn13G2 is listed with its VCE.
-     - No test yet. The dc bench (vce_max_v) and the p1db bench (vce_peak_v) at all five corners will cover it. Neither bench nor the bias replica is built yet.
+     - tests/driver.test runs the dc bench on the schematic at all five corners with ``signoff sim signoff/driver.toml dc --schematic`` and holds every npn13G2 at or under 1.5 V VCE at rest. Its run on this commit gave 1.092 to 1.342 V for the largest, the replica's cascode at slow_cold. The README gives the figures of every corner. The p1db bench (vce_peak_v) will cover the peak under drive and is not built yet.
    * - DR2
      - Sizing rppd from rsh alone ignores the model's end resistance and width correction. The 3 ohm degeneration came out 4.6 ohm and the gain fell below 10 dB at slow_hot.
      - serious
      - The card module reads the whole rppd model, and one R(W, L, T) function serves sizing, emit and layout.
-     - tests/card.test holds R(W, L, T) of the card module within 1 % of an ngspice op of the kit resistor, for rppd at 10 um by 0.5 um and 1 um by 20 um, at 100 C and at res_wcs, and for one rsil and one rhigh. Its run on this commit agreed within 0.001 % at every point, and gave 19.98 ohm for 10 um by 0.5 um. tests/resistors.test holds the degeneration of each input device and the loads of driver_core to an ngspice op, within 2 % of 5.68 ohm and 100 ohm. The layout scripts and the schematic do not take their lengths from the R(W, L, T) function yet.
+     - tests/card.test holds R(W, L, T) of the card module within 1 % of an ngspice op of the kit resistor, for rppd at 10 um by 0.5 um and 1 um by 20 um, at 100 C and at res_wcs, and for one rsil and one rhigh. Its run on this commit agreed within 0.001 % at every point, and gave 19.98 ohm for 10 um by 0.5 um. tests/resistors.test holds the degeneration of each input device and the loads of driver_core to an ngspice op, within 2 % of 5.68 ohm and 100 ohm. pointbias emit solves the lengths of the bias cell's and the match's rppd from the same function, and tests/emit.test holds each emitted resistor within 1 % of an ngspice op. The core's segments and loads and the layout scripts take their sizes from the sizing file and the width table, not from the function.
    * - DR3
      - With the degeneration halved in layout, the core current rises and IMD3 at -5 dBm output improves, so the IMD3 row cannot fail. A fault entry left pending would block every release.
      - serious
@@ -67,16 +69,21 @@ Review table
      - serious
      - signoff/driver.toml sets parasitics = "rc" for every drawn cell. Each input device has its own emitter node (emitter_p1, emitter_p2, emitter_n1 and emitter_n2) with its own pair of segments under it, in the schematic and the layout, and no tie crosses the row. The segments are 17.6 um wide, so that each device's path is about 6.0 ohm with its wiring.
      - tests/emitter.test measures the emitter path of every input device on the rc extraction and holds it within 10 % of 6.0 ohm. tests/core.test holds the core's gain on the extraction within 0.5 dB of the schematic's at 22 mA. On signoff's extraction as it stands both fail, because signoff places each npn13G2's emitter port on one emitter finger and adds about 1.2 ohm a device. Both misses stand on signoff/pending as tool rows. The stand-in sets that port resistor to the strap's hand calculation. It holds every device within 0.5 % of 6.0 ohm, and the gain within 0.13 dB.
+   * - DR10
+     - The plan's own budget does not close at the P1dB drive. 28 mA of core current with 0.7 mA for the replica, 1.0 mA for the follower and 0.5 mA for the mirrors is 30.2 mA. A schematic run put fast_hot at 29.9 mA at the exact 1 dB point, rising 0.93 mA for each dB of drive.
+     - serious
+     - The follower pull-down is halved to 0.5 mA. The sizing budgets the supply current at all five corners with 1 mA of margin before extraction, and the p1db bench reads the current at the exact 1 dB point.
+     - The README's budget table gives the supply current at rest at all five corners from the dc bench on the schematic, and what it leaves under 30 mA after a rise of about 4 mA under drive. The run on this commit gave 23.51 to 24.69 mA at rest, fast_hot the highest, which leaves 1.31 mA after the rise. The p1db bench will cover the current under drive at every corner through the supply_current_drive row, and is not built yet.
    * - DR11
      - The emitter-path figure as first written compared each device with its own rppd, while the ground return is shared. The 17.6 um Metal2 GND strap labelled at one end added 0.16 to 0.47 ohm along the row, so the far devices sat 16 to 18 % above their rppd.
      - moderate
-     - The figure is taken with the same current forced into all four emitter nodes at once and held to twice the half's degeneration target of 3.0 ohm. Each plate pair has its own Via1 and Via2 stack to a ground plane of Metal3, Metal4 and Metal5 over the row, with the GND label at its centre. The replica's emitter path is not drawn yet, so its wiring ratio waits for the replica.
-     - tests/emitter.test forces 1 mA into all four emitter nodes at once and holds each device within 10 % of 6.0 ohm and the two devices of a half within 5 % of each other. It also holds each figure within 2 % of a hand calculation from the drawn squares and the sheet and cut resistances of the kit's Magic extraction deck. The comparison of the core current with the replica's at every corner needs the dc bench, which is not built yet.
+     - The figure is taken with the same current forced into all four emitter nodes at once and held to twice the half's degeneration target of 3.0 ohm. Each plate pair has its own Via1 and Via2 stack to a ground plane of Metal3, Metal4 and Metal5 over the row, with the GND label at its centre. The replica's resistor is scaled from the core half's degeneration as extracted with its wiring, 3.0 ohm, to 48 ohm. The replica's layout is not drawn yet, so its own wiring waits for it.
+     - tests/emitter.test forces 1 mA into all four emitter nodes at once and holds each device within 10 % of 6.0 ohm and the two devices of a half within 5 % of each other. It also holds each figure within 2 % of a hand calculation from the drawn squares and the sheet and cut resistances of the kit's Magic extraction deck. tests/driver.test holds the core's current within 5 % of the replica's scaled current at all five corners on the schematic, from the dc bench. Its run on this commit gave +0.24 to +2.76 %, the core above the replica, because the core's schematic holds the segments without their wiring.
    * - SR1
      - The stability row cannot see the common mode, where the pair with no tail has its full gain, because the ac bench has only differential ports and VB and VCAS are virtual grounds. Nor can it see the closed loop of the replica, its cascode and the emitter follower, whose poles may leave little phase margin.
      - serious
-     - A compensation is planned for the replica loop, a dominant pole and a pull-down current for the follower. It is not applied yet because the bias replica is not built.
-     - No test yet. A loop-gain bench for the replica loop and a common-mode stability bench with a supply impedance, at every corner and each with a limit in the project's own configuration, will cover it. The bias replica and the ac bench are not built yet. The row stands on signoff/pending as pointbias:miss:replica_loop_stability.
+     - The bias cell carries the planned compensation, a 0.5 mA pull-down on VB for the follower and 20.2 pF of cap_cmim from the replica's collector node to GND, at the values of the architecture's review run. Neither is sized from a bench yet.
+     - No test yet. A loop-gain bench for the replica loop and a common-mode stability bench with a supply impedance, at every corner and each with a limit in the project's own configuration, will cover it. The bias replica is built, and the loop, cm and ac benches are not. The row stands on signoff/pending as pointbias:miss:replica_loop_stability.
 
 The replica loop of SR1
 -----------------------

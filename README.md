@@ -1,6 +1,115 @@
 # pointbias
 
-pointbias is a Tcl tool that sizes bipolar RF gain stages on IHP SG13G2 and builds them into signed-off blocks. Its first block is a differential cascode transmit driver for 2.4 GHz that runs from 2.5 V. The driver's core cell, driver_core, holds the npn13G2 input pair with its dummies, the cascode devices, the rppd degeneration and load resistors, and the substrate ring. This first release carries driver_core through schematic, layout and sign-off. It also holds the tool's first step, which predicts the gain and IMD3 of one half of a stage from the kit's model card. The input match, the bias replica and the tool's sizing search follow.
+pointbias is a Tcl tool that sizes bipolar RF gain stages on IHP SG13G2 and builds them into signed-off blocks. Its first block is a differential cascode transmit driver for 2.4 GHz that runs from 2.5 V and drives a 100 ohm differential load. The tool writes the whole driver at schematic level from one sizing file: the core with its input match, the bias replica and its follower, the VCAS stack and the CMOS bias mirror. The driver's core cell, driver_core, is carried through layout and sign-off. The tool also predicts the gain and IMD3 of one half of a stage from the kit's model card. The layout of the bias cell and the tool's sizing search follow.
+
+## The driver
+
+The driver is a pseudo-differential cascode with rppd loads and a shunt-resistive input match. Two 50 ohm rppd run from INP and INN to the base bias VB, which gives 100 ohm differential. A bias cell sets VB from a replica of one input emitter and sets VCAS for the cascode bases. You bias the block with 100 uA into IBIAS and run it from a single 2.5 V supply.
+
+| pin | direction | description |
+|---|---|---|
+| VCC | supply | 2.5 V |
+| GND | supply | ground and substrate |
+| INP, INN | input | differential RF input at the DC level of VB, driven through a balun or coupling capacitors |
+| OUTP, OUTN | output | differential RF output for a 100 ohm differential load |
+| IBIAS | input | reference current of 100 uA from the chip's bias generator, sunk by the block |
+
+The driver's schematic, design/driver/driver.sch, holds driver_core, the bias cell driver_bias and the two match resistors. The driver has no layout yet, so signoff holds its schematic to the rows that the dc bench serves.
+
+### Operating point
+
+The run of `signoff sim signoff/driver.toml dc --schematic` on this commit gave these figures on the schematic. The VCC current counts the whole block and leaves out the IBIAS source. The core current is the collector current of both cascodes, and the replica's is that of its cascode times 32, the emitters of both halves over the replica's one.
+
+| corner | VCC current | core | replica x 32 | core against replica | VB | VCAS | largest VCE | largest lv terminal pair |
+|---|---|---|---|---|---|---|---|---|
+| typical | 23.866 mA | 22.259 mA | 21.843 mA | +1.91 % | 0.8935 V | 1.4036 V | 1.194 V, replica cascode | 1.278 V, pmos reference cascode, g-b |
+| slow_cold | 23.506 mA | 21.928 mA | 21.561 mA | +1.70 % | 0.9484 V | 1.4160 V | 1.342 V, replica cascode | 1.298 V, pmos reference cascode, g-b |
+| slow_hot | 23.628 mA | 21.908 mA | 21.856 mA | +0.24 % | 0.8494 V | 1.4080 V | 1.092 V, VCAS follower | 1.400 V, pmos reference cascode, g-b |
+| fast_cold | 24.063 mA | 22.490 mA | 21.886 mA | +2.76 % | 0.9220 V | 1.3901 V | 1.297 V, replica cascode | 1.335 V, nmos feed cascode, d-b |
+| fast_hot | 24.692 mA | 23.031 mA | 22.544 mA | +2.16 % | 0.8192 V | 1.3846 V | 1.115 V, VCAS follower | 1.266 V, pmos reference cascode, g-b |
+
+Every npn13G2 stays at or under 1.5 V VCE at rest (design review DR1), and the core's current stays within 5 % of the replica's scaled current (design review DR11). tests/driver.test holds both at every corner and prints them. The core runs about 2 % above the replica on the schematic because the replica's resistor is scaled from the core's degeneration as extracted, 3.0 ohm a half with its wiring, while the core's schematic holds the segments' 2.84 ohm alone.
+
+The supply_current and lv_stress rows are met on the schematic at every corner. Both stand on signoff/pending until the driver has a layout whose extraction they can judge.
+
+### Supply current budget
+
+The supply current rises under drive, by about 4 mA at the P1dB point, and fast_hot is the worst corner (design review DR10). This budget takes the currents at rest from the run above. The p1db bench, which is not built yet, will read the current at the exact 1 dB point at every corner.
+
+| corner | at rest | core | bias circuit and base currents | left under 30 mA | left after a rise of 4 mA |
+|---|---|---|---|---|---|
+| typical | 23.87 mA | 22.26 mA | 1.61 mA | 6.13 mA | 2.13 mA |
+| slow_cold | 23.51 mA | 21.93 mA | 1.58 mA | 6.49 mA | 2.49 mA |
+| slow_hot | 23.63 mA | 21.91 mA | 1.72 mA | 6.37 mA | 2.37 mA |
+| fast_cold | 24.06 mA | 22.49 mA | 1.57 mA | 5.94 mA | 1.94 mA |
+| fast_hot | 24.69 mA | 23.03 mA | 1.66 mA | 5.31 mA | 1.31 mA |
+
+Every corner keeps the 1 mA of margin that the sizing budgets before extraction. fast_hot keeps the least, because its replica current runs 2.5 % above the sizing's 22.0 mA and the core 2.2 % above the replica.
+
+### The bias cell
+
+driver_bias sinks IBIAS into an sg13_lv_nmos mirror and feeds a stacked sg13_lv_pmos mirror from it. The pmos mirror drives the replica, an npn13G2 of one emitter at the core's current density, through the replica's cascode on VCAS. The replica's collector node drives an emitter follower onto VB, which closes the loop. Both mirrors are self-biased cascodes. The cascodes' gates sit on the reference node and the lower devices' gates under an rppd in the reference leg, whose drop keeps the lower devices saturated. The 1.2 V devices then see at most the figures in the table above on a 2.5 V supply.
+
+| part | devices | current |
+|---|---|---|
+| nmos reference | cascoded sg13_lv_nmos, 8 fingers of 2.5 um by 2 um, with 2.9 kohm of rppd | 100 uA from IBIAS |
+| nmos outputs | a feed of the pmos mirror, 10 fingers, and the follower pull-down on VB, 40 fingers | 125 uA and 500 uA |
+| pmos reference | cascoded sg13_lv_pmos, 4 fingers of 2.5 um by 1 um, with 2.4 kohm of rppd | 125 uA |
+| pmos outputs | the replica feed, 22 fingers and cascoded, and the VCAS stack feed, 4 fingers | 687.5 uA and 125 uA |
+| replica | npn13G2 with Nx = 1 over 48 ohm of rppd, 4.4 um by 0.545 um, and its cascode with Nx = 1 on VCAS | 687.5 uA |
+| follower | npn13G2 with Nx = 1 onto VB, its collector fed from VCC through a diode-connected npn13G2 | 0.5 mA and the base currents |
+| VCAS stack | two diode-connected npn13G2 over an rppd of 1 um by 19 um, fed from the pmos mirror and buffered by an npn13G2 follower with a 14 kohm pull-down | 125 uA and 100 uA |
+| compensation | four cap_cmim of 58 um by 58 um from the replica's collector node to GND | 20.2 pF |
+| bypass | two such cap_cmim on VB and one on VCAS | 10.1 pF and 5.1 pF |
+
+VCAS sits one VBE above the stack resistor's drop, so the input devices' VCE stays near 0.5 V as VBE moves with temperature. The follower buffers the stack because the cascode bases draw a current that moves with beta over the corners. In a hand run outside the tests with an unbuffered stack, a resistor from VCC over a diode-connected npn13G2 and a resistor to GND, VCAS fell to 1.16 V at slow_hot, where the bases drew about 100 uA, and the input devices' VCE to 0.29 V. The capacitances are those of tests/emit.test, which simulates the emitted caps in ngspice.
+
+The follower pull-down and the compensation cap carry the values of the architecture's review run. The replica loop and the common mode have no stability bench yet, and the pull-down and the cap will be sized from those benches.
+
+### The sizing file and pointbias emit
+
+design/driver/sizing.tcl is the driver's sizing, one Tcl dict of device counts and Nx, resistor widths and lengths, bias currents, VCAS and capacitor sizes, at the architecture's operating point. You write the driver's files from it with this command, which prints what it derived.
+
+```
+bin/pointbias emit design/driver/sizing.tcl
+```
+
+It writes the schematics and symbols of driver, driver_core and driver_bias into design/, and the dc bench into bench/dc.cir. `make emit` runs the same command. Each written file says in its first lines that emit wrote it from that sizing file. The written files are committed. Change the sizing, not the files, and emit again. tests/emit.test emits into a scratch folder and fails on any difference from the committed files.
+
+emit derives what the sizing file leaves out. It solves each rppd length from the card module's R(W, L, T) at the typical corner and 27 C, rounded to 5 nm. A sizing that needs a length under 0.5 um, or a finger count that is no whole number, is refused with one line that names it.
+
+| derived | rule | value |
+|---|---|---|
+| replica current | the collector current of a half, 11 mA, over its 16 emitters | 687.5 uA |
+| replica resistor | the half's extracted degeneration, 3.0 ohm, times 16 | 48 ohm, 0.545 um long at 4.4 um |
+| match resistors | 50 ohm at 4 um | 0.5 um long |
+| mirror fingers | the reference fingers times each current over the reference current | 10, 40, 22 and 4 |
+| mirror resistors | each cascode drop over its reference current, 0.29 V and 0.3 V | 2.9 kohm and 2.4 kohm |
+| VCAS pull-down | VCAS over its current | 14 kohm |
+
+The hand-drawn driver_core schematic is replaced by the emitted one. It netlists to the same devices and nets, and LVS of the core layout passes against it.
+
+### The dc testbench
+
+bench/dc.cir runs an operating point of the driver with 100 uA pushed into IBIAS and a floating 100 ohm load, and prints these figures. signoff supplies the corner and runs the stress measurement after each run.
+
+| figure | meaning |
+|---|---|
+| idd_ma | VCC current of the whole block, IBIAS source excluded |
+| vb_v, vcas_v | the bias nodes |
+| core_ma | collector current of both cascodes |
+| replica_scaled_ma | collector current of the replica's cascode times 32 |
+| tracking_pct | core_ma over replica_scaled_ma, less 1, in percent |
+| vce_max_v | the largest VCE of any npn13G2 |
+| lv_vmax_v | the largest voltage across any terminal pair of any sg13_lv device |
+
+The deck writes the terminal voltages of every npn13G2 and every sg13_lv device into operating_point.txt in its run folder. pointbias::stress reads that file, prints the VCE of every npn13G2 and the largest terminal pair of every lv device by instance name, and picks vce_max_v and lv_vmax_v. You can run it on any such file with this command, which exits 1 on a missing, short or garbled file.
+
+```
+tclsh lib/pointbias/stress.tcl build/signoff/driver.sim.dc/spec/dc/typical/operating_point.txt
+```
+
+ngspice writes each voltage with six significant digits, so the figures resolve 10 uV, and the measurement prints five decimals so that 1.65001 V stays above the 1.65 V limit.
 
 ## The driver core
 
@@ -92,6 +201,7 @@ You run the tool from the repository root. Options take values in SPICE notation
 | `bin/pointbias predict --nx 8 --ic 11m --re 3 --rs 50 --rl 33 --freq 2.4g --pout -5` | the terms used for the half, then imd3_dbc and gain_db |
 | `bin/pointbias null --nx 1 --re 10 --vce 1.0 --corner typ --temp 27` | the terms used, then the null current i0_a and its electrothermal estimate |
 | `bin/pointbias sensitivity` | writes doc/sensitivity.md, then the term and step that move IMD3 and gain most at each level |
+| `bin/pointbias emit design/driver/sizing.tcl` | writes the driver's schematics, symbols and dc bench, then the derived currents, lengths and finger counts |
 
 The corner is typ, bcs or wcs. In predict, --re is the external degeneration, to which the tool adds the model's RE. --pout is the output power per tone in rl, in dBm, and --amp may stand in its place as the source's EMF in volts per tone. The second tone sits --spacing (default 40meg) above --freq, the device's VCE is --vce (default 1.0 V), and --table adds the two-tone output table. gain_db is the transducer gain of the half from a source of resistance rs into rl, and imd3_dbc is the worse of the two sidebands.
 
@@ -184,6 +294,9 @@ tclsh lib/pointbias/dft.tcl --f1 2.40g --f2 2.44g --start 50n --period 25n FILE
 | sensitivity | patches a copy of the model card, runs the sweep, reads each moved term back and writes the sensitivity page |
 | emitter | the emitter path of every input device on an extracted core, and the port stand-in |
 | core | runs the core gain bench on a netlist at one VCC current |
+| emit | reads the sizing file, derives the lengths and finger counts, and writes the driver's schematics, symbols and dc bench |
+| xschem | writes xschem symbols and schematics whose device pins are joined by labels |
+| stress | reads the dc bench's operating point file and picks the largest VCE and lv terminal pair |
 | command | the command line of bin/pointbias |
 
 Each kind of figure is held to a second source by the tests.
@@ -204,6 +317,11 @@ Each kind of figure is held to a second source by the tests.
 | the tool's changes | the prediction with PE scaled in the card's terms, within 1e-9 dB | tests/sensitivity.test |
 | emitter path | a resistor network by hand within 1e-4, and the core's wiring from its drawn squares within 2 % | tests/emitter.test |
 | core gain | an ideal core of controlled sources by hand, within 0.1 dB | tests/core.test |
+| replica current, resistance and mirror fingers | the sizing by hand, exactly | tests/emit.test |
+| emitted resistors | an ngspice op of each netlisted rppd against its target, within 1 % | tests/emit.test |
+| emitted capacitors | an ngspice ac run of each node's cap_cmim against the kit's area and edge capacitance, within 0.5 % | tests/emit.test |
+| the dc bench's device list | every npn13G2 and sg13_lv device of the netlist that xschem wrote | tests/emit.test |
+| largest VCE and lv terminal pair | hand cases with the largest first and last, each of the six pairs, and values just past 1.5 V and 1.65 V | tests/stress.test |
 
 ## Quick start
 
@@ -248,9 +366,9 @@ A run takes minutes, so start it in the background. Only a last line of SIGNOFF 
 
 | path | contents |
 |---|---|
-| bench/ | the ngspice decks of the tool |
+| bench/ | the ngspice decks of the tool, and the dc bench that `pointbias emit` writes |
 | bin/pointbias | the command |
-| design/ | the xschem schematics and symbols, and design/xschemrc |
+| design/ | the driver's sizing file, the xschem schematics and symbols that `pointbias emit` writes from it, and design/xschemrc |
 | doc/ | the project's design review table and the generated sensitivity page |
 | layout/ | the KLayout device script, the Magic assembly scripts and the width table |
 | lib/pointbias/ | the Tcl package |
