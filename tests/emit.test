@@ -241,8 +241,30 @@ test bench-devices {the dc bench lists every npn13G2 and sg13_lv device of the n
 } -result {26 1}
 
 # bad sizing files
+# Most cases are the committed sizing with one text replaced, written into
+# the scratch folder. A case whose old text is gone fails to be written.
+source [case sizing_changes.tcl]
+
+proc bad_case {name} {
+    if {![dict exists $::changes $name]} {
+        return [case sizing_$name.tcl]
+    }
+    lassign [dict get $::changes $name] old new
+    set text [slurp $::sizing]
+    set at [string first $old $text]
+    if {$at < 0} {
+        error "case $name: the sizing holds no '$old' to replace"
+    }
+    set path [file join $::folder cases sizing_$name.tcl]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel [string replace $text $at [expr {$at + [string length $old] - 1}] $new]
+    close $channel
+    return $path
+}
+
 proc failure {name} {
-    set path [case sizing_$name.tcl]
+    set path [bad_case $name]
     if {![catch {::pointbias::emit::write $path [file join $::folder bad $name]} message options]} {
         return "no error"
     }
@@ -255,6 +277,7 @@ foreach {name words} {
     garbled {not one Tcl dict}
     odd {not one Tcl dict}
     no_section {section mirror is missing}
+    unknown {core input_nx_typo is not a name of the sizing}
     missing_key {core input_nx is missing}
     nx_past {core input_nx must be a whole number from 1 to 10, got '11'}
     zero_count {core degeneration_count must be a whole number of 1 or more, got '0'}
@@ -286,7 +309,7 @@ test bad-nothing-written {a bad sizing file writes no file} -body {
 test command-bad {pointbias emit on a bad file prints one line and exits 1} -body {
     set errors [file join $folder command.stderr]
     set printed [file join $folder command.stdout]
-    set status [catch {exec [file join $root bin pointbias] emit [case sizing_nx_past.tcl] \
+    set status [catch {exec [file join $root bin pointbias] emit [bad_case nx_past] \
         --folder [file join $folder bad command] > $printed 2> $errors} output options]
     set code [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}]
     set message [string trim [slurp $errors]]

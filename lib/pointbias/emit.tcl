@@ -73,6 +73,8 @@ proc ::pointbias::emit::Fail {message} {
 # are dropped first, so that the dict can carry labels.
 proc ::pointbias::emit::read_sizing {path} {
     variable schema
+
+    # read the file
     if {![file isfile $path] || [catch {open $path} channel]} {
         Fail "$path: sizing file not found"
     }
@@ -121,6 +123,22 @@ proc ::pointbias::emit::read_sizing {path} {
                     }
                 }
             }
+        }
+    }
+
+    # refuse a name that the schema does not know
+    dict for {name value} $sizing {
+        if {[dict exists $schema $name]} {
+            if {[catch {dict size $value}]} {
+                Fail "$path: section $name is not a dict"
+            }
+            dict for {inner ignored} $value {
+                if {![dict exists [dict get $schema $name] $inner]} {
+                    Fail "$path: $name $inner is not a name of the sizing"
+                }
+            }
+        } elseif {![dict exists [dict get $schema {}] $name]} {
+            Fail "$path: $name is not a name of the sizing"
         }
     }
     return $sizing
@@ -232,21 +250,21 @@ proc ::pointbias::emit::Npn {name nx collector base emitter} {
         pins [list C $collector B $base E $emitter S GND]]
 }
 
-proc ::pointbias::emit::Rppd {name w l plus minus} {
+proc ::pointbias::emit::Rppd {name width length plus minus} {
     return [dict create symbol rppd name $name \
-        properties [list w [Size $w] l [Size $l] model rppd body GND spiceprefix X b 0 m 1] \
+        properties [list w [Size $width] l [Size $length] model rppd body GND spiceprefix X b 0 m 1] \
         pins [list P $plus M $minus]]
 }
 
-proc ::pointbias::emit::Cap {name w l top} {
+proc ::pointbias::emit::Cap {name width length top} {
     return [dict create symbol cap name $name \
-        properties [list model cap_cmim w [Size $w] l [Size $l] m 1 spiceprefix X] \
+        properties [list model cap_cmim w [Size $width] l [Size $length] m 1 spiceprefix X] \
         pins [list c0 $top c1 GND]]
 }
 
-proc ::pointbias::emit::Mos {type name finger l fingers drain gate source bulk} {
+proc ::pointbias::emit::Mos {type name finger length fingers drain gate source bulk} {
     return [dict create symbol $type name $name \
-        properties [list l [Size $l] w [Size [expr {$finger * $fingers}]] ng $fingers m 1 \
+        properties [list l [Size $length] w [Size [expr {$finger * $fingers}]] ng $fingers m 1 \
             model sg13_lv_$type spiceprefix X] \
         pins [list D $drain G $gate S $source B $bulk]]
 }
@@ -295,11 +313,11 @@ proc ::pointbias::emit::Bias {sizing derived} {
     set follower [dict get $sizing follower]
     set vcas [dict get $sizing vcas]
     set caps [dict get $sizing capacitors]
-    set nw [dict get $mirror nmos_w]
-    set nl [dict get $mirror nmos_l]
-    set pw [dict get $mirror pmos_w]
-    set pl [dict get $mirror pmos_l]
-    set rw [dict get $mirror resistor_w]
+    set nmos_width [dict get $mirror nmos_w]
+    set nmos_length [dict get $mirror nmos_l]
+    set pmos_width [dict get $mirror pmos_w]
+    set pmos_length [dict get $mirror pmos_l]
+    set resistor_width [dict get $mirror resistor_w]
     set rows {}
 
     # nmos mirror, a self-biased cascode from IBIAS
@@ -307,26 +325,26 @@ proc ::pointbias::emit::Bias {sizing derived} {
     # resistor, whose drop keeps the lower devices saturated.
     set reference [dict get $mirror nmos_reference]
     lappend rows [list "nmos mirror from IBIAS" [list \
-        [Rppd Rnmos_cascode $rw [dict get $derived nmos_resistor_l] IBIAS nmos_gate] \
-        [Mos nmos Mnmos_reference_cascode $nw $nl $reference nmos_gate IBIAS nmos_reference_middle GND] \
-        [Mos nmos Mnmos_reference $nw $nl $reference nmos_reference_middle nmos_gate GND GND] \
-        [Mos nmos Mnmos_feed_cascode $nw $nl [dict get $derived nmos_feed] pmos_cascode_gate IBIAS \
+        [Rppd Rnmos_cascode $resistor_width [dict get $derived nmos_resistor_l] IBIAS nmos_gate] \
+        [Mos nmos Mnmos_reference_cascode $nmos_width $nmos_length $reference nmos_gate IBIAS nmos_reference_middle GND] \
+        [Mos nmos Mnmos_reference $nmos_width $nmos_length $reference nmos_reference_middle nmos_gate GND GND] \
+        [Mos nmos Mnmos_feed_cascode $nmos_width $nmos_length [dict get $derived nmos_feed] pmos_cascode_gate IBIAS \
             nmos_feed_middle GND] \
-        [Mos nmos Mnmos_feed $nw $nl [dict get $derived nmos_feed] nmos_feed_middle nmos_gate GND GND] \
-        [Mos nmos Mnmos_pull_cascode $nw $nl [dict get $derived nmos_pull] VB IBIAS nmos_pull_middle GND] \
-        [Mos nmos Mnmos_pull $nw $nl [dict get $derived nmos_pull] nmos_pull_middle nmos_gate GND GND]]]
+        [Mos nmos Mnmos_feed $nmos_width $nmos_length [dict get $derived nmos_feed] nmos_feed_middle nmos_gate GND GND] \
+        [Mos nmos Mnmos_pull_cascode $nmos_width $nmos_length [dict get $derived nmos_pull] VB IBIAS nmos_pull_middle GND] \
+        [Mos nmos Mnmos_pull $nmos_width $nmos_length [dict get $derived nmos_pull] nmos_pull_middle nmos_gate GND GND]]]
 
     # pmos mirror, stacked the same way, onto the replica and the VCAS stack
     set reference [dict get $mirror pmos_reference]
     lappend rows [list "pmos mirror to the replica" [list \
-        [Mos pmos Mpmos_reference $pw $pl $reference pmos_reference_middle pmos_gate VCC VCC] \
-        [Mos pmos Mpmos_reference_cascode $pw $pl $reference pmos_gate pmos_cascode_gate \
+        [Mos pmos Mpmos_reference $pmos_width $pmos_length $reference pmos_reference_middle pmos_gate VCC VCC] \
+        [Mos pmos Mpmos_reference_cascode $pmos_width $pmos_length $reference pmos_gate pmos_cascode_gate \
             pmos_reference_middle VCC] \
-        [Rppd Rpmos_cascode $rw [dict get $derived pmos_resistor_l] pmos_gate pmos_cascode_gate] \
-        [Mos pmos Mpmos_output $pw $pl [dict get $derived pmos_output] pmos_output_middle pmos_gate VCC VCC] \
-        [Mos pmos Mpmos_output_cascode $pw $pl [dict get $derived pmos_output] follower_base \
+        [Rppd Rpmos_cascode $resistor_width [dict get $derived pmos_resistor_l] pmos_gate pmos_cascode_gate] \
+        [Mos pmos Mpmos_output $pmos_width $pmos_length [dict get $derived pmos_output] pmos_output_middle pmos_gate VCC VCC] \
+        [Mos pmos Mpmos_output_cascode $pmos_width $pmos_length [dict get $derived pmos_output] follower_base \
             pmos_cascode_gate pmos_output_middle VCC] \
-        [Mos pmos Mpmos_vcas_feed $pw $pl [dict get $derived pmos_vcas] vcas_follower_base pmos_gate VCC VCC]]]
+        [Mos pmos Mpmos_vcas_feed $pmos_width $pmos_length [dict get $derived pmos_vcas] vcas_follower_base pmos_gate VCC VCC]]]
 
     # replica with its cascode, and the follower onto VB
     lappend rows [list "replica and follower" [list \

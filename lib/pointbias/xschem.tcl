@@ -218,8 +218,8 @@ proc ::pointbias::xschem::schematic {header ports rows symbols} {
                 if {![dict exists $symbols $symbol $pin]} {
                     Fail "instance $name: $symbol has no pin $pin"
                 }
-                lassign [dict get $symbols $symbol $pin] px py
-                lappend lines [Label [expr {$x + $px}] [expr {$top + $py}] [Side $px $py] $net [incr labels]]
+                lassign [dict get $symbols $symbol $pin] pin_x pin_y
+                lappend lines [Label [expr {$x + $pin_x}] [expr {$top + $pin_y}] [Side $pin_x $pin_y] $net [incr labels]]
             }
             incr x $column_pitch
         }
