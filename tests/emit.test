@@ -281,7 +281,7 @@ foreach {name words} {
     missing_key {core input_nx is missing}
     nx_past {core input_nx must be a whole number from 1 to 10, got '11'}
     zero_count {core degeneration_count must be a whole number of 1 or more, got '0'}
-    negative {supply must be a positive number, got '-2.5'}
+    negative {ibias must be a positive number, got '-100e-6'}
     scaled {ibias must be a positive number, got '100u'}
     fingers {follower pull-down: 40.8 fingers is not a whole number}
     short_resistor {under the 0.5 um the kit draws}

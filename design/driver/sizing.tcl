@@ -3,8 +3,7 @@
 # pointbias emit reads this file as one dict, with these comment lines
 # dropped. Values are in SI units, without SPICE scales.
 
-# supply and reference current
-supply 2.5
+# reference current into IBIAS
 ibias 100e-6
 
 # core, each half

@@ -25,7 +25,7 @@ namespace eval ::pointbias::emit {
     # A count is a whole number of 1 or more, nx a whole number from 1 to 10
     # (the npn13G2 model's range), and a value a positive number.
     variable schema {
-        {} {supply value ibias value}
+        {} {ibias value}
         core {input_count count input_nx nx cascode_nx nx dummy_nx nx collector_current value
               degeneration_count count degeneration_w value degeneration_l value
               degeneration_extracted value load_w value load_l value}

@@ -8,7 +8,7 @@ set changes {
     missing_key {"    input_nx 8\n" ""}
     nx_past {"    input_nx 8\n" "    input_nx 11\n"}
     zero_count {"    degeneration_count 2\n" "    degeneration_count 0\n"}
-    negative {"supply 2.5\n" "supply -2.5\n"}
+    negative {"ibias 100e-6\n" "ibias -100e-6\n"}
     scaled {"ibias 100e-6\n" "ibias 100u\n"}
     fingers {"    pull_down 500e-6\n" "    pull_down 510e-6\n"}
     short_resistor {"    resistor_w 4.4e-6\n" "    resistor_w 4e-6\n"}
