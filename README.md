@@ -87,6 +87,8 @@ emit derives what the sizing file leaves out. It solves each rppd length from th
 | mirror resistors | each cascode drop over its reference current, 0.29 V and 0.3 V | 2.9 kohm and 2.4 kohm |
 | VCAS pull-down | VCAS over its current | 14 kohm |
 
+The half's extracted degeneration in the sizing is 3.0 ohm, the stand-in figure of the emitter path below. signoff's extraction reads about 3.6 ohm a half because of its emitter port, which stands on signoff/pending as a tool miss, so the sizing does not take that figure.
+
 The hand-drawn driver_core schematic is replaced by the emitted one. It netlists to the same devices and nets, and LVS of the core layout passes against it.
 
 ### The dc testbench
