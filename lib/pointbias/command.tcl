@@ -300,14 +300,7 @@ proc ::pointbias::command::emit {arguments} {
     foreach file [::pointbias::emit::files] {
         progress "wrote [file join $folder $file]"
     }
-    figure replica_current_a [dict get $derived replica_current]
-    figure replica_ohm [dict get $derived replica_ohm]
-    foreach name {replica_l match_l nmos_resistor_l pmos_resistor_l vcas_pull_l} {
-        figure ${name}_m [dict get $derived $name]
-    }
-    foreach name {nmos_feed nmos_pull pmos_output pmos_vcas} {
-        puts "${name}_fingers = [dict get $derived $name]"
-    }
+    figures $derived
 }
 
 # run one command and return the exit status

@@ -186,13 +186,7 @@ proc ::pointbias::emit::Fingers {label reference ratio} {
 
 # derive the sizes that the sizing file does not give
 proc ::pointbias::emit::derive {sizing} {
-    set core [dict get $sizing core]
-    set replica [dict get $sizing replica]
-    set follower [dict get $sizing follower]
-    set vcas [dict get $sizing vcas]
-    set mirror [dict get $sizing mirror]
-    set match [dict get $sizing match]
-    set ibias [dict get $sizing ibias]
+    dict with sizing {}
     set result [dict create]
 
     # replica at the core's current density
@@ -308,11 +302,7 @@ proc ::pointbias::emit::Core {sizing} {
 
 # the bias cell
 proc ::pointbias::emit::Bias {sizing derived} {
-    set mirror [dict get $sizing mirror]
-    set replica [dict get $sizing replica]
-    set follower [dict get $sizing follower]
-    set vcas [dict get $sizing vcas]
-    set caps [dict get $sizing capacitors]
+    dict with sizing {}
     set nmos_width [dict get $mirror nmos_w]
     set nmos_length [dict get $mirror nmos_l]
     set pmos_width [dict get $mirror pmos_w]
@@ -364,10 +354,11 @@ proc ::pointbias::emit::Bias {sizing derived} {
 
     # loop compensation and bypass, one unit cap an instance
     set devices {}
-    foreach {net count} [list follower_base [dict get $caps follower_base] VB [dict get $caps vb] \
-            VCAS [dict get $caps vcas]] {
+    foreach {net count} [list follower_base [dict get $capacitors follower_base] \
+            VB [dict get $capacitors vb] VCAS [dict get $capacitors vcas]] {
         for {set index 1} {$index <= $count} {incr index} {
-            lappend devices [Cap C[string tolower $net]_$index [dict get $caps w] [dict get $caps l] $net]
+            lappend devices [Cap C[string tolower $net]_$index [dict get $capacitors w] \
+                [dict get $capacitors l] $net]
         }
     }
     lappend rows [list "compensation and bypass" $devices]
