@@ -156,7 +156,7 @@ proc capacitance {node} {
     return [list [llength $lines] [dict get $figures c_f] $hand]
 }
 
-foreach node {follower_base VB VCAS} count {4 2 1} {
+foreach node {follower_base VB VCAS VCC} count {2 2 1 2} {
     test capacitors-$node "the $count cap_cmim on $node simulate within 0.5 % of the hand value" -body {
         lassign [capacitance $node] found farad hand
         progress [format "%s: %d cap_cmim, %.3f pF in ngspice, %.3f pF by hand" $node $found \
@@ -239,6 +239,76 @@ test bench-devices {the dc bench lists every npn13G2 and sg13_lv device of the n
     progress "[llength $expected] devices in the netlist, [llength $listed] in the bench"
     list [llength $expected] [expr {$expected eq [lsort $listed]}]
 } -result {26 1}
+
+# the statements of one subcircuit of a file, with the .PININFO line dropped
+proc subcircuit {path name} {
+    set lines {}
+    set inside 0
+    foreach statement [::pointbias::spice::statements $path] {
+        set line [lindex $statement 1]
+        set first [string tolower [lindex $line 0]]
+        if {$first eq ".subckt" && [lindex $line 1] eq $name} {
+            set inside 1
+        }
+        if {$inside && ![string match *.PININFO* $line]} {
+            lappend lines [join [regexp -all -inline {\S+} $line] " "]
+        }
+        if {$inside && $first eq ".ends"} {
+            return $lines
+        }
+    }
+    error "$path: no subcircuit $name"
+}
+
+# the loop bench's broken cells against the netlists
+# Each copy must equal its cell as xschem netlisted it once the follower's
+# base is joined again, and differ from it in one device line alone.
+foreach {copy cell joins} {
+    driver_bias_loop driver_bias {
+        ".subckt driver_bias_loop VCC GND IBIAS VB VCAS follower_base follower_input"
+        ".subckt driver_bias VCC GND IBIAS VB VCAS"
+        "XQfollower follower_collector follower_input VB GND npn13G2 Nx=1"
+        "XQfollower follower_collector follower_base VB GND npn13G2 Nx=1"
+    }
+    driver_loop driver {
+        ".subckt driver_loop VCC GND INP INN OUTP OUTN IBIAS follower_base follower_input"
+        ".subckt driver VCC GND INP INN OUTP OUTN IBIAS"
+        "xbias VCC GND IBIAS VB VCAS follower_base follower_input driver_bias_loop"
+        "xbias VCC GND IBIAS VB VCAS driver_bias"
+    }
+} {
+    test loop-copy-$cell "the loop bench's $copy is $cell with the follower's base on its own pin" -body {
+        set broken [subcircuit [file join $root bench loop.cir] $copy]
+        set netlisted [subcircuit [file join $root build netlist $cell.spice] $cell]
+        set joined [string map $joins $broken]
+        set changed 0
+        foreach line $broken {
+            if {$line ni $netlisted} {
+                incr changed
+            }
+        }
+        progress "$copy: [llength $broken] statements, [expr {$changed - 1}] device line off the netlist"
+        list [expr {$joined eq $netlisted}] $changed
+    } -result {1 2}
+}
+
+# the start-up bench against the netlist
+test startup-devices {the start-up bench measures the VCE of every npn13G2 of the netlist} -body {
+    set listed {}
+    foreach line [split [slurp [file join $root bench startup.cir]] \n] {
+        if {[regexp {^echo "npn [0-9]+ (\S+)"} $line -> name]} {
+            lappend listed $name
+        }
+    }
+    set expected {}
+    foreach line [split [slurp [file join $root bench dc.cir]] \n] {
+        if {[regexp {^echo "npn (\S+) } $line -> name]} {
+            lappend expected $name
+        }
+    }
+    progress "[llength $expected] npn13G2 in the dc bench, [llength $listed] in the start-up bench"
+    list [llength $listed] [expr {[lsort $listed] eq [lsort $expected]}]
+} -result {15 1}
 
 # bad sizing files
 # Most cases are the committed sizing with one text replaced, written into

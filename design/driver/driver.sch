@@ -54,3 +54,22 @@ m=1
 }
 C {devices/lab_pin.sym} 400 770 1 0 {name=l15 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 400 830 3 0 {name=l16 sig_type=std_logic lab=VB}
+T {supply decoupling} 0 970 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 100 1060 0 0 {name=Cvcc_1
+model=cap_cmim
+w=58e-6
+l=58e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 100 1030 1 0 {name=l17 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 100 1090 3 0 {name=l18 sig_type=std_logic lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 400 1060 0 0 {name=Cvcc_2
+model=cap_cmim
+w=58e-6
+l=58e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 400 1030 1 0 {name=l19 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 400 1090 3 0 {name=l20 sig_type=std_logic lab=GND}

@@ -71,10 +71,13 @@ mirror {
 }
 
 # unit cap_cmim and the count on each node
+# The replica's collector node (follower_base) and VB set the bias loop's
+# two poles. Their counts come from the loop bench (README, bias loop).
 capacitors {
     w 58e-6
     l 58e-6
-    follower_base 4
+    follower_base 2
     vb 2
     vcas 1
+    vcc 2
 }

@@ -285,48 +285,30 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 400 1470 1 0 {name=l85 sig_type=std_logic lab=follower_base}
 C {devices/lab_pin.sym} 400 1530 3 0 {name=l86 sig_type=std_logic lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 700 1500 0 0 {name=Cfollower_base_3
+C {sg13g2_pr/cap_cmim.sym} 700 1500 0 0 {name=Cvb_1
 model=cap_cmim
 w=58e-6
 l=58e-6
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 700 1470 1 0 {name=l87 sig_type=std_logic lab=follower_base}
+C {devices/lab_pin.sym} 700 1470 1 0 {name=l87 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 700 1530 3 0 {name=l88 sig_type=std_logic lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 1000 1500 0 0 {name=Cfollower_base_4
+C {sg13g2_pr/cap_cmim.sym} 1000 1500 0 0 {name=Cvb_2
 model=cap_cmim
 w=58e-6
 l=58e-6
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1000 1470 1 0 {name=l89 sig_type=std_logic lab=follower_base}
+C {devices/lab_pin.sym} 1000 1470 1 0 {name=l89 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1000 1530 3 0 {name=l90 sig_type=std_logic lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 1300 1500 0 0 {name=Cvb_1
+C {sg13g2_pr/cap_cmim.sym} 1300 1500 0 0 {name=Cvcas_1
 model=cap_cmim
 w=58e-6
 l=58e-6
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1300 1470 1 0 {name=l91 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 1300 1470 1 0 {name=l91 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1300 1530 3 0 {name=l92 sig_type=std_logic lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 1600 1500 0 0 {name=Cvb_2
-model=cap_cmim
-w=58e-6
-l=58e-6
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1600 1470 1 0 {name=l93 sig_type=std_logic lab=VB}
-C {devices/lab_pin.sym} 1600 1530 3 0 {name=l94 sig_type=std_logic lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 1900 1500 0 0 {name=Cvcas_1
-model=cap_cmim
-w=58e-6
-l=58e-6
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1900 1470 1 0 {name=l95 sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} 1900 1530 3 0 {name=l96 sig_type=std_logic lab=GND}

@@ -10,7 +10,7 @@ package require pointbias::xschem 0.1
 package provide pointbias::emit 0.1
 
 namespace eval ::pointbias::emit {
-    namespace export read_sizing derive cells bench files write
+    namespace export read_sizing derive cells benches files write
 
     # the repository, against which the sizing file is named
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -37,7 +37,7 @@ namespace eval ::pointbias::emit {
         mirror {nmos_w value nmos_l value nmos_reference count nmos_drop value
                 pmos_w value pmos_l value pmos_reference count pmos_current value pmos_drop value
                 resistor_w value}
-        capacitors {w value l value follower_base count vb count vcas count}
+        capacitors {w value l value follower_base count vb count vcas count vcc count}
     }
 
     # the kit symbols and where the kit keeps them
@@ -59,8 +59,18 @@ namespace eval ::pointbias::emit {
                 {OUTP out right} {OUTN out right} {IBIAS in left}}
     }
 
-    # the dc bench's nets for the driver's ports
+    # the benches' nets for the driver's ports
     variable bench_nets {VCC vcc GND 0 INP inp INN inn OUTP outp OUTN outn IBIAS ibias}
+
+    # the benches, each written to bench/NAME.cir, with their writers
+    variable benches {dc Dc loop Loop cm Cm startup Startup}
+
+    # The loop bench breaks the replica loop at the follower's base, in a
+    # copy of the bias cell whose follower base is its own pin.
+    variable loop_pins {follower_base follower_input}
+
+    # the start-up ramp's end, the transient's stop and its step, in seconds
+    variable ramp {1e-6 3e-6 1e-9}
 }
 
 # raise one line of error
@@ -263,6 +273,16 @@ proc ::pointbias::emit::Mos {type name finger length fingers drain gate source b
         pins [list D $drain G $gate S $source B $bulk]]
 }
 
+# unit caps on one net, one instance each
+proc ::pointbias::emit::Caps {capacitors net key} {
+    set devices {}
+    for {set index 1} {$index <= [dict get $capacitors $key]} {incr index} {
+        lappend devices [Cap C[string tolower $net]_$index [dict get $capacitors w] \
+            [dict get $capacitors l] $net]
+    }
+    return $devices
+}
+
 proc ::pointbias::emit::Cell {name symbol pins} {
     return [dict create symbol $symbol name $name properties {} pins $pins cell $symbol]
 }
@@ -352,14 +372,10 @@ proc ::pointbias::emit::Bias {sizing derived} {
         [Npn Qvcas_follower [dict get $vcas follower_nx] VCC vcas_follower_base VCAS] \
         [Rppd Rvcas_pull [dict get $vcas pull_down_w] [dict get $derived vcas_pull_l] VCAS GND]]]
 
-    # loop compensation and bypass, one unit cap an instance
+    # loop compensation and bypass
     set devices {}
-    foreach {net count} [list follower_base [dict get $capacitors follower_base] \
-            VB [dict get $capacitors vb] VCAS [dict get $capacitors vcas]] {
-        for {set index 1} {$index <= $count} {incr index} {
-            lappend devices [Cap C[string tolower $net]_$index [dict get $capacitors w] \
-                [dict get $capacitors l] $net]
-        }
+    foreach {net key} {follower_base follower_base VB vb VCAS vcas} {
+        lappend devices {*}[Caps $capacitors $net $key]
     }
     lappend rows [list "compensation and bypass" $devices]
     return $rows
@@ -374,7 +390,8 @@ proc ::pointbias::emit::Top {sizing derived} {
             [Cell xbias driver_bias {VCC VCC GND GND IBIAS IBIAS VB VB VCAS VCAS}]]] \
         [list "input match" [list \
             [Rppd Rmatch_p [dict get $match w] [dict get $derived match_l] INP VB] \
-            [Rppd Rmatch_n [dict get $match w] [dict get $derived match_l] INN VB]]]]
+            [Rppd Rmatch_n [dict get $match w] [dict get $derived match_l] INN VB]]] \
+        [list "supply decoupling" [Caps [dict get $sizing capacitors] VCC vcc]]]
 }
 
 # every cell's rows, top last
@@ -418,16 +435,37 @@ proc ::pointbias::emit::Node {node} {
     return [expr {$node eq "0" ? "0" : "v($node)"}]
 }
 
-# the dc bench
-proc ::pointbias::emit::bench {sizing derived cells header} {
-    variable bench_nets
-    set devices [Flatten $cells driver $bench_nets xdut {}]
-    set ibias [dict get $sizing ibias]
-
-    set lines [list "driver dc operating point"]
+# the title line and header of a bench
+proc ::pointbias::emit::Title {title header} {
+    set lines [list $title]
     foreach line $header {
         lappend lines "* $line"
     }
+    return $lines
+}
+
+# the reference current into IBIAS
+proc ::pointbias::emit::Reference {sizing} {
+    return "ibias 0 ibias dc [format %gu [expr {[dict get $sizing ibias] * 1e6}]]"
+}
+
+# the core's current, as the sum of both cascodes' collectors
+proc ::pointbias::emit::Core_current {} {
+    return "(@q.xdut.xcore.xq2_p.qnpn13g2\[ic\] + @q.xdut.xcore.xq2_n.qnpn13g2\[ic\])"
+}
+
+# the lines that write vectors with one scale column and a header of names
+proc ::pointbias::emit::Write_data {file vectors} {
+    return [list "set wr_singlescale" "set wr_vecnames" "option numdgt=7" \
+        "wrdata $file [join $vectors { }]"]
+}
+
+# the dc bench
+proc ::pointbias::emit::Dc {sizing derived cells header} {
+    variable bench_nets
+    set devices [Flatten $cells driver $bench_nets xdut {}]
+
+    set lines [Title "driver dc operating point" $header]
     lappend lines "" \
         "* device under test" \
         "xdut vcc 0 inp inn outp outn ibias driver" \
@@ -436,7 +474,7 @@ proc ::pointbias::emit::bench {sizing derived cells header} {
         "* The reference current is pushed into IBIAS from ground, so that the" \
         "* VCC current is the block's alone." \
         "vcc vcc 0 \{vdd\}" \
-        "ibias 0 ibias dc [format %gu [expr {$ibias * 1e6}]]" \
+        [Reference $sizing] \
         "" \
         "* floating 100 ohm load" \
         "rload outp outn 100" \
@@ -453,7 +491,7 @@ proc ::pointbias::emit::bench {sizing derived cells header} {
         {echo "vcas_v = $&vcas_v"} \
         "" \
         "* core current against the replica's, scaled by the emitter count" \
-        "let core_ma = (@q.xdut.xcore.xq2_p.qnpn13g2\[ic\] + @q.xdut.xcore.xq2_n.qnpn13g2\[ic\]) * 1000" \
+        "let core_ma = [Core_current] * 1000" \
         [format "let replica_scaled_ma = @q.xdut.xbias.xqreplica_cascode.qnpn13g2\[ic\] * %s * 1000" \
             [format %g [dict get $derived replica_scale]]] \
         "let tracking_pct = 100 * (core_ma / replica_scaled_ma - 1)" \
@@ -493,6 +531,300 @@ proc ::pointbias::emit::bench {sizing derived cells header} {
     }
     lappend lines ".endc" "" ".end"
     return "[join $lines \n]\n"
+}
+
+# one instance as a SPICE line, as the xschem netlist writes it
+proc ::pointbias::emit::Line {instance ports} {
+    set name [dict get $instance name]
+    set properties [dict get $instance properties]
+    set pins [dict get $instance pins]
+    if {[dict exists $instance cell]} {
+        set nets {}
+        foreach port [dict get $ports [dict get $instance cell]] {
+            lappend nets [dict get $pins [lindex $port 0]]
+        }
+        return "$name [join $nets { }] [dict get $instance cell]"
+    }
+    dict with properties {}
+    switch -- [dict get $instance symbol] {
+        npn {
+            return "X$name [dict get $pins C] [dict get $pins B] [dict get $pins E] [dict get $pins S]\
+                $model Nx=$Nx"
+        }
+        rppd {
+            return "X$name [dict get $pins P] [dict get $pins M] $body $model w=$w l=$l m=$m b=$b"
+        }
+        cap {
+            return "X$name [dict get $pins c0] [dict get $pins c1] $model w=$w l=$l m=$m"
+        }
+        nmos - pmos {
+            return "X$name [dict get $pins D] [dict get $pins G] [dict get $pins S] [dict get $pins B]\
+                $model w=$w l=$l ng=$ng m=$m"
+        }
+    }
+    Fail "[dict get $instance symbol] has no SPICE line"
+}
+
+# one cell's rows as a subcircuit
+proc ::pointbias::emit::Subcircuit {name ports rows cell_ports} {
+    set names {}
+    foreach port $ports {
+        lappend names [lindex $port 0]
+    }
+    set lines [list ".subckt $name [join $names { }]"]
+    foreach row $rows {
+        lassign $row title instances
+        lappend lines "* $title"
+        foreach instance $instances {
+            lappend lines [Line $instance $cell_ports]
+        }
+    }
+    lappend lines ".ends"
+    return $lines
+}
+
+# the bias and top cells with the follower's base on its own pin
+proc ::pointbias::emit::Broken {cells} {
+    variable ports
+    variable loop_pins
+
+    # move the follower's base off its net
+    set bias {}
+    foreach row [dict get $cells driver_bias] {
+        lassign $row title instances
+        set list {}
+        foreach instance $instances {
+            if {[dict get $instance name] eq "Qfollower"} {
+                dict set instance pins B follower_input
+            }
+            lappend list $instance
+        }
+        lappend bias [list $title $list]
+    }
+
+    # place the broken cell in the top
+    set top {}
+    foreach row [dict get $cells driver] {
+        lassign $row title instances
+        set list {}
+        foreach instance $instances {
+            if {[dict exists $instance cell] && [dict get $instance cell] eq "driver_bias"} {
+                dict set instance cell driver_bias_loop
+                foreach pin $loop_pins {
+                    dict set instance pins $pin $pin
+                }
+            }
+            lappend list $instance
+        }
+        lappend top [list $title $list]
+    }
+
+    # add the two pins to both cells' ports
+    set extra {}
+    foreach pin $loop_pins {
+        lappend extra [list $pin inout right]
+    }
+    set cell_ports [dict create driver_core [dict get $ports driver_core] \
+        driver_bias_loop [concat [dict get $ports driver_bias] $extra] \
+        driver_loop [concat [dict get $ports driver] $extra]]
+    return [dict create bias $bias top $top ports $cell_ports]
+}
+
+# the replica loop bench
+proc ::pointbias::emit::Loop {sizing derived cells header} {
+    set broken [Broken $cells]
+    set cell_ports [dict get $broken ports]
+
+    set lines [Title "driver replica loop gain" $header]
+    lappend lines "" \
+        "* bias cell with the follower's base on its own pin" \
+        "* This copy of driver_bias differs from the cell in the follower's base" \
+        "* alone, so that the bench can break the loop there. tests/emit.test" \
+        "* holds it to the netlist of the cell." \
+        {*}[Subcircuit driver_bias_loop [dict get $cell_ports driver_bias_loop] \
+            [dict get $broken bias] $cell_ports] \
+        "" \
+        "* driver with the broken bias cell" \
+        {*}[Subcircuit driver_loop [dict get $cell_ports driver_loop] \
+            [dict get $broken top] $cell_ports] \
+        "" \
+        "* device under test" \
+        "xdut vcc 0 inp inn outp outn ibias follower_base follower_input driver_loop" \
+        "" \
+        "* supply and bias reference" \
+        "vcc vcc 0 \{vdd\}" \
+        [Reference $sizing] \
+        "" \
+        "* floating 100 ohm source and load" \
+        "rsource inp inn 100" \
+        "rload outp outn 100" \
+        "" \
+        "* loop break at the follower's base" \
+        "* The inductor closes the loop at dc and opens it from 1 kHz up, and the" \
+        "* capacitor puts the injected signal on the follower's base alone." \
+        "lbreak follower_base follower_input 1g" \
+        "cbreak follower_input injection 1" \
+        "vinjection injection 0 dc 0 ac 1" \
+        "" \
+        "* test current into the replica's collector node, off for the loop gain" \
+        "inode 0 follower_base dc 0 ac 0" \
+        "" \
+        ".control" \
+        "* operating point of the loop's devices" \
+        "op" \
+        "let vb_v = v(xdut.vb)" \
+        "let replica_ma = @q.xdut.xbias.xqreplica.qnpn13g2\[ic\] * 1000" \
+        "let follower_ma = @q.xdut.xbias.xqfollower.qnpn13g2\[ic\] * 1000" \
+        "let pull_down_ma = @n.xdut.xbias.xmnmos_pull.nsg13_lv_nmos\[ids\] * 1000" \
+        {echo "vb_v = $&vb_v"} \
+        {echo "replica_ma = $&replica_ma"} \
+        {echo "follower_ma = $&follower_ma"} \
+        {echo "pull_down_ma = $&pull_down_ma"} \
+        "" \
+        "* loop gain, returned over injected" \
+        "* pointbias::loop reads this file and finds the crossings." \
+        "ac dec 50 1k 20g" \
+        "let t = -v(follower_base) / v(follower_input)" \
+        {*}[Write_data loop_gain.txt t] \
+        "" \
+        "* resistance of the replica's collector node, with the loop open" \
+        "alter @vinjection\[acmag\] = 0" \
+        "alter @inode\[acmag\] = 1" \
+        "ac lin 1 1k 1k" \
+        "let collector_node_kohm = mag(v(follower_base)) / 1000" \
+        {echo "collector_node_kohm = $&collector_node_kohm"} \
+        ".endc" "" ".end"
+    return "[join $lines \n]\n"
+}
+
+# the common-mode stability bench
+proc ::pointbias::emit::Cm {sizing derived cells header} {
+    set lines [Title "driver common-mode stability" $header]
+    lappend lines "" \
+        "* device under test" \
+        "xdut vcc 0 inp inn outp outn ibias driver" \
+        "" \
+        "* supply through 1 nH and 0.2 ohm, and bias reference" \
+        "* The series impedance stands for the bond wire, so that the block's own" \
+        "* decoupling holds VCC at high frequency." \
+        "vsupply supply 0 \{vdd\}" \
+        "rsupply supply supply_wire 0.2" \
+        "lsupply supply_wire vcc 1n" \
+        [Reference $sizing] \
+        "" \
+        "* four 50 ohm ports, ac coupled" \
+        "* The two ports of a pair form a 25 ohm common-mode port and a 100 ohm" \
+        "* differential one. The blocking capacitors keep the ports off the bias."
+    set index 0
+    foreach node {inp inn outp outn} {
+        incr index
+        lappend lines "cport$index $node port$index 1" \
+            "vport$index port$index 0 dc 0 ac 1 portnum $index z0 50"
+    }
+    set vectors {}
+    for {set row 1} {$row <= 4} {incr row} {
+        for {set column 1} {$column <= 4} {incr column} {
+            lappend vectors S_${row}_$column
+        }
+    }
+    lappend lines "" \
+        ".control" \
+        "* four-port S-parameters" \
+        "* pointbias::stability reads this file and forms the common-mode two-port." \
+        "sp dec 50 100meg 20g" \
+        {*}[Write_data cm_sparameters.txt $vectors] \
+        ".endc" "" ".end"
+    return "[join $lines \n]\n"
+}
+
+# the start-up bench
+proc ::pointbias::emit::Startup {sizing derived cells header} {
+    variable bench_nets
+    variable ramp
+    set devices {}
+    foreach device [Flatten $cells driver $bench_nets xdut {}] {
+        if {[lindex $device 1] eq "npn"} {
+            lappend devices $device
+        }
+    }
+    lassign $ramp ramp_end stop step
+
+    set lines [Title "driver start-up" $header]
+    lappend lines "" \
+        "* device under test" \
+        "xdut vcc 0 inp inn outp outn ibias driver" \
+        "" \
+        "* supply ramp and bias reference" \
+        "* The operating point takes the dc value, and the transient the ramp from" \
+        "* 0 V, with the reference current applied throughout." \
+        [format "vcc vcc 0 dc \{vdd\} pwl(0 0 %s \{vdd\})" [Time $ramp_end]] \
+        [Reference $sizing] \
+        "" \
+        "* floating 100 ohm source and load" \
+        "rsource inp inn 100" \
+        "rload outp outn 100" \
+        "" \
+        ".control" \
+        "* operating point at the full supply" \
+        "* pointbias::startup reads this file with the waveforms." \
+        "op" \
+        "let vb_op = v(xdut.vb)" \
+        "let core_op = [Core_current]" \
+        [format {echo "ramp_end %g" > startup_point.txt} $ramp_end] \
+        {echo "vb $&vb_op" >> startup_point.txt} \
+        {echo "core $&core_op" >> startup_point.txt}
+    set index 0
+    foreach device $devices {
+        lappend lines "echo \"npn [incr index] [lindex $device 0]\" >> startup_point.txt"
+    }
+    lappend lines "" \
+        "* ramp from zero" \
+        "save all @q.xdut.xcore.xq2_p.qnpn13g2\[ic\] @q.xdut.xcore.xq2_n.qnpn13g2\[ic\]" \
+        "tran [Time $step] [Time $stop] 0 [Time $step]" \
+        "let vcc = v(vcc)" \
+        "let vb = v(xdut.vb)" \
+        "let core = [Core_current]" \
+        "let idd = -i(vcc)"
+    set vectors {vcc vb core idd}
+    set index 0
+    foreach device $devices {
+        set nodes [lindex $device 2]
+        set name vce_[incr index]
+        set collector [Node [dict get $nodes C]]
+        set emitter [Node [dict get $nodes E]]
+
+        # Give a device with both terminals on ground a vector as long as the
+        # run's, since a bare 0 would be a single value.
+        if {$collector eq "0" && $emitter eq "0"} {
+            lappend lines "let $name = 0 * time"
+        } else {
+            lappend lines "let $name = $collector - $emitter"
+        }
+        lappend vectors $name
+    }
+    lappend lines {*}[Write_data startup_wave.txt $vectors] ".endc" "" ".end"
+    return "[join $lines \n]\n"
+}
+
+# a time in SPICE notation, such as 1u
+proc ::pointbias::emit::Time {seconds} {
+    foreach {scale suffix} {1e-6 u 1e-9 n} {
+        set count [expr {$seconds / $scale}]
+        if {abs($count - round($count)) < 1e-9 && round($count) >= 1} {
+            return "[expr {round($count)}]$suffix"
+        }
+    }
+    return [format %g $seconds]
+}
+
+# every bench, by name
+proc ::pointbias::emit::benches {sizing derived cells header} {
+    variable benches
+    set result [dict create]
+    dict for {name writer} $benches {
+        dict set result $name [$writer $sizing $derived $cells $header]
+    }
+    return $result
 }
 
 # the header of every written file
@@ -539,9 +871,14 @@ proc ::pointbias::emit::Save {path text} {
 
 # the files that emit writes, relative to its folder
 proc ::pointbias::emit::files {} {
-    return {design/driver_core/driver_core.sym design/driver_core/driver_core.sch
-            design/driver_bias/driver_bias.sym design/driver_bias/driver_bias.sch
-            design/driver/driver.sym design/driver/driver.sch bench/dc.cir}
+    variable benches
+    set result {design/driver_core/driver_core.sym design/driver_core/driver_core.sch
+                design/driver_bias/driver_bias.sym design/driver_bias/driver_bias.sch
+                design/driver/driver.sym design/driver/driver.sch}
+    foreach name [dict keys $benches] {
+        lappend result bench/$name.cir
+    }
+    return $result
 }
 
 # read a sizing file and write the schematics, symbols and benches
@@ -587,7 +924,9 @@ proc ::pointbias::emit::write {path folder} {
             [::pointbias::xschem::schematic $header [dict get $ports $cell] $placed $symbols]
     }
 
-    # bench
-    Save [file join $folder bench dc.cir] [bench $sizing $derived $cells $header]
+    # benches
+    dict for {name text} [benches $sizing $derived $cells $header] {
+        Save [file join $folder bench $name.cir] $text
+    }
     return $derived
 }
