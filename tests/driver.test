@@ -18,19 +18,30 @@ set corners {typical slow_cold slow_hot fast_cold fast_hot}
 set vce_limit 1.5
 set tracking_limit 5.0
 
+# limits of the start-up run, at its two corners
+# VB and the core current settle within 1 % of their operating point, which
+# pointbias::startup measures, ring by at most 1 % of their step from 200 ns
+# after the ramp, and no npn13G2 exceeds 1.5 V VCE once VCC has settled.
+set startup_corners {slow_cold fast_hot}
+set ring_limit 1.0
+
+# the hand phase margin agrees with the loop bench within this, in degrees
+set margin_tolerance 10.0
+
 proc progress {message} {
     puts "driver: $message"
     flush stdout
 }
 
-# run the dc bench on the schematic at every corner
-# signoff supplies the corners. Its 'dc CORNER: name=value, ...' lines hold
-# every figure that the bench and its stress measurement print.
-proc run_dc {} {
-    set log [file join $::root build test driver signoff_sim.log]
+# run a bench on the schematic
+# signoff supplies the corners. Its 'BENCH CORNER: name=value, ...' lines
+# hold every figure that the bench and its post step print.
+proc run_bench {bench args} {
+    set log [file join $::root build test driver $bench.log]
     file mkdir [file dirname $log]
-    progress "signoff sim signoff/driver.toml dc --schematic"
-    set status [catch {exec -ignorestderr signoff sim signoff/driver.toml dc --schematic > $log 2>@1}]
+    progress "signoff sim signoff/driver.toml $bench --schematic $args"
+    set status [catch {exec -ignorestderr signoff sim signoff/driver.toml $bench --schematic {*}$args \
+        > $log 2>@1}]
     set channel [open $log]
     set text [read $channel]
     close $channel
@@ -39,7 +50,7 @@ proc run_dc {} {
     }
     set result [dict create]
     foreach line [split $text \n] {
-        if {![regexp {^dc (\S+): (.*)$} $line -> corner list]} {
+        if {![regexp "^$bench (\\S+): (.*)\$" $line -> corner list]} {
             continue
         }
         foreach pair [split $list ,] {
@@ -53,19 +64,24 @@ proc run_dc {} {
     return $result
 }
 
-cd $root
-set figures [run_dc]
-
-test corners {the dc bench ran at every corner with every figure} -body {
-    set missing {}
+# the figures that a run lacks, as CORNER/NAME
+proc missing {figures corners names} {
+    set result {}
     foreach corner $corners {
-        foreach name {idd_ma vb_v vcas_v core_ma replica_scaled_ma tracking_pct vce_max_v lv_vmax_v} {
+        foreach name $names {
             if {![dict exists $figures $corner $name]} {
-                lappend missing $corner/$name
+                lappend result $corner/$name
             }
         }
     }
-    set missing
+    return $result
+}
+
+cd $root
+set figures [run_bench dc]
+
+test corners {the dc bench ran at every corner with every figure} -body {
+    missing $figures $corners {idd_ma vb_v vcas_v core_ma replica_scaled_ma tracking_pct vce_max_v lv_vmax_v}
 } -result {}
 
 # print the operating point
@@ -130,5 +146,143 @@ test tables {each corner's log holds the VCE of every npn13G2 and the largest pa
     }
     set short
 } -result {}
+
+# run the start-up bench at its two corners
+set startup [run_bench startup --corner [join $startup_corners ,]]
+
+test startup-figures {the start-up run settled and printed every figure at slow_cold and fast_hot} -body {
+    missing $startup $startup_corners {settle_ns vb_overshoot_pct idd_peak_ma ring_pct vce_max_v}
+} -result {}
+
+foreach corner $startup_corners {
+    if {[dict exists $startup $corner]} {
+        dict with startup $corner {}
+        progress [format "%-10s start-up settles at %.1f ns, VB overshoot %.4f %%, peak supply %.3f mA, ringing %.4f %%, largest VCE %.4f V" \
+            $corner $settle_ns $vb_overshoot_pct $idd_peak_ma $ring_pct $vce_max_v]
+    }
+}
+
+test startup-ring {VB and the core current ring by at most 1 % of their step from 200 ns after the ramp} -body {
+    set over {}
+    foreach corner $startup_corners {
+        set ring [dict get $startup $corner ring_pct]
+        if {!($ring <= $ring_limit)} {
+            lappend over "$corner $ring"
+        }
+    }
+    set over
+} -result {}
+
+test startup-vce {every npn13G2 is at or under 1.5 V VCE once VCC has settled} -body {
+    set over {}
+    foreach corner $startup_corners {
+        set vce [dict get $startup $corner vce_max_v]
+        if {!($vce <= $vce_limit)} {
+            lappend over "$corner $vce"
+        }
+    }
+    set over
+} -result {}
+
+# the loop's phase margin by hand at typical
+# Two poles make the loop. The replica's collector node has the bench's
+# resistance and the follower_base caps, and VB has the follower's output
+# resistance and the VB caps. The loop's transconductance is the replica's,
+# with its emitter resistor and the card's internal emitter resistance, and
+# the follower's gain into VB is taken as 1. A cap_cmim is 1.5 fF/um2 over
+# its area and 40 aF/um along its edge.
+package require pointbias::card
+set loop [run_bench loop --corner typical]
+
+proc hand_margin {figures} {
+    set sizing [::pointbias::emit::read_sizing [file join $::root design driver sizing.tcl]]
+    set derived [::pointbias::emit::derive $sizing]
+    set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    set emitter [dict get [::pointbias::card::hbt -nx 1 -corner typ -temp 27] re]
+    dict with figures {}
+
+    # the two poles
+    set capacitors [dict get $sizing capacitors]
+    set w [expr {[dict get $capacitors w] * 1e6}]
+    set l [expr {[dict get $capacitors l] * 1e6}]
+    set unit [expr {1.5e-15 * $w * $l + 40e-18 * 2 * ($w + $l)}]
+    set node [expr {$collector_node_kohm * 1e3}]
+    set node_cap [expr {[dict get $capacitors follower_base] * $unit}]
+    set follower [expr {$thermal / ($follower_ma * 1e-3) + $emitter}]
+    set vb_cap [expr {[dict get $capacitors vb] * $unit}]
+    set pole1 [expr {1.0 / (2 * acos(-1) * $node * $node_cap)}]
+    set pole2 [expr {1.0 / (2 * acos(-1) * $follower * $vb_cap)}]
+
+    # the loop gain at dc
+    set transconductance [expr {1.0 / ($thermal / ($replica_ma * 1e-3) + $emitter \
+        + [dict get $derived replica_ohm])}]
+    set gain [expr {$transconductance * $node}]
+
+    # bisect for unity gain in log frequency
+    set low $pole1
+    set high [expr {1e3 * $pole2}]
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set magnitude [expr {$gain / sqrt((1 + ($middle / $pole1) ** 2) * (1 + ($middle / $pole2) ** 2))}]
+        if {$magnitude > 1} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set unity [expr {sqrt($low * $high)}]
+    set degrees [expr {180.0 / acos(-1)}]
+    set margin [expr {180 - $degrees * (atan($unity / $pole1) + atan($unity / $pole2))}]
+    return [dict create gm_ms [expr {$transconductance * 1e3}] node_kohm $collector_node_kohm \
+        node_pf [expr {$node_cap * 1e12}] follower_ohm $follower vb_pf [expr {$vb_cap * 1e12}] \
+        pole1_mhz [expr {$pole1 / 1e6}] pole2_mhz [expr {$pole2 / 1e6}] ugf_mhz [expr {$unity / 1e6}] \
+        pm_deg $margin]
+}
+
+test loop-hand {the loop bench's phase margin at typical is within 10 degrees of the hand value} -body {
+    set hand [hand_margin [dict get $loop typical]]
+    dict with hand {}
+    progress [format "loop by hand: gm %.3f mS, node %.3f kohm and %.3f pF, pole %.3f MHz; follower %.2f ohm and %.3f pF, pole %.1f MHz" \
+        $gm_ms $node_kohm $node_pf $pole1_mhz $follower_ohm $vb_pf $pole2_mhz]
+    progress [format "loop by hand: unity gain %.2f MHz, phase margin %.2f degrees; bench %.2f MHz, %.2f degrees" \
+        $ugf_mhz $pm_deg [dict get $loop typical ugf_mhz] [dict get $loop typical pm_deg]]
+    expr {abs($pm_deg - [dict get $loop typical pm_deg]) <= $margin_tolerance}
+} -result 1
+
+# the common-mode stability by a second simulation at typical
+# The direct deck ties each pair's pins to one 25 ohm port. The schematic is
+# symmetric, so this two-port must equal the common-mode two-port that the cm
+# bench forms from its four 50 ohm ports.
+package require pointbias::stability
+set cm [run_bench cm --corner typical]
+
+proc direct_cm {} {
+    set netlist [file join $::root build netlist driver.spice]
+    set deck [join [list "driver common mode with 25 ohm ports" \
+        ".lib cornerMOSlv.lib mos_tt" ".lib cornerHBT.lib hbt_typ" ".lib cornerRES.lib res_typ" \
+        ".lib cornerCAP.lib cap_typ" ".temp 27" ".include $netlist" \
+        "xdut vcc 0 in in out out ibias driver" \
+        "vsupply supply 0 2.5" "rsupply supply supply_wire 0.2" "lsupply supply_wire vcc 1n" \
+        "ibias 0 ibias dc 100u" \
+        "cport1 in port1 1" "vport1 port1 0 dc 0 ac 1 portnum 1 z0 25" \
+        "cport2 out port2 1" "vport2 port2 0 dc 0 ac 1 portnum 2 z0 25" \
+        ".control" "sp dec 50 100meg 20g" "set wr_singlescale" "set wr_vecnames" "option numdgt=7" \
+        "wrdata direct.txt S_1_1 S_1_2 S_2_1 S_2_2" "let points = length(frequency)" \
+        {echo "points = $&points"} ".endc" ".end"] \n]
+    set folder [file join $::root build test driver cm_direct]
+    ::pointbias::spice::run $folder $deck
+    set data [::pointbias::stability::read_sparameters [file join $folder direct.txt]]
+    return [::pointbias::stability::measure [::pointbias::stability::two_port $data two-port]]
+}
+
+test cm-direct {the cm bench's least mu at typical equals a direct run with 25 ohm ports within 0.5 %} -body {
+    set direct [direct_cm]
+    set bench [dict get $cm typical mu_min]
+    set frequency [dict get $cm typical mu_min_ghz]
+    progress [format "cm by direct ports: mu %.5f at %.4f GHz; bench %.5f at %.4f GHz" \
+        [dict get $direct mu_min] [expr {[dict get $direct mu_min_hz] / 1e9}] $bench $frequency]
+    list [expr {abs([dict get $direct mu_min] / $bench - 1) <= 0.005}] \
+        [expr {abs([dict get $direct mu_min_hz] / 1e9 / $frequency - 1) <= 0.01}]
+} -result {1 1}
 
 cleanupTests
