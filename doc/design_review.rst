@@ -6,11 +6,11 @@ This table tracks the findings of the design review of the plan. It has one row 
 What is built
 -------------
 
-The whole driver is built at schematic level. ``bin/pointbias emit design/driver/sizing.tcl`` writes its schematics, driver on top with driver_core and the bias cell driver_bias below, and its dc bench. The bias cell holds the nmos and pmos mirrors from IBIAS, the replica with its cascode, the follower onto VB with its collector diode and its 0.5 mA pull-down, the VCAS stack and its follower, the cap from the replica's collector node to GND and the bypass caps of VB and VCAS. The match is two 50 ohm rppd from INP and INN to VB. The driver has no layout yet.
+The whole driver is built at schematic level. ``bin/pointbias emit design/driver/sizing.tcl`` writes its schematics, driver on top with driver_core and the bias cell driver_bias below, and its dc, loop, cm and start-up benches. The bias cell holds the nmos and pmos mirrors from IBIAS, the replica with its cascode, the follower onto VB with its collector diode and its 0.5 mA pull-down, the VCAS stack and its follower, the cap from the replica's collector node to GND and the bypass caps of VB and VCAS. The top cell holds the match, two 50 ohm rppd from INP and INN to VB, and the supply decoupling. The driver has no layout yet.
 
 The core cell driver_core is carried through layout. It holds both cascode halves, two input devices in each half with their own emitter nodes, a pair of 17.6 um by 0.5 um rppd degeneration segments under each input device, the rppd load of 16.5 um by 6.1 um, two dummy npn13G2 and a substrate ring. Its xschem schematic is the emitted one, and ``make layout`` builds its layout from the layout scripts and the width table. ``make extract`` writes signoff's rc extraction of it. In ``signoff run signoff/driver.toml``, drc, lvs and pex pass for driver_core with parasitics = "rc".
 
-The Tcl package reads the kit's model cards, maps the VBIC terms onto the Gummel-Poon terms, and predicts gain and IMD3 of one half against drive. It finds the I0 null and runs the sensitivity sweep of the junction terms. The half two-tone deck, bench/half_twotone.cir, and its DFT measurement serve the tool's tests. The driver's dc bench is built, and its ac, twotone, p1db, noise, loop and cm benches are not. A row that depends on any of these benches has no test yet.
+The Tcl package reads the kit's model cards, maps the VBIC terms onto the Gummel-Poon terms, and predicts gain and IMD3 of one half against drive. It finds the I0 null and runs the sensitivity sweep of the junction terms. The half two-tone deck, bench/half_twotone.cir, and its DFT measurement serve the tool's tests. The driver's dc, loop, cm and start-up benches are built, and its ac, twotone, p1db and noise benches are not. A row that depends on any of these benches has no test yet.
 
 Review table
 ------------
@@ -82,26 +82,45 @@ Review table
    * - SR1
      - The stability row cannot see the common mode, where the pair with no tail has its full gain, because the ac bench has only differential ports and VB and VCAS are virtual grounds. Nor can it see the closed loop of the replica, its cascode and the emitter follower, whose poles may leave little phase margin.
      - serious
-     - The bias cell carries the planned compensation, a 0.5 mA pull-down on VB for the follower and 20.2 pF of cap_cmim from the replica's collector node to GND, at the values of the architecture's review run. Neither is sized from a bench yet.
-     - No test yet. A loop-gain bench for the replica loop and a common-mode stability bench with a supply impedance, at every corner and each with a limit in the project's own configuration, will cover it. The bias replica is built, and the loop, cm and ac benches are not. The row stands on signoff/pending as pointbias:miss:replica_loop_stability.
+     - The follower carries a 0.5 mA pull-down on VB, and 10.1 pF of cap_cmim go from the replica's collector node to GND. Both were sized with the loop bench, and the review's 20.2 pF was halved. The driver has 10.1 pF of its own supply decoupling.
+     - The own rows loop_phase_margin, loop_gain_margin and cm_stability in signoff/driver.toml, at every corner. The run of ``signoff run signoff/driver.toml`` on this commit passed the loop rows with a least phase margin of 60.09 degrees at fast_hot and a least gain margin of 58.93 dB at slow_hot, with the core extracted and the bias cell as the loop bench's schematic copy. ``signoff sim signoff/driver.toml cm --schematic`` gave a least mu of 1.2205 at fast_hot, and that row stands on signoff/pending until the driver has a layout. tests/driver.test runs the start-up at slow_cold and fast_hot, and compares the loop's phase margin with the hand calculation below and the least mu with a second simulation. The comparison of IMD3 with an ideal VB waits for the twotone bench, and it stands on signoff/pending as pointbias:miss:replica_loop_layout with the loop's schematic bias cell.
 
 The replica loop of SR1
 -----------------------
 
-The loop has two poles of note. The first is at VB, where the follower's output resistance meets the 10 pF bypass. The second is at the replica's collector, a node of high impedance. The figures below are hand estimates, not simulations.
+The loop has two poles. The first is at the replica's collector node, where the bench's node resistance meets the two compensation caps. The second is at VB, where the follower's output resistance meets the two VB bypass caps. With the follower carrying only base current, about 520 ohm, and 10 pF on VB, the second pole would sit near 31 MHz, so the pull-down moves it up.
+
+The hand calculation below is the one that tests/driver.test makes at the typical corner. It takes the loop devices' currents and the node resistance from the loop bench's run, the internal emitter resistance of an npn13G2 with Nx = 1 from the card, and a cap_cmim of 58 um by 58 um as 1.5 fF/um2 over its area and 40 aF/um along its edge. The follower's gain into VB is taken as 1. The bench figures are from the run of ``signoff sim signoff/driver.toml loop --schematic`` on this commit.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 40 36 24
 
    * - quantity
      - formula
-     - estimate
-   * - follower output resistance at 50 uA
-     - 26 mV / 50 uA
-     - 520 ohm
-   * - pole at VB with 10 pF
-     - 1 / (2 pi x 520 ohm x 10 pF)
-     - 31 MHz
+     - value
+   * - loop transconductance
+     - 1 / (25.87 mV / 0.6836 mA + 28.52 ohm + 48 ohm)
+     - 8.745 mS
+   * - collector node
+     - 10.363 kohm with 2 x 5.055 pF
+     - pole at 1.519 MHz
+   * - follower output resistance
+     - 25.87 mV / 0.5350 mA + 28.52 ohm
+     - 76.86 ohm
+   * - VB
+     - 76.86 ohm with 2 x 5.055 pF
+     - pole at 204.8 MHz
+   * - loop gain at dc
+     - 8.745 mS x 10.363 kohm
+     - 39.1 dB, bench 37.9 dB at 1 kHz
+   * - unity gain
+     - where the two-pole gain is 1
+     - 119.0 MHz, bench 102.9 MHz
+   * - phase margin
+     - 180 - atan(119.0 / 1.519) - atan(119.0 / 204.8) degrees
+     - 60.57 degrees, bench 63.22 degrees
 
-The pole at VB lies just under the 40 MHz tone spacing, where the plan needs VB to be low in impedance for the two-tone products. The replica loop's compensation must therefore keep VB stiff at 40 MHz as well as stable, and the twotone bench reads both sidebands to show any second-order interaction through VB.
+The hand phase margin lies 2.65 degrees under the bench's, within the test's 10 degrees. The hand gain runs 1.3 dB high, and so it places unity gain 16 % higher and takes more phase at the second pole. It counts the replica's intrinsic transconductance as IC / VT and the follower's gain as 1. In a hand run outside the tests at the same operating point, the model gave the replica 21.2 mS against 26.4 mS for IC / VT, and the follower a gain of 0.966 at 1 kHz.
+
+The pull-down also keeps VB low in impedance at the 40 MHz tone spacing. In a hand sweep outside the tests, VB's impedance at 40 MHz with the loop closed was at most 41.9 ohm over typical, slow_hot and fast_hot with this sizing, and 68.7 ohm with the review's 20.2 pF, because the larger cap leaves less loop gain at 40 MHz. The README gives the sweep.

@@ -14,7 +14,7 @@ The driver is a pseudo-differential cascode with rppd loads and a shunt-resistiv
 | OUTP, OUTN | output | differential RF output for a 100 ohm differential load |
 | IBIAS | input | reference current of 100 uA from the chip's bias generator, sunk by the block |
 
-The driver's schematic, design/driver/driver.sch, holds driver_core, the bias cell driver_bias and the two match resistors. The driver has no layout yet, so signoff holds its schematic to the rows that the dc bench serves.
+The driver's schematic, design/driver/driver.sch, holds driver_core, the bias cell driver_bias, the two match resistors and the supply decoupling. The driver has no layout yet, so signoff holds its schematic to the rows that the dc and cm benches serve.
 
 ### Operating point
 
@@ -59,12 +59,85 @@ driver_bias sinks IBIAS into an sg13_lv_nmos mirror and feeds a stacked sg13_lv_
 | replica | npn13G2 with Nx = 1 over 48 ohm of rppd, 4.4 um by 0.545 um, and its cascode with Nx = 1 on VCAS | 687.5 uA |
 | follower | npn13G2 with Nx = 1 onto VB, its collector fed from VCC through a diode-connected npn13G2 | 0.5 mA and the base currents |
 | VCAS stack | two diode-connected npn13G2 over an rppd of 1 um by 19 um, fed from the pmos mirror and buffered by an npn13G2 follower with a 14 kohm pull-down | 125 uA and 100 uA |
-| compensation | four cap_cmim of 58 um by 58 um from the replica's collector node to GND | 20.2 pF |
+| compensation | two cap_cmim of 58 um by 58 um from the replica's collector node to GND | 10.1 pF |
 | bypass | two such cap_cmim on VB and one on VCAS | 10.1 pF and 5.1 pF |
+| supply decoupling | two such cap_cmim from VCC to GND, in the driver's top cell | 10.1 pF |
 
 VCAS sits one VBE above the stack resistor's drop, so the input devices' VCE stays near 0.5 V as VBE moves with temperature. The follower buffers the stack because the cascode bases draw a current that moves with beta over the corners. In a hand run outside the tests with an unbuffered stack, a resistor from VCC over a diode-connected npn13G2 and a resistor to GND, VCAS fell to 1.16 V at slow_hot, where the bases drew about 100 uA, and the input devices' VCE to 0.29 V. The capacitances are those of tests/emit.test, which simulates the emitted caps in ngspice.
 
-The follower pull-down and the compensation cap carry the values of the architecture's review run. The replica loop and the common mode have no stability bench yet, and the pull-down and the cap will be sized from those benches.
+### The bias loop and the common mode
+
+The replica, its cascode and the follower form a closed loop, and the pair has no tail, so its common-mode gain is as large as its differential gain. The specification's stability row sees neither, so the project holds both with its own rows in signoff/driver.toml, at every corner.
+
+| own row | figure | limit | bench |
+|---|---|---|---|
+| loop_phase_margin | loop.pm_deg | at least 45 degrees | bench/loop.cir |
+| loop_gain_margin | loop.gm_db | at least 10 dB | bench/loop.cir |
+| cm_stability | cm.mu_min | at least 1 | bench/cm.cir |
+
+bench/loop.cir breaks the loop at the follower's base. The follower's base sits on its own pin in the bench's copy of driver_bias, and a 1 GH inductor joins it to the replica's collector node, so the operating point stays closed. A 1 F capacitor puts an AC source on the follower's base alone, and the loop gain is the collector node's voltage over the base's, negated, from 1 kHz to 20 GHz. pointbias::loop reads that sweep, finds each 0 dB crossing and each crossing of -180 degrees, and prints the least margin of each. It prints no figure and exits 1 when the gain never crosses 0 dB or the phase never crosses -180 degrees in the sweep. The bench also prints the loop devices' currents and the collector node's resistance at 1 kHz with the loop open.
+
+The bench's copy of driver_bias is written by emit from the same rows as the cell, and tests/emit.test holds it to the cell's netlist with the follower's base joined again. In `signoff run` the loop rows therefore judge the core's extraction with the bias cell at schematic level, since the bias cell has no layout yet. That limit stands on signoff/pending.
+
+bench/cm.cir feeds VCC through 0.2 ohm and 1 nH and puts a 50 ohm port, AC coupled, on each of INP, INN, OUTP and OUTN. pointbias::stability forms the common-mode two-port of the four-port S-parameters, whose ports are 25 ohm, and prints the least Edwards-Sinsky mu from 0.1 to 20 GHz and its frequency. You can run either measurement on a run folder's file.
+
+```
+tclsh lib/pointbias/loop.tcl build/signoff/driver.sim.loop/spec/loop/typical/loop_gain.txt
+tclsh lib/pointbias/stability.tcl --mode common build/signoff/driver.sim.cm/spec/cm/typical/cm_sparameters.txt
+```
+
+The runs of `signoff sim signoff/driver.toml loop --schematic` and `signoff sim signoff/driver.toml cm --schematic` on this commit gave these figures.
+
+| corner | phase margin | gain margin | unity gain | collector node | follower current | pull-down current | least mu |
+|---|---|---|---|---|---|---|---|
+| typical | 63.22 degrees | 59.89 dB | 102.9 MHz | 10.36 kohm | 0.535 mA | 0.503 mA | 1.256 at 1.58 GHz |
+| slow_cold | 66.19 degrees | 60.09 dB | 88.9 MHz | 5.99 kohm | 0.537 mA | 0.502 mA | 1.282 at 1.51 GHz |
+| slow_hot | 65.95 degrees | 58.93 dB | 77.1 MHz | 11.17 kohm | 0.591 mA | 0.504 mA | 1.259 at 1.51 GHz |
+| fast_cold | 62.53 degrees | 61.12 dB | 136.6 MHz | 10.34 kohm | 0.514 mA | 0.503 mA | 1.266 at 1.66 GHz |
+| fast_hot | 60.41 degrees | 60.04 dB | 115.7 MHz | 19.77 kohm | 0.539 mA | 0.511 mA | 1.221 at 1.66 GHz |
+
+The loop rows pass at every corner in `signoff run`, where the core is extracted, with a least phase margin of 60.09 degrees at fast_hot and a least gain margin of 58.93 dB at slow_hot. The cm row passes at every corner on the schematic and stands on signoff/pending until the driver has a layout. tests/driver.test compares the typical phase margin with a two-pole hand calculation (design review SR1) and the typical least mu with a second simulation, in which each pair's pins are tied to one 25 ohm port.
+
+### Sizing the compensation
+
+The follower pull-down and the cap on the replica's collector node were sized with the loop bench's deck. A hand sweep outside the tests changed the pull-down's fingers and the count of 5.06 pF caps in a copy of the bias netlist and ran ngspice at the five corners. The same copies gave the impedance of VB at 40 MHz, the tone spacing, with the loop closed, at typical, slow_hot and fast_hot.
+
+| pull-down | caps | least phase margin | largest VB impedance at 40 MHz |
+|---|---|---|---|
+| 100 uA | 4 | 53.9 degrees | not run |
+| 200 uA | 4 | 62.3 degrees | 112.6 ohm |
+| 300 uA | 3 | 61.9 degrees | 76.0 ohm |
+| 300 uA | 4 | 67.3 degrees | 90.4 ohm |
+| 500 uA | 2 | 60.4 degrees | 41.9 ohm |
+| 500 uA | 3 | 68.0 degrees | 57.5 ohm |
+| 500 uA | 4 | 72.8 degrees | 68.7 ohm |
+
+The sizing keeps at least 60 degrees at every corner on the schematic, which leaves 15 degrees for mismatch and extraction. Of those points, 0.5 mA with two caps holds VB lowest in impedance at 40 MHz and takes the least area. A larger cap slows the dominant pole and so lowers the loop gain at 40 MHz, which is why VB's impedance rises with the cap. The sweep took two caps from the review's four, and the two are now the supply decoupling.
+
+The compensation costs the pull-down's 0.50 to 0.51 mA of VCC current, and the caps cost none. Without the pull-down the follower would carry only the base currents of the core and the replica, which are its current less the pull-down's in the table above, 0.01 to 0.09 mA. The supply budget above counts it. fast_hot leaves 5.31 mA under the supply_current row at rest and 1.31 mA under the supply_current_drive row after a 4 mA rise under drive.
+
+The supply decoupling puts the resonance of the cm bench's 1 nH with the block at about 1.6 GHz, under the 2.4 GHz band, where the least mu falls. A hand run outside the tests, with the review's four caps on the collector node, gave a least mu of 1.155 at 20 GHz at fast_hot with no decoupling, and one decoupling cap moved the least mu to 2.1 to 2.3 GHz, in the band.
+
+### Start-up
+
+bench/startup.cir ramps VCC from 0 to 2.5 V in 1 us with 100 uA in IBIAS throughout, and runs a transient to 3 us in steps of 1 ns after an operating point at the full supply. pointbias::startup reads the run folder and prints these figures.
+
+| figure | meaning |
+|---|---|
+| settle_ns | the time from the start of the ramp after which VB and the core current stay within 1 % of their operating point |
+| vb_overshoot_pct | the largest rise of VB over its operating point, in percent of it |
+| idd_peak_ma | the largest VCC current of the run |
+| ring_pct | the largest deviation of VB or the core current from their operating point, from 200 ns after the ramp, in percent of their step |
+| vce_max_v | the largest VCE of any npn13G2 once VCC has settled |
+
+signoff runs no start-up row, so tests/driver.test runs `signoff sim signoff/driver.toml startup --schematic --corner slow_cold,fast_hot` and holds ringing to 1 % and VCE to 1.5 V. A run that does not settle within 1 % prints no figure and fails. The run on this commit gave these figures.
+
+| corner | settled | VB overshoot | peak VCC current | ringing | largest VCE |
+|---|---|---|---|---|---|
+| slow_cold | 980.3 ns | 0.067 % | 23.68 mA | 0.0002 % | 1.344 V |
+| fast_hot | 958.3 ns | 0.043 % | 24.80 mA | 0.0002 % | 1.116 V |
+
+The bias follows the ramp, and VB and the core current reach their band before VCC reaches 2.5 V. The peak VCC current lies 0.17 mA over the current at rest at slow_cold and 0.11 mA at fast_hot.
 
 ### The sizing file and pointbias emit
 
@@ -74,7 +147,7 @@ design/driver/sizing.tcl is the driver's sizing, one Tcl dict of device counts a
 bin/pointbias emit design/driver/sizing.tcl
 ```
 
-It writes the schematics and symbols of driver, driver_core and driver_bias into design/, and the dc bench into bench/dc.cir. `make emit` runs the same command. Each written file says in its first lines that emit wrote it from that sizing file. The written files are committed. Change the sizing, not the files, and emit again. tests/emit.test emits into a scratch folder and fails on any difference from the committed files.
+It writes the schematics and symbols of driver, driver_core and driver_bias into design/, and the dc, loop, cm and start-up benches into bench/. `make emit` runs the same command. Each written file says in its first lines that emit wrote it from that sizing file. The written files are committed. Change the sizing, not the files, and emit again. tests/emit.test emits into a scratch folder and fails on any difference from the committed files.
 
 emit derives what the sizing file leaves out. It solves each rppd length from the card module's R(W, L, T) at the typical corner and 27 C, rounded to 5 nm. A sizing that needs a length under 0.5 um, or a finger count that is no whole number, is refused with one line that names it.
 
@@ -203,7 +276,7 @@ You run the tool from the repository root. Options take values in SPICE notation
 | `bin/pointbias predict --nx 8 --ic 11m --re 3 --rs 50 --rl 33 --freq 2.4g --pout -5` | the terms used for the half, then imd3_dbc and gain_db |
 | `bin/pointbias null --nx 1 --re 10 --vce 1.0 --corner typ --temp 27` | the terms used, then the null current i0_a and its electrothermal estimate |
 | `bin/pointbias sensitivity` | writes doc/sensitivity.md, then the term and step that move IMD3 and gain most at each level |
-| `bin/pointbias emit design/driver/sizing.tcl` | writes the driver's schematics, symbols and dc bench, then the derived currents, lengths and finger counts |
+| `bin/pointbias emit design/driver/sizing.tcl` | writes the driver's schematics, symbols and benches, then the derived currents, lengths and finger counts |
 
 The corner is typ, bcs or wcs. In predict, --re is the external degeneration, to which the tool adds the model's RE. --pout is the output power per tone in rl, in dBm, and --amp may stand in its place as the source's EMF in volts per tone. The second tone sits --spacing (default 40meg) above --freq, the device's VCE is --vce (default 1.0 V), and --table adds the two-tone output table. gain_db is the transducer gain of the half from a source of resistance rs into rl, and imd3_dbc is the worse of the two sidebands.
 
@@ -296,9 +369,12 @@ tclsh lib/pointbias/dft.tcl --f1 2.40g --f2 2.44g --start 50n --period 25n FILE
 | sensitivity | patches a copy of the model card, runs the sweep, reads each moved term back and writes the sensitivity page |
 | emitter | the emitter path of every input device on an extracted core, and the port stand-in |
 | core | runs the core gain bench on a netlist at one VCC current |
-| emit | reads the sizing file, derives the lengths and finger counts, and writes the driver's schematics, symbols and dc bench |
+| emit | reads the sizing file, derives the lengths and finger counts, and writes the driver's schematics, symbols and benches |
 | xschem | writes xschem symbols and schematics whose device pins are joined by labels |
 | stress | reads the dc bench's operating point file and picks the largest VCE and lv terminal pair |
+| loop | finds the crossings of a loop gain and its least phase and gain margins |
+| stability | forms a two-port from a two-port or four-port S-parameter file and finds its least Edwards-Sinsky mu |
+| startup | measures settling, overshoot, ringing, peak supply current and the largest VCE of a start-up run |
 | command | the command line of bin/pointbias |
 
 Each kind of figure is held to a second source by the tests.
@@ -324,6 +400,12 @@ Each kind of figure is held to a second source by the tests.
 | emitted capacitors | an ngspice ac run of each node's cap_cmim against the kit's area and edge capacitance, within 0.5 % | tests/emit.test |
 | the dc bench's device list | every npn13G2 and sg13_lv device of the netlist that xschem wrote | tests/emit.test |
 | largest VCE and lv terminal pair | hand cases with the largest first and last, each of the six pairs, and values just past 1.5 V and 1.65 V | tests/stress.test |
+| loop margins | two-pole and three-pole loops by hand, within 0.1 degree and 0.1 dB, and the least margin in both orders | tests/loop.test |
+| the driver's loop phase margin | a two-pole hand calculation at typical, within 10 degrees | tests/driver.test |
+| mu and the mixed-mode two-ports | hand two-ports within 1e-6, and four-ports built from known halves | tests/stability.test |
+| the driver's common-mode mu | a direct run with 25 ohm ports on the tied pins at typical, within 0.5 % | tests/driver.test |
+| start-up figures | exponential and ringing waveforms by hand, and values just past each band | tests/startup.test |
+| the loop bench's bias cell | the netlist of driver_bias that xschem wrote, with the follower's base joined again | tests/emit.test |
 
 ## Quick start
 
@@ -368,7 +450,7 @@ A run takes minutes, so start it in the background. Only a last line of SIGNOFF 
 
 | path | contents |
 |---|---|
-| bench/ | the ngspice decks of the tool, and the dc bench that `pointbias emit` writes |
+| bench/ | the ngspice decks of the tool, and the driver's benches that `pointbias emit` writes |
 | bin/pointbias | the command |
 | design/ | the driver's sizing file, the xschem schematics and symbols that `pointbias emit` writes from it, and design/xschemrc |
 | doc/ | the project's design review table and the generated sensitivity page |
