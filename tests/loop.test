@@ -234,11 +234,11 @@ foreach {name message} {
     header_only {CASES/loop_header_only.txt: expected at least 2 rows after the header on line 1, got 0}
     one_row {CASES/loop_one_row.txt: expected at least 2 rows after the header on line 1, got 1}
     wrong_header {CASES/loop_wrong_header.txt line 1: expected the header 'frequency NAME NAME' of one complex vector, got 'frequency v(a) v(b)'}
-    non_number {CASES/loop_non_number.txt line 3: imaginary part 'nan' is not a number}
+    non_number {CASES/loop_non_number.txt line 3: imaginary part is 'nan', not a number}
     short_row {CASES/loop_short_row.txt line 3: expected the row 'FREQUENCY REAL IMAGINARY', got '2.000000000000e+03 9.999998000000e+02'}
     repeat {CASES/loop_repeat.txt line 4: frequency 2.000000000000e+03 Hz does not rise from 2.000000000000e+03 Hz on line 3}
     zero {CASES/loop_zero.txt line 3: the loop gain is zero at 2.000000000000e+03 Hz, so it has no phase}
-    infinite {CASES/loop_infinite.txt line 3: real part '1e999' is not a finite number}
+    infinite {CASES/loop_infinite.txt line 3: real part is '1e999', not a finite number}
     zero_frequency {CASES/loop_zero_frequency.txt line 2: frequency 0.000000000000e+00 Hz is not positive}
 } {
     test bad-$name "the command refuses loop_$name.txt with one line and no figure" -body {

@@ -23,20 +23,6 @@ proc ::pointbias::loop::Fail {message} {
     error $message {} {POINTBIAS LOOP}
 }
 
-# read one number of a row
-proc ::pointbias::loop::Number {where label text} {
-    if {![::pointbias::spice::decimal $text]} {
-        Fail "$where: $label '$text' is not a number"
-    }
-
-    # Refuse a decimal too large for a double, which Tcl reads as Inf.
-    set value [expr {double($text)}]
-    if {!($value > -Inf && $value < Inf)} {
-        Fail "$where: $label '$text' is not a finite number"
-    }
-    return $value
-}
-
 # reduce an angle into (-180, 180] degrees
 proc ::pointbias::loop::Reduce {degrees} {
     return [expr {$degrees - 360.0 * ceil(($degrees - 180.0) / 360.0)}]
@@ -49,32 +35,10 @@ proc ::pointbias::loop::Reduce {degrees} {
 proc ::pointbias::loop::read_gain {path} {
     variable format
 
-    # read the file
-    if {![file exists $path]} {
-        Fail "$path: loop gain file not found"
-    }
-    if {![file isfile $path]} {
-        Fail "$path: not a file"
-    }
-    if {[catch {open $path r} channel options]} {
-        Fail "$path: cannot be read ([lindex [dict get $options -errorcode] end])"
-    }
-    set lines [split [read $channel] \n]
-    close $channel
-
-    # read the header
-    set number 0
-    set header {}
-    foreach line $lines {
-        incr number
-        set header [regexp -all -inline {\S+} $line]
-        if {[llength $header] > 0} {
-            break
-        }
-    }
-    if {$header eq {}} {
-        Fail "$path: the file is empty"
-    }
+    # read the file and its header
+    set code {POINTBIAS LOOP}
+    set lines [::pointbias::spice::lines $path "loop gain" $code]
+    lassign [::pointbias::spice::header $path $lines $code] number header
     lassign $header first real imaginary
     if {[llength $header] != 3 || $first ne "frequency" || $real ne $imaginary
             || [::pointbias::spice::decimal $real]} {
@@ -96,9 +60,9 @@ proc ::pointbias::loop::read_gain {path} {
             Fail "$where: expected the row 'FREQUENCY REAL IMAGINARY', got '[join $fields]'"
         }
         lassign $fields frequency_text real_text imaginary_text
-        set frequency [Number $where frequency $frequency_text]
-        set real [Number $where "real part" $real_text]
-        set imaginary [Number $where "imaginary part" $imaginary_text]
+        set frequency [::pointbias::spice::finite $where frequency $frequency_text $code]
+        set real [::pointbias::spice::finite $where "real part" $real_text $code]
+        set imaginary [::pointbias::spice::finite $where "imaginary part" $imaginary_text $code]
 
         # check the frequency
         if {$frequency <= 0.0} {

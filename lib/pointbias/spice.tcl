@@ -13,6 +13,49 @@ proc ::pointbias::spice::decimal {text} {
     return [regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]
 }
 
+# read one finite decimal of a measured file, or raise the caller's code
+proc ::pointbias::spice::finite {where label text code} {
+    if {![decimal $text]} {
+        error "$where: $label is '$text', not a number" {} $code
+    }
+
+    # Refuse a decimal too large for a double, which Tcl reads as Inf.
+    set value [expr {double($text)}]
+    if {!($value > -Inf && $value < Inf)} {
+        error "$where: $label is '$text', not a finite number" {} $code
+    }
+    return $value
+}
+
+# read a measured file into lines, or raise the caller's code
+proc ::pointbias::spice::lines {path what code} {
+    if {![file exists $path]} {
+        error "$path: $what file not found" {} $code
+    }
+    if {![file isfile $path]} {
+        error "$path: not a file" {} $code
+    }
+    if {[catch {open $path r} channel options]} {
+        error "$path: cannot be read ([lindex [dict get $options -errorcode] end])" {} $code
+    }
+    set text [read $channel]
+    close $channel
+    return [split $text \n]
+}
+
+# the first line of a file that holds a field, as {number fields}
+proc ::pointbias::spice::header {path lines code} {
+    set number 0
+    foreach line $lines {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] > 0} {
+            return [list $number $fields]
+        }
+    }
+    error "$path: the file is empty" {} $code
+}
+
 # read a number in SPICE notation, such as 2.4g or 25n
 proc ::pointbias::spice::value {text} {
     variable scales

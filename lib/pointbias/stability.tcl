@@ -29,20 +29,6 @@ proc ::pointbias::stability::Fail {message} {
     error $message {} {POINTBIAS STABILITY}
 }
 
-# read one number of a row
-proc ::pointbias::stability::Number {where label text} {
-    if {![::pointbias::spice::decimal $text]} {
-        Fail "$where: $label is '$text', not a number"
-    }
-
-    # Refuse a decimal too large for a double, which Tcl reads as Inf.
-    set value [expr {double($text)}]
-    if {!($value > -Inf && $value < Inf)} {
-        Fail "$where: $label is '$text', not a finite number"
-    }
-    return $value
-}
-
 # complex numbers as {real imaginary}
 proc ::pointbias::stability::Sum {args} {
     set real 0.0
@@ -75,32 +61,10 @@ proc ::pointbias::stability::Magnitude {a} {
 # list of rows of {real imaginary} pairs, so that S_i_j is
 # [lindex $matrix i-1 j-1].
 proc ::pointbias::stability::read_sparameters {path} {
-    # read the file
-    if {![file exists $path]} {
-        Fail "$path: S-parameter file not found"
-    }
-    if {![file isfile $path]} {
-        Fail "$path: not a file"
-    }
-    if {[catch {open $path r} channel options]} {
-        Fail "$path: cannot be read ([lindex [dict get $options -errorcode] end])"
-    }
-    set lines [split [read $channel] \n]
-    close $channel
-
-    # find the header
-    set number 0
-    set header {}
-    foreach line $lines {
-        incr number
-        set header [regexp -all -inline {\S+} $line]
-        if {[llength $header] > 0} {
-            break
-        }
-    }
-    if {$header eq {}} {
-        Fail "$path: the file is empty"
-    }
+    # read the file and find the header
+    set code {POINTBIAS STABILITY}
+    set lines [::pointbias::spice::lines $path S-parameter $code]
+    lassign [::pointbias::spice::header $path $lines $code] number header
     set where "$path line $number"
     set format "frequency S_1_1 S_1_1 S_1_2 S_1_2 ..."
     if {[string tolower [lindex $header 0]] ne "frequency"} {
@@ -164,7 +128,7 @@ proc ::pointbias::stability::read_sparameters {path} {
         }
 
         # check that the frequency rises
-        set frequency [Number $where frequency [lindex $fields 0]]
+        set frequency [::pointbias::spice::finite $where frequency [lindex $fields 0] $code]
         if {$last ne {} && $frequency <= [lindex $last 0]} {
             lassign $last -> text previous
             Fail "$where: frequency [lindex $fields 0] does not rise above $text of line $previous"
@@ -179,8 +143,9 @@ proc ::pointbias::stability::read_sparameters {path} {
                 set index [expr {1 + 2 * [dict get $vectors $row,$column]}]
                 set name S_${row}_$column
                 lappend values [list \
-                    [Number $where "the real part of $name" [lindex $fields $index]] \
-                    [Number $where "the imaginary part of $name" [lindex $fields $index+1]]]
+                    [::pointbias::spice::finite $where "the real part of $name" [lindex $fields $index] $code] \
+                    [::pointbias::spice::finite $where "the imaginary part of $name" [lindex $fields $index+1] \
+                        $code]]
             }
             lappend matrix $values
         }

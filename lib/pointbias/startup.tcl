@@ -35,37 +35,17 @@ proc ::pointbias::startup::Fail {message} {
     error $message {} {POINTBIAS STARTUP}
 }
 
-# read a file into lines
+# read a file into lines, refusing one with no field
 proc ::pointbias::startup::Lines {path what} {
-    if {![file exists $path]} {
-        Fail "$path: $what file not found"
-    }
-    if {![file isfile $path]} {
-        Fail "$path: not a file"
-    }
-    if {[catch {open $path r} channel options]} {
-        Fail "$path: cannot be read ([lindex [dict get $options -errorcode] end])"
-    }
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        Fail "$path: the file is empty"
-    }
-    return [split $text \n]
+    set code {POINTBIAS STARTUP}
+    set lines [::pointbias::spice::lines $path $what $code]
+    ::pointbias::spice::header $path $lines $code
+    return $lines
 }
 
 # read one number of a line
 proc ::pointbias::startup::Number {where label text} {
-    if {![::pointbias::spice::decimal $text]} {
-        Fail "$where: $label is '$text', not a number"
-    }
-
-    # Refuse a decimal too large for a double, which Tcl reads as Inf.
-    set value [expr {double($text)}]
-    if {!($value > -Inf && $value < Inf)} {
-        Fail "$where: $label is '$text', not a finite number"
-    }
-    return $value
+    return [::pointbias::spice::finite $where $label $text {POINTBIAS STARTUP}]
 }
 
 # read the point file of the start-up testbench

@@ -22,20 +22,6 @@ proc ::pointbias::stress::Fail {message} {
     error $message {} {POINTBIAS STRESS}
 }
 
-# read one voltage of a device line
-proc ::pointbias::stress::Voltage {where name label text} {
-    if {![::pointbias::spice::decimal $text]} {
-        Fail "$where: $label of $name is '$text', not a number"
-    }
-
-    # Refuse a decimal too large for a double, which Tcl reads as Inf.
-    set value [expr {double($text)}]
-    if {!($value > -Inf && $value < Inf)} {
-        Fail "$where: $label of $name is '$text', not a finite number"
-    }
-    return $value
-}
-
 # read the operating point file of the dc testbench
 #
 # Returns a dict with the keys npn and lv. Each holds a dict from instance
@@ -44,33 +30,10 @@ proc ::pointbias::stress::Voltage {where name label text} {
 proc ::pointbias::stress::read_point {path} {
     variable terminals
 
-    # read the file
-    if {![file exists $path]} {
-        Fail "$path: operating point file not found"
-    }
-    if {![file isfile $path]} {
-        Fail "$path: not a file"
-    }
-    if {[catch {open $path r} channel options]} {
-        Fail "$path: cannot be read ([lindex [dict get $options -errorcode] end])"
-    }
-    set lines [split [read $channel] \n]
-    close $channel
-
-    # read the header
-    set number 0
-    set header {}
-    foreach line $lines {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] > 0} {
-            set header $fields
-            break
-        }
-    }
-    if {$header eq {}} {
-        Fail "$path: the file is empty"
-    }
+    # read the file and its header
+    set code {POINTBIAS STRESS}
+    set lines [::pointbias::spice::lines $path "operating point" $code]
+    lassign [::pointbias::spice::header $path $lines $code] number header
     set format "devices NPN_COUNT LV_COUNT"
     if {[lindex $header 0] ne "devices"} {
         Fail "$path line $number: expected the header '$format', got '[join $header]'"
@@ -126,7 +89,7 @@ proc ::pointbias::stress::read_point {path} {
         # read the voltages
         set device [dict create line $number]
         foreach {terminal label} $labels text [lrange $fields 2 end] {
-            dict set device $terminal [Voltage $where $name $label $text]
+            dict set device $terminal [::pointbias::spice::finite $where "$label of $name" $text $code]
         }
         dict set devices $kind $name $device
     }
