@@ -153,14 +153,8 @@ proc ::pointbias::startup::read_wave {path devices} {
     set lines [Lines $path "start-up wave"]
 
     # Find the header, and compare its names without case, as ngspice does.
-    set number 0
-    foreach line $lines {
-        incr number
-        set header [regexp -all -inline {\S+} [string tolower $line]]
-        if {[llength $header] > 0} {
-            break
-        }
-    }
+    lassign [::pointbias::spice::header $path $lines {POINTBIAS STARTUP}] number header
+    set header [string tolower $header]
     set where "$path line $number"
     if {[lindex $header 0] ne "time"} {
         if {[::pointbias::spice::decimal [lindex $header 0]]} {
