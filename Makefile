@@ -11,8 +11,9 @@ LAYOUTS := driver_core
 
 .PHONY: all netlist layout extract emit check-ring check-imd3 sensitivity test signoff clean
 
-# keep the device GDS between runs
+# keep the device GDS between runs, and drop a target whose recipe failed
 .SECONDARY:
+.DELETE_ON_ERROR:
 
 all: netlist layout extract
 
@@ -32,14 +33,18 @@ emit:
 # Make replaces only the first % of a prerequisite, so the stem is expanded a
 # second time to reach design/CELL/CELL.sch.
 .SECONDEXPANSION:
-build/netlist/%.spice: design/$$*/$$*.sch design/xschemrc
+# The symbol is a prerequisite, since its pin order sets the subcircuit's, and
+# the netlist must define the cell with those pins, since xschem writes a
+# netlist and exits 0 even when its rc file failed.
+build/netlist/%.spice: design/$$*/$$*.sch design/$$*/$$*.sym design/xschemrc \
+    lib/pointbias/xschem.tcl lib/pointbias/spice.tcl
 	mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile design/xschemrc \
 	    -o build/netlist -N $*.spice design/$*/$*.sch
-	test -s $@
+	tclsh lib/pointbias/xschem.tcl $@ design/$*/$*.sym $*
 
 # the driver's netlist holds its cells' subcircuits too
-build/netlist/driver.spice: design/driver/driver.sym \
+build/netlist/driver.spice: \
     $(foreach cell,driver_core driver_bias,design/$(cell)/$(cell).sch design/$(cell)/$(cell).sym)
 
 # draw the kit devices into one GDS

@@ -57,34 +57,9 @@ proc ::pointbias::core::check_netlist {path} {
     if {[regexp {[\s'"]} $path]} {
         error "$path: the deck's .include takes no path with spaces or quotes" {} {POINTBIAS CORE}
     }
-    # collect the ports of each .subckt driver_core
-    set found {}
-    foreach statement [::pointbias::spice::statements $path] {
-        set line [lindex $statement 1]
-        set fields [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $fields 0]] ne ".subckt"
-                || [string tolower [lindex $fields 1]] ne "driver_core"} {
-            continue
-        }
-        set names {}
-        foreach field [lrange $fields 2 end] {
-            if {[string match *=* $field] || [string tolower $field] eq "params:"} {
-                break
-            }
-            lappend names $field
-        }
-        lappend found $names
-    }
 
-    # require exactly one, with the ports in order
-    if {[llength $found] == 0} {
-        error "$path: no .subckt driver_core" {} {POINTBIAS CORE}
-    }
-    if {[llength $found] > 1} {
-        error "$path: .subckt driver_core is defined [llength $found] times, expected once" \
-            {} {POINTBIAS CORE}
-    }
-    set names [lindex $found 0]
+    # read the ports in order
+    set names [::pointbias::spice::subckt_ports $path driver_core {POINTBIAS CORE}]
     if {[string tolower $names] ne [string tolower $ports]} {
         error "$path: .subckt driver_core has ports '[join $names]', expected '$ports' in that order" \
             {} {POINTBIAS CORE}

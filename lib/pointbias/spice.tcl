@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide pointbias::spice 0.1
 
 namespace eval ::pointbias::spice {
-    namespace export run run_parallel cores version figures wrdata program kit_root value decimal log_errors statements
+    namespace export run run_parallel cores version figures wrdata program kit_root value decimal log_errors statements subckt_ports
     variable scales {t 12 g 9 meg 6 k 3 m -3 u -6 n -9 p -12 f -15}
 }
 
@@ -178,6 +178,40 @@ proc ::pointbias::spice::statements {path} {
         lappend statements [list $number $text]
     }
     return $statements
+}
+
+# read the ports of the one .subckt NAME of a netlist, or raise the caller's code
+proc ::pointbias::spice::subckt_ports {path name code} {
+    if {![file isfile $path]} {
+        error "$path: netlist not found" {} $code
+    }
+
+    # collect the ports of each definition
+    set found {}
+    foreach statement [statements $path] {
+        set fields [regexp -all -inline {\S+} [lindex $statement 1]]
+        if {![string equal -nocase [lindex $fields 0] .subckt]
+                || ![string equal -nocase [lindex $fields 1] $name]} {
+            continue
+        }
+        set names {}
+        foreach field [lrange $fields 2 end] {
+            if {[string match *=* $field] || [string equal -nocase $field params:]} {
+                break
+            }
+            lappend names $field
+        }
+        lappend found $names
+    }
+
+    # require exactly one
+    if {[llength $found] == 0} {
+        error "$path: no .subckt $name" {} $code
+    }
+    if {[llength $found] > 1} {
+        error "$path: .subckt $name is defined [llength $found] times, expected once" {} $code
+    }
+    return [lindex $found 0]
 }
 
 # two columns of numbers written by wrdata

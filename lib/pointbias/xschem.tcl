@@ -1,10 +1,14 @@
 # xschem schematic writer
 
 package require Tcl 8.6
+
+# The command-line entry finds its sibling packages from here.
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require pointbias::spice 0.1
 package provide pointbias::xschem 0.1
 
 namespace eval ::pointbias::xschem {
-    namespace export pins symbol schematic
+    namespace export pins ports check_netlist symbol schematic
 
     # file version that the written files declare
     variable version {xschem version=3.4.7 file_version=1.2}
@@ -47,6 +51,47 @@ proc ::pointbias::xschem::pins {path} {
         Fail "$path: no pins"
     }
     return $result
+}
+
+# read the pin names of a symbol in netlist order
+# xschem writes a subcircuit's ports by sim_pinnumber where every pin has one,
+# and in the order of the symbol file otherwise.
+proc ::pointbias::xschem::ports {path} {
+    set names [dict keys [pins $path]]
+
+    # read each pin's number
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set numbers {}
+    foreach line [split $text \n] {
+        if {[regexp {^B 5 \S+ \S+ \S+ \S+ \{(.*)\}} $line -> attributes]
+                && [regexp {(?:^|\s)sim_pinnumber=(\S+)} $attributes -> number]} {
+            if {![string is integer -strict $number]} {
+                Fail "$path: sim_pinnumber '$number' is not a whole number"
+            }
+            lappend numbers $number
+        }
+    }
+
+    # sort by number when every pin has one
+    if {[llength $numbers] != [llength $names]} {
+        return $names
+    }
+    if {[llength [lsort -unique -integer $numbers]] != [llength $numbers]} {
+        Fail "$path: two pins share a sim_pinnumber"
+    }
+    set pairs [lmap name $names number $numbers {list $number $name}]
+    return [lmap pair [lsort -integer -index 0 $pairs] {lindex $pair 1}]
+}
+
+# check that a netlist defines its cell with the symbol's pins in order
+proc ::pointbias::xschem::check_netlist {netlist symbol cell} {
+    set expected [ports $symbol]
+    set found [::pointbias::spice::subckt_ports $netlist $cell {POINTBIAS XSCHEM}]
+    if {[string tolower $found] ne [string tolower $expected]} {
+        Fail "$netlist: .subckt $cell has ports '[join $found]', expected '[join $expected]' from $symbol"
+    }
 }
 
 # the side of a symbol that a pin sits on
@@ -226,4 +271,25 @@ proc ::pointbias::xschem::schematic {header ports rows symbols} {
         incr top $row_pitch
     }
     return "[join $lines \n]\n"
+}
+
+proc ::pointbias::xschem::main {arguments} {
+    if {[llength $arguments] != 3 || [string match -* [lindex $arguments 0]]} {
+        puts stderr "usage: tclsh xschem.tcl NETLIST SYMBOL CELL"
+        return 2
+    }
+
+    # check and report in one line
+    lassign $arguments netlist symbol cell
+    if {[catch {check_netlist $netlist $symbol $cell} message]} {
+        puts stderr "error: $message"
+        return 1
+    }
+    puts "$netlist: .subckt $cell matches $symbol"
+    return 0
+}
+
+# run as a command
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [::pointbias::xschem::main $::argv]
 }

@@ -370,7 +370,7 @@ tclsh lib/pointbias/dft.tcl --f1 2.40g --f2 2.44g --start 50n --period 25n FILE
 | emitter | the emitter path of every input device on an extracted core, and the port stand-in |
 | core | runs the core gain bench on a netlist at one VCC current |
 | emit | reads the sizing file, derives the lengths and finger counts, and writes the driver's schematics, symbols and benches |
-| xschem | writes xschem symbols and schematics whose device pins are joined by labels |
+| xschem | writes xschem symbols and schematics whose device pins are joined by labels, and checks a netlist's subcircuit against its symbol's pins |
 | stress | reads the dc bench's operating point file and picks the largest VCE and lv terminal pair |
 | loop | finds the crossings of a loop gain and its least phase and gain margins |
 | stability | forms a two-port from a two-port or four-port S-parameter file and finds its least Edwards-Sinsky mu |
@@ -416,7 +416,9 @@ make
 make test
 ```
 
-`make` builds every netlist and layout from source into build/, and signoff's rc extraction of each layout. `make test` builds the same and runs the tests, and CI calls it too. It ends with a line of the form 'N passed, N failed'.
+`make` builds every netlist and layout from source into build/, and signoff's rc extraction of each layout. `make test` builds the same and runs the tests, so it alone passes on a fresh clone, and CI calls it too. It ends with a line of the form 'N passed, N failed'.
+
+Each netlist rule checks what xschem wrote. The netlist must define the cell as one subcircuit whose ports are the symbol's pins in the order of their sim_pinnumber, or the rule fails and removes the file. xschem exits 0 even when its rc file stops early, and its netlist then has the cell's .subckt line commented out. The symbol is a prerequisite of its netlist, so a change of pin order netlists the cell again. design/xschemrc sets PWD when the environment lacks it, because the kit's xschemrc reads it and a process started without a shell does not have it. You check a netlist by hand with `tclsh lib/pointbias/xschem.tcl NETLIST SYMBOL CELL`.
 
 A test that is known to fail stands on signoff/pending as a row pointbias:miss:FILE/TEST with its reason, such as pointbias:miss:emitter/extraction for the test extraction of tests/emitter.test. `make test` prints it as a listed miss and does not count it as failed. A listed test that passes, or that no longer runs, counts as failed, so that you drop its row.
 
@@ -444,7 +446,7 @@ A run takes minutes, so start it in the background. Only a last line of SIGNOFF 
 
 ## Continuous integration
 
-.ci/run installs the Debian packages it needs when they are missing (make, patch, tcl and tcllib) and checks for the other tools. It then runs `make` and `make test`, prints signoff/pending and runs `signoff run signoff/driver.toml`, whose exit status decides the run. It prints the time of each step and the total.
+.ci/run installs the Debian packages it needs when they are missing (make, patch, tcl and tcllib) and checks for the other tools. It then runs `make test`, which builds what the tests read, prints signoff/pending and runs `signoff run signoff/driver.toml`, whose exit status decides the run. It prints the time of each step and the total.
 
 ## Repository layout
 
