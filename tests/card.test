@@ -245,6 +245,16 @@ test reader-unknown-override {an override of a parameter the subckt lacks is an 
     ::pointbias::card::model $card npn13G2 npn13G2_NX_vbic {emitters 4}
 } -returnCodes error -match glob -result {subckt npn13g2 in *card_device.lib has no parameter emitters}
 
+test reader-model-bare {a .model with a name and a type and no parameters is read} -body {
+    set card [::pointbias::card::parse [case card_model_bare.lib] hbt_typ]
+    list [dict get $card subckts npn13g2 models npn13g2_bare type] \
+        [::pointbias::card::model $card npn13G2 npn13G2_bare]
+} -result {npn {}}
+
+test reader-model-no-type {a .model with a name alone is an error} -body {
+    ::pointbias::card::parse [case card_model_no_type.lib] hbt_typ
+} -returnCodes error -match glob -result {*card_model_no_type.lib line 7: .model needs a name and a type}
+
 # ---------------------------------------------------------------------------
 # expressions
 

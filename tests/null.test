@@ -95,6 +95,63 @@ test device-kit-limit {the kit card without IKF, VER and base current gives the 
     near [dict get $estimate i0_a] [dict get $estimate i0_diode_a] 1e-4
 } -result 1
 
+# the series null with a large resistance
+# With 100 kohm the null lies near 0.13 uA, below the scan's usual start of
+# 1 uA, and d3I/dV3 changes sign again at a few mA where high injection
+# turns it. The null of the series is the first one, from positive to
+# negative, which the closed form describes.
+test estimate-large-resistance {with 100 kohm both nulls are the closed form's within 2 %} -body {
+    set estimate [::pointbias::null::estimate [::pointbias::card::hbt -nx 1] 100e3 1.0]
+    progress [format "kit card, 100 kohm: i0_a %.5g, electrothermal %.5g, closed form %.5g" \
+        [dict get $estimate i0_a] [dict get $estimate i0_electrothermal_a] [dict get $estimate i0_diode_a]]
+    list [near [dict get $estimate i0_a] [dict get $estimate i0_diode_a] 0.02] \
+        [near [dict get $estimate i0_electrothermal_a] [dict get $estimate i0_diode_a] 0.02]
+} -result {1 1}
+
+test sweep-large-resistance {with 100 kohm the tool's null is within 1 % of the selft = 0 sweep} -body {
+    set estimate [::pointbias::null::estimate [::pointbias::card::hbt -nx 1] 100e3 1.0]
+    set sweep [::pointbias::bench::null_sweep [file join $::folder re100k_selft0] \
+        {nx 1 re 100k vce 1.0 selft 0}]
+    progress [format "100 kohm: tool %.5g A, sweep %.5g A" [dict get $estimate i0_a] [dict get $sweep i0_a]]
+    near [dict get $estimate i0_a] [dict get $sweep i0_a] 0.01
+} -result 1
+
+test estimate-no-null {a device with no series resistance has no null} -body {
+    set card [::pointbias::card::hbt -nx 1]
+    foreach {name value} {ikf 1e30 ver 1e30 re 0 rbx 0 rbi 0} {
+        dict set card $name $value
+    }
+    ::pointbias::null::estimate $card 0 1.0
+} -returnCodes error -match glob -result {d3I/dV3 does not change sign between 1e-06 A and *}
+
+# the largest resistance
+# The scan's floor is 100 pA an emitter and its start a tenth of
+# NF VT / (2 (R + RE)), which puts the limit near 13 Mohm at Nx = 1.
+test estimate-resistance-inside {a resistance just inside the limit gives the closed form} -body {
+    set card [::pointbias::card::hbt -nx 1]
+    set limit [::pointbias::null::largest_resistance $card]
+    set estimate [::pointbias::null::estimate $card [expr {0.999 * $limit}] 1.0]
+    progress [format "kit card, %.4g ohm: i0_a %.5g, closed form %.5g" \
+        [expr {0.999 * $limit}] [dict get $estimate i0_a] [dict get $estimate i0_diode_a]]
+    near [dict get $estimate i0_a] [dict get $estimate i0_diode_a] 0.02
+} -result 1
+
+test estimate-resistance-past {a resistance just past the limit is an error} -body {
+    set card [::pointbias::card::hbt -nx 1]
+    ::pointbias::null::estimate $card [expr {1.001 * [::pointbias::null::largest_resistance $card]}] 1.0
+} -returnCodes error -match regexp -result {^emitter resistance must be at most 1\.[0-9]+e\+07 ohm at Nx = 1, got '[0-9.e+]+'$}
+
+# A start above the series null would find the high-current sign change
+# instead, so the search refuses it.
+test estimate-start-above-null {a scan that starts above the null is an error} -setup {
+    set saved $::pointbias::null::start_fraction
+    set ::pointbias::null::start_fraction 10.0
+} -body {
+    ::pointbias::null::estimate [::pointbias::card::hbt -nx 1] 100e3 1.0
+} -cleanup {
+    set ::pointbias::null::start_fraction $saved
+} -returnCodes error -result {d3I/dV3 is not positive at 1e-06 A, the start of the scan}
+
 test estimate-negative-resistance {a negative emitter resistance is an error} -body {
     ::pointbias::null::estimate [::pointbias::card::hbt -nx 1] -1 1.0
 } -returnCodes error -result {emitter resistance must be zero or positive, got '-1'}

@@ -151,9 +151,9 @@ test exponential-terms {a pure exponential gives the Taylor terms of section 6.2
 # The sweep steps the external base voltage and reads the internal vbe and
 # vbc, the collector current, gm and Cbe of the kit's npn13G2 at each op.
 # Self-heating is off, so the device sits at 27 C as the tool assumes.
-proc sweep {name start step count} {
+proc sweep {name start step count {vce 1.0}} {
     set lines [list "npn13G2 capacitance sweep" ".lib cornerHBT.lib hbt_typ" \
-        "xq c b 0 0 npn13G2 Nx=8 selft=0" "vc c 0 1.0" "vb b 0 $start" \
+        "xq c b 0 0 npn13G2 Nx=8 selft=0" "vc c 0 $vce" "vb b 0 $start" \
         ".control" "set numdgt=12"]
     for {set k 0} {$k < $count} {incr k} {
         set vb [format %.6f [expr {$start + $k * $step}]]
@@ -273,6 +273,29 @@ test cbe-forward {above FC PE the whole Cbe and gm terms match the kit device} -
         [near [expr {$g2 / 3}] [dict get $terms i3] 0.10]
 } -result {1 1 1 1 1 1}
 
+# the transit time's XTF term at a reverse-biased B-C junction
+#
+# The XTF term falls as exp(VBC / (1.44 VTF)), which is 0.94 at VBC = -1.8 V
+# with the card's VTF of 20 V. Leaving that factor out moves the tool's c0
+# by 0.2 % and c1 by 1 % at 19 mA, so c0 is held to 0.05 % and c1 to 0.5 %.
+# The sweep steps 1 mV, because the quadratic fit's c1 takes 0.6 % of bias
+# from the cubic term at the 2.5 mV step of the other sweeps.
+test cbe-reverse-collector {at VBC = -1.8 V and 19 mA the Cbe terms match the kit device} -body {
+    progress "sweeping npn13G2 Nx = 8 about vbe = 0.89 V at VCE = 3.0 V"
+    set points [sweep reverse_collector 0.944 0.001 13 3.0]
+    set middle [centre $points]
+    set x0 [dict get $middle vbe]
+    lassign [fit $points $x0 cbe] c0 c1 c2
+    set terms [tool_terms $middle]
+    set cbeo [dict get [::pointbias::card::hbt -nx 8 -corner typ -temp 27] cbeo]
+    set tool_c0 [expr {[dict get $terms cbe0] - $cbeo}]
+    progress "ngspice at $x0 V, vbc [dict get $middle vbc] V, ic [dict get $middle ic] A: c0 $c0, c1 $c1"
+    progress "tool: c0 $tool_c0, c1 [dict get $terms cbe1], residuals\
+        [format "%+.4f %%, %+.4f %%" [expr {100.0 * ($tool_c0 / $c0 - 1.0)}] \
+        [expr {100.0 * ([dict get $terms cbe1] / $c1 - 1.0)}]]"
+    list [near $c0 $tool_c0 5e-4] [near $c1 [dict get $terms cbe1] 5e-3]
+} -result {1 1}
+
 # bias point against the kit device
 test bias-point {the tool's vbe for 4 mA is within 1 mV of an ngspice op} -body {
     set card [::pointbias::card::hbt -nx 8 -corner typ -temp 27 -selft 0]
@@ -298,6 +321,24 @@ test bias-hot {at 100 C the tool's vbe for the same current is within 2 mV of ng
     set difference [expr {[dict get $mapped bias vbe_external] - [dict get $figures vbe_v]}]
     progress "ngspice vbe [dict get $figures vbe_v] V at ic [dict get $figures ic_a] A and 100 C, tool off by $difference V"
     expr {abs($difference) < 2e-3}
+} -result 1
+
+# bias point near the knee at 100 C
+# The kit card leaves XIKF out, so IKF keeps its value at 100 C. Near the
+# knee the high-injection term carries enough of VBE that an IKF moved with
+# temperature shifts it by 2 mV at 11 mA. The tool agrees with ngspice to
+# 0.04 mV there, so 0.2 mV is held.
+test bias-hot-knee {at 100 C and 11 mA the tool's vbe is within 0.2 mV of ngspice} -body {
+    set card [::pointbias::card::hbt -nx 8 -corner typ -temp 100 -selft 0]
+    set figures [::pointbias::spice::run [file join $folder bias_hot_knee] [join {
+        "npn13G2 bias hot knee" ".lib cornerHBT.lib hbt_typ" ".temp 100"
+        "xq c b 0 0 npn13G2 Nx=8 selft=0" "vc c 0 1.0" "ib 0 b 28u"
+        ".control" "set numdgt=12" "op"
+        "let vbe_v = v(b)" "let ic_a = -vc#branch" "print vbe_v ic_a" ".endc" ".end"} \n]]
+    set mapped [::pointbias::gp::map $card [dict get $figures ic_a] 1.0]
+    set difference [expr {[dict get $mapped bias vbe_external] - [dict get $figures vbe_v]}]
+    progress "ngspice vbe [dict get $figures vbe_v] V at ic [dict get $figures ic_a] A and 100 C, tool off by $difference V"
+    expr {abs($difference) < 0.2e-3}
 } -result 1
 
 # gp errors

@@ -107,4 +107,27 @@ test corners-deck {at bcs and wcs the tool's IMD3 is within 3 dB and its gain wi
     set verdicts
 } -result {1 1 1 1}
 
+# the third-order B-E charge against the deck
+#
+# At 2.4 GHz the charge term sits nearly in quadrature with the collector
+# current's, so its sign moves IMD3 by 0.01 dB. At 20 GHz and 30 mA, just
+# past the 20 to 25 mA where gm / (Cbe + Cbc) peaks, with 50 ohm of source
+# against 1 ohm of degeneration, its sign moves the tool's IMD3 by 8 dB. The tool is within
+# 0.1 dB of the deck there and its gain 1.3 dB high, since the half leaves
+# Cbc out, so only IMD3 is held, to 2 dB. The tones are 400 MHz apart to
+# keep the beat period short.
+test charge-deck {at 20 GHz and 30 mA the tool's IMD3 is within 2 dB of the deck} -body {
+    set point [dict create nx 8 ic 30e-3 re 1 rs 50 rl 10 vce 2.0 amp 0.03 f1 20e9 f2 20.4e9 \
+        selft 0 corner typ]
+    set measured [::pointbias::bench::half_twotone [file join $folder charge] $point]
+    set prediction [::pointbias::twotone::predict [::pointbias::card::hbt -nx 8 -corner typ -temp 27] \
+        [dict create ic 30e-3 re 1 rs 50 rl 10 vce 2.0 freq 20e9 spacing 400e6 \
+            pout [dict get $measured pout_dbm]]]
+    set predicted [lindex [dict get $prediction results] 0]
+    progress [format "20 GHz: deck IMD3 %.2f dBc, gain %.2f dB; tool IMD3 %.2f dBc, gain %.2f dB" \
+        [dict get $measured imd3_dbc] [dict get $measured gain_db] \
+        [dict get $predicted imd3_dbc] [dict get $predicted gain_db]]
+    expr {abs([dict get $predicted imd3_dbc] - [dict get $measured imd3_dbc]) <= 2.0}
+} -result 1
+
 cleanupTests

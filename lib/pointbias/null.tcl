@@ -21,6 +21,12 @@ namespace eval ::pointbias::null {
     variable scan_per_decade 10
     variable bisections 60
 
+    # A large resistance puts the null below 1 uA, so the scan starts at
+    # this fraction of NF VT / (2 (R + RE)) where that is lower. The start
+    # stays at or above the floor, per emitter, which limits R.
+    variable start_fraction 0.1
+    variable floor_per_emitter 1e-10
+
     # temperature step of dVBE/dT, in K
     variable temperature_step 0.5
 }
@@ -88,6 +94,32 @@ proc ::pointbias::null::temperature_slope {card current vce} {
     return [expr {($above - $below) / (2.0 * $temperature_step)}]
 }
 
+# the largest emitter resistance the search takes, in ohm
+proc ::pointbias::null::largest_resistance {card} {
+    variable start_fraction
+    variable floor_per_emitter
+    set terms [::pointbias::gp::temperature $card]
+    dict with terms {}
+    set floor [expr {$floor_per_emitter * [dict get $card nx]}]
+    return [expr {$start_fraction * $nf * $vt / (2.0 * $floor) - $re}]
+}
+
+# the current where the scan starts
+#
+# The closed form's series resistance is at least r + RE, so the start lies
+# at or below start_fraction of its null.
+proc ::pointbias::null::scan_start {card r} {
+    variable lowest_per_emitter
+    variable start_fraction
+    set terms [::pointbias::gp::temperature $card]
+    dict with terms {}
+    set lowest [expr {$lowest_per_emitter * [dict get $card nx]}]
+    if {$r + $re > 0} {
+        set lowest [expr {min($lowest, $start_fraction * $nf * $vt / (2.0 * ($r + $re)))}]
+    }
+    return $lowest
+}
+
 proc ::pointbias::null::no_sign_change {lowest highest} {
     error [format "d3I/dV3 does not change sign between %.4g A and %.4g A" $lowest $highest] \
         {} {POINTBIAS NULL}
@@ -112,18 +144,26 @@ proc ::pointbias::null::device_third {card current vce r thermal} {
 # the null current of the device
 #
 # Scans up in current for the first sign change of d3I/dV3 and bisects it
-# in ln(I).
+# in ln(I). Below the series null the exponential makes d3I/dV3 positive,
+# so the scan must start there. High injection turns d3I/dV3 again at a few
+# mA, and a scan that starts above the series null finds that change
+# instead, so a start that is not positive is an error.
 proc ::pointbias::null::search {card vce r thermal} {
-    variable lowest_per_emitter
     variable scan_per_decade
     variable bisections
-    set lowest [expr {$lowest_per_emitter * [dict get $card nx]}]
     set highest [expr {4.0 * [dict get $card ikf]}]
+
+    # start below the series null
+    set lowest [scan_start $card $r]
+    set low $lowest
+    set low_value [device_third $card $low $vce $r $thermal]
+    if {$low_value <= 0} {
+        error [format "d3I/dV3 is not positive at %.4g A, the start of the scan" $lowest] \
+            {} {POINTBIAS NULL}
+    }
 
     # scan for a sign change
     set ratio [expr {pow(10.0, 1.0 / $scan_per_decade)}]
-    set low $lowest
-    set low_value [device_third $card $low $vce $r $thermal]
     set high {}
     for {set current [expr {$low * $ratio}]} {$current <= $highest} {set current [expr {$current * $ratio}]} {
         set value [device_third $card $current $vce $r $thermal]
@@ -161,6 +201,11 @@ proc ::pointbias::null::search {card vce r thermal} {
 proc ::pointbias::null::estimate {card r vce} {
     if {![string is double -strict $r] || $r < 0} {
         error "emitter resistance must be zero or positive, got '$r'" {} {POINTBIAS NULL}
+    }
+    set largest [largest_resistance $card]
+    if {$r > $largest} {
+        error [format "emitter resistance must be at most %.4g ohm at Nx = %d, got '%s'" \
+            $largest [dict get $card nx] $r] {} {POINTBIAS NULL}
     }
 
     # isothermal null
