@@ -8,6 +8,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root lib]
 package require pointbias::spice
+package require pointbias::card
 set netlist [file join $root build netlist driver_core.spice]
 set folder [file join $root build test resistors]
 
@@ -120,6 +121,65 @@ proc failures {figures targets tolerance} {
     }
     return $failures
 }
+
+# kit resistors of a netlist under the PCells' least width or length
+proc undersized {netlist} {
+    if {![file isfile $netlist]} {
+        error "$netlist not found; run make netlist first"
+    }
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+
+    set found {}
+    set count 0
+    foreach line [split $text \n] {
+        set type [lsearch -inline -regexp $line {^(rppd|rsil|rhigh)$}]
+        if {![string match -nocase x* $line] || $type eq ""} {
+            continue
+        }
+        incr count
+
+        # read the drawn size
+        set name [lindex $line 0]
+        set size {}
+        foreach key {w l} {
+            if {![regexp -nocase "\\s$key=(\\S+)" $line -> value]} {
+                error "$netlist: $name gives no $key"
+            }
+            dict set size $key [::pointbias::spice::value $value]
+        }
+
+        # compare it with the PCell's least
+        set minimum [::pointbias::card::resistor_minimum $type]
+        foreach key {w l} {
+            if {[dict get $size $key] < [dict get $minimum $key] * (1.0 - 1e-9)} {
+                lappend found [list $name $key [dict get $size $key]]
+            }
+        }
+    }
+    if {$count == 0} {
+        error "$netlist: no kit resistor"
+    }
+    return $found
+}
+
+# drawn sizes
+test sizes {every kit resistor of the netlist is at least the PCell's least width and length} -body {
+    undersized $netlist
+} -result {}
+
+test sizes-past-limit {a load 0.49 um long and a segment 0.45 um wide are found, 0.5 um and rhigh at 0.96 um pass} -body {
+    undersized [case resistors_undersized.spice]
+} -result {{XRload_p l 4.9e-7} {XRdegeneration_p1a w 4.5e-7}}
+
+test sizes-no-length {a resistor that gives no length is an error} -body {
+    undersized [case resistors_no_length.spice]
+} -returnCodes error -match glob -result {*resistors_no_length.spice: XRload_p gives no l}
+
+test sizes-missing-netlist {a missing netlist is an error} -body {
+    undersized [case resistors_absent.spice]
+} -returnCodes error -match glob -result {*resistors_absent.spice not found; run make netlist first}
 
 # simulated values
 test typical {degeneration and loads are within 2 % of the kit model values} -body {

@@ -5,7 +5,8 @@ package require pointbias::spice 0.1
 package provide pointbias::card 0.1
 
 namespace eval ::pointbias::card {
-    namespace export hbt resistor library parse evaluate parameters model r3_cmc
+    namespace export hbt resistor library parse evaluate parameters model r3_cmc \
+        stated_temperature temperature_range resistor_minimum
 
     variable corners {typ bcs wcs}
     variable resistors {rppd rsil rhigh}
@@ -939,4 +940,141 @@ proc ::pointbias::card::resistor {type width length args} {
     set instance [Evaluated subckt [dict get $subckt instances $name params]]
     set terms [Evaluated subckt [dict get $subckt models $reference params]]
     return [r3_cmc $terms $instance $temp]
+}
+
+# narrowest temperature range that a model file states
+#
+# The kit states ranges in header comments, "Temp: -40 C - +125 C" in
+# sg13g2_hbt_mod.lib and "Temperature range: -40C ... +125C" beside its
+# diodes. A degree sign may stand before the C, in Latin-1 in some files
+# and in UTF-8 in others.
+# Returns {low high} in C, or nothing when the file states no range.
+proc ::pointbias::card::stated_temperature {file} {
+    if {![file isfile $file]} {
+        Fail "$file: library not found"
+    }
+    set channel [open $file]
+    fconfigure $channel -encoding iso8859-1
+    set text [read $channel]
+    close $channel
+
+    set bound {([-+]?[0-9]+(?:\.[0-9]+)?)\s*[^0-9\s.+-]{0,3}C}
+    set pattern "^\\*\\s*\[^:\]+:\\s*$bound\\s*(?:-|\\.\\.\\.|to)\\s*$bound$"
+    set range {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+
+        # read each stated range
+        if {![regexp -nocase {^\*\s*(?:temp|temperature range)\s*:} $line]} {
+            continue
+        }
+        if {![regexp -nocase $pattern $line -> low high]} {
+            Fail "$file line $number: cannot read the temperature range in '$line'"
+        }
+        set low [expr {double($low)}]
+        set high [expr {double($high)}]
+        if {$low >= $high} {
+            Fail "$file line $number: the temperature range in '$line' is empty"
+        }
+
+        # keep the narrowest
+        if {$range eq {}} {
+            set range [list $low $high]
+        } else {
+            set range [list [expr {max($low, [lindex $range 0])}] [expr {min($high, [lindex $range 1])}]]
+        }
+    }
+    return $range
+}
+
+# temperature range that the kit states for a model file
+#
+# Returns low, high and the source of the range. resistors_mod.lib states
+# none, so a file without a range takes the narrowest range of the kit's
+# model files, and the source names the files it came from.
+proc ::pointbias::card::temperature_range {name {kit ihp-sg13g2}} {
+    set path [library $name $kit]
+    set range [stated_temperature $path]
+    if {$range ne {}} {
+        lassign $range low high
+        return [dict create low $low high $high source $name]
+    }
+
+    # take the narrowest range of the kit's model files
+    set low_file ""
+    set high_file ""
+    foreach file [lsort [glob -nocomplain -directory [file dirname $path] *.lib]] {
+        set stated [stated_temperature $file]
+        if {$stated eq {}} {
+            continue
+        }
+        lassign $stated lower upper
+        if {$low_file eq "" || $lower > $low} {
+            set low $lower
+            set low_file [file tail $file]
+        }
+        if {$high_file eq "" || $upper < $high} {
+            set high $upper
+            set high_file [file tail $file]
+        }
+    }
+    if {$low_file eq ""} {
+        Fail "no model file beside $path states a temperature range"
+    }
+    if {$low >= $high} {
+        Fail "the temperature ranges of $low_file and $high_file do not overlap"
+    }
+    set files [lsort -unique [list $low_file $high_file]]
+    return [dict create low $low high $high source "[join $files { and }], since $name states none"]
+}
+
+# least drawn width and length of a kit resistor
+#
+# The PCells' technology file states them as rppd_minW, rppd_minL and the
+# like, in SPICE notation. The layout rules' Rhi.f allows a shorter rhigh
+# body, 0.5 um, than the rhigh PCell draws, 0.96 um. The PCell's figure is
+# taken, since it is the device as the kit draws it. -file names another
+# technology file in place of the kit's.
+proc ::pointbias::card::resistor_minimum {type args} {
+    variable resistors
+    set options [Options {-kit ihp-sg13g2 -file ""} $args]
+    dict with options {}
+    if {$type ni $resistors} {
+        Fail "unknown resistor type '$type'; use [join $resistors {, }]"
+    }
+
+    # read the technology file
+    set path ${-file}
+    if {$path eq ""} {
+        if {[catch {::pointbias::spice::kit_root ${-kit}} root]} {
+            Fail $root
+        }
+        set path [file join $root libs.tech klayout python sg13g2_pycell_lib sg13g2_tech.json]
+    }
+    if {![file isfile $path]} {
+        Fail "$path: PCell technology file not found"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    # take each minimum once
+    set result [dict create source $path]
+    foreach {name key} [list w ${type}_minW l ${type}_minL] {
+        set found [regexp -all -inline "\"$key\"\\s*:\\s*\"(\[^\"\]*)\"" $text]
+        if {[llength $found] == 0} {
+            Fail "$path: no \"$key\""
+        }
+        if {[llength $found] > 2} {
+            Fail "$path: \"$key\" is given [expr {[llength $found] / 2}] times"
+        }
+        set value [lindex $found 1]
+        if {[catch {::pointbias::spice::value $value} number] || $number <= 0} {
+            Fail "$path: \"$key\" is '$value', not a number"
+        }
+        dict set result $name $number
+    }
+    return $result
 }

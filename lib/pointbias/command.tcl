@@ -2,6 +2,7 @@
 
 package require Tcl 8.6
 package require pointbias::card 0.1
+package require pointbias::gp 0.1
 package require pointbias::spice 0.1
 package require pointbias::twotone 0.1
 package require pointbias::null 0.1
@@ -23,6 +24,13 @@ namespace eval ::pointbias::command {
   pointbias sensitivity [--folder DIR] [--output FILE] [--jobs N]
   pointbias emit SIZING [--folder DIR]
 Values take SPICE notation (11m, 0.5u, 2.4g, 40meg). Lists are comma-separated.}
+
+    # model files whose stated temperature range a command keeps to
+    variable model_files {npn13G2 sg13g2_hbt_mod.lib resistor resistors_mod.lib}
+
+    # The tone must be at least 1 MHz, so that 2.4M, which SPICE reads as
+    # 2.4 mHz, is caught.
+    variable least_tone 1e6
 }
 
 # read a comma-separated list of numbers
@@ -80,6 +88,48 @@ proc ::pointbias::command::optional {settings name default} {
     return $default
 }
 
+# refuse an input past a limit
+proc ::pointbias::command::limit {message} {
+    return -code error -errorcode {POINTBIAS LIMIT} $message
+}
+
+# read --temp and refuse it outside the range the kit states
+proc ::pointbias::command::temperature {settings device} {
+    variable model_files
+    set text [optional $settings temp 27]
+    set temp [::pointbias::spice::value $text]
+    set range [::pointbias::card::temperature_range [dict get $model_files $device]]
+    dict with range {}
+    if {$temp < $low || $temp > $high} {
+        limit [format "--temp %g C is outside %g to %g C, the range stated in %s" \
+            $temp $low $high $source]
+    }
+    return $temp
+}
+
+# read --freq or --spacing and refuse one that is not positive
+#
+# A value written with SPICE's milli suffix, m or M, is refused as well,
+# since 40M is read as 40 mHz.
+proc ::pointbias::command::frequency {name text} {
+    variable least_tone
+    set value [::pointbias::spice::value $text]
+    set milli [regexp -nocase {^(.*[0-9.])m$} [string trim $text] -> digits]
+    set hint [expr {$milli ? "write ${digits}meg, since M is milli in SPICE"
+                           : "give it in Hz with its scale, as 2.4g or 40meg"}]
+    if {$value <= 0} {
+        limit "--$name $text must be positive"
+    }
+    if {$name eq "freq" && $value < $least_tone} {
+        limit [format "--freq %g Hz is below %g MHz; %s" $value [expr {$least_tone / 1e6}] $hint]
+    }
+    if {$milli} {
+        limit [format "--%s %g Hz is written with M, which is milli in SPICE; write %smeg" \
+            $name $value $digits]
+    }
+    return $value
+}
+
 # read the emitter count
 proc ::pointbias::command::emitters {text} {
     if {![regexp {^[0-9]+$} $text]} {
@@ -113,7 +163,7 @@ proc ::pointbias::command::card {arguments} {
     set settings [options $arguments {nx corner temp selft} {}]
     set nx [emitters [required $settings nx]]
     set corner [optional $settings corner typ]
-    set temp [::pointbias::spice::value [optional $settings temp 27]]
+    set temp [temperature $settings npn13G2]
     set extra {}
     if {[dict exists $settings selft]} {
         lappend extra -selft [dict get $settings selft]
@@ -129,25 +179,41 @@ proc ::pointbias::command::resistor {arguments} {
     set w [::pointbias::spice::value [required $settings w]]
     set l [::pointbias::spice::value [required $settings l]]
     set corner [optional $settings corner typ]
-    set temp [::pointbias::spice::value [optional $settings temp 27]]
+    set temp [temperature $settings resistor]
+
+    # The size is checked here and not in card::resistor, whose callers
+    # evaluate shorter bodies on purpose. The length search of emit passes
+    # through them, and tests/card.test reads rhigh 0.09 um wide.
+
+    # refuse a size under the kit's PCell minimum
+    set minimum [::pointbias::card::resistor_minimum $type]
+    foreach {name label key} {w width minW l length minL} {
+        set least [dict get $minimum $name]
+        if {[set $name] < $least * (1.0 - 1e-9)} {
+            limit [format "--%s %s is under the least %s %s, %g um (%s_%s in %s)" \
+                $name [dict get $settings $name] $type $label [expr {$least * 1e6}] \
+                $type $key [dict get $minimum source]]
+        }
+    }
     progress [format "evaluating %s w = %g m, l = %g m at corner %s, %g C" $type $w $l $corner $temp]
     figure r_ohm [::pointbias::card::resistor $type $w $l -corner $corner -temp $temp]
 }
 
 # pointbias predict
 proc ::pointbias::command::predict {arguments} {
+    variable model_files
     set settings [options $arguments {nx ic re rs rl freq pout amp corner temp vce spacing} {table}]
     set nx [emitters [required $settings nx]]
     set corner [optional $settings corner typ]
-    set temp [::pointbias::spice::value [optional $settings temp 27]]
+    set temp [temperature $settings npn13G2]
     set request [dict create \
         ic [::pointbias::spice::value [required $settings ic]] \
         re [::pointbias::spice::value [required $settings re]] \
         rs [::pointbias::spice::value [required $settings rs]] \
         rl [::pointbias::spice::value [required $settings rl]] \
-        freq [::pointbias::spice::value [required $settings freq]] \
+        freq [frequency freq [required $settings freq]] \
         vce [::pointbias::spice::value [optional $settings vce 1.0]] \
-        spacing [::pointbias::spice::value [optional $settings spacing 40meg]]]
+        spacing [frequency spacing [optional $settings spacing 40meg]]]
     if {[dict exists $settings pout] == [dict exists $settings amp]} {
         error "give either --pout or --amp" {} {POINTBIAS USAGE}
     }
@@ -157,10 +223,24 @@ proc ::pointbias::command::predict {arguments} {
         dict set request amp [numbers [dict get $settings amp]]
     }
 
-    # predict
+    # refuse a bias whose VBE at the terminals is over the card's vbe_max
     progress "reading npn13G2 Nx = $nx at corner $corner, $temp C"
     set terms [::pointbias::card::hbt -nx $nx -corner $corner -temp $temp]
-    progress "solving the bias and the two-tone products"
+    set card_file [dict get $model_files npn13G2]
+    if {![dict exists $terms vbe_max]} {
+        error "the npn13G2 card in $card_file gives no vbe_max" {} {POINTBIAS CARD}
+    }
+    set ic [dict get $request ic]
+    progress "solving the bias"
+    set bias [dict get [::pointbias::gp::map $terms $ic [dict get $request vce]] bias]
+    set vbe [dict get $bias vbe_external]
+    if {$vbe > [dict get $terms vbe_max]} {
+        limit [format "--ic %g A needs VBE = %.3f V at the terminals, above vbe_max = %g V\
+            of npn13G2 in %s" $ic $vbe [dict get $terms vbe_max] $card_file]
+    }
+
+    # predict
+    progress "solving the two-tone products"
     set prediction [::pointbias::twotone::predict $terms $request]
 
     # print the terms used
@@ -196,14 +276,31 @@ proc ::pointbias::command::predict {arguments} {
     set results [dict get $prediction results]
     if {[llength $results] == 1} {
         set result [lindex $results 0]
-        foreach name {imd3_dbc gain_db pout_dbm amp_v lower_dbc upper_dbc} {
+        foreach name {imd3_dbc gain_db pout_dbm amp_v lower_dbc upper_dbc overdrive} {
             figure $name [dict get $result $name]
         }
     } else {
-        puts [format "# %-10s %-12s %-10s %-10s" pout_dbm amp_v imd3_dbc gain_db]
+        puts [format "# %-10s %-12s %-10s %-10s %-10s" pout_dbm amp_v imd3_dbc gain_db overdrive]
         foreach result $results {
-            puts [format "%-12.3f %-12.5g %-10.2f %-10.2f" [dict get $result pout_dbm] \
-                [dict get $result amp_v] [dict get $result imd3_dbc] [dict get $result gain_db]]
+            puts [format "%-12.3f %-12.5g %-10.2f %-10.2f %-10.3f" [dict get $result pout_dbm] \
+                [dict get $result amp_v] [dict get $result imd3_dbc] [dict get $result gain_db] \
+                [dict get $result overdrive]]
+        }
+    }
+
+    # warn of each level whose signal current is over the bias current
+    if {[dict exists $request pout]} {
+        set name pout_dbm
+        set levels [dict get $request pout]
+    } else {
+        set name amp_v
+        set levels [dict get $request amp]
+    }
+    foreach result $results level $levels {
+        if {[dict get $result overdrive] > 1.0} {
+            puts stderr [format "pointbias predict: warning: at %s = %g the peak signal current is\
+                %.3f times IC, so the third-order series is outside its range there" \
+                $name $level [dict get $result overdrive]]
         }
     }
 
@@ -230,7 +327,7 @@ proc ::pointbias::command::null {arguments} {
     set re [::pointbias::spice::value [required $settings re]]
     set vce [::pointbias::spice::value [optional $settings vce 1.0]]
     set corner [optional $settings corner typ]
-    set temp [::pointbias::spice::value [optional $settings temp 27]]
+    set temp [temperature $settings npn13G2]
     set folder [optional $settings folder [file join build null]]
 
     # estimate
@@ -254,6 +351,63 @@ proc ::pointbias::command::null {arguments} {
     }
 }
 
+# the first part of a path that is a file and not a folder
+proc ::pointbias::command::blocking_file {path} {
+    set above [file dirname $path]
+    if {$above ne $path} {
+        set blocking [blocking_file $above]
+        if {$blocking ne ""} {
+            return $blocking
+        }
+    }
+    if {[file exists $path] && ![file isdirectory $path]} {
+        return $path
+    }
+    return ""
+}
+
+# make a folder and refuse one that cannot be written
+proc ::pointbias::command::writable_folder {name folder} {
+    if {[file exists $folder] && ![file isdirectory $folder]} {
+        limit "--$name $folder is a file, not a folder"
+    }
+    set blocking [blocking_file $folder]
+    if {$blocking ne ""} {
+        limit "--$name $folder cannot be made, since $blocking is a file"
+    }
+    if {[catch {file mkdir $folder} message]} {
+        limit "--$name $folder cannot be made: $message"
+    }
+    set probe [file join $folder .pointbias-probe-[pid]]
+    if {[catch {close [open $probe w]} message]} {
+        limit "--$name $folder cannot be written: $message"
+    }
+    file delete $probe
+}
+
+# refuse a file that cannot be written, leaving it as it is
+proc ::pointbias::command::writable_file {name path} {
+    if {[file isdirectory $path]} {
+        limit "--$name $path is a folder, not a file"
+    }
+    set blocking [blocking_file [file dirname $path]]
+    if {$blocking ne ""} {
+        limit "--$name $path cannot be written, since $blocking is a file"
+    }
+    if {[catch {file mkdir [file dirname $path]} message]} {
+        limit "--$name $path cannot be written: $message"
+    }
+
+    # open an existing file to append nothing, and a new one to delete it
+    set existed [file exists $path]
+    if {[catch {close [open $path a]} message]} {
+        limit "--$name $path cannot be written: $message"
+    }
+    if {!$existed} {
+        file delete $path
+    }
+}
+
 # pointbias sensitivity
 proc ::pointbias::command::sensitivity {arguments} {
     set settings [options $arguments {folder output jobs} {}]
@@ -264,17 +418,14 @@ proc ::pointbias::command::sensitivity {arguments} {
         error "--jobs takes a whole number of 1 or more, got '$jobs'" {} {POINTBIAS USAGE}
     }
 
-    # The page names the command without --output and --jobs, which do not
-    # change it, so that a run to another file can be compared with it.
-    set command "bin/pointbias sensitivity"
-    if {[dict exists $settings folder]} {
-        append command " --folder $folder"
-    }
+    # check both places before the runs
+    writable_folder folder $folder
+    writable_file output $output
 
-    # run and write the page
+    # The page names the command without --folder, --output and --jobs,
+    # which do not change it, so that a run elsewhere can be compared with it.
     set result [::pointbias::sensitivity::sweep $folder $jobs]
-    set text [::pointbias::sensitivity::report $result $command]
-    file mkdir [file dirname $output]
+    set text [::pointbias::sensitivity::report $result "bin/pointbias sensitivity"]
     ::pointbias::sensitivity::write_text $output $text
     progress "wrote $output"
 

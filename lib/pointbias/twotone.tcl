@@ -275,7 +275,9 @@ proc ::pointbias::twotone::drive {half f1 f2 pout_dbm} {
 # predict one half from its card
 #
 # options: ic, re, rs, rl, freq, spacing, vce, and either pout (dBm per
-# tone) or amp (volts per tone at the source), each a list.
+# tone) or amp (volts per tone at the source), each a list. Each result
+# holds the figures of imd3 and overdrive, the ratio of the peak signal
+# current to the bias current.
 proc ::pointbias::twotone::predict {card options} {
     set settings [dict merge {spacing 40e6 vce 1.0} $options]
     foreach name {ic re rs rl freq} {
@@ -311,6 +313,15 @@ proc ::pointbias::twotone::predict {card options} {
             lappend results [imd3 $circuit $f1 $f2 $level]
         }
     }
+
+    # The two tones peak together at 2 V1 / RL of signal current, with V1
+    # the output amplitude of one tone. Past the bias current the series
+    # asks for a negative collector current, which the device cuts off, so
+    # each result carries the ratio for the caller to judge.
+    set current [dict get $mapped bias ic]
+    set results [lmap result $results {
+        dict set result overdrive [expr {2.0 * [dict get $result tone_v] / $rl / $current}]
+    }]
     return [dict create gp [dict get $mapped gp] bias [dict get $mapped bias] \
         taylor $terms half $circuit f1 $f1 f2 $f2 results $results]
 }
