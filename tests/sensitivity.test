@@ -298,12 +298,24 @@ test sweep-tool {the tool's change for PE -10 % is its prediction from the card 
     set checks
 } -result {1 1}
 
+test sweep-any-folder {the page is the same for runs in any folder and names none} -body {
+    set result [sweep_result]
+    set first [::pointbias::sensitivity::report [dict replace $result folder /runs/first] \
+        "bin/pointbias sensitivity"]
+    set second [::pointbias::sensitivity::report [dict replace $result folder build/second] \
+        "bin/pointbias sensitivity"]
+    list [expr {$first eq $second}] [string match */runs/first* $first] [string match *build/second* $second]
+} -result {1 0 0}
+
+# The runs go to a folder of their own, away from build/sensitivity, so
+# that the page is seen not to depend on where its runs were made.
 test sweep-page {the command regenerates doc/sensitivity.md as it is committed} -body {
     set output [file join $folder page sensitivity.md]
+    set runs [file join $folder page runs]
     file delete -force [file dirname $output]
-    progress "running bin/pointbias sensitivity in $root"
-    set log [exec sh -c {cd "$1" && exec ./bin/pointbias sensitivity --output "$2"} \
-        sh $root $output 2>@1]
+    progress "running bin/pointbias sensitivity --folder $runs in $root"
+    set log [exec sh -c {cd "$1" && exec ./bin/pointbias sensitivity --folder "$2" --output "$3"} \
+        sh $root $runs $output 2>@1]
     set regenerated [read_file $output]
     set committed [read_file [file join $root doc sensitivity.md]]
     if {$regenerated ne $committed} {

@@ -419,6 +419,8 @@ proc ::pointbias::sensitivity::row {cells} {
 # doc/sensitivity.md from a sweep
 #
 # command is the command line that made the sweep, written into the page.
+# The page leaves out the run folder, so that it is the same for runs made
+# anywhere.
 proc ::pointbias::sensitivity::report {result command} {
     variable steps
     dict with result {}
@@ -433,8 +435,8 @@ proc ::pointbias::sensitivity::report {result command} {
     # title and source
     set lines {}
     lappend lines "# Junction term sensitivity" ""
-    lappend lines "This page is generated. `$command` made it from the runs in $folder,\
-with [::pointbias::spice::version] and the npn13G2 card of the PDK under PDK_ROOT.\
+    lappend lines "This page is generated. `$command` made it with [::pointbias::spice::version]\
+and the npn13G2 card of the PDK under PDK_ROOT.\
 To change it, change lib/pointbias/sensitivity.tcl and run the command again." ""
     lappend lines "Each run moves one junction term of npn13G2 by 10 % on a patched copy of\
 sg13g2_hbt_mod.lib and simulates one degenerated half with bench/half_twotone.cir.\

@@ -1,6 +1,6 @@
 # Junction term sensitivity
 
-This page is generated. `bin/pointbias sensitivity` made it from the runs in build/sensitivity, with ngspice-45 and the npn13G2 card of the PDK under PDK_ROOT. To change it, change lib/pointbias/sensitivity.tcl and run the command again.
+This page is generated. `bin/pointbias sensitivity` made it with ngspice-45 and the npn13G2 card of the PDK under PDK_ROOT. To change it, change lib/pointbias/sensitivity.tcl and run the command again.
 
 Each run moves one junction term of npn13G2 by 10 % on a patched copy of sg13g2_hbt_mod.lib and simulates one degenerated half with bench/half_twotone.cir. The deck finds the base bias again for each card, so every run has the same collector current.
 
