@@ -280,9 +280,9 @@ proc ::pointbias::command::predict {arguments} {
             figure $name [dict get $result $name]
         }
     } else {
-        puts [format "# %-10s %-12s %-10s %-10s %-10s" pout_dbm amp_v imd3_dbc gain_db overdrive]
+        puts [format "# %-10s %-12s %-10s %-10s %s" pout_dbm amp_v imd3_dbc gain_db overdrive]
         foreach result $results {
-            puts [format "%-12.3f %-12.5g %-10.2f %-10.2f %-10.3f" [dict get $result pout_dbm] \
+            puts [format "%-12.3f %-12.5g %-10.2f %-10.2f %.3f" [dict get $result pout_dbm] \
                 [dict get $result amp_v] [dict get $result imd3_dbc] [dict get $result gain_db] \
                 [dict get $result overdrive]]
         }

@@ -278,6 +278,20 @@ You run the tool from the repository root. Options take values in SPICE notation
 | `bin/pointbias sensitivity` | writes doc/sensitivity.md, then the term and step that move IMD3 and gain most at each level |
 | `bin/pointbias emit design/driver/sizing.tcl` | writes the driver's schematics, symbols and benches, then the derived currents, lengths and finger counts |
 
+The commands refuse input that the kit's models do not cover. Each refusal is one line that names the input and its limit, with exit status 1.
+
+| input | limit | where the kit states it |
+|---|---|---|
+| --temp | -40 to 125 C | the header line 'Temp:' of sg13g2_hbt_mod.lib. resistors_mod.lib states none, so resistor takes the narrowest range that the kit's model files state, which is the same |
+| --ic of predict | VBE at the terminals at most 1.6 V | vbe_max of the npn13G2 card |
+| --w and --l of resistor | rppd and rsil 0.5 um by 0.5 um, rhigh 0.5 um wide and 0.96 um long | rppd_minW, rppd_minL and the like in the PCells' sg13g2_tech.json |
+| --freq of predict | at least 1 MHz | none, a setting of the tool that catches 2.4M, which SPICE reads as 2.4 mHz |
+| --spacing of predict | positive, and not written with M | none |
+| --re of null | at most 13 Mohm at Nx = 1, 1.3 Mohm at Nx = 10 | none, a setting of the tool (see The I0 null) |
+| --folder and --output of sensitivity | a folder and a file that can be written | none, checked before the runs start |
+
+The layout rules allow a shorter rhigh body than the PCell draws. resistor keeps to the PCell's figure, since that is the device as the kit draws it.
+
 The corner is typ, bcs or wcs. In predict, --re is the external degeneration, to which the tool adds the model's RE. --pout is the output power per tone in rl, in dBm, and --amp may stand in its place as the source's EMF in volts per tone. The second tone sits --spacing (default 40meg) above --freq, the device's VCE is --vce (default 1.0 V), and --table adds the two-tone output table. gain_db is the transducer gain of the half from a source of resistance rs into rl, and imd3_dbc is the worse of the two sidebands.
 
 ### An example
@@ -291,11 +305,13 @@ bin/pointbias predict --nx 8 --ic 11m --re 3 --rs 50 --rl 33 --freq 2.4g --pout 
 The run of this command on the kit's typical card ends with these lines, after the terms it used (gm_s = 0.3104 at qb = 1.79, because IKF of 18 mA bends the collector current).
 
 ```
-# pout_dbm   amp_v        imd3_dbc   gain_db
--15.000      0.013768     -64.93     18.24
--10.000      0.024574     -54.83     18.21
--5.000       0.044239     -44.51     18.10
+# pout_dbm   amp_v        imd3_dbc   gain_db    overdrive
+-15.000      0.013768     -64.93     18.24      0.252
+-10.000      0.024574     -54.83     18.21      0.448
+-5.000       0.044239     -44.51     18.10      0.796
 ```
+
+The overdrive column is the predictor's range. It is the peak signal current of both tones, 2 V1 / RL with V1 the output amplitude of one tone, over the collector current. Above 1 the collector current clips within each beat, and the third-order series no longer describes the stage. predict then prints a warning on stderr for that level. At this bias the ratio reaches 1 at -3.0 dBm per tone. A run outside the tests, of the tool against the half two-tone deck at this point (typ, self-heating off), put the tool's IMD3 1.2 dB below the deck's at a ratio of 0.98, 6.1 dB below at 1.42 and 7.7 dB below at 1.78. Keep the ratio under 1 when you size with the tool.
 
 tests/imd3.test runs the half two-tone deck, bench/half_twotone.cir, at the same bias with the kit's npn13G2 and self-heating off, and asks the tool for IMD3 at the output power that the deck measured. Its run on this commit gave these figures.
 
@@ -305,9 +321,13 @@ tests/imd3.test runs the half two-tone deck, bench/half_twotone.cir, at the same
 | IMD3 | -54.10 dBc | -54.62 dBc |
 | transducer gain | 18.16 dB | 18.21 dB |
 
+At this point the third-order B-E charge term moves IMD3 by only 0.01 dB. tests/twotone.test therefore checks that term at 20 GHz and 30 mA with VCE = 2.0 V, where the deck gave -59.25 dBc and the tool -59.35 dBc. A copy of the tool with the term negated gave -51.49 dBc there, and one with the term set to zero gave -59.67 dBc, so the test tells the term's sign but not its size.
+
 ### The I0 null
 
 A junction with a series resistance R has a collector current whose third derivative against the applied voltage changes sign at one current, the null I0. For an ideal diode, V = NF VT ln(I/IS) + I R and the null is NF VT / (2 R). `pointbias null` writes V against the collector current as a series from the kit model, with its high-injection qb, the base current, rbx + rbi/qb and RE, and adds --re in the emitter. It reverts that series to I(V) and reads d3I/dV3 from the inverse, so no derivative is typed by hand. It then searches the current where d3I/dV3 changes sign.
+
+The search scans upward from a current below the series null, 1 uA per emitter or a tenth of NF VT / (2 (R + RE)) where that is lower. It takes the first change from positive to negative, which is the null that the closed form describes. High injection turns d3I/dV3 again at a few mA, so a scan that started above the series null would find that turn instead. The command fails with one line when d3I/dV3 is not positive at the start. The start never goes below 100 pA per emitter, a setting of the tool, which limits --re to 13 Mohm at Nx = 1 and 1.3 Mohm at Nx = 10. NF and RE come from the kit's npn13G2 model card.
 
 | figure | meaning |
 |---|---|
@@ -383,12 +403,18 @@ Each kind of figure is held to a second source by the tests.
 |---|---|---|
 | card terms | the library text by hand | tests/card.test |
 | R(W, L, T) | ngspice op of the kit resistor, within 1 % | tests/card.test |
+| input limits | a value just inside and one just past each limit of the table above, and a missing or garbled kit file | tests/command.test |
+| the driver's resistor sizes | every kit resistor of the netlist that xschem wrote, against the PCell minimums | tests/resistors.test |
 | gm, I2, I3 and the Cbe terms | fits to an ngspice sweep of the kit device, below and above FC PE | tests/taylor.test |
-| VBE at a current, 27 C and 100 C | ngspice op of the kit device | tests/taylor.test |
+| VBE at a current, 27 C and 100 C | ngspice op of the kit device, and at 100 C and 11 mA within 0.2 mV, where IKF's temperature scaling shows | tests/taylor.test |
+| Cbe terms with the B-C junction reverse biased | an ngspice sweep of the kit device at VBC = -1.8 V and 19.6 mA, c0 within 0.05 % and c1 within 0.5 % | tests/taylor.test |
+| the third-order B-E charge term | the two-tone deck at 20 GHz, 30 mA and VCE = 2.0 V, within 2 dB | tests/twotone.test |
 | IMD3 | a hand calculation, within 0.01 dB, and the two-tone deck, within 3 dB | tests/imd3.test |
+| overdrive ratio | 2 V1 / RL / IC by hand from the printed output power, within 1e-5, and levels of 0.98 and 1.02 with and without the warning | tests/command.test |
 | DFT amplitudes | synthetic two-tones with products at -40 and -46 dBc in both orders, within 0.1 dB | tests/dft.test |
 | d3I/dV3 of a diode with series resistance | the closed form VT I (VT - 2 I R) / (VT + I R)^5, two currents each side of the null | tests/null.test |
 | I0 of the kit device | the bias sweep of bench/null_sweep.cir, 10 and 24 ohm, within 15 % | tests/null.test |
+| I0 with a large emitter resistance | the closed form within 2 % and the selft = 0 sweep within 1 %, at Nx = 1 and 100 kohm | tests/null.test |
 | null of a sweep | a synthetic diode sweep against VT / (2 R), within 0.1 % | tests/null.test |
 | Cbe change of CJE +10 % | a hand calculation of the depletion capacitance, within 1 % | tests/sensitivity.test |
 | IMD3 and gain changes | CJE +10 % set by the kit's own vbic_cje in a copy of the typical section, within 2 % | tests/sensitivity.test |
