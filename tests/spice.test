@@ -147,4 +147,17 @@ test value-garbled {a unit after the scale is an error} -body {
     ::pointbias::spice::value 2.4ghz
 } -returnCodes error -result {'2.4ghz' is not a number in SPICE notation}
 
+# rows after a header
+test rows-numbered {rows after the header keep their line numbers and skip blank lines} -body {
+    ::pointbias::spice::rows file.txt {{time v} {0 1} {} {1 2}} 1 2 {POINTBIAS TEST}
+} -result {{2 {0 1}} {4 {1 2}}}
+
+test rows-short {a row with too few fields names its line and the count} -body {
+    ::pointbias::spice::rows file.txt {{time v} {0 1} {1}} 1 2 {POINTBIAS TEST}
+} -returnCodes error -result {file.txt line 3: expected 2 numbers, got 1}
+
+test rows-shape {a named row shape stands in the error} -body {
+    ::pointbias::spice::rows file.txt {{f v} {1 2 3}} 1 2 {POINTBIAS TEST} {FREQUENCY VALUE}
+} -returnCodes error -result {file.txt line 2: expected the row 'FREQUENCY VALUE', got '1 2 3'}
+
 cleanupTests

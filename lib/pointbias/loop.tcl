@@ -49,16 +49,9 @@ proc ::pointbias::loop::read_gain {path} {
     # read one row a frequency
     set points {}
     set previous {}
-    foreach line [lrange $lines $number end] {
-        incr number
+    foreach row [::pointbias::spice::rows $path $lines $number 3 $code {FREQUENCY REAL IMAGINARY}] {
+        lassign $row number fields
         set where "$path line $number"
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        if {[llength $fields] != 3} {
-            Fail "$where: expected the row 'FREQUENCY REAL IMAGINARY', got '[join $fields]'"
-        }
         lassign $fields frequency_text real_text imaginary_text
         set frequency [::pointbias::spice::finite $where frequency $frequency_text $code]
         set real [::pointbias::spice::finite $where "real part" $real_text $code]

@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide pointbias::spice 0.1
 
 namespace eval ::pointbias::spice {
-    namespace export run run_parallel cores version figures wrdata program kit_root value decimal log_errors statements subckt_ports
+    namespace export run run_parallel cores version figures wrdata program kit_root value decimal log_errors statements subckt_ports rows
     variable scales {t 12 g 9 meg 6 k 3 m -3 u -6 n -9 p -12 f -15}
 }
 
@@ -54,6 +54,29 @@ proc ::pointbias::spice::header {path lines code} {
         }
     }
     error "$path: the file is empty" {} $code
+}
+
+# the rows after a header, as {number fields}, each with count fields
+# shape names the row in the error, such as 'FREQUENCY REAL IMAGINARY', in
+# place of the count of numbers.
+proc ::pointbias::spice::rows {path lines header_line count code {shape ""}} {
+    set rows {}
+    set number $header_line
+    foreach line [lrange $lines $header_line end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != $count} {
+            if {$shape ne ""} {
+                error "$path line $number: expected the row '$shape', got '[join $fields]'" {} $code
+            }
+            error "$path line $number: expected $count numbers, got [llength $fields]" {} $code
+        }
+        lappend rows [list $number $fields]
+    }
+    return $rows
 }
 
 # read a number in SPICE notation, such as 2.4g or 25n
@@ -217,12 +240,7 @@ proc ::pointbias::spice::subckt_ports {path name code} {
 # two columns of numbers written by wrdata
 proc ::pointbias::spice::wrdata {path what} {
     # open the file
-    if {![file isfile $path]} {
-        error "$path: wrdata file not found" {} {POINTBIAS SPICE}
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [lines $path wrdata {POINTBIAS SPICE}]
 
     # read one sample a line
     set samples {}

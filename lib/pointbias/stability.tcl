@@ -116,16 +116,9 @@ proc ::pointbias::stability::read_sparameters {path} {
     set count [expr {1 + 2 * $ports * $ports}]
     set rows {}
     set last {}
-    foreach line [lrange $lines $number end] {
-        incr number
+    foreach row [::pointbias::spice::rows $path $lines $number $count $code] {
+        lassign $row number fields
         set where "$path line $number"
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        if {[llength $fields] != $count} {
-            Fail "$where: expected $count numbers, got [llength $fields]"
-        }
 
         # check that the frequency rises
         set frequency [::pointbias::spice::finite $where frequency [lindex $fields 0] $code]

@@ -200,16 +200,9 @@ proc ::pointbias::startup::read_wave {path devices} {
         dict set samples $name {}
     }
     set previous {}
-    foreach line [lrange $lines $number end] {
-        incr number
+    foreach row [::pointbias::spice::rows $path $lines $number [llength $header] {POINTBIAS STARTUP}] {
+        lassign $row number fields
         set where "$path line $number"
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        if {[llength $fields] != [llength $header]} {
-            Fail "$where: expected [llength $header] numbers, got [llength $fields]"
-        }
         foreach name $header text $fields {
             dict lappend samples $name [Number $where $name $text]
         }
