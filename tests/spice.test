@@ -33,6 +33,13 @@ test run-own-folder {the run folder holds the deck, the kit's .spiceinit and the
     lmap name {.spiceinit deck.cir ngspice.log} {file isfile [file join $own $name]}
 } -result {1 1 1}
 
+# ngspice-45 starts two OpenMP threads whatever OMP_NUM_THREADS says.
+test run-one-thread {a run sets ngspice's own thread count to one} -body {
+    set figures [::pointbias::spice::run [file join $folder threads] [deck {{echo "threads = $num_threads"}}]]
+    progress "num_threads in the run: [dict get $figures threads]"
+    dict get $figures threads
+} -result 1
+
 test run-no-value {a run that prints no value fails} -body {
     ::pointbias::spice::run [file join $folder no_value] [deck {}]
 } -returnCodes error -match glob -result {*ngspice.log: the run printed no 'name = value' line}

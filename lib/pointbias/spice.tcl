@@ -277,6 +277,13 @@ proc ::pointbias::spice::fill {folder deck {files {}}} {
     file delete -force $folder
     file mkdir $folder
     file copy $init $folder
+
+    # hold ngspice to one thread
+    # ngspice-45 starts two OpenMP threads and does not read OMP_NUM_THREADS,
+    # so the copied .spiceinit sets its own count.
+    set channel [open [file join $folder .spiceinit] a]
+    puts $channel "\n* one thread a run, set by pointbias\nset num_threads = 1"
+    close $channel
     dict set files deck.cir $deck
     dict for {name text} $files {
         set channel [open [file join $folder $name] w]
