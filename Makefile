@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := driver_core driver_bias driver
 LAYOUTS := driver_core
 
-.PHONY: all netlist layout extract emit check-ring check-imd3 sensitivity test signoff clean
+.PHONY: all netlist layout extract emit check-ring check-imd3 check-corners sensitivity test signoff clean
 
 # keep the device GDS between runs, and drop a target whose recipe failed
 .SECONDARY:
@@ -76,6 +76,10 @@ check-ring: build/gds/driver_core.gds
 # hold the tool's IMD3 to the hand calculation and to the two-tone deck
 check-imd3:
 	tclsh tests/all.tcl -file imd3.test
+
+# hold the worst-case pick over corners to its cases
+check-corners:
+	tclsh tests/all.tcl -file corners.test
 
 # move each junction term and write doc/sensitivity.md
 sensitivity:
