@@ -9,6 +9,7 @@ package require pointbias::null 0.1
 package require pointbias::bench 0.1
 package require pointbias::sensitivity 0.1
 package require pointbias::emit 0.1
+package require pointbias::sizing 0.1
 package provide pointbias::command 0.1
 
 namespace eval ::pointbias::command {
@@ -23,6 +24,7 @@ namespace eval ::pointbias::command {
                  [--sweep] [--folder DIR]
   pointbias sensitivity [--folder DIR] [--output FILE] [--jobs N]
   pointbias emit SIZING [--folder DIR]
+  pointbias size TARGET [--output SIZING] [--report FILE] [--folder DIR] [--jobs N]
 Values take SPICE notation (11m, 0.5u, 2.4g, 40meg). Lists are comma-separated.}
 
     # model files whose stated temperature range a command keeps to
@@ -454,11 +456,77 @@ proc ::pointbias::command::emit {arguments} {
     figures $derived
 }
 
+# pointbias size
+proc ::pointbias::command::size {arguments} {
+    if {[llength $arguments] == 0 || [string match --* [lindex $arguments 0]]} {
+        error "size needs a target file" {} {POINTBIAS USAGE}
+    }
+    set arguments [lassign $arguments path]
+    set settings [options $arguments {output report folder jobs} {}]
+    set folder [optional $settings folder [file join build sizing]]
+    set jobs [optional $settings jobs ""]
+    if {$jobs eq ""} {
+        set jobs [::pointbias::spice::cores]
+    } elseif {![regexp {^[0-9]+$} $jobs] || $jobs < 1} {
+        error "--jobs takes a whole number of 1 or more, got '$jobs'" {} {POINTBIAS USAGE}
+    }
+
+    # check the target and every place before the runs
+    set target [::pointbias::sizing::read_target $path]
+    writable_folder folder $folder
+    foreach name {output report} {
+        if {[dict exists $settings $name]} {
+            writable_file $name [dict get $settings $name]
+        }
+    }
+
+    # search, confirm and write
+    set result [::pointbias::sizing::size $target $folder $jobs ::pointbias::command::candidate]
+    set pick [dict get $result pick]
+    set text [::pointbias::sizing::sizing_text [::pointbias::sizing::candidate_sizing $target $pick] $path]
+    if {[dict exists $settings output]} {
+        ::pointbias::sensitivity::write_text [dict get $settings output] $text
+        progress "wrote [dict get $settings output]"
+    } else {
+        puts -nonewline $text
+    }
+
+    # The page names the command without --folder and --jobs, which do not
+    # change it.
+    if {[dict exists $settings report]} {
+        set command "bin/pointbias size $path"
+        if {[dict exists $settings output]} {
+            append command " --output [dict get $settings output]"
+        }
+        append command " --report [dict get $settings report]"
+        set page [::pointbias::sizing::report $target $result $command]
+        ::pointbias::sensitivity::write_text [dict get $settings report] $page
+        progress "wrote [dict get $settings report]"
+    }
+
+    # print the pick's worst simulated figures
+    if {[dict exists $settings output]} {
+        dict for {row entry} [dict get $pick simulated verdict] {
+            figure ${row}_[dict get $entry corner] [dict get $entry value]
+        }
+    }
+}
+
+# report one centred candidate
+proc ::pointbias::command::candidate {candidate} {
+    lassign [::pointbias::sizing::Spare [dict get $candidate verdict]] row spare
+    progress [format "%d x Nx %d at %.3f mA, %.2f ohm, %.0f ohm: %s, %s %+.2f" \
+        [dict get $candidate input_count] [dict get $candidate input_nx] \
+        [expr {1e3 * [dict get $candidate collector_current]}] [dict get $candidate degeneration_ohm] \
+        [dict get $candidate load_ohm_typical] \
+        [expr {[dict get $candidate met] ? "meets every row" : "misses"}] $row $spare]
+}
+
 # run one command and return the exit status
 proc ::pointbias::command::main {arguments} {
     variable usage
     set arguments [lassign $arguments verb]
-    if {$verb ni {card resistor predict null sensitivity emit}} {
+    if {$verb ni {card resistor predict null sensitivity emit size}} {
         puts stderr $usage
         return 2
     }
