@@ -26,6 +26,9 @@ cport4 outn port4 1
 vport4 port4 0 dc 0 ac 1 portnum 4 z0 50
 
 .control
+* one thread a run
+set num_threads = 1
+
 * four-port S-parameters
 * pointbias::stability reads this file and forms the common-mode two-port.
 sp dec 50 100meg 20g

@@ -15,6 +15,9 @@ ibias 0 ibias dc 100u
 rload outp outn 100
 
 .control
+* one thread a run
+set num_threads = 1
+
 op
 
 * supply current and bias nodes

@@ -77,6 +77,9 @@ vinjection injection 0 dc 0 ac 1
 inode 0 follower_base dc 0 ac 0
 
 .control
+* one thread a run
+set num_threads = 1
+
 * operating point of the loop's devices
 op
 let vb_v = v(xdut.vb)

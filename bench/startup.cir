@@ -16,6 +16,9 @@ rsource inp inn 100
 rload outp outn 100
 
 .control
+* one thread a run
+set num_threads = 1
+
 * operating point at the full supply
 * pointbias::startup reads this file with the waveforms.
 op

@@ -480,6 +480,7 @@ proc ::pointbias::emit::Dc {sizing derived cells header} {
         "rload outp outn 100" \
         "" \
         ".control" \
+        {*}[Threads] \
         "op" \
         "" \
         "* supply current and bias nodes" \
@@ -630,6 +631,12 @@ proc ::pointbias::emit::Broken {cells} {
     return [dict create bias $bias top $top ports $cell_ports]
 }
 
+# the lines that hold a run to one thread
+# ngspice-45 starts two OpenMP threads and does not read OMP_NUM_THREADS.
+proc ::pointbias::emit::Threads {} {
+    return [list "* one thread a run" "set num_threads = 1" ""]
+}
+
 # the replica loop bench
 proc ::pointbias::emit::Loop {sizing derived cells header} {
     set broken [Broken $cells]
@@ -670,6 +677,7 @@ proc ::pointbias::emit::Loop {sizing derived cells header} {
         "inode 0 follower_base dc 0 ac 0" \
         "" \
         ".control" \
+        {*}[Threads] \
         "* operating point of the loop's devices" \
         "op" \
         "let vb_v = v(xdut.vb)" \
@@ -729,6 +737,7 @@ proc ::pointbias::emit::Cm {sizing derived cells header} {
     }
     lappend lines "" \
         ".control" \
+        {*}[Threads] \
         "* four-port S-parameters" \
         "* pointbias::stability reads this file and forms the common-mode two-port." \
         "sp dec 50 100meg 20g" \
@@ -765,6 +774,7 @@ proc ::pointbias::emit::Startup {sizing derived cells header} {
         "rload outp outn 100" \
         "" \
         ".control" \
+        {*}[Threads] \
         "* operating point at the full supply" \
         "* pointbias::startup reads this file with the waveforms." \
         "op" \
