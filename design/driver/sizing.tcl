@@ -1,7 +1,9 @@
 # Driver sizing
 
-# pointbias emit reads this file as one dict, with these comment lines
-# dropped. Values are in SI units, without SPICE scales.
+# pointbias size wrote this file from design/driver/target.tcl. Change the target
+# and size again rather than edit this file. pointbias emit reads it as
+# one dict, with these comment lines dropped.
+# Values are in SI units, without SPICE scales.
 
 # reference current into IBIAS
 ibias 100e-6
@@ -12,16 +14,16 @@ core {
     input_nx 8
     cascode_nx 10
     dummy_nx 8
-    collector_current 11e-3
+    collector_current 8e-3
     degeneration_count 2
-    degeneration_w 17.6e-6
-    degeneration_l 0.5e-6
+    degeneration_w 18.51e-6
+    degeneration_l 500e-9
     load_w 16.5e-6
-    load_l 6.1e-6
+    load_l 7.095e-6
 
-    # The half's degeneration as extracted with its wiring, in ohm, which
+    # The half's degeneration with the layout's wiring, in ohm, which
     # the replica's resistor is scaled from.
-    degeneration_extracted 3.0
+    degeneration_extracted 2.865
 }
 
 # input match from INP and INN to VB
@@ -46,7 +48,7 @@ follower {
 
 # VCAS stack and its follower
 vcas {
-    voltage 1.40
+    voltage 1.4
     stack_current 125e-6
     stack_nx 1
     resistor_w 1e-6
@@ -61,21 +63,22 @@ mirror {
     nmos_w 2.5e-6
     nmos_l 2e-6
     nmos_reference 8
-    nmos_drop 0.29
+    nmos_drop 290e-3
     pmos_w 2.5e-6
     pmos_l 1e-6
     pmos_reference 4
     pmos_current 125e-6
-    pmos_drop 0.3
+    pmos_drop 300e-3
     resistor_w 1e-6
 }
 
 # unit cap_cmim and the count on each node
-# The replica's collector node (follower_base) and VB set the bias loop's
-# two poles. Their counts come from the loop bench (README, bias loop).
 capacitors {
     w 58e-6
     l 58e-6
+
+    # The replica's collector node (follower_base) and VB set the bias
+    # loop's two poles. Their counts come from the loop bench (README, bias loop).
     follower_base 2
     vb 2
     vcas 1
