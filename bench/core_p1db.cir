@@ -14,7 +14,7 @@ vcc vcc 0 dc 2.5
 vcas vcas 0 dc {vcas_v}
 
 * shunt match to the base bias, the kit's rppd
-vb vb 0 dc 0.9
+vb vb 0 dc 0.7
 xshunt_p inp vb 0 rppd w={shunt_w} l={shunt_l}
 xshunt_n inn vb 0 rppd w={shunt_w} l={shunt_l}
 
@@ -46,9 +46,11 @@ option numdgt = 12
 set wr_singlescale
 set wr_vecnames
 
+* The search starts low, where every corner converges. A start of 0.9 V
+* drives a fast_hot core so hard that its first op fails and logs an error.
 * The search vectors are made before the first op. A vector made after an op
 * belongs to that op's plot and is gone when the next op starts a new one.
-let vb_now = 0.9
+let vb_now = 0.7
 let vb_op = 0
 let vb_last = 0
 let k = 0

@@ -512,10 +512,23 @@ test p1db-point {the point lies between its straddling steps, and the current ri
 # window than in its second.
 test settle-short {a step near compression settled for 10 ns fails the settling check} -body {
     timed "short settle step" {
-        catch {::pointbias::confirm::step $schematic [file join $folders short_settle] {settle 10n} 9} message
+        catch {::pointbias::confirm::step [case confirm_plan_core.spice] [file join $folders short_settle] \
+            {settle 10n} 9} message
     }
     progress $message
     string match {p1db step at 9 dBm: not settled after 10 ns, the tone moved * dB and the VCC current * mA from the window before, more than 0.01 dB or 0.01 mA} $message
+} -result 1
+
+# A sizing candidate at fast_hot, whose first op at the old start of 0.9 V
+# on VB failed and logged an error.
+test fast-hot-start {a step of a candidate core at fast_hot finds its bias and runs} -body {
+    set options [::pointbias::confirm::options {hbt bcs res bcs temp 100 current 15m}]
+    set result [timed "fast_hot step at -20 dBm" {
+        ::pointbias::confirm::step [case confirm_fast_core.spice] [file join $folders fast_hot] $options -20
+    }]
+    progress [format "fast_hot step: VCC %.4f mA at rest, %.4f mA at -20 dBm" \
+        [dict get $result rest idd_ma] [dict get $result idd_ma]]
+    expr {abs([dict get $result rest idd_ma] / 15.0 - 1.0) <= 1e-3}
 } -result 1
 
 # ---------------------------------------------------------------------------
