@@ -47,15 +47,21 @@ build/netlist/%.spice: design/$$*/$$*.sch design/$$*/$$*.sym design/xschemrc \
 build/netlist/driver.spice: \
     $(foreach cell,driver_core driver_bias,design/$(cell)/$(cell).sch design/$(cell)/$(cell).sym)
 
+# read the core's resistor sizes from the driver's sizing
+build/gds/driver_core_sizes.txt: layout/sizes.tcl layout/common.tcl design/driver/sizing.tcl \
+    lib/pointbias/emit.tcl
+	mkdir -p build/gds
+	tclsh layout/sizes.tcl design/driver/sizing.tcl > $@
+
 # draw the kit devices into one GDS
-build/gds/%_devices.gds: layout/devices.py layout/widths.csv
+build/gds/%_devices.gds: layout/devices.py build/gds/%_sizes.txt
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/devices.py \
-	    -rd cell=$* -rd output=$@
+	    -rd cell=$* -rd output=$@ $$(cat build/gds/$*_sizes.txt)
 
 # place, route and label in Magic
 build/gds/%.gds: layout/%.tcl layout/common.tcl layout/widths.csv lib/pointbias/density.tcl \
-    build/gds/%_devices.gds
+    lib/pointbias/emit.tcl design/driver/sizing.tcl build/gds/%_devices.gds
 	mkdir -p build/magic
 	rm -f $@
 	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) \

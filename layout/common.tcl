@@ -1,8 +1,14 @@
 # Layout helpers
 
-# load the width table's reader
+# load the width table's and the sizing's readers
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require pointbias::density
+package require pointbias::emit
+
+# the core's counts that the floorplan draws
+# The input row is P N N P with a dummy at each end, at a pitch that fits
+# Nx = 8, and each input device stands over its own pair of segments.
+set floorplan {input_count 2 input_nx 8 cascode_nx 10 dummy_nx 8 degeneration_count 2}
 
 # read the width table into a dict of rows
 # A table that breaks the current densities is refused here, so no layout is
@@ -17,6 +23,34 @@ proc widths_read {path} {
         error "$path breaks the current densities: $failures"
     }
     return $table
+}
+
+# read the core's resistor sizes from the sizing file, in um
+# A sizing whose counts the floorplan does not draw, or whose size is off
+# the 5 nm grid, is refused, since the layout would not match the schematic.
+proc sizes_read {path} {
+    set core [dict get [::pointbias::emit::read_sizing $path] core]
+
+    # check the counts against the floorplan
+    foreach {name drawn} $::floorplan {
+        set value [dict get $core $name]
+        if {$value != $drawn} {
+            error "$path: core $name is $value, the floorplan draws $drawn" {} {POINTBIAS LAYOUT}
+        }
+    }
+
+    # convert the sizes and check the grid
+    set sizes [dict create]
+    foreach name {degeneration_w degeneration_l load_w load_l} {
+        set value [expr {1e6 * [dict get $core $name]}]
+        if {abs($value - [on_grid $value]) > 1e-6} {
+            error "$path: core $name is [format %.6g $value] um, off the layout grid of 0.005 um" \
+                {} {POINTBIAS LAYOUT}
+        }
+        dict set sizes $name [on_grid $value]
+    }
+    dict set sizes segments [expr {[dict get $core input_count] * [dict get $core degeneration_count]}]
+    return $sizes
 }
 
 # look up one width or cut count
@@ -92,6 +126,14 @@ proc require_width {table name drawn} {
         error "$name is drawn [format %.3f $drawn] um wide, the width table needs $needed um"
     }
     puts "width $name: drawn [format %.3f $drawn] um, table $needed um"
+}
+
+# stop when a resistor of the sizing is narrower than the table's
+# The degeneration row counts every segment of a half.
+proc require_resistors {table sizes} {
+    require_width $table degeneration_body \
+        [expr {[dict get $sizes segments] * [dict get $sizes degeneration_w]}]
+    require_width $table load_body [dict get $sizes load_w]
 }
 
 # stop when a via area holds fewer cuts than the table's

@@ -1,32 +1,23 @@
 # Driver core device cells
 
-import csv
 import pya
 
 # Draw each kit device once, as a static cell named for its use. Magic
 # places these cells, so the names must be plain: no '$' from PCell variants.
 
-SEGMENTS_PER_HALF = 4
-LOAD_LENGTH_UM = 6.1
-DEGENERATION_LENGTH_UM = 0.5
 
-
-def read_widths(path):
-    # skip comments, keep rows by name
-    with open(path) as handle:
-        lines = [line for line in handle if line.strip() and not line.startswith("#")]
-    rows = {row["name"]: row for row in csv.DictReader(lines)}
-    if not rows:
-        raise RuntimeError(f"{path}: no rows")
-    return rows
-
-
-def width(rows, name):
-    # read one width in um
+def size(name):
+    # read one resistor size in um from the sizes step
+    text = globals().get(name)
+    if text is None:
+        raise RuntimeError(f"devices.py needs -rd {name}=UM, which layout/sizes.tcl prints")
     try:
-        return float(rows[name]["width_um"])
-    except (KeyError, ValueError) as error:
-        raise RuntimeError(f"widths table has no usable width for {name}") from error
+        value = float(text)
+    except ValueError as error:
+        raise RuntimeError(f"devices.py: {name} must be a number of um, got '{text}'") from error
+    if value <= 0:
+        raise RuntimeError(f"devices.py: {name} must be a positive number of um, got '{text}'")
+    return value
 
 
 def um(value):
@@ -36,7 +27,6 @@ def um(value):
 
 cell_name = globals().get("cell", "driver_core")
 output = globals().get("output", f"build/gds/{cell_name}_devices.gds")
-rows = read_widths("layout/widths.csv")
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -48,10 +38,9 @@ devices = {
     "npn13G2_nx8": ("npn13G2", {"Nx": 8}),
     "npn13G2_nx10": ("npn13G2", {"Nx": 10}),
     "rppd_degeneration": ("rppd", {
-        "w": um(width(rows, "degeneration_body") / SEGMENTS_PER_HALF),
-        "l": um(DEGENERATION_LENGTH_UM), "b": "0"}),
+        "w": um(size("degeneration_w")), "l": um(size("degeneration_l")), "b": "0"}),
     "rppd_load": ("rppd", {
-        "w": um(width(rows, "load_body")), "l": um(LOAD_LENGTH_UM), "b": "0"}),
+        "w": um(size("load_w")), "l": um(size("load_l")), "b": "0"}),
 }
 
 # instantiate and freeze each PCell

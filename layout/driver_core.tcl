@@ -2,6 +2,7 @@
 
 source ../../layout/common.tcl
 set widths [widths_read ../../layout/widths.csv]
+set sizes [sizes_read ../../design/driver/sizing.tcl]
 
 # read the kit devices unchanged
 gds readonly true
@@ -29,11 +30,12 @@ set cascode_y 24.25
 set vcas_low 28.6
 set vcas_high 29.4
 set load_y 30.6
-set load_length 6.1
-set load_width [widths_get $widths load_body width]
+set load_length [dict get $sizes load_l]
+set load_width [dict get $sizes load_w]
 set supply_height [widths_get $widths vcc_strap width]
 set block_top_y -4.2
-set segment_width [expr {[widths_get $widths degeneration_body width] / 4.0}]
+set segment_width [dict get $sizes degeneration_w]
+set segment_length [dict get $sizes degeneration_l]
 set plate_width [expr {[widths_get $widths degeneration_ground_plate width] / 2.0}]
 set segment_pitch 7.0
 set head_low [expr {$block_top_y - $segment_width + 0.02}]
@@ -153,7 +155,10 @@ draw metal2 [expr {$row_left - 0.5}] $vcc_low [expr {$row_right + 0.5}] $vcc_hig
 
 # draw each input device's own emitter strap and heads
 # The strap runs at the device's full width down to the segments, then
-# narrows to the strip between the ground islands.
+# narrows to the strip between the ground islands. The emitter heads'
+# Metal1 ends 0.43 um past the body, so the bar between them starts
+# 0.13 um past it and overlaps each head by 0.3 um.
+set bar_inset [expr {$segment_length + 0.13}]
 foreach {name side index} $row {
     if {$side eq "dummy"} {
         continue
@@ -162,8 +167,9 @@ foreach {name side index} $row {
     lassign [dict get $block $name] ax bx
     draw metal2 [expr {$x - 0.925}] $block_top_y [expr {$x + [collector_right 8]}] $emitter_high
     draw metal2 [expr {$ax - 0.13 + $island_space}] $plate_low [expr {$bx + 0.13 - $island_space}] $block_top_y
-    draw metal1 [expr {$ax + 0.63}] $head_low [expr {$bx - 0.63}] $head_high
-    draw via1 [expr {$ax + 0.73}] [expr {$head_low + 0.05}] [expr {$bx - 0.73}] [expr {$head_high - 0.05}]
+    draw metal1 [expr {$ax + $bar_inset}] $head_low [expr {$bx - $bar_inset}] $head_high
+    draw via1 [expr {$ax + $bar_inset + 0.1}] [expr {$head_low + 0.05}] \
+        [expr {$bx - $bar_inset - 0.1}] [expr {$head_high - 0.05}]
 }
 
 # draw each plate pair and its via stack to the ground plane
@@ -300,20 +306,21 @@ require_width $widths cascode_bus $bus_height
 require_width $widths q2_emitter_strap $q2_width
 require_width $widths q2_base_wire $wire_width
 require_width $widths q1_base_wire $wire_width
-require_width $widths degeneration_body [expr {4 * $segment_width}]
-require_cuts $widths degeneration_head_cont [expr {4 * [bar_contacts $segment_width]}]
-require_cuts $widths degeneration_head_via1 [expr {2 * [cuts_at_least [expr {$segment_pitch - 1.46}] [expr {$head_length - 0.1}]]}]
+require_resistors $widths $sizes
+set segments [dict get $sizes segments]
+require_cuts $widths degeneration_head_cont [expr {$segments * [bar_contacts $segment_width]}]
+set bar_cuts [cuts_at_least [expr {$segment_pitch - 2 * ($bar_inset + 0.1)}] [expr {$head_length - 0.1}]]
+require_cuts $widths degeneration_head_via1 [expr {2 * $bar_cuts}]
 require_width $widths degeneration_ground_plate [expr {2 * $plate_width}]
 set plate_cuts [cuts_at_least [expr {$plate_width - 0.68}] [expr {$island_high - $plate_low - 0.2}]]
-require_cuts $widths degeneration_ground_via1 [expr {4 * $plate_cuts}]
+require_cuts $widths degeneration_ground_via1 [expr {$segments * $plate_cuts}]
 require_width $widths degeneration_ground_island [expr {2 * $plate_width}]
-require_cuts $widths degeneration_ground_via2 [expr {4 * $plate_cuts}]
+require_cuts $widths degeneration_ground_via2 [expr {$segments * $plate_cuts}]
 set plane_cuts [cuts_at_least [expr {$plane_right - $plane_left - 0.2}] [expr {$plane_high - $plane_low - 0.2}]]
 require_width $widths ground_plane [expr {$plane_high - $plane_low}]
 require_cuts $widths ground_plane_via3 $plane_cuts
 require_cuts $widths ground_plane_via4 $plane_cuts
 set load_via [cuts_at_least [expr {$load_width - 0.04}] 0.62]
-require_width $widths load_body $load_width
 require_cuts $widths load_head_cont [bar_contacts $load_width]
 require_cuts $widths load_head_via1 $load_via
 require_width $widths output_strap $q2_width

@@ -9,6 +9,7 @@ set root [file dirname $here]
 lappend auto_path [file join $root lib]
 package require pointbias::core
 package require pointbias::emitter
+package require pointbias::emit
 
 set folders [file join $root build test core]
 set schematic [file join $root build netlist driver_core.spice]
@@ -16,6 +17,16 @@ set extracted [file join $root build extracted driver_core.spice]
 
 # The extracted gain is held within this many dB of the schematic's.
 set limit_db 0.5
+
+# the core's VCC current in A and mA, both halves at the sizing's collector current
+set sizing [::pointbias::emit::read_sizing [file join $root design driver sizing.tcl]]
+set current [expr {2.0 * [dict get $sizing core collector_current]}]
+set current_ma [expr {1e3 * $current}]
+
+# hold a run's VCC current to the sizing's within 0.1 %
+proc at_current {figures} {
+    return [expr {abs([dict get $figures idd_ma] / $::current_ma - 1.0) <= 1e-3}]
+}
 
 proc progress {message} {
     puts "core: $message"
@@ -40,7 +51,7 @@ proc run_gain {name netlist args} {
 # run the schematic once for both of its tests
 proc schematic_gain {} {
     if {![info exists ::schematic_result]} {
-        set ::schematic_result [run_gain schematic $::schematic]
+        set ::schematic_result [run_gain schematic $::schematic -ic $::current]
     }
     return $::schematic_result
 }
@@ -112,25 +123,24 @@ test ideal-current {the ideal core follows another target current} -body {
 } -result {1 1}
 
 # the schematic netlist
-test schematic {the schematic settles at 22 mA and prints a gain} -body {
+test schematic {the schematic settles at the sizing's current and prints a gain} -body {
     set figures [schematic_gain]
-    progress [format "schematic: gain_db = %.3f at %.4f mA, vb_v = %.4f" \
-        [dict get $figures gain_db] [dict get $figures idd_ma] [dict get $figures vb_v]]
-    list [expr {abs([dict get $figures idd_ma] / 22.0 - 1.0) <= 1e-3}] \
+    progress [format "schematic: gain_db = %.3f at %.4f mA against %.4f mA, vb_v = %.4f" \
+        [dict get $figures gain_db] [dict get $figures idd_ma] $current_ma [dict get $figures vb_v]]
+    list [at_current $figures] \
         [::pointbias::spice::decimal [dict get $figures gain_db]] \
         [expr {abs([dict get $figures input_phase_deg]) > 90.0}]
 } -result {1 1 1}
 
 # the extraction against the schematic
 # A missing extraction fails in gain, which refuses a missing netlist.
-test extracted {the extracted gain is within 0.5 dB of the schematic's at 22 mA} -body {
+test extracted {the extracted gain is within 0.5 dB of the schematic's at the sizing's current} -body {
     set schematic_db [dict get [schematic_gain] gain_db]
-    set figures [run_gain extracted $extracted]
+    set figures [run_gain extracted $extracted -ic $current]
     set extracted_db [dict get $figures gain_db]
     progress [format "schematic gain_db = %.3f, extracted gain_db = %.3f, difference %+.3f dB (limit %.1f dB)" \
         $schematic_db $extracted_db [expr {$extracted_db - $schematic_db}] $limit_db]
-    list [expr {abs([dict get $figures idd_ma] / 22.0 - 1.0) <= 1e-3}] \
-        [within_limit $schematic_db $extracted_db $limit_db]
+    list [at_current $figures] [within_limit $schematic_db $extracted_db $limit_db]
 } -result {1 1}
 
 # the stand-in for the extraction
@@ -140,18 +150,17 @@ test extracted {the extracted gain is within 0.5 dB of the schematic's at 22 mA}
 # the heads, and runs the copy.
 source [case core_wiring.tcl]
 
-test stand-in {the extraction with the strap at its pin is within 0.5 dB of the schematic at 22 mA} -setup {
+test stand-in {the extraction with the strap at its pin is within 0.5 dB of the schematic at the sizing's current} -setup {
     file mkdir $folders
     set copy [file join $folders stand_in.spice]
 } -body {
     set schematic_db [dict get [schematic_gain] gain_db]
     ::pointbias::emitter::write_port $extracted $copy [::core_wiring::strap]
-    set figures [run_gain stand_in $copy]
+    set figures [run_gain stand_in $copy -ic $current]
     set stand_in_db [dict get $figures gain_db]
     progress [format "schematic gain_db = %.3f, stand-in gain_db = %.3f, difference %+.3f dB (limit %.1f dB)" \
         $schematic_db $stand_in_db [expr {$stand_in_db - $schematic_db}] $limit_db]
-    list [expr {abs([dict get $figures idd_ma] / 22.0 - 1.0) <= 1e-3}] \
-        [within_limit $schematic_db $stand_in_db $limit_db]
+    list [at_current $figures] [within_limit $schematic_db $stand_in_db $limit_db]
 } -result {1 1}
 
 # the 0.5 dB limit, both sides, in both orders
@@ -239,7 +248,8 @@ test option-no-value {an option without a value is an error} -body {
     ::pointbias::core::gain [case core_ideal.spice] [file join $folders refused] -ic
 } -returnCodes error -result {option -ic needs a value}
 
-# The cell's loads hold the VCC current near 50 mA, so 500 mA is out of reach.
+# Each of the cell's 116 ohm loads passes at most 2.5 V / 116 ohm, about 22 mA,
+# so 500 mA is out of reach.
 test target-unreachable {a VCC current the schematic cannot carry fails its search} -body {
     run_gain unreachable $schematic -ic 500m
 } -returnCodes error -match glob \

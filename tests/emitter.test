@@ -9,12 +9,16 @@ set root [file dirname $here]
 lappend auto_path [file join $root lib]
 package require pointbias::card
 package require pointbias::emitter
+package require pointbias::emit
 
 set folder [file join $root build test emitter]
 set extraction [file join $root build extracted driver_core.spice]
 
-# the degeneration target of a half in the cases, in ohm
-set target 3.0
+# the sizing's core
+# The extraction is held to the half's degeneration with its wiring, and
+# the hand calculation takes the segments at their drawn size.
+set core [dict get [::pointbias::emit::read_sizing [file join $root design driver sizing.tcl]] core]
+set degeneration [dict get $core degeneration_extracted]
 
 proc case {name} {
     return [file join $::here cases $name]
@@ -305,9 +309,9 @@ test port-copy-continued {a port resistor on two lines is not copied} -setup {
 # finger's two Via1 cuts. This test holds that extraction as it is, and
 # signoff/pending lists it as a miss until signoff places the port on the
 # Metal2 pin.
-test extraction {the extracted driver core holds the limits at 3.0 ohm a half} -body {
-    progress "netlist $extraction"
-    if {[catch {::pointbias::emitter::measure $extraction [file join $folder extraction] 3.0} result]} {
+test extraction {the extracted driver core holds the limits at the sizing's degeneration a half} -body {
+    progress "netlist $extraction, target $degeneration ohm a half"
+    if {[catch {::pointbias::emitter::measure $extraction [file join $folder extraction] $degeneration} result]} {
         progress "extraction: $result"
         error $result
     }
@@ -321,11 +325,18 @@ test extraction {the extracted driver core holds the limits at 3.0 ohm a half} -
 source [case core_wiring.tcl]
 set strap_ohm [::core_wiring::strap]
 
-test stand-in {the extraction with the strap at its pin holds the limits at 3.0 ohm a half} -body {
-    progress [format "netlist %s, port resistors set to the strap, %.4f ohm" $extraction $strap_ohm]
-    set result [::pointbias::emitter::measure $extraction [file join $folder stand_in] 3.0 -port $strap_ohm]
+test stand-in {the extraction with the strap at its pin holds the limits at the sizing's degeneration a half} -body {
+    progress [format "netlist %s, port resistors set to the strap, %.4f ohm, target %s ohm a half" \
+        $extraction $strap_ohm $degeneration]
+    set result [::pointbias::emitter::measure $extraction [file join $folder stand_in] $degeneration -port $strap_ohm]
     report stand-in $result
     list [dict get $result deviation pass] [dict get $result mismatch pass]
+} -result {1 1}
+
+# the hand calculation's drawing against the sizing
+test hand-sizes {the hand calculation assumes the sizing's segments} -body {
+    list [expr {abs($::core_wiring::segment_width - 1e6 * [dict get $core degeneration_w]) < 1e-9}] \
+        [expr {abs($::core_wiring::segment_length - 1e6 * [dict get $core degeneration_l]) < 1e-9}]
 } -result {1 1}
 
 # the stand-in against the hand calculation
@@ -334,8 +345,9 @@ test stand-in {the extraction with the strap at its pin holds the limits at 3.0 
 # the comparison holds the segments, the heads and the return. The wiring
 # alone is held within 25 %, which a factor of 2 in any part of it breaks.
 test hand-calculation {each stand-in figure is the hand calculation within 2 %, its wiring within 25 %} -body {
-    set result [::pointbias::emitter::measure $extraction [file join $folder hand] 3.0 -port $strap_ohm]
-    set pair [expr {[::pointbias::card::resistor rppd 17.6e-6 0.5e-6] / 2.0}]
+    set result [::pointbias::emitter::measure $extraction [file join $folder hand] $degeneration -port $strap_ohm]
+    set pair [expr {[::pointbias::card::resistor rppd [dict get $core degeneration_w] \
+        [dict get $core degeneration_l]] / 2.0}]
     set checks {}
     dict for {emitter device} [dict get $result devices] {
         set half [dict get $device half]

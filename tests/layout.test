@@ -9,9 +9,46 @@ set root [file dirname $here]
 
 # The helpers are plain Tcl until they paint, so tclsh can load them.
 source [file join $root layout common.tcl]
+package require pointbias::emit
+
+set sizing [file join $root design driver sizing.tcl]
+set folder [file join $root build test layout]
 
 proc case {name} {
     return [file join $::here cases $name]
+}
+
+proc progress {message} {
+    puts "layout: $message"
+    flush stdout
+}
+
+# write a copy of the committed sizing with one core value changed
+# The copy is the sizing's dict, without its comments.
+proc variant {name value} {
+    set sizing [::pointbias::emit::read_sizing $::sizing]
+    dict set sizing core $name $value
+    file mkdir $::folder
+    set path [file join $::folder $name-$value.tcl]
+    set channel [open $path w]
+    puts $channel $sizing
+    close $channel
+    return $path
+}
+
+# run the sizes step and return its exit status and output
+proc sizes_command {args} {
+    set script [file join $::root layout sizes.tcl]
+    set status [catch {exec [info nameofexecutable] $script {*}$args 2>@1} output options]
+    if {$status == 0} {
+        return [list 0 $output]
+    }
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] ne "CHILDSTATUS"} {
+        return -options $options $output
+    }
+    regsub {\n?child process exited abnormally$} $output {} output
+    return [list [lindex $code 2] $output]
 }
 
 # a table with one metal row and one cut row
@@ -46,6 +83,88 @@ test get-no-row {a row the table lacks is an error} -body {
 test get-empty-field {a cut row has no width} -body {
     widths_get [small_table] vias width
 } -returnCodes error -result {width table row vias has no width}
+
+# the core's sizes from the sizing file
+test sizes-committed {the committed sizing gives the resistor sizes in um and four segments a half} -body {
+    set core [dict get [::pointbias::emit::read_sizing $sizing] core]
+    set sizes [sizes_read $sizing]
+    progress "sizes of $sizing: $sizes"
+    set checks {}
+    foreach name {degeneration_w degeneration_l load_w load_l} {
+        lappend checks $name [expr {abs([dict get $sizes $name] - 1e6 * [dict get $core $name]) < 1e-9}]
+    }
+    lappend checks segments [dict get $sizes segments]
+} -result {degeneration_w 1 degeneration_l 1 load_w 1 load_l 1 segments 4}
+
+test sizes-table {the table's degeneration and load rows are the drawn widths of a half} -body {
+    set sizes [sizes_read $sizing]
+    set table [widths_read [file join $root layout widths.csv]]
+    list [format %.3f [widths_get $table degeneration_body width]] \
+        [format %.3f [expr {[dict get $sizes segments] * [dict get $sizes degeneration_w]}]] \
+        [format %.3f [widths_get $table load_body width]] [format %.3f [dict get $sizes load_w]]
+} -match regexp -result {^(\S+) \1 (\S+) \2$}
+
+# each count the floorplan draws, on both sides
+foreach {name drawn} {input_count 2 input_nx 8 cascode_nx 10 dummy_nx 8 degeneration_count 2} {
+    foreach value [list [expr {$drawn - 1}] [expr {$drawn + 1}]] {
+        if {$value > 10 && [string match *nx $name]} {
+            continue
+        }
+        test sizes-$name-$value "a sizing with core $name $value is refused in one line" -body {
+            sizes_read [variant $name $value]
+        } -returnCodes error -match glob -result "*$name-$value.tcl: core $name is $value, the floorplan draws $drawn"
+    }
+}
+
+test sizes-width-off-grid {a segment width off the 5 nm grid is refused} -body {
+    sizes_read [variant degeneration_w 18.512e-6]
+} -returnCodes error -match glob -result {*: core degeneration_w is 18.512 um, off the layout grid of 0.005 um}
+
+test sizes-length-off-grid {a load length off the 5 nm grid is refused} -body {
+    sizes_read [variant load_l 7.097e-6]
+} -returnCodes error -match glob -result {*: core load_l is 7.097 um, off the layout grid of 0.005 um}
+
+test sizes-missing {a missing sizing file is an error} -body {
+    sizes_read [case layout_no_such_sizing.tcl]
+} -returnCodes error -match glob -result {*layout_no_such_sizing.tcl: sizing file not found}
+
+test sizes-garbled {a garbled sizing file is an error} -body {
+    sizes_read [case layout_sizing_garbled.tcl]
+} -returnCodes error -match glob -result {*layout_sizing_garbled.tcl: *}
+
+# the drawn resistor widths against the table
+test resistors-at-table {the committed sizing meets the table} -body {
+    require_resistors [widths_read [file join $root layout widths.csv]] [sizes_read $sizing]
+} -match glob -output "width degeneration_body: drawn * um, table * um\nwidth load_body: drawn * um, table * um\n"
+
+test resistors-segment-under {a segment 5 nm under the table's stops the layout} -body {
+    require_resistors [widths_read [file join $root layout widths.csv]] \
+        [sizes_read [variant degeneration_w 18.505e-6]]
+} -returnCodes error -result {degeneration_body is drawn 74.020 um wide, the width table needs 74.04 um}
+
+test resistors-load-under {a load 5 nm under the table's stops the layout} -body {
+    require_resistors [widths_read [file join $root layout widths.csv]] \
+        [sizes_read [variant load_w 16.495e-6]]
+} -returnCodes error -result {load_body is drawn 16.495 um wide, the width table needs 16.5 um}
+
+# the sizes step of the build
+test sizes-step {the sizes step prints the sizes as KLayout's options} -body {
+    lassign [sizes_command $sizing] status output
+    progress "layout/sizes.tcl: $output"
+    set sizes [sizes_read $sizing]
+    set expected [join [lmap name {degeneration_w degeneration_l load_w load_l} {
+        format "-rd %s=%s" $name [dict get $sizes $name]
+    }]]
+    list $status [expr {$output eq $expected}]
+} -result {0 1}
+
+test sizes-step-refused {the sizes step prints one line and exits 1 on a refused sizing} -body {
+    sizes_command [variant input_count 3]
+} -match glob -result {1 {error: *input_count-3.tcl: core input_count is 3, the floorplan draws 2}}
+
+test sizes-step-usage {the sizes step without a sizing prints its usage} -body {
+    sizes_command
+} -result {1 {usage: tclsh layout/sizes.tcl SIZING}}
 
 # drawn widths and cuts against the table
 test width-at-table {a width equal to the table's passes} -body {
@@ -109,5 +228,26 @@ test cuts-against-gds {the least count of a drawn via area is below the GDS coun
     puts "least $least, drawn $drawn"
     list [expr {$least <= $drawn}] [expr {$least >= 0.8 * $drawn}]
 } -result {1 1} -match glob -output *
+
+# the device cells against the sizing
+# The PCell draws the body with its width along x and its length along y.
+test device-bodies {the device GDS draws each rppd body at the sizing's width and length} -body {
+    set gds [file join $root build gds driver_core_devices.gds]
+    if {![file exists $gds]} {
+        exec make -C $root layout >@ stdout 2>@ stderr
+    }
+    set sizes [sizes_read $sizing]
+    set output [exec klayout -zz -r [case layout_bodies.py] -rd gds=$gds]
+    progress "device bodies:\n$output"
+    set checks {}
+    foreach {cell width length} [list rppd_degeneration degeneration_w degeneration_l rppd_load load_w load_l] {
+        if {![regexp -line "^$cell (\\S+) (\\S+)$" $output -> drawn_width drawn_length]} {
+            error "layout_bodies.py printed no $cell"
+        }
+        lappend checks $cell [expr {abs($drawn_width - [dict get $sizes $width]) < 1e-6}] \
+            [expr {abs($drawn_length - [dict get $sizes $length]) < 1e-6}]
+    }
+    set checks
+} -result {rppd_degeneration 1 1 rppd_load 1 1}
 
 cleanupTests

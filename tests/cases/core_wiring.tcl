@@ -3,8 +3,10 @@
 # This is the hand calculation of the emitter wiring of one input device,
 # from the squares that layout/driver_core.tcl draws and the typical sheet
 # and cut resistances of the kit's Magic extraction deck (style ngspice()).
-# It assumes 17.6 um segments, a 7.0 um segment pitch and the 19.98 um plane
-# of that script. Change it with the layout.
+# It assumes 18.51 um by 0.5 um segments, a 7.0 um segment pitch and the
+# 20.89 um plane of that script, and the least cut counts of its via areas.
+# Change it with the layout. tests/emitter.test holds the segment size to
+# the sizing file's.
 
 namespace eval ::core_wiring {
     # sheet resistance in ohm a square, and ohm a cut
@@ -14,14 +16,16 @@ namespace eval ::core_wiring {
     variable via 9.0
 
     # drawn sizes in um
+    variable segment_width 18.51
+    variable segment_length 0.5
     variable pin_width 14.8
     variable strip_width 6.66
     variable taper_length 3.575
-    variable head_length 17.56
-    variable strip_cuts 385
-    variable plate_cuts 210
+    variable head_length 18.47
+    variable strip_cuts 407
+    variable plate_cuts 222
     variable plate_width 3.95
-    variable plane_height 19.98
+    variable plane_height 20.89
     variable plane_layers 3
     variable label_radius 0.5
 
