@@ -40,6 +40,31 @@ test run-one-thread {a run sets ngspice's own thread count to one} -body {
     dict get $figures threads
 } -result 1
 
+# ngspice buffers its output and writes its notes at once, so in one file
+# a note can land inside a figure's line. A size run read 'vb_v = 7.82357Note:
+# Starting dynamic gmin stepping' that way.
+test run-notes-apart {the notes of gmin stepping go to ngspice.err and not into the figures' log} -body {
+    set figures [::pointbias::spice::run [file join $folder notes] \
+        [deck [list {echo "x = 1.23456789012345"} "option noopiter" "op"]]]
+    set texts {}
+    foreach name {ngspice.log ngspice.err} {
+        set path [file join $folder notes $name]
+        if {![file isfile $path]} {
+            error "$path: not written"
+        }
+        set channel [open $path]
+        lappend texts [read $channel]
+        close $channel
+    }
+    lassign $texts log err
+    list [dict get $figures x] [string match "*Starting dynamic gmin stepping*" $log] \
+        [string match "*Starting dynamic gmin stepping*" $err]
+} -result {1.23456789012345 0 1}
+
+test run-error-stderr {an error that ngspice writes to its errors fails the run} -body {
+    ::pointbias::spice::run [file join $folder error_stderr] [deck {{echo "x = 1"} "alter no_such_device dc = 1"}]
+} -returnCodes error -match glob -result {ngspice reported 'Error: no such device or model name no_such_device'*}
+
 test run-no-value {a run that prints no value fails} -body {
     ::pointbias::spice::run [file join $folder no_value] [deck {}]
 } -returnCodes error -match glob -result {*ngspice.log: the run printed no 'name = value' line}

@@ -292,10 +292,13 @@ proc ::pointbias::spice::fill {folder deck {files {}}} {
     }
 }
 
-# command line of one batch run on one thread, logging to ngspice.log
+# command line of one batch run on one thread
+# ngspice buffers its standard output and not its errors, so in one file a
+# note such as 'Starting dynamic gmin stepping' can land inside a figure's
+# line. The output goes to ngspice.log and the errors to ngspice.err.
 proc ::pointbias::spice::command {folder} {
     return [list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
-        sh -c {cd "$1" && exec "$2" -b deck.cir > ngspice.log 2>&1} \
+        sh -c {cd "$1" && exec "$2" -b deck.cir > ngspice.log 2> ngspice.err} \
         sh $folder [program ngspice]]
 }
 
@@ -322,20 +325,22 @@ proc ::pointbias::spice::outcome {folder status message options} {
     return [figures $log]
 }
 
-# collect the error lines of a run's log
-# A run with no log has none, and the caller reports the missing log.
+# collect the error lines of a run's output and errors
+# A run with neither file has none, and the caller reports the missing log.
 proc ::pointbias::spice::log_errors {folder} {
-    set log [file join $folder ngspice.log]
-    if {![file isfile $log]} {
-        return {}
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
     set errors {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\y} $line]} {
-            lappend errors [string trim $line]
+    foreach name {ngspice.log ngspice.err} {
+        set path [file join $folder $name]
+        if {![file isfile $path]} {
+            continue
+        }
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        foreach line [split $text \n] {
+            if {[regexp -nocase {^\s*error\y} $line]} {
+                lappend errors [string trim $line]
+            }
         }
     }
     return $errors
