@@ -19,13 +19,13 @@ XMnmos_pull nmos_pull_middle nmos_gate GND GND sg13_lv_nmos w=100e-6 l=2e-6 ng=4
 XMpmos_reference pmos_reference_middle pmos_gate VCC VCC sg13_lv_pmos w=10e-6 l=1e-6 ng=4 m=1
 XMpmos_reference_cascode pmos_gate pmos_cascode_gate pmos_reference_middle VCC sg13_lv_pmos w=10e-6 l=1e-6 ng=4 m=1
 XRpmos_cascode pmos_gate pmos_cascode_gate GND rppd w=1e-6 l=9.07e-6 m=1 b=0
-XMpmos_output pmos_output_middle pmos_gate VCC VCC sg13_lv_pmos w=40e-6 l=1e-6 ng=16 m=1
-XMpmos_output_cascode follower_base pmos_cascode_gate pmos_output_middle VCC sg13_lv_pmos w=40e-6 l=1e-6 ng=16 m=1
+XMpmos_output pmos_output_middle pmos_gate VCC VCC sg13_lv_pmos w=35e-6 l=1e-6 ng=14 m=1
+XMpmos_output_cascode follower_base pmos_cascode_gate pmos_output_middle VCC sg13_lv_pmos w=35e-6 l=1e-6 ng=14 m=1
 XMpmos_vcas_feed vcas_follower_base pmos_gate VCC VCC sg13_lv_pmos w=10e-6 l=1e-6 ng=4 m=1
 * replica and follower
 XQreplica_cascode follower_base VCAS replica_collector GND npn13G2 Nx=1
 XQreplica replica_collector VB replica_emitter GND npn13G2 Nx=1
-XRreplica replica_emitter GND GND rppd w=4.4e-6 l=0.51e-6 m=1 b=0
+XRreplica replica_emitter GND GND rppd w=5.975e-6 l=0.6e-6 m=1 b=0
 XQfollower_feed VCC VCC follower_collector GND npn13G2 Nx=1
 XQfollower follower_collector follower_input VB GND npn13G2 Nx=1
 * VCAS stack

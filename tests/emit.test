@@ -63,18 +63,18 @@ test headers {every emitted file names the sizing file in its first lines} -body
 } -result {}
 
 # derived sizes by hand
-# The core half has 2 devices of 8 emitters at 8 mA and 2.865 ohm, so the
-# replica of one emitter carries 8 mA / 16 through 16 x 2.865 ohm.
+# The core half has 2 devices of 8 emitters at 7 mA and 2.361 ohm, so the
+# replica of one emitter carries 7 mA / 16 through 16 x 2.361 ohm.
 test replica {the replica's current and resistance are the core half's scaled by its emitters} -body {
     list [format %.4f [expr {[dict get $derived replica_current] * 1e6}]] \
         [format %.3f [dict get $derived replica_ohm]] [dict get $derived replica_scale]
-} -result {500.0000 45.840 32.0}
+} -result {437.5000 37.776 32.0}
 
 # 8 reference fingers carry 100 uA, so 125 uA and 500 uA take 10 and 40.
-# 4 pmos fingers carry 125 uA, so 500 uA and 125 uA take 16 and 4.
+# 4 pmos fingers carry 125 uA, so 437.5 uA and 125 uA take 14 and 4.
 test fingers {the mirror fingers are the bias currents over the reference's} -body {
     dict filter $derived key nmos_feed nmos_pull pmos_output pmos_vcas
-} -result {nmos_feed 10 nmos_pull 40 pmos_output 16 pmos_vcas 4}
+} -result {nmos_feed 10 nmos_pull 40 pmos_output 14 pmos_vcas 4}
 
 # the emitted resistors against ngspice
 # Each resistor line is taken from the driver's netlist as xschem wrote it
@@ -114,8 +114,8 @@ proc simulated {name} {
     return [dict get $figures r_ohm]
 }
 
-# Targets: 2.865 x 16, 50, 0.29 V / 100 uA, 0.3 V / 125 uA, 1.40 V / 100 uA.
-foreach {name target} {Rreplica 45.84 Rmatch_p 50.0 Rnmos_cascode 2900.0 Rpmos_cascode 2400.0
+# Targets: 2.361 x 16, 50, 0.29 V / 100 uA, 0.3 V / 125 uA, 1.40 V / 100 uA.
+foreach {name target} {Rreplica 37.776 Rmatch_p 50.0 Rnmos_cascode 2900.0 Rpmos_cascode 2400.0
         Rvcas_pull 14000.0} {
     test resistor-$name "X$name simulates within 1 % of $target ohm" -constraints {} -body {
         set ohm [simulated $name]
@@ -332,6 +332,9 @@ proc bad_case {name} {
     close $channel
     return $path
 }
+
+# empty the bad cases' folder, which an earlier run may have filled
+file delete -force [file join $folder bad]
 
 proc failure {name} {
     set path [bad_case $name]

@@ -12,15 +12,17 @@ package require pointbias::card
 set netlist [file join $root build netlist driver_core.spice]
 set folder [file join $root build test resistors]
 
-# kit model values at the typical corner
-# Each input device has its own pair of degeneration segments.
+# the sizing's values at the typical corner
+# Each input device has its own pair of degeneration segments. The sizing
+# picked 2.20 ohm of segments a half and a 122 ohm load (doc/sizing.md), so
+# each pair is twice the half's.
 set targets {
-    degeneration_p1_ohm 5.68
-    degeneration_p2_ohm 5.68
-    degeneration_n1_ohm 5.68
-    degeneration_n2_ohm 5.68
-    load_p_ohm 100.0
-    load_n_ohm 100.0
+    degeneration_p1_ohm 4.40
+    degeneration_p2_ohm 4.40
+    degeneration_n1_ohm 4.40
+    degeneration_n2_ohm 4.40
+    load_p_ohm 122.0
+    load_n_ohm 122.0
 }
 set tolerance 0.02
 

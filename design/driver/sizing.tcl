@@ -14,16 +14,16 @@ core {
     input_nx 8
     cascode_nx 10
     dummy_nx 8
-    collector_current 8e-3
+    collector_current 7e-3
     degeneration_count 2
-    degeneration_w 18.51e-6
+    degeneration_w 22.72e-6
     degeneration_l 500e-9
     load_w 16.5e-6
-    load_l 7.095e-6
+    load_l 7.48e-6
 
     # The half's degeneration with the layout's wiring, in ohm, which
     # the replica's resistor is scaled from.
-    degeneration_extracted 2.865
+    degeneration_extracted 2.361
 }
 
 # input match from INP and INN to VB
@@ -36,7 +36,7 @@ match {
 replica {
     nx 1
     cascode_nx 1
-    resistor_w 4.4e-6
+    resistor_w 5.975e-6
 }
 
 # follower onto VB, its collector diode and its pull-down current

@@ -134,8 +134,8 @@ C {devices/lab_pin.sym} 700 690 1 0 {name=l35 sig_type=std_logic lab=pmos_gate}
 C {devices/lab_pin.sym} 700 750 3 0 {name=l36 sig_type=std_logic lab=pmos_cascode_gate}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 720 0 0 {name=Mpmos_output
 l=1e-6
-w=40e-6
-ng=16
+w=35e-6
+ng=14
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -146,8 +146,8 @@ C {devices/lab_pin.sym} 1020 690 1 0 {name=l39 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 1020 720 2 0 {name=l40 sig_type=std_logic lab=VCC}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 720 0 0 {name=Mpmos_output_cascode
 l=1e-6
-w=40e-6
-ng=16
+w=35e-6
+ng=14
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -188,8 +188,8 @@ C {devices/lab_pin.sym} 380 980 0 0 {name=l54 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 420 1010 3 0 {name=l55 sig_type=std_logic lab=replica_emitter}
 C {devices/lab_pin.sym} 420 980 2 0 {name=l56 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 700 980 0 0 {name=Rreplica
-w=4.4e-6
-l=0.51e-6
+w=5.975e-6
+l=0.6e-6
 model=rppd
 body=GND
 spiceprefix=X

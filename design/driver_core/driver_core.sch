@@ -17,7 +17,7 @@ C {devices/opin.sym} -200 240 0 0 {name=p7 lab=OUTN}
 T {P half} 0 450 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 100 540 0 0 {name=Rload_p
 w=16.5e-6
-l=7.095e-6
+l=7.48e-6
 model=rppd
 body=GND
 spiceprefix=X
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 980 540 0 0 {name=l12 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 1020 570 3 0 {name=l13 sig_type=std_logic lab=emitter_p2}
 C {devices/lab_pin.sym} 1020 540 2 0 {name=l14 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 1300 540 0 0 {name=Rdegeneration_p1a
-w=18.51e-6
+w=22.72e-6
 l=0.5e-6
 model=rppd
 body=GND
@@ -65,7 +65,7 @@ m=1
 C {devices/lab_pin.sym} 1300 510 1 0 {name=l15 sig_type=std_logic lab=emitter_p1}
 C {devices/lab_pin.sym} 1300 570 3 0 {name=l16 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 1600 540 0 0 {name=Rdegeneration_p1b
-w=18.51e-6
+w=22.72e-6
 l=0.5e-6
 model=rppd
 body=GND
@@ -76,7 +76,7 @@ m=1
 C {devices/lab_pin.sym} 1600 510 1 0 {name=l17 sig_type=std_logic lab=emitter_p1}
 C {devices/lab_pin.sym} 1600 570 3 0 {name=l18 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 1900 540 0 0 {name=Rdegeneration_p2a
-w=18.51e-6
+w=22.72e-6
 l=0.5e-6
 model=rppd
 body=GND
@@ -87,7 +87,7 @@ m=1
 C {devices/lab_pin.sym} 1900 510 1 0 {name=l19 sig_type=std_logic lab=emitter_p2}
 C {devices/lab_pin.sym} 1900 570 3 0 {name=l20 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 2200 540 0 0 {name=Rdegeneration_p2b
-w=18.51e-6
+w=22.72e-6
 l=0.5e-6
 model=rppd
 body=GND
@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 2200 570 3 0 {name=l22 sig_type=std_logic lab=GND}
 T {N half} 0 710 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 100 800 0 0 {name=Rload_n
 w=16.5e-6
-l=7.095e-6
+l=7.48e-6
 model=rppd
 body=GND
 spiceprefix=X
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 980 800 0 0 {name=l34 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1020 830 3 0 {name=l35 sig_type=std_logic lab=emitter_n2}
 C {devices/lab_pin.sym} 1020 800 2 0 {name=l36 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 1300 800 0 0 {name=Rdegeneration_n1a
-w=18.51e-6
+w=22.72e-6
 l=0.5e-6
 model=rppd
 body=GND
@@ -148,7 +148,7 @@ m=1
 C {devices/lab_pin.sym} 1300 770 1 0 {name=l37 sig_type=std_logic lab=emitter_n1}
 C {devices/lab_pin.sym} 1300 830 3 0 {name=l38 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=Rdegeneration_n1b
-w=18.51e-6
+w=22.72e-6
 l=0.5e-6
 model=rppd
 body=GND
@@ -159,7 +159,7 @@ m=1
 C {devices/lab_pin.sym} 1600 770 1 0 {name=l39 sig_type=std_logic lab=emitter_n1}
 C {devices/lab_pin.sym} 1600 830 3 0 {name=l40 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 1900 800 0 0 {name=Rdegeneration_n2a
-w=18.51e-6
+w=22.72e-6
 l=0.5e-6
 model=rppd
 body=GND
@@ -170,7 +170,7 @@ m=1
 C {devices/lab_pin.sym} 1900 770 1 0 {name=l41 sig_type=std_logic lab=emitter_n2}
 C {devices/lab_pin.sym} 1900 830 3 0 {name=l42 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 2200 800 0 0 {name=Rdegeneration_n2b
-w=18.51e-6
+w=22.72e-6
 l=0.5e-6
 model=rppd
 body=GND
