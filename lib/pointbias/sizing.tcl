@@ -59,6 +59,11 @@ namespace eval ::pointbias::sizing {
     # the most candidates simulated in one sizing
     variable confirm_limit 6
 
+    # Candidates whose predicted VCC current at the drive lies within this
+    # many mA of the least are all simulated, since the model's current
+    # missed the simulation's by about 1 mA at the two points tried.
+    variable window 1.0
+
     # the repository, whose confirmation script the runs call
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
@@ -1030,13 +1035,16 @@ proc ::pointbias::sizing::Closest {candidates} {
 
 # size a stage from its target
 #
-# The model ranks, and the pick is simulated at every corner. A pick that
-# the simulation fails is rejected and the next one is simulated. The
-# nearest rejected neighbour of the pick is simulated too, and where it
+# The model ranks, and the candidates within its error of the least current
+# are simulated at every corner. Of those that meet every row in
+# simulation, the one with the least simulated current at the drive is the
+# pick. Where none does, the next candidates are simulated until one does.
+# The nearest rejected neighbour of the pick is simulated too, and where it
 # meets every row in simulation with less current at the drive it becomes
 # the pick. At most confirm_limit candidates are simulated.
 proc ::pointbias::sizing::size {target folder workers {report {}}} {
     variable confirm_limit
+    variable window
 
     # rank by the model
     set searched [search $target $report]
@@ -1053,29 +1061,36 @@ proc ::pointbias::sizing::size {target folder workers {report {}}} {
     }
     set ranked [pick_least $accepted]
 
-    # simulate in rank order until one meets every row
+    # simulate every candidate within the model's error of the least
+    # current, then further down the ranking until one meets every row
+    set least [dict get [lindex $ranked 0] idd_drive_ma]
     set simulated {}
     set rejected {}
-    set pick {}
+    set passed {}
     foreach candidate $ranked {
-        if {[llength $simulated] >= $confirm_limit} {
+        if {[llength $simulated] >= $confirm_limit
+                || ([llength $passed] > 0 && [dict get $candidate idd_drive_ma] > $least + $window)} {
             break
         }
         set result [confirm $target $candidate [file join $folder run_[llength $simulated]] $workers]
         set candidate [dict merge $candidate [dict create simulated $result]]
         lappend simulated $candidate
         if {[Met [dict get $result verdict]]} {
-            set pick $candidate
-            break
+            lappend passed [dict merge $candidate [dict create \
+                idd_drive_ma [dict get $result verdict supply_current_drive value]]]
+        } else {
+            lappend rejected $candidate
         }
-        lappend rejected $candidate
     }
-    if {$pick eq ""} {
+    if {[llength $passed] == 0} {
         set closest [lindex $simulated 0]
         lassign [Spare [dict get $closest simulated verdict]] row
         Fail "the simulation rejected the [llength $simulated] best candidates: the first misses\
             [Row_text $target [dict get $closest simulated verdict] $row]"
     }
+
+    # the least simulated current wins
+    set pick [lindex [pick_least $passed] 0]
 
     # simulate the nearest rejected neighbour, and step down while it wins
     set neighbours {}
@@ -1122,15 +1137,16 @@ proc ::pointbias::sizing::Rows_table {target candidate} {
     set simulated [dict get $candidate simulated verdict]
     dict for {row limits} [dict get $target rows] {
         set unit [dict get $limits unit]
+        set step [expr {$unit in {dBc dBm} ? "dB" : $unit}]
         set sense [dict get $predicted $row sense]
         set digits [expr {$unit eq "V" ? 3 : 2}]
         set limit [expr {$sense eq "min" ? "at least" : "at most"}]
         lappend lines [format "| %s | %s %s %s | %s %s | %s %s, %s | %s %s, %s | %s %s | %s |" $row \
             $limit [dict get $limits $sense] $unit \
-            [dict get $target margins $row] $unit \
+            [dict get $target margins $row] $step \
             [Figure [dict get $predicted $row value] $digits] $unit [dict get $predicted $row corner] \
             [Figure [dict get $simulated $row value] $digits] $unit [dict get $simulated $row corner] \
-            [Figure [dict get $simulated $row margin] $digits] $unit \
+            [Figure [dict get $simulated $row margin] $digits] $step \
             [expr {[dict get $simulated $row met] ? "yes" : "no"}]]
     }
     return $lines
@@ -1185,10 +1201,11 @@ proc ::pointbias::sizing::Devices_table {target candidate} {
 proc ::pointbias::sizing::Binding {target candidate} {
     lassign [Spare [dict get $candidate simulated verdict]] row spare
     set entry [dict get $candidate simulated verdict $row]
+    set unit [dict get $target rows $row unit]
+    set step [expr {$unit in {dBc dBm} ? "dB" : $unit}]
     return [format "%s at %s, %.3f %s past the limit with %s %s kept, so %.3f %s to spare" $row \
-        [dict get $entry corner] [dict get $entry margin] [dict get $target rows $row unit] \
-        [dict get $entry needed] [dict get $target rows $row unit] \
-        [expr {[dict get $entry margin] - [dict get $entry needed]}] [dict get $target rows $row unit]]
+        [dict get $entry corner] [dict get $entry margin] $step [dict get $entry needed] $step \
+        [expr {[dict get $entry margin] - [dict get $entry needed]}] $step]
 }
 
 # a candidate's sizes in one line
@@ -1229,18 +1246,20 @@ proc ::pointbias::sizing::report {target result command} {
             [expr {1e6 * [dict get $core load_w]}] [expr {1e6 * [dict get $core load_l]}] $load] \
         [format "| binding row | %s |" [Binding $target $pick]] \
         "" "## The search" "" \
-        [format "The model centred %d candidates and predicted that %d meet every row with its margin at every corner. It left out %d device choices and currents that emit cannot build, since the bias mirror needs a whole number of fingers. The pick is the candidate with the least VCC current at the P1dB drive, and currents within %.1f mA count as equal, so that the one with fewer emitters wins. %d candidates were simulated, and the simulation rejected %d of the picks that the model accepted." \
-            [llength $candidates] $accepted [dict get $result skipped] $::pointbias::sizing::tie \
-            [llength [dict get $result simulated]] [llength [dict get $result rejected]]] \
+        [format "The model centred %d candidates and predicted that %d meet every row with its margin at every corner. It left out %d device choices and currents that emit cannot build, since the bias mirror needs a whole number of fingers. The candidates within %.1f mA of the least predicted VCC current at the P1dB drive were simulated, and the pick is the one with the least simulated current that meets every row with its margin. Currents within %.1f mA count as equal, so that the one with fewer emitters wins. %d candidates were simulated in all, and the simulation rejected %d that the model accepted." \
+            [llength $candidates] $accepted [dict get $result skipped] $::pointbias::sizing::window \
+            $::pointbias::sizing::tie [llength [dict get $result simulated]] [llength [dict get $result rejected]]] \
         ""]
-    foreach candidate [dict get $result rejected] {
-        lappend lines [format "- Rejected by the simulation: %s. It misses %s." [Describe $target $candidate] \
-            [Row_text $target [dict get $candidate simulated verdict] \
-                [lindex [Spare [dict get $candidate simulated verdict]] 0]]]
+    lappend lines "| candidate | predicted VCC current at the P1dB drive | simulated | simulation |" "|---|---|---|---|"
+    foreach candidate [dict get $result simulated] {
+        set verdict [dict get $candidate simulated verdict]
+        set state [expr {[Met $verdict] ? "meets every row" : "misses [Row_text $target $verdict [lindex [Spare $verdict] 0]]"}]
+        lappend lines [format "| %s | %.2f mA, %s | %.2f mA, %s | %s |" [Describe $target $candidate] \
+            [dict get $candidate verdict supply_current_drive value] \
+            [dict get $candidate verdict supply_current_drive corner] \
+            [dict get $verdict supply_current_drive value] [dict get $verdict supply_current_drive corner] $state]
     }
-    if {[llength [dict get $result rejected]] > 0} {
-        lappend lines ""
-    }
+    lappend lines ""
 
     # the pick's rows and corners
     lappend lines "## Rows" "" "The worst corner of each row, in the limit's sense, and the margin of the simulated figure to the limit." ""
