@@ -248,7 +248,7 @@ test option-no-value {an option without a value is an error} -body {
     ::pointbias::core::gain [case core_ideal.spice] [file join $folders refused] -ic
 } -returnCodes error -result {option -ic needs a value}
 
-# Each of the cell's 116 ohm loads passes at most 2.5 V / 116 ohm, about 22 mA,
+# Each of the cell's 122 ohm loads passes at most 2.5 V / 122 ohm, about 20 mA,
 # so 500 mA is out of reach.
 test target-unreachable {a VCC current the schematic cannot carry fails its search} -body {
     run_gain unreachable $schematic -ic 500m

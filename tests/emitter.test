@@ -272,9 +272,92 @@ test port-figures {the stand-in sets each port resistor} -body {
     }
 } -result {1 1 1 1}
 
-test port-two-resistors {an emitter node with two resistors refuses the stand-in} -body {
+test port-two-resistors {an emitter node with two resistors to one node refuses the stand-in} -body {
     ::pointbias::emitter::measure [case emitter_two_ports.spice] [file join $folder port_two] 3.0 -port 0.5
-} -returnCodes error -result {emitter node emitter_p1 has 2 resistors on it; the port stand-in needs exactly one}
+} -returnCodes error -result {emitter node emitter_p1 has 2 resistors on it, both to tap_p1; the port stand-in needs one, or two that a third joins into a triangle}
+
+# the port stand-in on triangles
+# emitter_triangle has 2 and 2 ohm from emitter_p1 to its taps with 1 ohm
+# across them, whose star is 0.8 ohm into a centre and 0.4 ohm to each tap,
+# and 2 and 3 ohm from emitter_n2 with 1 ohm across, whose star is 1 ohm
+# into the centre, 1/3 ohm to tap_n2a and 0.5 ohm to tap_n2b. Each tap has
+# its 9.6 ohm segment to the shared 0.25 ohm return.
+proc triangle_n2 {port} {
+    set a [expr {1.0 / 3.0 + 9.6}]
+    set b [expr {0.5 + 9.6}]
+    return [expr {$port + $a * $b / ($a + $b) + 4.0 * 0.25}]
+}
+
+test triangle-figures {a triangle on the emitter node reads as its star} -body {
+    set result [measure emitter_triangle]
+    set expected [dict create emitter_p1 6.8 emitter_p2 6.12 emitter_n1 5.85 emitter_n2 [triangle_n2 1.0]]
+    set checks {}
+    dict for {emitter ohm} $expected {
+        lappend checks $emitter [near [dict get $result devices $emitter ohm] $ohm 1e-4]
+    }
+    set checks
+} -result {emitter_p1 1 emitter_p2 1 emitter_n1 1 emitter_n2 1}
+
+test port-triangle-figures {the stand-in sets the port arm of each triangle's star} -body {
+    set result [::pointbias::emitter::measure [case emitter_triangle.spice] \
+        [file join $folder port_triangle] 3.0 -port 0.5]
+    report port-triangle $result
+    set expected [dict create emitter_p1 6.5 emitter_p2 6.3 emitter_n1 6.3 emitter_n2 [triangle_n2 0.5]]
+    set checks {}
+    dict for {emitter ohm} $expected {
+        lappend checks $emitter [near [dict get $result devices $emitter ohm] $ohm 1e-4]
+    }
+    set checks
+} -result {emitter_p1 1 emitter_p2 1 emitter_n1 1 emitter_n2 1}
+
+test port-triangle-ohm {the stand-in keeps each device's port resistor as extracted, a triangle's as its star} -body {
+    set netlist [::pointbias::emitter::port \
+        [::pointbias::emitter::read_netlist [case emitter_triangle.spice]] 0.5]
+    lmap device [dict get $netlist devices] {
+        list [dict get $device emitter] [dict get $device shape] [format %.4f [dict get $device port_ohm]]
+    }
+} -result {{emitter_p1 triangle 0.8000} {emitter_p2 resistor 0.3200} {emitter_n1 resistor 0.0500} {emitter_n2 triangle 1.0000}}
+
+test port-triangle-copy {the copy writes each triangle as its star with the port arm set} -setup {
+    file mkdir $folder
+    set copy [file join $folder port_triangle.spice]
+} -body {
+    ::pointbias::emitter::write_port [case emitter_triangle.spice] $copy 0.5
+    set channel [open $copy]
+    set lines [split [read $channel] \n]
+    close $channel
+    concat [lmap name {Rw0 Rw20 Rw21 Rw1 Rw3 Rw22 Rw23} {lsearch -inline $lines "$name *"}] \
+        [llength [lsearch -all $lines {*npn13g2*}]]
+} -result {{Rw0 emitter_p1_strap tap_p1a 0.4} {Rw20 emitter_p1_strap tap_p1b 0.4} {Rw21 emitter_p1 emitter_p1_strap 0.5} {Rw1 emitter_p2 tap_p2 0.5} {Rw3 emitter_n2_strap tap_n2a 0.3333333333} {Rw22 emitter_n2_strap tap_n2b 0.5} {Rw23 emitter_n2 emitter_n2_strap 0.5} 8}
+
+test port-triangle-taken {a star centre takes a name that the netlist does not use} -setup {
+    file mkdir $folder
+    set copy [file join $folder port_triangle_taken.spice]
+} -body {
+    set netlist [::pointbias::emitter::write_port [case emitter_triangle_taken.spice] $copy 0.5]
+    set channel [open $copy]
+    set lines [split [read $channel] \n]
+    close $channel
+    set result [::pointbias::emitter::measure [case emitter_triangle_taken.spice] \
+        [file join $folder port_triangle_taken] 3.0 -port 0.5]
+    list [lsearch -inline $lines {Rw21 *}] [near [dict get $result devices emitter_p1 ohm] 6.5 1e-4]
+} -result {{Rw21 emitter_p1 emitter_p1_strap_ 0.5} 1}
+
+test port-open-pair {two resistors to two taps with none across them refuse the stand-in} -body {
+    ::pointbias::emitter::measure [case emitter_open_pair.spice] [file join $folder port_open] 3.0 -port 0.5
+} -returnCodes error -result {emitter node emitter_p1 has 2 resistors on it, to tap_p1a and tap_p1b, and 0 between those; the port stand-in needs one, or two that a third joins into a triangle}
+
+test port-triangle-shared {two triangles that share the resistor across them refuse the stand-in} -body {
+    ::pointbias::emitter::measure [case emitter_triangle_shared.spice] [file join $folder port_shared] 3.0 -port 0.5
+} -returnCodes error -result {resistor Rw21 joins the port resistors of emitter_p1 and emitter_p2; the port stand-in needs each emitter node's own}
+
+test port-loop {a resistor with both ends on the emitter node refuses the stand-in} -body {
+    ::pointbias::emitter::measure [case emitter_port_loop.spice] [file join $folder port_loop] 3.0 -port 0.5
+} -returnCodes error -result {emitter node emitter_p1 has a resistor Rw20 with both ends on it; the port stand-in needs one, or two that a third joins into a triangle}
+
+test port-three-resistors {an emitter node with three resistors refuses the stand-in} -body {
+    ::pointbias::emitter::measure [case emitter_three_ports.spice] [file join $folder port_three] 3.0 -port 0.5
+} -returnCodes error -result {emitter node emitter_p1 has 3 resistors on it; the port stand-in needs one, or two that a third joins into a triangle}
 
 test port-garbled {a port resistance that is no number is an error} -body {
     ::pointbias::emitter::measure [case emitter_clean.spice] [file join $folder port_garbled] 3.0 -port 0.5x
@@ -321,9 +404,23 @@ test extraction {the extracted driver core holds the limits at the sizing's dege
 
 # the stand-in for the extraction
 # The port resistor of each input device is set to the strap's hand
-# calculation, from the Metal2 pin to the heads.
+# calculation, from the Metal2 pin to the heads. The extraction writes some
+# ports as a triangle into the two emitter heads, which the stand-in turns
+# back into its star, so every device's port arm must read alike.
 source [case core_wiring.tcl]
 set strap_ohm [::core_wiring::strap]
+
+test stand-in-ports {the four port resistors of the extraction, as star arms, lie within 1 % of each other} -body {
+    set netlist [::pointbias::emitter::port [::pointbias::emitter::read_netlist $extraction] $strap_ohm]
+    set figures {}
+    foreach device [dict get $netlist devices] {
+        progress [format "port: %s %s %s %.5f ohm" [dict get $device emitter] [dict get $device half] \
+            [dict get $device shape] [dict get $device port_ohm]]
+        lappend figures [dict get $device port_ohm]
+    }
+    set figures [lsort -real $figures]
+    list [llength $figures] [expr {[lindex $figures end] <= 1.01 * [lindex $figures 0]}]
+} -result {4 1}
 
 test stand-in {the extraction with the strap at its pin holds the limits at the sizing's degeneration a half} -body {
     progress [format "netlist %s, port resistors set to the strap, %.4f ohm, target %s ohm a half" \
@@ -333,11 +430,40 @@ test stand-in {the extraction with the strap at its pin holds the limits at the 
     list [dict get $result deviation pass] [dict get $result mismatch pass]
 } -result {1 1}
 
-# the hand calculation's drawing against the sizing
-test hand-sizes {the hand calculation assumes the sizing's segments} -body {
-    list [expr {abs($::core_wiring::segment_width - 1e6 * [dict get $core degeneration_w]) < 1e-9}] \
-        [expr {abs($::core_wiring::segment_length - 1e6 * [dict get $core degeneration_l]) < 1e-9}]
-} -result {1 1}
+# the hand calculation's drawing against the GDS
+# The hand calculation takes the least cut count of each via area, which
+# must not exceed what Magic drew and must lie within 20 % of it, and the
+# plane's height as drawn. A missing GDS fails here.
+set gds [file join $root build gds driver_core.gds]
+
+proc drawn_cuts {layer box} {
+    set output [exec klayout -zz -r [file join $::here count_cuts.py] \
+        -rd gds=$::gds -rd cell=driver_core -rd layer=$layer -rd box=[join $box ,]]
+    if {![regexp {cuts = ([0-9]+)} $output -> cuts]} {
+        error "count_cuts.py printed no count: $output"
+    }
+    return $cuts
+}
+
+test hand-sizes {the hand calculation's via areas and plane are those of the GDS} -body {
+    if {![file exists $gds]} {
+        error "$gds not found; run make layout"
+    }
+    set areas [::core_wiring::areas]
+    set checks {}
+    foreach {name layer least} [list strip 19/0 $::core_wiring::strip_cuts \
+            plate 19/0 $::core_wiring::plate_cuts plate 29/0 $::core_wiring::plate_cuts] {
+        set drawn [drawn_cuts $layer [dict get $areas $name]]
+        progress "hand: $name $layer least $least cuts, drawn $drawn"
+        lappend checks $name [expr {$least <= $drawn && $least >= 0.8 * $drawn}]
+    }
+    set output [exec klayout -zz -r [case emitter_plane.py] -rd gds=$gds -rd cell=driver_core]
+    if {![regexp {plane = \S+ (\S+) \S+ (\S+)} $output -> low high]} {
+        error "emitter_plane.py printed no plane: $output"
+    }
+    progress [format "hand: plane %.3f um high, drawn %.3f um" $::core_wiring::plane_height [expr {$high - $low}]]
+    lappend checks plane [expr {abs($high - $low - $::core_wiring::plane_height) < 1e-3}]
+} -result {strip 1 plate 1 plate 1 plane 1}
 
 # the stand-in against the hand calculation
 # Each device is its two segments at the card's R(W, L, T), the strap and

@@ -137,15 +137,33 @@ test resistors-at-table {the committed sizing meets the table} -body {
     require_resistors [widths_read [file join $root layout widths.csv]] [sizes_read $sizing]
 } -match glob -output "width degeneration_body: drawn * um, table * um\nwidth load_body: drawn * um, table * um\n"
 
-test resistors-segment-under {a segment 5 nm under the table's stops the layout} -body {
-    require_resistors [widths_read [file join $root layout widths.csv]] \
-        [sizes_read [variant degeneration_w 18.505e-6]]
-} -returnCodes error -result {degeneration_body is drawn 74.020 um wide, the width table needs 74.04 um}
+# the least widths on the 5 nm grid that meet the table, and one step under
+# The segment is the table's degeneration row over the sizing's segment
+# count. The 1e-6 keeps a width already on the grid from rounding up a step.
+set table [widths_read [file join $root layout widths.csv]]
+set segments [dict get [sizes_read $sizing] segments]
+set segment_least [expr {0.005 * ceil([widths_get $table degeneration_body width] / $segments / 0.005 - 1e-6)}]
+set segment_under [expr {$segment_least - 0.005}]
+set load_least [expr {0.005 * ceil([widths_get $table load_body width] / 0.005 - 1e-6)}]
+set load_under [expr {$load_least - 0.005}]
 
-test resistors-load-under {a load 5 nm under the table's stops the layout} -body {
-    require_resistors [widths_read [file join $root layout widths.csv]] \
-        [sizes_read [variant load_w 16.495e-6]]
-} -returnCodes error -result {load_body is drawn 16.495 um wide, the width table needs 16.5 um}
+test resistors-segment-least {the least segment on the grid meets the table} -body {
+    require_resistors $table [sizes_read [variant degeneration_w [format %.3fe-6 $segment_least]]]
+} -match glob -output "width degeneration_body: drawn * um, table * um\nwidth load_body: drawn * um, table * um\n"
+
+test resistors-segment-under {a segment 5 nm under the least stops the layout} -body {
+    require_resistors $table [sizes_read [variant degeneration_w [format %.3fe-6 $segment_under]]]
+} -returnCodes error -result [format "degeneration_body is drawn %.3f um wide, the width table needs %s um" \
+    [expr {$segments * $segment_under}] [widths_get $table degeneration_body width]]
+
+test resistors-load-least {the least load on the grid meets the table} -body {
+    require_resistors $table [sizes_read [variant load_w [format %.3fe-6 $load_least]]]
+} -match glob -output "width degeneration_body: drawn * um, table * um\nwidth load_body: drawn * um, table * um\n"
+
+test resistors-load-under {a load 5 nm under the least stops the layout} -body {
+    require_resistors $table [sizes_read [variant load_w [format %.3fe-6 $load_under]]]
+} -returnCodes error -result [format "load_body is drawn %.3f um wide, the width table needs %s um" \
+    $load_under [widths_get $table load_body width]]
 
 # the sizes step of the build
 test sizes-step {the sizes step prints the sizes as KLayout's options} -body {

@@ -118,8 +118,9 @@ proc ::pointbias::emitter::Instance {where fields} {
 # read one subcircuit of an extracted netlist
 #
 # Returns a dict of the subcircuit's name, its ports, its body lines without
-# the npn13g2 lines, and the input devices, P half first and each half in
-# netlist order. Lines outside the subcircuit are not read.
+# the npn13g2 lines, the input devices, P half first and each half in
+# netlist order, every resistor and every node name. Lines outside the
+# subcircuit are not read.
 proc ::pointbias::emitter::read_netlist {path {subckt driver_core}} {
     variable halves
     set statements [::pointbias::spice::statements $path]
@@ -158,6 +159,7 @@ proc ::pointbias::emitter::read_netlist {path {subckt driver_core}} {
     set npns {}
     set resistive {}
     set resistors {}
+    set names [dict create]
     set ended 0
     foreach statement [lrange $statements $start+1 end] {
         lassign $statement number text
@@ -184,6 +186,11 @@ proc ::pointbias::emitter::read_netlist {path {subckt driver_core}} {
             }
         }
         dict set element line $number
+
+        # note every node name
+        foreach node [dict get $element nodes] {
+            dict set names [string tolower $node] 1
+        }
 
         # keep every line but the npn13g2 devices
         if {[dict get $element kind] eq "npn"} {
@@ -270,7 +277,8 @@ proc ::pointbias::emitter::read_netlist {path {subckt driver_core}} {
             }
         }
     }
-    return [dict create name $subckt ports $ports body $body devices $ordered]
+    return [dict create name $subckt ports $ports body $body devices $ordered \
+        network $resistors node_names [dict keys $names]]
 }
 
 # set each input device's emitter port resistor to a given value
@@ -279,22 +287,101 @@ proc ::pointbias::emitter::read_netlist {path {subckt driver_core}} {
 # finger's Metal1, so the one resistor from that port into the strap carries
 # the finger's two Via1 cuts as well as the strap. The stand-in check sets
 # that resistor to the strap's hand calculation instead.
+#
+# The extraction either writes that resistor alone, a star arm into a node
+# of the strap, or drops the strap's node and writes its star as a
+# triangle: a resistor from the port to each of two nodes and a third
+# between those. A triangle is written back as its star around a new node,
+# with the port arm at the given value. Any other shape is refused.
 proc ::pointbias::emitter::port {netlist ohm} {
     if {[catch {::pointbias::spice::value $ohm} value] || $value <= 0} {
         Fail "port resistance must be a positive number of ohm, got '$ohm'"
     }
     set body [dict get $netlist body]
+    set taken [dict create]
+    foreach name [dict get $netlist node_names] {
+        dict set taken $name 1
+    }
+    set owners [dict create]
     set devices {}
     foreach device [dict get $netlist devices] {
+        set emitter [dict get $device emitter]
         set resistors [dict get $device resistors]
-        if {[llength $resistors] != 1} {
-            Fail "emitter node [dict get $device emitter] has [llength $resistors] resistors on it; the port stand-in needs exactly one"
+        set refusal "the port stand-in needs one, or two that a third joins into a triangle"
+
+        # one resistor, set in place
+        if {[llength $resistors] == 1} {
+            set resistor [lindex $resistors 0]
+            lassign [dict get $resistor nodes] first second
+            set written [list [dict get $resistor name] \
+                [list [dict get $resistor name] $first $second $value]]
+            dict set device shape resistor
+            dict set device port_ohm [dict get $resistor value]
+        } elseif {[llength $resistors] == 2} {
+            # find the tap at the far end of each resistor
+            set far {}
+            foreach resistor $resistors {
+                set other [lsearch -inline -not -nocase -exact [dict get $resistor nodes] $emitter]
+                if {$other eq ""} {
+                    Fail "emitter node $emitter has a resistor [dict get $resistor name] with both ends on it; $refusal"
+                }
+                lappend far $other
+            }
+            lassign $far tap_a tap_b
+            if {[string equal -nocase $tap_a $tap_b]} {
+                Fail "emitter node $emitter has 2 resistors on it, both to $tap_a; $refusal"
+            }
+
+            # find the one resistor across the two taps
+            set across {}
+            foreach resistor [dict get $netlist network] {
+                set nodes [string tolower [dict get $resistor nodes]]
+                if {[lsort $nodes] eq [lsort [string tolower [list $tap_a $tap_b]]]} {
+                    lappend across $resistor
+                }
+            }
+            if {[llength $across] != 1} {
+                Fail "emitter node $emitter has 2 resistors on it, to $tap_a and $tap_b, and [llength $across] between those; $refusal"
+            }
+            set across [lindex $across 0]
+
+            # name the star's centre
+            set centre ${emitter}_strap
+            while {[dict exists $taken [string tolower $centre]]} {
+                append centre _
+            }
+            dict set taken [string tolower $centre] 1
+
+            # turn the triangle into its star
+            lassign $resistors to_a to_b
+            set r_a [dict get $to_a value]
+            set r_b [dict get $to_b value]
+            set r_across [dict get $across value]
+            set sum [expr {$r_a + $r_b + $r_across}]
+            set written [list \
+                [dict get $to_a name] [list [dict get $to_a name] $centre $tap_a [expr {$r_a * $r_across / $sum}]] \
+                [dict get $to_b name] [list [dict get $to_b name] $centre $tap_b [expr {$r_b * $r_across / $sum}]] \
+                [dict get $across name] [list [dict get $across name] $emitter $centre $value]]
+            set resistors [list $to_a $to_b $across]
+            dict set device shape triangle
+            dict set device port_ohm [expr {$r_a * $r_b / $sum}]
+        } else {
+            Fail "emitter node $emitter has [llength $resistors] resistors on it; $refusal"
         }
-        set resistor [lindex $resistors 0]
-        lassign [dict get $resistor nodes] first second
-        lset body [dict get $resistor index] \
-            "[dict get $resistor name] $first $second [format %.10g $value]"
-        dict set device port_ohm [dict get $resistor value]
+
+        # write the new lines into the body, each resistor once
+        set changes {}
+        foreach resistor $resistors {
+            lassign [dict get $written [dict get $resistor name]] name first second ohm
+            if {[dict exists $owners $name]} {
+                Fail "resistor $name joins the port resistors of [dict get $owners $name] and $emitter; the port stand-in needs each emitter node's own"
+            }
+            dict set owners $name $emitter
+            set text "$name $first $second [format %.10g $ohm]"
+            lset body [dict get $resistor index] $text
+            lappend changes [dict create name $name line [dict get $resistor line] text $text]
+        }
+        dict set device changes $changes
         lappend devices $device
     }
     dict set netlist body $body
@@ -313,15 +400,16 @@ proc ::pointbias::emitter::write_port {path output ohm {subckt driver_core}} {
     set lines [split [read $channel] \n]
     close $channel
 
-    # replace each port resistor's line
+    # replace each changed resistor's line
     foreach device [dict get $netlist devices] {
-        set resistor [lindex [dict get $device resistors] 0]
-        set number [dict get $resistor line]
-        set fields [regexp -all -inline {\S+} [lindex $lines $number-1]]
-        if {[llength $fields] != 4 || [lindex $fields 0] ne [dict get $resistor name]} {
-            Fail "$path line $number: the port resistor [dict get $resistor name] must stand on one line to be replaced"
+        foreach change [dict get $device changes] {
+            set number [dict get $change line]
+            set fields [regexp -all -inline {\S+} [lindex $lines $number-1]]
+            if {[llength $fields] != 4 || [lindex $fields 0] ne [dict get $change name]} {
+                Fail "$path line $number: the port resistor [dict get $change name] must stand on one line to be replaced"
+            }
+            lset lines $number-1 [dict get $change text]
         }
-        lset lines $number-1 [join [lreplace $fields 3 3 [format %.10g [dict get $netlist port_ohm]]]]
     }
     set channel [open $output w]
     puts -nonewline $channel [join $lines \n]
