@@ -9,6 +9,7 @@ set root [file dirname $here]
 lappend auto_path [file join $root lib]
 package require pointbias::sizing
 package require pointbias::bench
+package require pointbias::confirm
 
 set folder [file join $root build test sizing]
 file mkdir $folder
@@ -219,6 +220,55 @@ test imd3-deck {a sized half's IMD3 is within 3 dB of the half two-tone deck at 
         [dict get $measured imd3_dbc] [dict get $measured pout_dbm] $tool]
     expr {abs($tool - [dict get $measured imd3_dbc]) <= 3.0}
 } -result 1
+
+# the committed sizing's core at typical
+# The figures that signoff does not simulate are held at one point to a
+# second source. The dc bench runs the whole driver, whose replica sets the
+# core a little off the sizing's current, so the bias circuit is compared
+# as the VCC current less the core's.
+set sizing [::pointbias::emit::read_sizing [file join $root design driver sizing.tcl]]
+set core_current [expr {2.0 * [dict get $sizing core collector_current]}]
+set schematic [file join $root build netlist driver_core.spice]
+
+test bias-current {the sizing's bias circuit and base currents match the dc bench at typical within 0.05 mA} -body {
+    set options [list hbt typ res typ temp 27 current $core_current]
+    set step [::pointbias::confirm::step $schematic [file join $folder rest] $options -20]
+    set pick [dict create input_count [dict get $sizing core input_count] \
+        input_nx [dict get $sizing core input_nx] collector_current [dict get $sizing core collector_current]]
+    set sizing_ma [expr {1e3 * [::pointbias::sizing::Bias_current $target $pick] \
+        + [dict get $step rest ivb_ma] + [dict get $step rest ivcas_ma]}]
+
+    # the dc bench on the schematic
+    exec sh -c {cd "$1" && signoff sim signoff/driver.toml dc --schematic --corner typical > /dev/null 2>&1} \
+        sh $root
+    set lines [::pointbias::spice::lines [file join $root build signoff driver.sim.dc spec dc typical \
+        run.log] "dc log" {POINTBIAS TEST}]
+    set figures [dict create]
+    foreach line $lines {
+        if {[regexp {^(idd_ma|core_ma) = (\S+)$} [string trim $line] -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    set bench_ma [expr {[dict get $figures idd_ma] - [dict get $figures core_ma]}]
+    progress [format "bias circuit and bases at typical: sizing %.4f mA, dc bench %.4f mA" $sizing_ma $bench_ma]
+    expr {abs($sizing_ma - $bench_ma) <= 0.05}
+} -result 1
+
+test core-figures {the core's IMD3, gain and OP1dB at typical lie within 3, 1 and 2 dB of the model} -body {
+    set options [list hbt typ res typ temp 27 current $core_current]
+    set twotone [::pointbias::confirm::twotone $schematic [file join $folder twotone] $options]
+    set p1db [::pointbias::confirm::p1db $schematic [file join $folder p1db] $options]
+    set candidate [dict create input_count [dict get $sizing core input_count] \
+        input_nx [dict get $sizing core input_nx] collector_current [dict get $sizing core collector_current] \
+        degeneration_w [dict get $sizing core degeneration_w] load_l [dict get $sizing core load_l]]
+    set predicted [::pointbias::sizing::predict $target $candidate [dict get $target corners typical]]
+    progress [format "typical: IMD3 %.2f against %.2f dBc, gain %.2f against %.2f dB, OP1dB %.2f against %.2f dBm" \
+        [dict get $twotone imd3_dbc] [dict get $predicted imd3_dbc] [dict get $twotone gain_db] \
+        [dict get $predicted gain_db] [dict get $p1db op1db_dbm] [dict get $predicted op1db_dbm]]
+    list [expr {abs([dict get $twotone imd3_dbc] - [dict get $predicted imd3_dbc]) <= 3.0}] \
+        [expr {abs([dict get $twotone gain_db] - [dict get $predicted gain_db]) <= 1.0}] \
+        [expr {abs([dict get $p1db op1db_dbm] - [dict get $predicted op1db_dbm]) <= 2.0}]
+} -result {1 1 1}
 
 # A target past reach names its binding row and the best figure.
 test size-out-of-reach {a target past reach fails with its binding row and best figure} -body {

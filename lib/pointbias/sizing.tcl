@@ -1208,6 +1208,17 @@ proc ::pointbias::sizing::Binding {target candidate} {
         [expr {[dict get $entry margin] - [dict get $entry needed]}] $step]
 }
 
+# the report's row of the core's current at the P1dB drive, worst corner
+proc ::pointbias::sizing::Core_drive {target candidate} {
+    set values [dict create]
+    dict for {corner figures} [dict get $candidate simulated figures] {
+        dict set values $corner [dict get $figures core_drive_ma]
+    }
+    lassign [::pointbias::corners::worst $values max [dict keys [dict get $target corners]]] corner value
+    return [format "| core's VCC current at the P1dB drive | %.2f mA at %s, %.2f mA a half |" \
+        $value $corner [expr {$value / 2.0}]]
+}
+
 # a candidate's sizes in one line
 proc ::pointbias::sizing::Describe {target candidate} {
     return [format "%d input devices of Nx = %d a half at %.3f mA, %.2f ohm of segments a half, %.0f ohm of load" \
@@ -1244,6 +1255,7 @@ proc ::pointbias::sizing::report {target result command} {
             [dict get $target emitter_wiring run]] \
         [format "| load a half | rppd of %.3f um by %.3f um, %.2f ohm at typical |" \
             [expr {1e6 * [dict get $core load_w]}] [expr {1e6 * [dict get $core load_l]}] $load] \
+        [Core_drive $target $pick] \
         [format "| binding row | %s |" [Binding $target $pick]] \
         "" "## The search" "" \
         [format "The model centred %d candidates and predicted that %d meet every row with its margin at every corner. It left out %d device choices and currents that emit cannot build, since the bias mirror needs a whole number of fingers. The candidates within %.1f mA of the least predicted VCC current at the P1dB drive were simulated, and the pick is the one with the least simulated current that meets every row with its margin. Currents within %.1f mA count as equal, so that the one with fewer emitters wins. %d candidates were simulated in all, and the simulation rejected %d that the model accepted." \
