@@ -49,12 +49,12 @@ corners {
 }
 
 # wiring that the layout adds to each input device's emitter path
-# The stand-in figure of the P devices, 5.724 ohm from tests/emitter.test on
-# the layout of 18.51 um segments, less the segment pair's 5.400 ohm at
+# The stand-in figure of the P devices, 4.714 ohm from tests/emitter.test on
+# the layout of 22.72 um segments, less the segment pair's 4.400 ohm at
 # typical.
 emitter_wiring {
-    ohm 0.323
-    run "tests/emitter.test, stand-in, on the layout of 18.51 um segments"
+    ohm 0.314
+    run "tests/emitter.test, stand-in, on the layout of 22.72 um segments"
 }
 
 # choices of the stage that the search keeps
