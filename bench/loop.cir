@@ -25,7 +25,7 @@ XMpmos_vcas_feed vcas_follower_base pmos_gate VCC VCC sg13_lv_pmos w=10e-6 l=1e-
 * replica and follower
 XQreplica_cascode follower_base VCAS replica_collector GND npn13G2 Nx=1
 XQreplica replica_collector VB replica_emitter GND npn13G2 Nx=1
-XRreplica replica_emitter GND GND rppd w=5.975e-6 l=0.6e-6 m=1 b=0
+XRreplica replica_emitter GND GND rppd w=5.985e-6 l=0.6e-6 m=1 b=0
 XQfollower_feed VCC VCC follower_collector GND npn13G2 Nx=1
 XQfollower follower_collector follower_input VB GND npn13G2 Nx=1
 * VCAS stack

@@ -63,12 +63,12 @@ test headers {every emitted file names the sizing file in its first lines} -body
 } -result {}
 
 # derived sizes by hand
-# The core half has 2 devices of 8 emitters at 7 mA and 2.361 ohm, so the
-# replica of one emitter carries 7 mA / 16 through 16 x 2.361 ohm.
+# The core half has 2 devices of 8 emitters at 7 mA and 2.357 ohm, so the
+# replica of one emitter carries 7 mA / 16 through 16 x 2.357 ohm.
 test replica {the replica's current and resistance are the core half's scaled by its emitters} -body {
     list [format %.4f [expr {[dict get $derived replica_current] * 1e6}]] \
         [format %.3f [dict get $derived replica_ohm]] [dict get $derived replica_scale]
-} -result {437.5000 37.776 32.0}
+} -result {437.5000 37.712 32.0}
 
 # 8 reference fingers carry 100 uA, so 125 uA and 500 uA take 10 and 40.
 # 4 pmos fingers carry 125 uA, so 437.5 uA and 125 uA take 14 and 4.
@@ -114,8 +114,8 @@ proc simulated {name} {
     return [dict get $figures r_ohm]
 }
 
-# Targets: 2.361 x 16, 50, 0.29 V / 100 uA, 0.3 V / 125 uA, 1.40 V / 100 uA.
-foreach {name target} {Rreplica 37.776 Rmatch_p 50.0 Rnmos_cascode 2900.0 Rpmos_cascode 2400.0
+# Targets: 2.357 x 16, 50, 0.29 V / 100 uA, 0.3 V / 125 uA, 1.40 V / 100 uA.
+foreach {name target} {Rreplica 37.712 Rmatch_p 50.0 Rnmos_cascode 2900.0 Rpmos_cascode 2400.0
         Rvcas_pull 14000.0} {
     test resistor-$name "X$name simulates within 1 % of $target ohm" -constraints {} -body {
         set ohm [simulated $name]

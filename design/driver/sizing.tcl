@@ -23,7 +23,7 @@ core {
 
     # The half's degeneration with the layout's wiring, in ohm, which
     # the replica's resistor is scaled from.
-    degeneration_extracted 2.361
+    degeneration_extracted 2.357
 }
 
 # input match from INP and INN to VB
@@ -36,7 +36,7 @@ match {
 replica {
     nx 1
     cascode_nx 1
-    resistor_w 5.975e-6
+    resistor_w 5.985e-6
 }
 
 # follower onto VB, its collector diode and its pull-down current

@@ -188,7 +188,7 @@ C {devices/lab_pin.sym} 380 980 0 0 {name=l54 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 420 1010 3 0 {name=l55 sig_type=std_logic lab=replica_emitter}
 C {devices/lab_pin.sym} 420 980 2 0 {name=l56 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 700 980 0 0 {name=Rreplica
-w=5.975e-6
+w=5.985e-6
 l=0.6e-6
 model=rppd
 body=GND
