@@ -1,16 +1,16 @@
 Design review
 =============
 
-This table tracks the findings of the design review of the plan. It has one row for each finding, DR1 to DR8, and one row for each case of the second review of the plan that was found to hold, numbered from SR1. DR9, DR10 and DR11 come from the review of the first core layout and the changed plan. The failing cases and their figures come from those reviews. Each row names the test or run that covers it. Where no test covers a row yet, the row says so and names the part that will cover it.
+This table tracks the findings of the design review of the plan. It has one row for each finding, DR1 to DR8, and one row for each case of the second review of the plan that was found to hold, numbered from SR1. DR9, DR10 and DR11 come from the review of the first core layout and the changed plan, and HO1 and RV1 from the reviews of the tool against held-out runs and of the sizing's confirmation. The failing cases and their figures come from those reviews. Each row names the test or run that covers it. Where no test covers a row yet, the row says so and names the part that will cover it.
 
 What is built
 -------------
 
-The whole driver is built at schematic level. ``bin/pointbias emit design/driver/sizing.tcl`` writes its schematics, driver on top with driver_core and the bias cell driver_bias below, and its dc, loop, cm and start-up benches. The bias cell holds the nmos and pmos mirrors from IBIAS, the replica with its cascode, the follower onto VB with its collector diode and its 0.5 mA pull-down, the VCAS stack and its follower, the cap from the replica's collector node to GND and the bypass caps of VB and VCAS. The top cell holds the match, two 50 ohm rppd from INP and INN to VB, and the supply decoupling. The driver has no layout yet.
+The driver is sized by ``bin/pointbias size design/driver/target.tcl``, which searches the core's collector current, input devices, degeneration and load, ranks them with the model at the five corners, simulates the best as the whole core at every corner and writes design/driver/sizing.tcl and doc/sizing.md. The whole driver is built at schematic level. ``bin/pointbias emit design/driver/sizing.tcl`` writes its schematics, driver on top with driver_core and the bias cell driver_bias below, and its dc, loop, cm and start-up benches. The bias cell holds the nmos and pmos mirrors from IBIAS, the replica with its cascode, the follower onto VB with its collector diode and its 0.5 mA pull-down, the VCAS stack and its follower, the cap from the replica's collector node to GND and the bypass caps of VB and VCAS. The top cell holds the match, two 50 ohm rppd from INP and INN to VB, and the supply decoupling. The driver has no layout yet.
 
-The core cell driver_core is carried through layout. It holds both cascode halves, two input devices in each half with their own emitter nodes, a pair of 17.6 um by 0.5 um rppd degeneration segments under each input device, the rppd load of 16.5 um by 6.1 um, two dummy npn13G2 and a substrate ring. Its xschem schematic is the emitted one, and ``make layout`` builds its layout from the layout scripts and the width table. ``make extract`` writes signoff's rc extraction of it. In ``signoff run signoff/driver.toml``, drc, lvs and pex pass for driver_core with parasitics = "rc".
+The core cell driver_core is carried through layout. It holds both cascode halves, two input devices in each half with their own emitter nodes, a pair of rppd degeneration segments under each input device and an rppd load, at the sizes of the sizing file, two dummy npn13G2 and a substrate ring. Its xschem schematic is the emitted one, and ``make layout`` builds its layout from the layout scripts and the width table. ``make extract`` writes signoff's rc extraction of it. In ``signoff run signoff/driver.toml``, drc, lvs and pex pass for driver_core with parasitics = "rc".
 
-The Tcl package reads the kit's model cards, maps the VBIC terms onto the Gummel-Poon terms, and predicts gain and IMD3 of one half against drive. It finds the I0 null and runs the sensitivity sweep of the junction terms. The half two-tone deck, bench/half_twotone.cir, and its DFT measurement serve the tool's tests. The driver's dc, loop, cm and start-up benches are built, and its ac, twotone, p1db and noise benches are not. A row that depends on any of these benches has no test yet.
+The Tcl package reads the kit's model cards, maps the VBIC terms onto the Gummel-Poon terms, and predicts gain and IMD3 of one half against drive. It finds the I0 null and runs the sensitivity sweep of the junction terms. The half two-tone deck, bench/half_twotone.cir, and its DFT measurement serve the tool's tests. The driver's dc, loop, cm and start-up benches are built, and its ac, twotone, p1db and noise benches are not. The sizing's whole-core runs, pointbias::confirm, read gain, IMD3, OP1dB and the VCC current at the P1dB drive at every corner on the schematic core, and a row of the specification that needs one of the driver's benches has no test on the driver yet.
 
 Review table
 ------------
@@ -28,12 +28,12 @@ Review table
      - The bias replica and its emitter follower sit above the 1.5 V vce_peak row at every corner, and the replica above the model's vce_max of 1.6 V. The hotter replica also sets the core current 6 to 10 % low.
      - serious
      - The replica is cascoded by an npn13G2 whose base is on VCAS, and the follower's collector is fed through a diode-connected npn13G2. Every npn13G2 is listed with its VCE.
-     - tests/driver.test runs the dc bench on the schematic at all five corners with ``signoff sim signoff/driver.toml dc --schematic`` and holds every npn13G2 at or under 1.5 V VCE at rest. Its run on this commit gave 1.092 to 1.342 V for the largest, the replica's cascode at slow_cold. The README gives the figures of every corner. The p1db bench (vce_peak_v) will cover the peak under drive and is not built yet.
+     - tests/driver.test runs the dc bench on the schematic at all five corners with ``signoff sim signoff/driver.toml dc --schematic`` and holds every npn13G2 at or under 1.5 V VCE at rest. Its run on this commit gave 1.082 to 1.282 V for the largest, the replica's cascode at slow_cold. The README gives the figures of every corner. doc/sizing.md lists every npn13G2 of the core with its peak and least VCE at the P1dB drive from the sizing's whole-core runs, and the largest peak is 1.276 V, the cascodes at fast_cold. The p1db bench (vce_peak_v) will cover the whole driver under drive and is not built yet.
    * - DR2
      - Sizing rppd from rsh alone ignores the model's end resistance and width correction. The 3 ohm degeneration came out 4.6 ohm and the gain fell below 10 dB at slow_hot.
      - serious
      - The card module reads the whole rppd model, and one R(W, L, T) function serves sizing, emit and layout.
-     - tests/card.test holds R(W, L, T) of the card module within 1 % of an ngspice op of the kit resistor, for rppd at 10 um by 0.5 um and 1 um by 20 um, at 100 C and at res_wcs, and for one rsil and one rhigh. Its run on this commit agreed within 0.001 % at every point, and gave 19.98 ohm for 10 um by 0.5 um. tests/resistors.test holds the degeneration of each input device and the loads of driver_core to an ngspice op, within 2 % of 5.68 ohm and 100 ohm. pointbias emit solves the lengths of the bias cell's and the match's rppd from the same function, and tests/emit.test holds each emitted resistor within 1 % of an ngspice op. The core's segments and loads and the layout scripts take their sizes from the sizing file and the width table, not from the function.
+     - tests/card.test holds R(W, L, T) of the card module within 1 % of an ngspice op of the kit resistor, for rppd at 10 um by 0.5 um and 1 um by 20 um, at 100 C and at res_wcs, and for one rsil and one rhigh. Its run on this commit agreed within 0.001 % at every point, and gave 19.98 ohm for 10 um by 0.5 um. tests/resistors.test holds the degeneration of each input device and the loads of driver_core to an ngspice op, within 2 % of the sizing's 4.40 ohm and 122 ohm. pointbias emit solves the lengths of the bias cell's and the match's rppd from the same function, and tests/emit.test holds each emitted resistor within 1 % of an ngspice op. pointbias size solves the core's segment widths and load lengths from the same function, and the layout draws the sizing file's sizes.
    * - DR3
      - With the degeneration halved in layout, the core current rises and IMD3 at -5 dBm output improves, so the IMD3 row cannot fail. A fault entry left pending would block every release.
      - serious
@@ -67,23 +67,33 @@ Review table
    * - DR9
      - The core was extracted with signoff's default "c", so no wire resistance reached any bench. With "rc", the Metal3 tie that joined the P devices across the ABBA row, and Magic's joining of both devices' emitter wires into one node, put 5.19 and 4.97 ohm in the halves instead of 3.03 ohm. At the same current the gain fell from 12.4 dB on the schematic to 10.85 dB on the extraction.
      - serious
-     - signoff/driver.toml sets parasitics = "rc" for every drawn cell. Each input device has its own emitter node (emitter_p1, emitter_p2, emitter_n1 and emitter_n2) with its own pair of segments under it, in the schematic and the layout, and no tie crosses the row. The segments are 17.6 um wide, so that each device's path is about 6.0 ohm with its wiring.
-     - tests/emitter.test measures the emitter path of every input device on the rc extraction and holds it within 10 % of 6.0 ohm. tests/core.test holds the core's gain on the extraction within 0.5 dB of the schematic's at 22 mA. On signoff's extraction as it stands both fail, because signoff places each npn13G2's emitter port on one emitter finger and adds about 1.2 ohm a device. Both misses stand on signoff/pending as tool rows. The stand-in sets that port resistor to the strap's hand calculation. It holds every device within 0.5 % of 6.0 ohm, and the gain within 0.13 dB.
+     - signoff/driver.toml sets parasitics = "rc" for every drawn cell. Each input device has its own emitter node (emitter_p1, emitter_p2, emitter_n1 and emitter_n2) with its own pair of segments under it, in the schematic and the layout, and no tie crosses the row. The degeneration of a half counts the layout's wiring, which the sizing's target records from the emitter-path figure.
+     - tests/emitter.test measures the emitter path of every input device on the rc extraction and holds it within 10 % of twice the sizing's degeneration a half. tests/core.test holds the core's gain on the extraction within 0.5 dB of the schematic's at the sizing's 14 mA. On signoff's extraction as it stands both fail, because signoff places each npn13G2's emitter port on one emitter finger and adds about 1.2 ohm a device. Both misses stand on signoff/pending as tool rows. The stand-in sets that port resistor to the strap's hand calculation. It holds every device within 0.61 % of 4.714 ohm, and the gain within 0.12 dB.
    * - DR10
      - The plan's own budget does not close at the P1dB drive. 28 mA of core current with 0.7 mA for the replica, 1.0 mA for the follower and 0.5 mA for the mirrors is 30.2 mA. A schematic run put fast_hot at 29.9 mA at the exact 1 dB point, rising 0.93 mA for each dB of drive.
      - serious
-     - The follower pull-down is halved to 0.5 mA. The sizing budgets the supply current at all five corners with 1 mA of margin before extraction, and the p1db bench reads the current at the exact 1 dB point.
-     - The README's budget table gives the supply current at rest at all five corners from the dc bench on the schematic, and what it leaves under 30 mA after a rise of about 4 mA under drive. The run on this commit gave 23.51 to 24.69 mA at rest, fast_hot the highest, which leaves 1.31 mA after the rise. The p1db bench will cover the current under drive at every corner through the supply_current_drive row, and is not built yet.
+     - The follower pull-down is halved to 0.5 mA. The sizing budgets the supply current at all five corners with 1 mA of margin before extraction, and reads the current at the exact 1 dB point of a stepped single tone.
+     - pointbias size runs the core's stepped single tone at every corner, reads the average VCC current at the exact 1 dB point by linear interpolation between steps 0.09 dB apart, adds the base currents and the bias circuit's current, and keeps 1 mA of margin under 30 mA. tests/sizing.test runs it on the committed target, and its run on this commit gave 24.61 mA at fast_hot for the pick, 7 mA a half. A run of the same confirmation outside the tests gave 29.42 mA at fast_hot for the plan's 11 mA a half, which keeps only 0.58 mA. The dc bench gives 15.37 to 16.04 mA at rest on the schematic. The p1db bench will cover the whole driver's current under drive at every corner through the supply_current_drive row, and is not built yet.
    * - DR11
      - The emitter-path figure as first written compared each device with its own rppd, while the ground return is shared. The 17.6 um Metal2 GND strap labelled at one end added 0.16 to 0.47 ohm along the row, so the far devices sat 16 to 18 % above their rppd.
      - moderate
-     - The figure is taken with the same current forced into all four emitter nodes at once and held to twice the half's degeneration target of 3.0 ohm. Each plate pair has its own Via1 and Via2 stack to a ground plane of Metal3, Metal4 and Metal5 over the row, with the GND label at its centre. The replica's resistor is scaled from the core half's degeneration as extracted with its wiring, 3.0 ohm, to 48 ohm. The replica's layout is not drawn yet, so its own wiring waits for it.
-     - tests/emitter.test forces 1 mA into all four emitter nodes at once and holds each device within 10 % of 6.0 ohm and the two devices of a half within 5 % of each other. It also holds each figure within 2 % of a hand calculation from the drawn squares and the sheet and cut resistances of the kit's Magic extraction deck. tests/driver.test holds the core's current within 5 % of the replica's scaled current at all five corners on the schematic, from the dc bench. Its run on this commit gave +0.24 to +2.76 %, the core above the replica, because the core's schematic holds the segments without their wiring.
+     - The figure is taken with the same current forced into all four emitter nodes at once and held to twice the half's degeneration with its wiring, which the sizing file gives (2.357 ohm). Each plate pair has its own Via1 and Via2 stack to a ground plane of Metal3, Metal4 and Metal5 over the row, with the GND label at its centre. The replica's resistor is scaled from the core half's degeneration with its wiring, 2.357 ohm, to 37.71 ohm. The replica's layout is not drawn yet, so its own wiring waits for it.
+     - tests/emitter.test forces 1 mA into all four emitter nodes at once and holds each device within 10 % of 4.714 ohm and the two devices of a half within 5 % of each other. It also holds each figure within 2 % of a hand calculation from the drawn squares and the sheet and cut resistances of the kit's Magic extraction deck. tests/driver.test holds the core's current within 5 % of the replica's scaled current at all five corners on the schematic, from the dc bench. Its run on this commit gave +0.54 to +2.57 %, the core above the replica, because the core's schematic holds the segments without their wiring.
+   * - HO1
+     - Near the IMD3 null of a half with no external degeneration, the predictor is 10 to 17 dB optimistic, so a sizing that rests on the predicted null would pick a bias that the device does not support.
+     - serious
+     - The sizing ranks by the model and decides by simulation. Every candidate within 1 mA of the least predicted VCC current at the P1dB drive, and the pick's nearest rejected neighbour, are simulated at the five corners, and the simulated figures decide.
+     - tests/sizing.test runs ``pointbias size`` on the committed target and requires the committed sizing file and doc/sizing.md, which lists each simulated candidate with its predicted and simulated figures. Its run on this commit simulated four candidates. The model's worst IMD3 of the pick, -39.40 dBc, lay 0.54 dB above the simulation's -39.94 dBc, on the pessimistic side. The test also holds a sized half's IMD3 within 3 dB of the half two-tone deck at typical, and the whole core's IMD3, gain and OP1dB within 3, 1 and 2 dB of the model there.
+   * - RV1
+     - Halves misstate the large-signal figures. A half with a 33 ohm load read the VCC current at P1dB 2.3 to 2.5 mA low and OP1dB 0.8 to 1.4 dB high, because the floating 100 ohm load carries no DC and no even-order current.
+     - serious
+     - The sizing confirms on the whole core, both halves with their rppd shunts, an ideal VB and VCAS and a floating 100 ohm load, at the five corners, and reports the cascode's least VCE at the P1dB drive.
+     - pointbias::confirm, with tests/confirm.test, which holds its two-tone and single-tone gains to the ac gain and bench/core_gain.cir and its 1 dB point to a synthetic curve. doc/sizing.md gives the cascodes' least VCE at the P1dB drive, 0.178 V at fast_hot for the pick.
    * - SR1
      - The stability row cannot see the common mode, where the pair with no tail has its full gain, because the ac bench has only differential ports and VB and VCAS are virtual grounds. Nor can it see the closed loop of the replica, its cascode and the emitter follower, whose poles may leave little phase margin.
      - serious
      - The follower carries a 0.5 mA pull-down on VB, and 10.1 pF of cap_cmim go from the replica's collector node to GND. Both were sized with the loop bench, and the review's 20.2 pF was halved. The driver has 10.1 pF of its own supply decoupling.
-     - The own rows loop_phase_margin, loop_gain_margin and cm_stability in signoff/driver.toml, at every corner. The run of ``signoff run signoff/driver.toml`` on this commit passed the loop rows with a least phase margin of 60.09 degrees at fast_hot and a least gain margin of 58.93 dB at slow_hot, with the core extracted and the bias cell as the loop bench's schematic copy. ``signoff sim signoff/driver.toml cm --schematic`` gave a least mu of 1.2205 at fast_hot, and that row stands on signoff/pending until the driver has a layout. tests/driver.test runs the start-up at slow_cold and fast_hot, and compares the loop's phase margin with the hand calculation below and the least mu with a second simulation. The comparison of IMD3 with an ideal VB waits for the twotone bench, and it stands on signoff/pending as pointbias:miss:replica_loop_layout with the loop's schematic bias cell.
+     - The own rows loop_phase_margin, loop_gain_margin and cm_stability in signoff/driver.toml, at every corner. The run of ``signoff run signoff/driver.toml`` on this commit passed the loop rows with a least phase margin of 61.66 degrees at fast_hot and a least gain margin of 59.01 dB at slow_hot, with the core extracted and the bias cell as the loop bench's schematic copy. ``signoff sim signoff/driver.toml cm --schematic`` gave a least mu of 1.1984 at fast_hot, and that row stands on signoff/pending until the driver has a layout. tests/driver.test runs the start-up at slow_cold and fast_hot, and compares the loop's phase margin with the hand calculation below and the least mu with a second simulation. The comparison of IMD3 with an ideal VB waits for the twotone bench, and it stands on signoff/pending as pointbias:miss:replica_loop_layout with the loop's schematic bias cell.
 
 The replica loop of SR1
 -----------------------
@@ -100,27 +110,27 @@ The hand calculation below is the one that tests/driver.test makes at the typica
      - formula
      - value
    * - loop transconductance
-     - 1 / (25.87 mV / 0.6836 mA + 28.52 ohm + 48 ohm)
-     - 8.745 mS
+     - 1 / (25.87 mV / 0.4367 mA + 28.52 ohm + 37.71 ohm)
+     - 7.970 mS
    * - collector node
-     - 10.363 kohm with 2 x 5.055 pF
-     - pole at 1.519 MHz
+     - 23.021 kohm with 2 x 5.055 pF
+     - pole at 0.684 MHz
    * - follower output resistance
-     - 25.87 mV / 0.5350 mA + 28.52 ohm
-     - 76.86 ohm
+     - 25.87 mV / 0.5216 mA + 28.52 ohm
+     - 78.11 ohm
    * - VB
-     - 76.86 ohm with 2 x 5.055 pF
-     - pole at 204.8 MHz
+     - 78.11 ohm with 2 x 5.055 pF
+     - pole at 201.5 MHz
    * - loop gain at dc
-     - 8.745 mS x 10.363 kohm
-     - 39.1 dB, bench 37.9 dB at 1 kHz
+     - 7.970 mS x 23.021 kohm
+     - 45.3 dB, bench 44.0 dB at 1 kHz
    * - unity gain
      - where the two-pole gain is 1
-     - 119.0 MHz, bench 102.9 MHz
+     - 110.1 MHz, bench 96.1 MHz
    * - phase margin
-     - 180 - atan(119.0 / 1.519) - atan(119.0 / 204.8) degrees
-     - 60.57 degrees, bench 63.22 degrees
+     - 180 - atan(110.1 / 0.684) - atan(110.1 / 201.5) degrees
+     - 61.71 degrees, bench 63.15 degrees
 
-The hand phase margin lies 2.65 degrees under the bench's, within the test's 10 degrees. The hand gain runs 1.3 dB high, and so it places unity gain 16 % higher and takes more phase at the second pole. It counts the replica's intrinsic transconductance as IC / VT and the follower's gain as 1. In a hand run outside the tests at the same operating point, the model gave the replica 21.2 mS against 26.4 mS for IC / VT, and the follower a gain of 0.966 at 1 kHz.
+The hand phase margin lies 1.44 degrees under the bench's, within the test's 10 degrees. The hand gain runs 1.3 dB high, and so it places unity gain 15 % higher and takes more phase at the second pole. It counts the replica's intrinsic transconductance as IC / VT and the follower's gain as 1. In a hand run outside the tests at the plan's operating point, with a replica of 0.6836 mA, the model gave the replica 21.2 mS against 26.4 mS for IC / VT, and the follower a gain of 0.966 at 1 kHz.
 
-The pull-down also keeps VB low in impedance at the 40 MHz tone spacing. In a hand sweep outside the tests, VB's impedance at 40 MHz with the loop closed was at most 41.9 ohm over typical, slow_hot and fast_hot with this sizing, and 68.7 ohm with the review's 20.2 pF, because the larger cap leaves less loop gain at 40 MHz. The README gives the sweep.
+The pull-down also keeps VB low in impedance at the 40 MHz tone spacing. In a hand sweep outside the tests, VB's impedance at 40 MHz with the loop closed was at most 41.9 ohm over typical, slow_hot and fast_hot at the plan's sizing, and 68.7 ohm with the review's 20.2 pF, because the larger cap leaves less loop gain at 40 MHz. The README gives the sweep.

@@ -1,6 +1,6 @@
 # pointbias
 
-pointbias is a Tcl tool that sizes bipolar RF gain stages on IHP SG13G2 and builds them into signed-off blocks. Its first block is a differential cascode transmit driver for 2.4 GHz that runs from 2.5 V and drives a 100 ohm differential load. The tool writes the whole driver at schematic level from one sizing file: the core with its input match, the bias replica and its follower, the VCAS stack and the CMOS bias mirror. The driver's core cell, driver_core, is carried through layout and sign-off. The tool also predicts the gain and IMD3 of one half of a stage from the kit's model card. The layout of the bias cell and the tool's sizing search follow.
+pointbias is a Tcl tool that sizes bipolar RF gain stages on IHP SG13G2 and builds them into signed-off blocks. Its first block is a differential cascode transmit driver for 2.4 GHz that runs from 2.5 V and drives a 100 ohm differential load. The tool sizes the driver's core from a target of gain, linearity and supply current at five corners, and writes the whole driver at schematic level from the resulting sizing file: the core with its input match, the bias replica and its follower, the VCAS stack and the CMOS bias mirror. The driver's core cell, driver_core, is carried through layout and sign-off. The layout of the bias cell follows.
 
 ## The driver
 
@@ -18,33 +18,23 @@ The driver's schematic, design/driver/driver.sch, holds driver_core, the bias ce
 
 ### Operating point
 
-The run of `signoff sim signoff/driver.toml dc --schematic` on this commit gave these figures on the schematic. The VCC current counts the whole block and leaves out the IBIAS source. The core current is the collector current of both cascodes, and the replica's is that of its cascode times 32, the emitters of both halves over the replica's one.
+design/driver/sizing.tcl sets each half to 7 mA of collector current in two input devices of Nx = 8 (see Sizing below). The run of `signoff sim signoff/driver.toml dc --schematic` on this commit gave these figures on the schematic. The VCC current counts the whole block and leaves out the IBIAS source. The core current is the collector current of both cascodes, and the replica's is that of its cascode times 32, the emitters of both halves over the replica's one.
 
 | corner | VCC current | core | replica x 32 | core against replica | VB | VCAS | largest VCE | largest lv terminal pair |
 |---|---|---|---|---|---|---|---|---|
-| typical | 23.866 mA | 22.259 mA | 21.843 mA | +1.91 % | 0.8935 V | 1.4036 V | 1.194 V, replica cascode | 1.278 V, pmos reference cascode, g-b |
-| slow_cold | 23.506 mA | 21.928 mA | 21.561 mA | +1.70 % | 0.9484 V | 1.4160 V | 1.342 V, replica cascode | 1.298 V, pmos reference cascode, g-b |
-| slow_hot | 23.628 mA | 21.908 mA | 21.856 mA | +0.24 % | 0.8494 V | 1.4080 V | 1.092 V, VCAS follower | 1.400 V, pmos reference cascode, g-b |
-| fast_cold | 24.063 mA | 22.490 mA | 21.886 mA | +2.76 % | 0.9220 V | 1.3901 V | 1.297 V, replica cascode | 1.335 V, nmos feed cascode, d-b |
-| fast_hot | 24.692 mA | 23.031 mA | 22.544 mA | +2.16 % | 0.8192 V | 1.3846 V | 1.115 V, VCAS follower | 1.266 V, pmos reference cascode, g-b |
+| typical | 15.549 mA | 14.218 mA | 13.954 mA | +1.89 % | 0.8571 V | 1.4074 V | 1.134 V, replica cascode | 1.278 V, pmos reference cascode, g-b |
+| slow_cold | 15.373 mA | 14.068 mA | 13.821 mA | +1.79 % | 0.9110 V | 1.4197 V | 1.282 V, replica cascode | 1.298 V, pmos reference cascode, g-b |
+| slow_hot | 15.426 mA | 14.032 mA | 13.957 mA | +0.54 % | 0.8071 V | 1.4182 V | 1.082 V, VCAS follower | 1.400 V, pmos reference cascode, g-b |
+| fast_cold | 15.653 mA | 14.338 mA | 13.979 mA | +2.57 % | 0.8904 V | 1.3912 V | 1.250 V, replica cascode | 1.335 V, nmos feed cascode, d-b |
+| fast_hot | 16.043 mA | 14.664 mA | 14.374 mA | +2.02 % | 0.7822 V | 1.3884 V | 1.112 V, VCAS follower | 1.266 V, pmos reference cascode, g-b |
 
-Every npn13G2 stays at or under 1.5 V VCE at rest (design review DR1), and the core's current stays within 5 % of the replica's scaled current (design review DR11). tests/driver.test holds both at every corner and prints them. The core runs about 2 % above the replica on the schematic because the replica's resistor is scaled from the core's degeneration as extracted, 3.0 ohm a half with its wiring, while the core's schematic holds the segments' 2.84 ohm alone.
+Every npn13G2 stays at or under 1.5 V VCE at rest (design review DR1), and the core's current stays within 5 % of the replica's scaled current (design review DR11). tests/driver.test holds both at every corner and prints them. The core runs about 2 % above the replica on the schematic because the replica's resistor is scaled from the core's degeneration with the layout's wiring, 2.357 ohm a half, while the core's schematic holds the segments' 2.20 ohm alone.
 
-The supply_current and lv_stress rows are met on the schematic at every corner. Both stand on signoff/pending until the driver has a layout whose extraction they can judge.
+The supply_current and lv_stress rows are met on the schematic at every corner, with 16.04 mA at fast_hot and 1.400 V at slow_hot the worst. Both stand on signoff/pending until the driver has a layout whose extraction they can judge.
 
-### Supply current budget
+### Supply current under drive
 
-The supply current rises under drive, by about 4 mA at the P1dB point, and fast_hot is the worst corner (design review DR10). This budget takes the currents at rest from the run above. The p1db bench, which is not built yet, will read the current at the exact 1 dB point at every corner.
-
-| corner | at rest | core | bias circuit and base currents | left under 30 mA | left after a rise of 4 mA |
-|---|---|---|---|---|---|
-| typical | 23.87 mA | 22.26 mA | 1.61 mA | 6.13 mA | 2.13 mA |
-| slow_cold | 23.51 mA | 21.93 mA | 1.58 mA | 6.49 mA | 2.49 mA |
-| slow_hot | 23.63 mA | 21.91 mA | 1.72 mA | 6.37 mA | 2.37 mA |
-| fast_cold | 24.06 mA | 22.49 mA | 1.57 mA | 5.94 mA | 1.94 mA |
-| fast_hot | 24.69 mA | 23.03 mA | 1.66 mA | 5.31 mA | 1.31 mA |
-
-Every corner keeps the 1 mA of margin that the sizing budgets before extraction. fast_hot keeps the least, because its replica current runs 2.5 % above the sizing's 22.0 mA and the core 2.2 % above the replica.
+The supply current rises under drive, because the stiff base bias lets the exponential rectify the signal, and fast_hot is the worst corner (design review DR10). The sizing therefore judges the VCC current at the exact 1 dB point of a stepped single tone at every corner, with 1 mA of margin before extraction. doc/sizing.md gives it for the pick from the whole-core runs, with the bias circuit's currents added. The pick draws 24.61 mA at fast_hot, 5.39 mA under the 30 mA row. The plan's sizing of 11 mA a half drew 29.42 mA there in a run of the same confirmation outside the tests, which kept only 0.58 mA. The driver's p1db bench, which signoff will run on the extraction, is not built yet.
 
 ### The bias cell
 
@@ -55,8 +45,8 @@ driver_bias sinks IBIAS into an sg13_lv_nmos mirror and feeds a stacked sg13_lv_
 | nmos reference | cascoded sg13_lv_nmos, 8 fingers of 2.5 um by 2 um, with 2.9 kohm of rppd | 100 uA from IBIAS |
 | nmos outputs | a feed of the pmos mirror, 10 fingers, and the follower pull-down on VB, 40 fingers | 125 uA and 500 uA |
 | pmos reference | cascoded sg13_lv_pmos, 4 fingers of 2.5 um by 1 um, with 2.4 kohm of rppd | 125 uA |
-| pmos outputs | the replica feed, 22 fingers and cascoded, and the VCAS stack feed, 4 fingers | 687.5 uA and 125 uA |
-| replica | npn13G2 with Nx = 1 over 48 ohm of rppd, 4.4 um by 0.545 um, and its cascode with Nx = 1 on VCAS | 687.5 uA |
+| pmos outputs | the replica feed, 14 fingers and cascoded, and the VCAS stack feed, 4 fingers | 437.5 uA and 125 uA |
+| replica | npn13G2 with Nx = 1 over 37.71 ohm of rppd, 5.985 um by 0.6 um, and its cascode with Nx = 1 on VCAS | 437.5 uA |
 | follower | npn13G2 with Nx = 1 onto VB, its collector fed from VCC through a diode-connected npn13G2 | 0.5 mA and the base currents |
 | VCAS stack | two diode-connected npn13G2 over an rppd of 1 um by 19 um, fed from the pmos mirror and buffered by an npn13G2 follower with a 14 kohm pull-down | 125 uA and 100 uA |
 | compensation | two cap_cmim of 58 um by 58 um from the replica's collector node to GND | 10.1 pF |
@@ -90,17 +80,17 @@ The runs of `signoff sim signoff/driver.toml loop --schematic` and `signoff sim 
 
 | corner | phase margin | gain margin | unity gain | collector node | follower current | pull-down current | least mu |
 |---|---|---|---|---|---|---|---|
-| typical | 63.22 degrees | 59.89 dB | 102.9 MHz | 10.36 kohm | 0.535 mA | 0.503 mA | 1.256 at 1.58 GHz |
-| slow_cold | 66.19 degrees | 60.09 dB | 88.9 MHz | 5.99 kohm | 0.537 mA | 0.502 mA | 1.282 at 1.51 GHz |
-| slow_hot | 65.95 degrees | 58.93 dB | 77.1 MHz | 11.17 kohm | 0.591 mA | 0.504 mA | 1.259 at 1.51 GHz |
-| fast_cold | 62.53 degrees | 61.12 dB | 136.6 MHz | 10.34 kohm | 0.514 mA | 0.503 mA | 1.266 at 1.66 GHz |
-| fast_hot | 60.41 degrees | 60.04 dB | 115.7 MHz | 19.77 kohm | 0.539 mA | 0.511 mA | 1.221 at 1.66 GHz |
+| typical | 63.15 degrees | 59.65 dB | 96.1 MHz | 23.02 kohm | 0.522 mA | 0.503 mA | 1.226 at 1.58 GHz |
+| slow_cold | 64.30 degrees | 59.58 dB | 85.9 MHz | 13.84 kohm | 0.523 mA | 0.502 mA | 1.245 at 1.51 GHz |
+| slow_hot | 65.32 degrees | 58.97 dB | 70.9 MHz | 25.71 kohm | 0.555 mA | 0.504 mA | 1.221 at 1.51 GHz |
+| fast_cold | 62.67 degrees | 60.70 dB | 129.0 MHz | 22.24 kohm | 0.509 mA | 0.503 mA | 1.241 at 1.66 GHz |
+| fast_hot | 61.88 degrees | 60.09 dB | 103.9 MHz | 41.00 kohm | 0.527 mA | 0.511 mA | 1.198 at 1.66 GHz |
 
-The loop rows pass at every corner in `signoff run`, where the core is extracted, with a least phase margin of 60.09 degrees at fast_hot and a least gain margin of 58.93 dB at slow_hot. The cm row passes at every corner on the schematic and stands on signoff/pending until the driver has a layout. tests/driver.test compares the typical phase margin with a two-pole hand calculation (design review SR1) and the typical least mu with a second simulation, in which each pair's pins are tied to one 25 ohm port.
+The loop rows pass at every corner in `signoff run`, where the core is extracted, with a least phase margin of 61.66 degrees at fast_hot and a least gain margin of 59.01 dB at slow_hot. The cm row passes at every corner on the schematic and stands on signoff/pending until the driver has a layout. tests/driver.test compares the typical phase margin with a two-pole hand calculation (design review SR1) and the typical least mu with a second simulation, in which each pair's pins are tied to one 25 ohm port.
 
 ### Sizing the compensation
 
-The follower pull-down and the cap on the replica's collector node were sized with the loop bench's deck. A hand sweep outside the tests changed the pull-down's fingers and the count of 5.06 pF caps in a copy of the bias netlist and ran ngspice at the five corners. The same copies gave the impedance of VB at 40 MHz, the tone spacing, with the loop closed, at typical, slow_hot and fast_hot.
+The follower pull-down and the cap on the replica's collector node were sized with the loop bench's deck, at the plan's sizing of 11 mA a half with a replica of 687.5 uA. A hand sweep outside the tests changed the pull-down's fingers and the count of 5.06 pF caps in a copy of the bias netlist and ran ngspice at the five corners. The same copies gave the impedance of VB at 40 MHz, the tone spacing, with the loop closed, at typical, slow_hot and fast_hot.
 
 | pull-down | caps | least phase margin | largest VB impedance at 40 MHz |
 |---|---|---|---|
@@ -114,7 +104,7 @@ The follower pull-down and the cap on the replica's collector node were sized wi
 
 The sizing keeps at least 60 degrees at every corner on the schematic, which leaves 15 degrees for mismatch and extraction. Of those points, 0.5 mA with two caps holds VB lowest in impedance at 40 MHz and takes the least area. A larger cap slows the dominant pole and so lowers the loop gain at 40 MHz, which is why VB's impedance rises with the cap. The sweep took two caps from the review's four, and the two are now the supply decoupling.
 
-The compensation costs the pull-down's 0.50 to 0.51 mA of VCC current, and the caps cost none. Without the pull-down the follower would carry only the base currents of the core and the replica, which are its current less the pull-down's in the table above, 0.01 to 0.09 mA. The supply budget above counts it. fast_hot leaves 5.31 mA under the supply_current row at rest and 1.31 mA under the supply_current_drive row after a 4 mA rise under drive.
+The compensation costs the pull-down's 0.50 to 0.51 mA of VCC current, and the caps cost none. Without the pull-down the follower would carry only the base currents of the core and the replica, which are its current less the pull-down's in the table above, 0.01 to 0.05 mA. The sizing counts the pull-down in the bias circuit's current.
 
 The supply decoupling puts the resonance of the cm bench's 1 nH with the block at about 1.6 GHz, under the 2.4 GHz band, where the least mu falls. A hand run outside the tests, with the review's four caps on the collector node, gave a least mu of 1.155 at 20 GHz at fast_hot with no decoupling, and one decoupling cap moved the least mu to 2.1 to 2.3 GHz, in the band.
 
@@ -134,14 +124,74 @@ signoff runs no start-up row, so tests/driver.test runs `signoff sim signoff/dri
 
 | corner | settled | VB overshoot | peak VCC current | ringing | largest VCE |
 |---|---|---|---|---|---|
-| slow_cold | 980.3 ns | 0.067 % | 23.68 mA | 0.0002 % | 1.344 V |
-| fast_hot | 958.3 ns | 0.043 % | 24.80 mA | 0.0002 % | 1.116 V |
+| slow_cold | 976.3 ns | 0.034 % | 15.47 mA | 0.0001 % | 1.284 V |
+| fast_hot | 952.3 ns | 0.028 % | 16.11 mA | 0.0003 % | 1.113 V |
 
-The bias follows the ramp, and VB and the core current reach their band before VCC reaches 2.5 V. The peak VCC current lies 0.17 mA over the current at rest at slow_cold and 0.11 mA at fast_hot.
+The bias follows the ramp, and VB and the core current reach their band before VCC reaches 2.5 V. The peak VCC current lies 0.10 mA over the current at rest at slow_cold and 0.07 mA at fast_hot.
+
+### Sizing
+
+`pointbias size` sizes the driver's core from a target. It searches the collector current of a half, the input devices and their Nx, the degeneration and the load, ranks the candidates with the analytic model at the five corners, and simulates the pick as the whole core at every corner. The simulated figures decide. You size the driver with this command, which takes about 12 minutes on two cores.
+
+```
+bin/pointbias size design/driver/target.tcl --output design/driver/sizing.tcl --report doc/sizing.md
+```
+
+design/driver/target.tcl is the target, one Tcl dict like the sizing file.
+
+| entry | holds |
+|---|---|
+| rows | the specification's rows for the stage, with their limits: gain, IMD3 at the output level per tone, OP1dB, the VCC current at rest and at the P1dB drive, and the peak VCE |
+| margins | what each row keeps before extraction, 1 dB of gain, 3 dB of IMD3, 2 dB of OP1dB and 1 mA of each supply current (design review DR10) |
+| tone | the first tone at 2.4 GHz, the second 40 MHz above it, and the two-tone level of -5 dBm per tone |
+| ports, supply | the 100 ohm differential source and load, and 2.5 V |
+| corners | the five corners of signoff/driver.limits.toml, each an HBT section, a resistor section and a temperature |
+| emitter_wiring | the wiring that the layout adds to each input device's emitter path, with the run that measured it |
+| stage | what the search keeps, the cascode of Nx = 10, two segments of 0.5 um a device and a load 16.5 um wide |
+| search | the ranges of the search and the least VCE that the prediction lets the cascode reach at the P1dB drive |
+| bias | the bias circuit, which the sizing file takes unchanged |
+
+tests/sizing.test holds the target's rows and corners to signoff/driver.limits.toml. The core's layout draws the input devices as one common-centroid row, P N N P, so the driver's target searches two input devices a half and Nx from 1 to 10. The search takes other counts for a stage whose floorplan allows them.
+
+The search runs the collector current upwards. At each current it takes each Nx whose replica gives the bias mirror a whole number of fingers, since emit refuses any other. It then centres the degeneration and the load. A coarse grid and a climb with halving steps find the pair that leaves the most margin on the tightest row, with 1 dB, 1 mA and 0.1 V weighed alike. At each corner the model takes that corner's npn13G2 card and temperature and its rppd, the wiring included.
+
+| predicted figure | how |
+|---|---|
+| gain, IMD3 | the half of pointbias predict, two devices driven alike taken as one device from twice the source and load resistance, behind the 50 ohm shunt and beside half the floating load |
+| OP1dB | the drive where the cubic compresses a single tone by 1 dB, held to the swing that leaves the cascode its least VCE |
+| VCC current at the P1dB drive | the rest current with the DC product of the cubic at that drive, and the bias circuit's currents |
+| peak VCE | the cascode's VCE at the top of that swing |
+
+The model accepts the candidates that meet every row with its margin at every corner, and ranks them by their VCC current at the P1dB drive. Currents within 0.1 mA count as equal, and then the fewer emitters win. The search stops at the current whose rest supply alone exceeds the least current at the drive found so far. pointbias::confirm then simulates the candidates at every corner as the whole core, both halves with their rppd shunts, an ideal VB and VCAS and a floating 100 ohm load (design review RV1). It takes every candidate within 1 mA of the least predicted current, since the model's current missed the simulation's by about 1 mA, and goes further down the ranking only when none of them meets every row. The pick is the simulated candidate with the least simulated current that meets every row with its margin. The nearest rejected neighbour, the same devices at the next lower current that the model rejected, is simulated too, and it becomes the pick if it meets every row in simulation with less current. At most six candidates are simulated. A target that no candidate meets fails with one line that names the binding row, its corner and the best figure reached.
+
+The command writes the sizing file and doc/sizing.md, a generated page with the pick, its predicted and simulated figures at each corner, the margin of each row at its worst corner, the binding row, the neighbour, and every npn13G2 of the core with its VCE at rest and its peak and least VCE at the P1dB drive. tests/sizing.test runs the command on the committed target and fails unless both files come out the same as the committed ones. Its run on this commit picked two input devices of Nx = 8 a half at 7 mA, with 2.20 ohm of segments a half and a 122 ohm load.
+
+| row | limit with its margin | simulated, worst corner |
+|---|---|---|
+| gain | at least 11 dB | 11.19 dB, slow_hot |
+| IMD3 at -5 dBm per tone | at most -39 dBc | -39.94 dBc, slow_cold |
+| OP1dB | at least +4 dBm | +5.35 dBm, slow_cold |
+| VCC current at rest | at most 29 mA | 15.40 mA, slow_hot |
+| VCC current at the P1dB drive | at most 29 mA | 24.61 mA, fast_hot |
+| peak VCE | at most 1.5 V | 1.276 V, fast_cold |
+
+Gain at slow_hot binds, with 0.19 dB to spare past its 1 dB. The same devices at 6.5 mA, the nearest neighbour that the model rejected, miss that row in simulation, with 10.21 dB. doc/sizing.md gives every corner, the four simulated candidates and every npn13G2 of the core.
+
+On the pick the model's gain lies within 0.17 dB of the simulation at every corner. Its IMD3 is 0.5 to 2.8 dB pessimistic, and its OP1dB 0.8 to 2.6 dB low, because it takes the cascode's swing to its least VCE at the predicted rise and overstates the rise. Its VCC current at the drive misses by up to 2.9 mA at fast_cold, but by 0.34 mA at fast_hot, the worst corner that ranks the candidates. At the worst corner the model missed the simulation by at most 1.05 mA over six candidates, the four of doc/sizing.md and two runs of the same confirmation outside the tests, the plan's 11 mA a half (30.47 mA predicted, 29.42 mA simulated) and four input devices of Nx = 8 a half at 8 mA (23.55 and 24.45 mA), which the floorplan does not draw. That sets the window of 1 mA.
+
+#### The whole-core confirmation
+
+You can run the confirmation on any core netlist at one corner with lib/pointbias/confirm.tcl. `--twotone` gives IMD3 and gain at -5 dBm per tone, and `--p1db` gives OP1dB, the average VCC and base currents at the 1 dB point and every npn13G2's VCE at rest and its peak and least VCE there, one `name = value` line each.
+
+```
+tclsh lib/pointbias/confirm.tcl --p1db --hbt typ --res typ --temp 27 --current 16m build/netlist/driver_core.spice build/confirm
+```
+
+The two-tone run sets its drive from the ac gain in the same deck, settles for two beat periods and takes the tones with pointbias::dft over one beat. When the tone misses -5 dBm by more than 0.25 dB it runs again at the corrected drive, and otherwise it refers IMD3 to -5 dBm with the 2 dB per dB slope. The single tone is one ngspice run a step, with 30 ns of settling and two windows of 10 ns. Coarse steps of 3 dB find the compression, and pairs of steps 0.09 dB apart close on it, against the gain of a step 20 dB lower. The figures are interpolated linearly at the exact 1 dB point. The run fails when a step's tone or VCC current moves by more than 0.01 dB or 0.01 mA between its two windows, or when no two steps within 0.1 dB straddle the point after 24 steps. The temperature must lie within the range of sg13g2_hbt_mod.lib, the corners are the typ, wcs and bcs sections of cornerHBT.lib and cornerRES.lib, and the shunts must be at least rppd_minW and rppd_minL of the PCells' sg13g2_tech.json.
 
 ### The sizing file and pointbias emit
 
-design/driver/sizing.tcl is the driver's sizing, one Tcl dict of device counts and Nx, resistor widths and lengths, bias currents, VCAS and capacitor sizes, at the architecture's operating point. You write the driver's files from it with this command, which prints what it derived.
+design/driver/sizing.tcl is the driver's sizing, one Tcl dict of device counts and Nx, resistor widths and lengths, bias currents, VCAS and capacitor sizes. `pointbias size` writes it from the target (see Sizing above). You write the driver's files from it with this command, which prints what it derived.
 
 ```
 bin/pointbias emit design/driver/sizing.tcl
@@ -153,16 +203,14 @@ emit derives what the sizing file leaves out. It solves each rppd length from th
 
 | derived | rule | value |
 |---|---|---|
-| replica current | the collector current of a half, 11 mA, over its 16 emitters | 687.5 uA |
-| replica resistor | the half's extracted degeneration, 3.0 ohm, times 16 | 48 ohm, 0.545 um long at 4.4 um |
+| replica current | the collector current of a half, 7 mA, over its 16 emitters | 437.5 uA |
+| replica resistor | the half's degeneration with its wiring, 2.357 ohm, times 16 | 37.71 ohm, 0.6 um long at 5.985 um |
 | match resistors | 50 ohm at 4 um | 0.5 um long |
-| mirror fingers | the reference fingers times each current over the reference current | 10, 40, 22 and 4 |
+| mirror fingers | the reference fingers times each current over the reference current | 10, 40, 14 and 4 |
 | mirror resistors | each cascode drop over its reference current, 0.29 V and 0.3 V | 2.9 kohm and 2.4 kohm |
 | VCAS pull-down | VCAS over its current | 14 kohm |
 
-The half's extracted degeneration in the sizing is 3.0 ohm, the stand-in figure of the emitter path below. signoff's extraction reads about 3.6 ohm a half because of its emitter port, which stands on signoff/pending as a tool miss, so the sizing does not take that figure.
-
-The hand-drawn driver_core schematic is replaced by the emitted one. It netlists to the same devices and nets, and LVS of the core layout passes against it.
+The half's degeneration with its wiring, degeneration_extracted, is the segments' resistance at typical with the wiring of the target's emitter_wiring, which comes from the stand-in figure of the emitter path below. signoff's extraction reads more because of its emitter port, which stands on signoff/pending as a tool miss, so the sizing does not take that figure. The target's bias section gives the replica's resistor 4.4 um of width. Where that width would ask for less than 0.5 um of length, as 37.71 ohm does, pointbias size narrows it so that the resistor is 0.6 um long.
 
 ### The dc testbench
 
@@ -202,64 +250,64 @@ driver_core is the core of the 2.4 GHz driver. Each half is a cascode. Two npn13
 |---|---|---|
 | input npn13G2 | 2 | Nx = 8 |
 | cascode npn13G2 | 1 | Nx = 10 |
-| degeneration rppd | 2 in parallel under each input device | w = 17.6 um, l = 0.5 um, about 5.68 ohm a pair |
-| load rppd | 1 | w = 16.5 um, l = 6.1 um, about 100 ohm |
+| degeneration rppd | 2 in parallel under each input device | w = 22.72 um, l = 0.5 um, 4.40 ohm a pair |
+| load rppd | 1 | w = 16.5 um, l = 7.48 um, 122.0 ohm |
 | dummy npn13G2 | one at each end of the input row | Nx = 8, every terminal on GND |
 
-The resistances are the kit model's at the typical corner, from tests/resistors.test.
+The sizes are those of design/driver/sizing.tcl, and the resistances the kit model's at the typical corner, from tests/resistors.test.
 
-The layout places the four input devices as a common-centroid row, P N N P, at a 21 um pitch with a dummy at each end. Each input device has its own pair of degeneration segments under it, so the segments interleave in the same order. The device's Metal2 emitter strap comes straight down to the emitter heads in the middle of its pair, and no tie joins the emitters of a half. The ground heads face outwards onto two Metal1 plates. Each plate pair goes up through its own Via1 and Via2 arrays to a ground plane of Metal3, Metal4 and Metal5 that covers the row. Two Metal2 buses join the input collectors to the cascodes above them, and the loads sit over the cascodes. A continuous p+ substrate ring on GND surrounds the cell, and the dummies' ground columns tie the ring's strap to the plane at both ends. Every port is labelled on metal in the top cell. GND is labelled on Metal5 at the centre of the plane, so the P devices at both ends of the row see the same return. VCC is on Metal2, INP, INN and VCAS are on Metal3, and OUTP and OUTN are on Metal1.
+The layout places the four input devices as a common-centroid row, P N N P, at a 21 um pitch with a dummy at each end. Each input device has its own pair of degeneration segments under it, so the segments interleave in the same order. The device's Metal2 emitter strap comes straight down to the emitter heads in the middle of its pair, and no tie joins the emitters of a half. The ground heads face outwards onto two Metal1 plates. Each plate pair goes up through its own Via1 and Via2 arrays to a ground plane of Metal3, Metal4 and Metal5 that covers the row. Two Metal2 buses join the input collectors to the cascodes above them, and the loads sit over the cascodes. A continuous p+ substrate ring on GND surrounds the cell, and the dummies' ground columns tie the ring's strap to the plane at both ends. Every port is labelled on metal in the top cell. GND is labelled on Metal5 at the centre of the plane, so the P devices at both ends of the row see the same return. VCC is on Metal2, INP, INN and VCAS are on Metal3, and OUTP and OUTN are on Metal1. The segments and loads are drawn at the sizing file's sizes (see The width table), so the layout follows each new sizing.
 
-The degeneration of a half is 3.0 ohm counting its wiring, as the architecture's operating point asks, in the stand-in figures below. The segments alone give 2.84 ohm a half, and the wiring of the layout adds the rest.
+The degeneration of a half is 2.357 ohm on the P half and 2.343 ohm on the N half counting its wiring, in the stand-in figures below, against the sizing's 2.357 ohm. The segments alone give 2.20 ohm a half, and the wiring of the layout adds the rest.
 
 ### The emitter path
 
-tests/emitter.test measures the emitter path of every input device on the rc extraction, build/extracted/driver_core.spice, which `make extract` writes with `signoff extract`. It removes every npn13G2 from the netlist and forces 1 mA into all four emitter nodes at once, because the ground return is shared. An ngspice op with the kit's rppd model at the typical corner then gives each node's voltage over its current. Each device must lie within 10 % of twice its half's target, 6.0 ohm, and the two devices of a half within 5 % of each other, measured over the smaller. You print the figures with this command, which exits 1 when a limit fails.
+tests/emitter.test measures the emitter path of every input device on the rc extraction, build/extracted/driver_core.spice, which `make extract` writes with `signoff extract`. It removes every npn13G2 from the netlist and forces 1 mA into all four emitter nodes at once, because the ground return is shared. An ngspice op with the kit's rppd model at the typical corner then gives each node's voltage over its current. Each device must lie within 10 % of twice its half's degeneration with its wiring, which the test reads from the sizing file (degeneration_extracted), and the two devices of a half within 5 % of each other, measured over the smaller. You print the figures with this command, which exits 1 when a limit fails.
 
 ```
-tclsh lib/pointbias/emitter.tcl --target 3.0 build/extracted/driver_core.spice
+tclsh lib/pointbias/emitter.tcl --target 2.357 build/extracted/driver_core.spice
 ```
 
 signoff's extraction names the four emitter nets emitter, emitter_, emitter__ and emitter___, not by the schematic's names, so the figures are given by half. The two devices of a half read the same, because the row and the plane are symmetric about the GND label.
 
-signoff's extraction places each npn13G2's emitter port on the Metal1 of one emitter finger. The one resistor from the port into the strap, 1.341 ohm, therefore draws the device's whole current through that finger's two Via1 cuts, while the kit's device ends at its Metal2 emitter pin. A Magic run outside the tests, on signoff's own flat layout with the port label moved onto the Metal2 pin at the device's centre, gave 0.181 ohm for the same resistor. The check on signoff's extraction fails by this, and it stands on signoff/pending as a tool miss. As its stand-in, `--port OHM` sets each input device's port resistor to the strap's hand calculation, 0.132 ohm. The run of tests/emitter.test on this commit gave these figures.
+signoff's extraction places each npn13G2's emitter port on the Metal1 of one emitter finger. The port's resistance into the strap, 1.363 ohm, therefore draws the device's whole current through that finger's two Via1 cuts, while the kit's device ends at its Metal2 emitter pin. A Magic run outside the tests on the earlier layout of 17.6 um segments, with the port label moved onto the Metal2 pin at the device's centre, gave 0.181 ohm for the same resistor, against 1.341 ohm there. The check on signoff's extraction fails by this, and it stands on signoff/pending as a tool miss. As its stand-in, `--port OHM` sets each input device's port resistance to the strap's hand calculation, 0.1485 ohm. The extraction writes the port of two devices as one resistor into the strap, and of the other two as a triangle, a resistor from the port to each emitter head and a third between the heads. The stand-in turns each triangle back into its star, whose port arm is the same 1.363 ohm, before it sets the arm. It refuses any other shape with one line that names the emitter node. The run of tests/emitter.test on this commit gave these figures.
 
 | half | signoff's extraction | stand-in | hand calculation |
 |---|---|---|---|
-| P | 7.218 ohm (+20.3 %) | 6.009 ohm (+0.14 %) | 5.977 ohm |
-| N | 7.184 ohm (+19.7 %) | 5.974 ohm (-0.43 %) | 5.946 ohm |
+| P | 5.929 ohm (+25.77 %) | 4.714 ohm (+0.01 %) | 4.694 ohm |
+| N | 5.900 ohm (+25.15 %) | 4.685 ohm (-0.61 %) | 4.670 ohm |
 
-The hand calculation takes the segments from the card's R(W, L, T) and the wiring from the drawn squares, with the typical sheet and cut resistances of the kit's Magic extraction deck (88 mohm a square for Metal2 to Metal5, 110 mohm for Metal1 and 9 ohm a Via1 or Via2 cut). tests/cases/core_wiring.tcl holds it, and the test holds each stand-in figure within 2 % of it and its wiring within 25 %.
+The hand calculation takes the segments from the card's R(W, L, T) at the sizing file's size and the wiring from the drawn squares, with the typical sheet and cut resistances of the kit's Magic extraction deck (88 mohm a square for Metal2 to Metal5, 110 mohm for Metal1 and 9 ohm a Via1 or Via2 cut). It counts the least cuts of each via area at the 0.48 um pitch that rule V1.b1 sets for arrays of more than three rows. tests/cases/core_wiring.tcl holds it, and the test holds each stand-in figure within 2 % of it and its wiring within 25 %. It also holds the hand's cut counts to at least 80 % of the cuts in build/gds/driver_core.gds and its plane to the drawn 25.10 um.
 
 | part | calculation | ohm |
 |---|---|---|
-| two segments | R(17.6 um, 0.5 um) / 2 at typical | 5.679 |
+| two segments | R(22.72 um, 0.5 um) / 2 at typical | 4.400 |
 | strap taper from the pin | 0.088 x 3.575 x ln(14.8 / 6.66) / (14.8 - 6.66) | 0.031 |
-| strap strip over the heads | 0.088 x 17.56 / (3 x 6.66) | 0.077 |
-| strip Via1, 385 cuts | 9 / 385 | 0.023 |
-| plate Via1 and Via2, 420 cuts each | 2 x 9 / 420 | 0.043 |
-| spread across the plates | 0.110 x 1.67 / 17.56 / 2 | 0.005 |
-| plane along the row to an N device | 2 x 0.0293 x 10.5 / 19.98 | 0.031 |
-| plane on to a P device | 0.0293 x 21 / 19.98 | 0.031 |
-| four currents into the label | 4 x 0.0293 / (2 pi) x ln(9.99 / 0.5) | 0.056 |
+| strap strip over the heads | 0.088 x 22.68 / (3 x 6.66) | 0.100 |
+| strip Via1, 506 cuts | 9 / 506 | 0.018 |
+| plate Via1 and Via2, 552 cuts each | 2 x 9 / 552 | 0.033 |
+| spread across the plates | 0.110 x 1.67 / 22.68 / 2 | 0.004 |
+| plane along the row to an N device | 2 x 0.0293 x 10.5 / 25.10 | 0.025 |
+| plane on to a P device | 0.0293 x 21 / 25.10 | 0.025 |
+| four currents into the label | 4 x 0.0293 / (2 pi) x ln(12.55 / 0.5) | 0.060 |
 
-Magic gives no resistance in the wires at an npn13G2 terminal, as signoff notes. On this layout that leaves nothing of the strap out, because the port resistor runs from the finger through the whole strap to the heads. The strap by hand is 0.132 ohm, and the stand-in puts exactly that in place of the port resistor, so the figure counts it.
+Magic gives no resistance in the wires at an npn13G2 terminal, as signoff notes. On this layout that leaves nothing of the strap out, because the port resistance runs from the finger through the whole strap to the heads. The strap by hand is 0.1485 ohm, and the stand-in puts exactly that in place of the port arm, so the figure counts it. The wiring of a P device, its stand-in figure less its segment pair, is 0.314 ohm, which design/driver/target.tcl records as emitter_wiring.
 
 ### Gain on the schematic and the extraction
 
-bench/core_gain.cir is a short characterisation bench for driver_core alone. VCC is 2.5 V and VCAS 1.40 V, the bases sit on the plan's shunt match of 50 ohm from INP and INN to an ideal VB, and a floating 100 ohm source drives INP against INN into a floating 100 ohm load. The control block searches VB until the VCC current is 22 mA, 11 mA a half, and then gives the transducer gain at 2.4 GHz, 20 log10 |2 Vout / Vs|. The ports and sources belong to the bench, not to the cell. You run it with this command, on any netlists you name.
+bench/core_gain.cir is a short characterisation bench for driver_core alone. VCC is 2.5 V and VCAS 1.40 V, the bases sit on the plan's shunt match of 50 ohm from INP and INN to an ideal VB, and a floating 100 ohm source drives INP against INN into a floating 100 ohm load. The control block searches VB until the VCC current is twice the sizing's collector current, 14 mA, and then gives the transducer gain at 2.4 GHz, 20 log10 |2 Vout / Vs|. The ports and sources belong to the bench, not to the cell. You run it with this command, on any netlists you name.
 
 ```
-tclsh lib/pointbias/core.tcl --ic 22m build/netlist/driver_core.spice build/extracted/driver_core.spice
+tclsh lib/pointbias/core.tcl --ic 14m build/netlist/driver_core.spice build/extracted/driver_core.spice
 ```
 
 The run of tests/core.test on this commit gave these figures, at the typical corner and 27 C.
 
 | netlist | VB | gain at 2.4 GHz | against the schematic |
 |---|---|---|---|
-| schematic | 0.8926 V | 12.797 dB | |
-| signoff's rc extraction | 0.9010 V | 12.019 dB | -0.777 dB |
-| stand-in, the port resistors at the strap | 0.8943 V | 12.672 dB | -0.124 dB |
+| schematic | 0.8562 V | 12.488 dB | |
+| signoff's rc extraction | 0.8616 V | 11.773 dB | -0.715 dB |
+| stand-in, the port resistances at the strap | 0.8573 V | 12.370 dB | -0.117 dB |
 
 The extracted gain must lie within 0.5 dB of the schematic's. signoff's extraction misses this by its emitter port and stands on signoff/pending as a tool miss, and the stand-in holds it.
 
@@ -277,6 +325,7 @@ You run the tool from the repository root. Options take values in SPICE notation
 | `bin/pointbias null --nx 1 --re 10 --vce 1.0 --corner typ --temp 27` | the terms used, then the null current i0_a and its electrothermal estimate |
 | `bin/pointbias sensitivity` | writes doc/sensitivity.md, then the term and step that move IMD3 and gain most at each level |
 | `bin/pointbias emit design/driver/sizing.tcl` | writes the driver's schematics, symbols and benches, then the derived currents, lengths and finger counts |
+| `bin/pointbias size design/driver/target.tcl --output design/driver/sizing.tcl --report doc/sizing.md` | writes the sizing file and its page, then the pick's worst simulated figure of each row |
 
 The commands refuse input that the kit's models do not cover. Each refusal is one line that names the input and its limit, with exit status 1.
 
@@ -289,6 +338,8 @@ The commands refuse input that the kit's models do not cover. Each refusal is on
 | --spacing of predict | positive, and not written with M | none |
 | --re of null | at most 13 Mohm at Nx = 1, 1.3 Mohm at Nx = 10 | none, a setting of the tool (see The I0 null) |
 | --folder and --output of sensitivity | a folder and a file that can be written | none, checked before the runs start |
+| the target of size | one Tcl dict with every entry of the table in Sizing, each row with one limit, the corners' sections typ, wcs or bcs, and each range running upwards | none, the target's own form |
+| --folder, --output and --report of size | a folder and files that can be written | none, checked before the search starts |
 
 The layout rules allow a shorter rhigh body than the PCell draws. resistor keeps to the PCell's figure, since that is the device as the kit draws it.
 
@@ -390,6 +441,9 @@ tclsh lib/pointbias/dft.tcl --f1 2.40g --f2 2.44g --start 50n --period 25n FILE
 | emitter | the emitter path of every input device on an extracted core, and the port stand-in |
 | core | runs the core gain bench on a netlist at one VCC current |
 | emit | reads the sizing file, derives the lengths and finger counts, and writes the driver's schematics, symbols and benches |
+| corners | the worst value of a figure over the corners in the limit's sense, with its corner, and the corners of a limits file |
+| sizing | reads the target, searches and ranks the candidates by the model, confirms them by simulation, and writes the sizing file and its page |
+| confirm | runs the whole core at one corner, two-tone and stepped single tone, and interpolates at the 1 dB point |
 | xschem | writes xschem symbols and schematics whose device pins are joined by labels, and checks a netlist's subcircuit against its symbol's pins |
 | stress | reads the dc bench's operating point file and picks the largest VCE and lv terminal pair |
 | loop | finds the crossings of a loop gain and its least phase and gain margins |
@@ -432,6 +486,14 @@ Each kind of figure is held to a second source by the tests.
 | the driver's common-mode mu | a direct run with 25 ohm ports on the tied pins at typical, within 0.5 % | tests/driver.test |
 | start-up figures | exponential and ringing waveforms by hand, and values just past each band | tests/startup.test |
 | the loop bench's bias cell | the netlist of driver_bias that xschem wrote, with the follower's base joined again | tests/emit.test |
+| worst value over the corners | hand cases with the worst first and last, in both senses, and a missing corner, a value that is no number and an unknown corner | tests/corners.test |
+| the target's rows and corners | signoff/driver.limits.toml | tests/sizing.test |
+| least-current pick | hand candidates in both orders, and a tie within 0.1 mA that goes to fewer emitters | tests/sizing.test |
+| gain of a sized half | a hand calculation from gm, beta, rb, the degeneration and the load at low frequency, within 0.5 dB | tests/sizing.test |
+| IMD3 of a sized half | pointbias::twotone's table within 1e-6 dB, and the half two-tone deck at typical within 3 dB | tests/sizing.test |
+| 1 dB point of a stepped single tone | a synthetic compression curve with a known point, in both orders of drive | tests/confirm.test |
+| whole-core gain | the ac gain of bench/core_gain.cir within 0.1 dB, and the two-tone and single-tone gains within 0.3 dB of the ac gain | tests/confirm.test |
+| the sizing file and its page | the output of pointbias size on the committed target, the same to the byte | tests/sizing.test |
 
 ## Quick start
 
@@ -480,9 +542,9 @@ A run takes minutes, so start it in the background. Only a last line of SIGNOFF 
 |---|---|
 | bench/ | the ngspice decks of the tool, and the driver's benches that `pointbias emit` writes |
 | bin/pointbias | the command |
-| design/ | the driver's sizing file, the xschem schematics and symbols that `pointbias emit` writes from it, and design/xschemrc |
-| doc/ | the project's design review table and the generated sensitivity page |
-| layout/ | the KLayout device script, the Magic assembly scripts and the width table |
+| design/ | the driver's target and the sizing file that `pointbias size` writes from it, the xschem schematics and symbols that `pointbias emit` writes from the sizing, and design/xschemrc |
+| doc/ | the project's design review table and the generated sizing and sensitivity pages |
+| layout/ | the KLayout device script, the Magic assembly scripts, the step that reads the resistor sizes from the sizing file, and the width table |
 | lib/pointbias/ | the Tcl package |
 | signoff/ | driver.toml, the locked limits driver.limits.toml, and pending |
 | tests/ | tcltest files, with their inputs in tests/cases/ and the fault patches in tests/faults/ |
@@ -491,7 +553,9 @@ A run takes minutes, so start it in the background. Only a last line of SIGNOFF 
 
 ## The width table
 
-layout/widths.csv holds one row for each current path of the layout. A row gives the path's name, its layer, the largest average current it carries in mA, and either the drawn width in um (metal1 to metal5, rppd) or the number of contacts or vias in parallel (cont, via1 to via4). The current is the largest average at the P1dB drive over the corners. These currents are the plan's estimates, 14 mA a half and 30 mA for the supplies, because no bench of the project has measured them yet. The layout script takes its widths from this table, and it stops with an error when a drawn width, or the least number of cuts that a via area holds, falls under the table's.
+layout/widths.csv holds one row for each current path of the layout. A row gives the path's name, its layer, the largest average current it carries in mA, and either the drawn width in um (metal1 to metal5, rppd) or the number of contacts or vias in parallel (cont, via1 to via4). The current is the largest average at the P1dB drive over the corners. These currents are the plan's estimates, 14 mA a half and 30 mA for the supplies. They lie above what the sizing's whole-core runs give for the pick, 11.42 mA a half at the P1dB drive at fast_hot (doc/sizing.md), so the table keeps them. The layout script takes its metal widths from this table and its resistor sizes from the sizing file, and it stops with an error when a drawn width, or the least number of cuts that a via area holds, falls under the table's.
+
+The layout draws the degeneration segments and the loads at the sizes in design/driver/sizing.tcl. layout/sizes.tcl passes them to the KLayout device script, and the Magic script reads them itself, so `make layout` redraws the core whenever the sizing changes. A sizing whose counts the floorplan does not draw, two input devices of Nx = 8 a half, a cascode of Nx = 10, dummies of Nx = 8 and two segments a device, is refused in one line. So is a resistor size off the 5 nm grid of the kit's DRC deck (rule 3.1 Offgrid). The width table's rppd rows give the least width that 1.2 mA/um allows (SG13G2 Process Specification, section 2.8), and the layout stops when a drawn segment or load is narrower.
 
 The package pointbias::density holds every row to the current densities of the SG13G2 Process Specification (section 2.15 and the rppd table of section 2.8). A row that is narrower than the layer's minimum width, or that carries more than its width or cut count allows, fails. So does an unreadable row. You check the table with this command, which prints one line for each row and exits 1 on any failure.
 
@@ -520,7 +584,8 @@ signoff plants each fault of the specification in a copy of the project and requ
 | substrate ring removed | tests/faults/ring_removed.patch | lvs, and `make check-ring` |
 | square dropped in the IMD3 formula | tests/faults/square_dropped.patch | `make check-imd3`, both its tests |
 | 3/4 swapped with 9/4 | tests/faults/coefficient_swap.patch | `make check-imd3`, both its tests |
+| min and max corner swapped in the worst-case pick | tests/faults/corner_swap.patch | `make check-corners`, the six worst-case tests of tests/corners.test |
 
-`make check-imd3` runs tests/imd3.test, the IMD3 checks against the hand calculation and the two-tone deck. tests/faults.test also plants both tool patches in a copy of the tool and requires both checks to fail. The other faults of the specification stand on signoff/pending until the parts they test are built.
+`make check-imd3` runs tests/imd3.test, the IMD3 checks against the hand calculation and the two-tone deck. `make check-corners` runs tests/corners.test, whose worst-case picks have the worst value first and last in both senses, so a swapped pick fails six of them. tests/faults.test also plants both tool patches in a copy of the tool and requires both checks to fail. The other faults of the specification stand on signoff/pending until the parts they test are built.
 
 tests/sensitivity.test plants two more patches of its own, tests/faults/sensitivity_patch_missed.patch and tests/faults/sensitivity_card_unloaded.patch, in copies of the tool. Each must fail the read-back of the sensitivity sweep.
