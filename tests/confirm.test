@@ -56,7 +56,7 @@ proc last_line {output} {
 # ---------------------------------------------------------------------------
 # options
 
-test options-defaults {the defaults are the brief's bench in SI units} -body {
+test options-defaults {the defaults are the bench's own, in SI units} -body {
     set options [::pointbias::confirm::options {}]
     lmap name {hbt res temp current vcas shunt_w shunt_l freq spacing pout settle} {dict get $options $name}
 } -result {typ typ 27.0 0.022 1.4 4e-6 5e-7 2400000000.0 40000000.0 -5.0 3e-8}

@@ -124,6 +124,10 @@ test target-bad-corner {a corner with an unknown HBT section fails} -body {
     refused bad_corner [changed {corners typical hbt} ttt]
 } -result {{POINTBIAS SIZING} {TARGET: corner typical hbt must be typ, wcs or bcs, got 'ttt'}}
 
+test target-bad-nx {a stage Nx past the model's 10 fails} -body {
+    refused bad_nx [changed {stage cascode_nx} 11]
+} -result {{POINTBIAS SIZING} {TARGET: stage cascode_nx must be a whole number from 1 to 10, got '11'}}
+
 test target-bad-range {a search range that runs downwards fails} -body {
     refused bad_range [changed {search load} {200 60 2}]
 } -result {{POINTBIAS SIZING} {TARGET: search load must run upwards by a positive step, got '200 60 2'}}
@@ -272,8 +276,17 @@ test core-figures {the core's IMD3, gain and OP1dB at typical lie within 3, 1 an
 
 # A target past reach names its binding row and the best figure.
 test size-out-of-reach {a target past reach fails with its binding row and best figure} -body {
-    lassign [command out_of_reach [list size [file join $here cases sizing_out_of_reach.tcl] \
-        --folder [file join $folder out_of_reach]]] status output stderr
+    source [file join $here cases sizing_out_of_reach.tcl]
+    set reach $target
+    foreach {key value} $changes {
+        dict set reach {*}$key $value
+    }
+    set path [file join $folder out_of_reach.tcl]
+    set channel [open $path w]
+    puts $channel $reach
+    close $channel
+    lassign [command out_of_reach [list size $path --folder [file join $folder out_of_reach]]] \
+        status output stderr
     set last [lindex [split $stderr \n] end]
     progress "exit $status: $last"
     list $status [regexp {^pointbias size: error: no candidate meets every row with its margin: the binding row is imd3 at \S+, best -[0-9.]+ dBc against -63.000 dBc with its margin$} $last]

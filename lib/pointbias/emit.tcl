@@ -10,7 +10,7 @@ package require pointbias::xschem 0.1
 package provide pointbias::emit 0.1
 
 namespace eval ::pointbias::emit {
-    namespace export read_sizing derive cells benches files write
+    namespace export read_sizing check_entry derive cells benches files write
 
     # the repository, against which the sizing file is named
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -78,6 +78,33 @@ proc ::pointbias::emit::Fail {message} {
     error $message {} {POINTBIAS EMIT}
 }
 
+# check one number of a file against its kind
+# A count is a whole number of 1 or more, nx a whole number from 1 to 10
+# and a value a positive number. The target file of pointbias size shares
+# these kinds.
+proc ::pointbias::emit::check_entry {path label kind value} {
+    switch -- $kind {
+        count {
+            if {![regexp {^[0-9]+$} $value] || $value < 1} {
+                Fail "$path: $label must be a whole number of 1 or more, got '$value'"
+            }
+        }
+        nx {
+            if {![regexp {^[0-9]+$} $value] || $value < 1 || $value > 10} {
+                Fail "$path: $label must be a whole number from 1 to 10, got '$value'"
+            }
+        }
+        value {
+            if {![::pointbias::spice::decimal $value] || $value <= 0} {
+                Fail "$path: $label must be a positive number, got '$value'"
+            }
+        }
+        default {
+            Fail "$label: unknown kind '$kind'"
+        }
+    }
+}
+
 # read the sizing file
 # The file is one Tcl dict. Whole lines that begin with # are comments and
 # are dropped first, so that the dict can carry labels.
@@ -115,24 +142,7 @@ proc ::pointbias::emit::read_sizing {path} {
             if {![dict exists $sizing {*}$key]} {
                 Fail "$path: $label is missing"
             }
-            set value [dict get $sizing {*}$key]
-            switch -- $kind {
-                count {
-                    if {![regexp {^[0-9]+$} $value] || $value < 1} {
-                        Fail "$path: $label must be a whole number of 1 or more, got '$value'"
-                    }
-                }
-                nx {
-                    if {![regexp {^[0-9]+$} $value] || $value < 1 || $value > 10} {
-                        Fail "$path: $label must be a whole number from 1 to 10, got '$value'"
-                    }
-                }
-                value {
-                    if {![::pointbias::spice::decimal $value] || $value <= 0} {
-                        Fail "$path: $label must be a positive number, got '$value'"
-                    }
-                }
-            }
+            check_entry $path $label $kind [dict get $sizing {*}$key]
         }
     }
 

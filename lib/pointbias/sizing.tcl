@@ -78,6 +78,8 @@ proc ::pointbias::sizing::Fail {message} {
 }
 
 # check one entry of the target against its kind
+# The kinds count, nx and positive are those of the sizing file, which
+# pointbias::emit checks.
 proc ::pointbias::sizing::Check {path label kind value} {
     switch -- $kind {
         value {
@@ -85,19 +87,10 @@ proc ::pointbias::sizing::Check {path label kind value} {
                 Fail "$path: $label must be a number, got '$value'"
             }
         }
-        positive {
-            if {![::pointbias::spice::decimal $value] || $value <= 0} {
-                Fail "$path: $label must be a positive number, got '$value'"
-            }
-        }
-        count {
-            if {![regexp {^[0-9]+$} $value] || $value < 1} {
-                Fail "$path: $label must be a whole number of 1 or more, got '$value'"
-            }
-        }
-        nx {
-            if {![regexp {^[0-9]+$} $value] || $value < 1 || $value > 10} {
-                Fail "$path: $label must be a whole number from 1 to 10, got '$value'"
+        positive - count - nx {
+            if {[catch {::pointbias::emit::check_entry $path $label \
+                    [expr {$kind eq "positive" ? "value" : $kind}] $value} message]} {
+                Fail $message
             }
         }
         text {
