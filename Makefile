@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := driver_core driver_bias driver
 LAYOUTS := driver_core
 
-.PHONY: all netlist layout extract emit check-ring check-imd3 check-corners sensitivity test signoff clean
+.PHONY: all netlist layout extract emit size check-ring check-imd3 check-corners sensitivity test signoff clean
 
 # keep the device GDS between runs, and drop a target whose recipe failed
 .SECONDARY:
@@ -22,6 +22,10 @@ netlist: $(CELLS:%=build/netlist/%.spice)
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
 extract: $(LAYOUTS:%=build/extracted/%.spice)
+
+# size the driver from its target, and write its sizing file and page
+size:
+	bin/pointbias size design/driver/target.tcl --output design/driver/sizing.tcl --report doc/sizing.md
 
 # write the driver's schematics, symbols and dc bench from its sizing
 # The written files are committed, and tests/emit.test holds them to a fresh

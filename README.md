@@ -500,11 +500,11 @@ Each kind of figure is held to a second source by the tests.
 On a fresh machine with the tools below, run these two commands from the repository root.
 
 ```
-make
+make size
 make test
 ```
 
-`make` builds every netlist and layout from source into build/, and signoff's rc extraction of each layout. `make test` builds the same and runs the tests, so it alone passes on a fresh clone, and CI calls it too. It ends with a line of the form 'N passed, N failed'.
+`make size` runs the tool's main job on the committed target. It sizes the driver from design/driver/target.tcl and writes design/driver/sizing.tcl and doc/sizing.md, in about 12 minutes on two cores (see Sizing). `make test` builds every netlist and layout from source into build/, with signoff's rc extraction of each layout, and runs the tests, so it alone passes on a fresh clone, and CI calls it too. It ends with a line of the form 'N passed, N failed'. `make` alone builds without the tests.
 
 Each netlist rule checks what xschem wrote. The netlist must define the cell as one subcircuit whose ports are the symbol's pins in the order of their sim_pinnumber, or the rule fails and removes the file. xschem exits 0 even when its rc file stops early, and its netlist then has the cell's .subckt line commented out. The symbol is a prerequisite of its netlist, so a change of pin order netlists the cell again. design/xschemrc sets PWD when the environment lacks it, because the kit's xschemrc reads it and a process started without a shell does not have it. You check a netlist by hand with `tclsh lib/pointbias/xschem.tcl NETLIST SYMBOL CELL`.
 
