@@ -172,7 +172,7 @@ test sensitivity-unknown-option {sensitivity with an unknown option is a usage e
 } -result {2 1}
 
 test unknown-verb {an unknown command prints the usage} -body {
-    lassign [pointbias size --nx 8] code output stderr
+    lassign [pointbias shrink --nx 8] code output stderr
     list $code [string match "usage:*" $stderr]
 } -result {2 1}
 

@@ -536,7 +536,8 @@ test fast-hot-start {a step of a candidate core at fast_hot finds its bias and r
 
 test command-twotone {the command prints name = value lines, and a tone compressed past 0.25 dB takes a second run} -body {
     lassign [timed "command two-tone at +1 dBm a tone" {
-        command --twotone --hbt typ --res typ --temp 27 --current 22m --pout 1 $schematic [file join $folders command]
+        command --twotone --hbt typ --res typ --temp 27 --current 22m --pout 1 [case confirm_plan_core.spice] \
+            [file join $folders command]
     }] status output
     set figures [dict create]
     foreach line [split $output \n] {

@@ -1,7 +1,8 @@
 * The plan's core, two input devices of Nx = 8 a half with 17.6 um segments
 * and a 16.5 um by 6.1 um load, as xschem netlisted it before the sizing.
 * A step near its compression at 22 mA moves the VCC current by more than
-* 0.01 mA after only 10 ns of settling.
+* 0.01 mA after only 10 ns of settling, and a two-tone of +1 dBm a tone
+* misses its level by more than 0.25 dB at first and takes a second run.
 .subckt driver_core VCC GND INP INN VCAS OUTP OUTN
 XRload_p VCC OUTP GND rppd w=16.5e-6 l=6.1e-6 m=1 b=0
 XQ2_p OUTP VCAS cascode_p GND npn13G2 Nx=10
