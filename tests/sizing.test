@@ -308,7 +308,7 @@ test size-garbled {a garbled target fails in one line} -body {
 
 # The committed sizing and its page are the command's output on the
 # committed target. This runs the whole search and the confirmations, about
-# ten minutes on two cores.
+# five minutes on two cores.
 test size-committed {pointbias size on the committed target writes the committed sizing and page} -body {
     set output [file join build test sizing regenerated sizing.tcl]
     set page [file join build test sizing regenerated sizing.md]

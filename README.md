@@ -131,7 +131,7 @@ The bias follows the ramp, and VB and the core current reach their band before V
 
 ### Sizing
 
-`pointbias size` sizes the driver's core from a target. It searches the collector current of a half, the input devices and their Nx, the degeneration and the load, ranks the candidates with the analytic model at the five corners, and simulates the pick as the whole core at every corner. The simulated figures decide. You size the driver with this command, which takes about 12 minutes on two cores.
+`pointbias size` sizes the driver's core from a target. It searches the collector current of a half, the input devices and their Nx, the degeneration and the load, ranks the candidates with the analytic model at the five corners, and simulates the pick as the whole core at every corner. The simulated figures decide. You size the driver with this command. It took 314 s on two cores in the CI run of tests/sizing.test, and longer where other jobs share the cores.
 
 ```
 bin/pointbias size design/driver/target.tcl --output design/driver/sizing.tcl --report doc/sizing.md
@@ -504,7 +504,7 @@ make size
 make test
 ```
 
-`make size` runs the tool's main job on the committed target. It sizes the driver from design/driver/target.tcl and writes design/driver/sizing.tcl and doc/sizing.md, in about 12 minutes on two cores (see Sizing). `make test` builds every netlist and layout from source into build/, with signoff's rc extraction of each layout, and runs the tests, so it alone passes on a fresh clone, and CI calls it too. It ends with a line of the form 'N passed, N failed'. `make` alone builds without the tests.
+`make size` runs the tool's main job on the committed target. It sizes the driver from design/driver/target.tcl and writes design/driver/sizing.tcl and doc/sizing.md, in about 5 minutes on two cores (see Sizing). `make test` builds every netlist and layout from source into build/, with signoff's rc extraction of each layout, and runs the tests, so it alone passes on a fresh clone, and CI calls it too. It ends with a line of the form 'N passed, N failed'. `make` alone builds without the tests.
 
 Each netlist rule checks what xschem wrote. The netlist must define the cell as one subcircuit whose ports are the symbol's pins in the order of their sim_pinnumber, or the rule fails and removes the file. xschem exits 0 even when its rc file stops early, and its netlist then has the cell's .subckt line commented out. The symbol is a prerequisite of its netlist, so a change of pin order netlists the cell again. design/xschemrc sets PWD when the environment lacks it, because the kit's xschemrc reads it and a process started without a shell does not have it. You check a netlist by hand with `tclsh lib/pointbias/xschem.tcl NETLIST SYMBOL CELL`.
 
