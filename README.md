@@ -131,7 +131,7 @@ The bias follows the ramp, and VB and the core current reach their band before V
 
 ### Sizing
 
-`pointbias size` sizes the driver's core from a target. It searches the collector current of a half, the input devices and their Nx, the degeneration and the load, ranks the candidates with the analytic model at the five corners, and simulates the pick as the whole core at every corner. The simulated figures decide. You size the driver with this command. It took 314 s on two cores in the CI run of tests/sizing.test, and longer where other jobs share the cores.
+`pointbias size` sizes the driver's core from a target. It searches the collector current of a half, the input devices and their Nx, the degeneration and the load, ranks the candidates with the analytic model at the five corners, and simulates the best of them as the whole core at every corner. The simulated figures decide. You size the driver with this command. It took 314 s on two cores in the CI run of tests/sizing.test, and longer where other jobs share the cores.
 
 ```
 bin/pointbias size design/driver/target.tcl --output design/driver/sizing.tcl --report doc/sizing.md
@@ -151,7 +151,7 @@ design/driver/target.tcl is the target, one Tcl dict like the sizing file.
 | search | the ranges of the search and the least VCE that the prediction lets the cascode reach at the P1dB drive |
 | bias | the bias circuit, which the sizing file takes unchanged |
 
-tests/sizing.test holds the target's rows and corners to signoff/driver.limits.toml. The core's layout draws the input devices as one common-centroid row, P N N P, so the driver's target searches two input devices a half and Nx from 1 to 10. The search takes other counts for a stage whose floorplan allows them.
+tests/sizing.test holds the target's rows and corners to signoff/driver.limits.toml. The core's layout draws the input devices as one common-centroid row, P N N P, so the driver's target searches two input devices a half and Nx from 1 to 10. The search takes other counts for a stage whose floorplan allows them. The floorplan's pitch is drawn for Nx = 8, and the layout refuses another Nx in one line, so a pick of another Nx would need the row drawn again.
 
 The search runs the collector current upwards. At each current it takes each Nx whose replica gives the bias mirror a whole number of fingers, since emit refuses any other. It then centres the degeneration and the load. A coarse grid and a climb with halving steps find the pair that leaves the most margin on the tightest row, with 1 dB, 1 mA and 0.1 V weighed alike. At each corner the model takes that corner's npn13G2 card and temperature and its rppd, the wiring included.
 
