@@ -127,6 +127,15 @@ test parallel-failure {a failed run is returned as an error and the others go on
     }
 } -result {{0 1} {1 1} {1 1}}
 
+test commands-order {commands come back in their order, whichever ends first, with their exit} -body {
+    set outcomes [::pointbias::spice::run_commands [list {sh -c {sleep 0.3; exit 0}} {sh -c {exit 3}} \
+        {sh -c {exit 0}}] 2]
+    lmap outcome $outcomes {
+        lassign $outcome status message options
+        expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}
+    }
+} -result {0 3 0}
+
 test parallel-workers {a worker count that is no whole number is an error} -body {
     ::pointbias::spice::run_parallel {} 0
 } -returnCodes error -result {workers must be a whole number of 1 or more, got '0'}

@@ -820,68 +820,6 @@ proc ::pointbias::sizing::sizing_text {sizing target_path} {
     return "[join [lrange $lines 0 end-1] \n]\n"
 }
 
-# run child commands side by side, at most workers at a time
-#
-# Each job is a folder and a command line. The command's stdout goes to
-# output.txt and its stderr to errors.txt in the folder. Returns one exit
-# status a job, in the order of the jobs.
-proc ::pointbias::sizing::Run_children {jobs workers} {
-    variable ended
-    set count [llength $jobs]
-    set statuses [lrepeat $count {}]
-    set running [dict create]
-    set next 0
-    set ended {}
-    variable text
-    array unset text
-    while {$next < $count || [dict size $running] > 0} {
-        # start jobs while a worker is free
-        while {$next < $count && [dict size $running] < $workers} {
-            lassign [lindex $jobs $next] folder command
-            file mkdir $folder
-            set errors [file join $folder errors.txt]
-            set channel [open |[list {*}$command 2> $errors] r]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list ::pointbias::sizing::Ended $channel]
-            dict set running $channel $next
-            set text($channel) ""
-            incr next
-        }
-
-        # collect every job that has ended
-        vwait ::pointbias::sizing::ended
-        foreach channel $ended {
-            set index [dict get $running $channel]
-            dict unset running $channel
-            fconfigure $channel -blocking 1
-            append text($channel) [read $channel]
-            set output [open [file join [lindex $jobs $index 0] output.txt] w]
-            puts -nonewline $output $text($channel)
-            close $output
-            unset text($channel)
-            set status [catch {close $channel} message options]
-            if {$status} {
-                set code [dict get $options -errorcode]
-                set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
-            }
-            lset statuses $index $status
-        }
-        set ended {}
-    }
-    return $statuses
-}
-
-# keep a child's output, and note it once its pipe has closed
-proc ::pointbias::sizing::Ended {channel} {
-    variable ended
-    upvar #0 ::pointbias::sizing::text($channel) text
-    append text [read $channel]
-    if {[eof $channel]} {
-        fileevent $channel readable {}
-        lappend ended $channel
-    }
-}
-
 # read the name = value lines of a confirmation run
 # A device figure is named FIGURE.INSTANCE and is kept under FIGURE.
 proc ::pointbias::sizing::Read_figures {path} {
@@ -930,6 +868,7 @@ proc ::pointbias::sizing::confirm {target candidate folder workers} {
     # one two-tone and one p1db job a corner
     set script [file join $root lib pointbias confirm.tcl]
     set jobs {}
+    set commands {}
     dict for {name corner} [dict get $target corners] {
         set options [list --hbt [dict get $corner hbt] --res [dict get $corner res] \
             --temp [dict get $corner temp] \
@@ -938,18 +877,30 @@ proc ::pointbias::sizing::confirm {target candidate folder workers} {
             --shunt-w [dict get $bias match w] --shunt-l [Shunt_length $target] \
             --freq [dict get $target tone frequency] --spacing [dict get $target tone spacing] \
             --pout [dict get $target tone output]]
+
+        # Each run writes its figures to output.txt and its progress to
+        # errors.txt in its own folder.
         foreach bench {twotone p1db} {
-            lappend jobs [list [file join $folder $name $bench] \
-                [list [info nameofexecutable] $script --$bench {*}$options $netlist \
-                    [file join $folder $name $bench runs]]]
+            set run [file join $folder $name $bench]
+            file mkdir $run
+            lappend jobs $run
+            lappend commands [list sh -c {out=$1; err=$2; shift 2; exec "$@" > "$out" 2> "$err"} sh \
+                [file join $run output.txt] [file join $run errors.txt] \
+                [info nameofexecutable] $script --$bench {*}$options $netlist [file join $run runs]]
         }
     }
-    set statuses [Run_children $jobs $workers]
+    set statuses [lmap outcome [::pointbias::spice::run_commands $commands $workers] {
+        lassign $outcome status message options
+        if {$status} {
+            set code [dict get $options -errorcode]
+            set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+        }
+        set status
+    }]
 
     # read every run, and fail on the first that failed
     set results [dict create]
-    foreach job $jobs status $statuses {
-        set run [lindex $job 0]
+    foreach run $jobs status $statuses {
         set corner [file tail [file dirname $run]]
         set bench [file tail $run]
         if {$status != 0} {

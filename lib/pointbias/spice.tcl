@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide pointbias::spice 0.1
 
 namespace eval ::pointbias::spice {
-    namespace export run run_parallel cores version figures wrdata program kit_root value decimal log_errors statements subckt_ports rows
+    namespace export run run_parallel run_commands cores version figures wrdata program kit_root value decimal log_errors statements subckt_ports rows
     variable scales {t 12 g 9 meg 6 k 3 m -3 u -6 n -9 p -12 f -15}
 }
 
@@ -363,37 +363,32 @@ proc ::pointbias::spice::cores {} {
     return $text
 }
 
-# run decks side by side, at most workers at a time
+# run command lines side by side, at most workers at a time
 #
-# Each job is a list of folder, deck and files as run takes them. Returns
-# one list of catch code and result a job, in the order of the jobs, so a
-# failed run does not stop the others.
-proc ::pointbias::spice::run_parallel {jobs workers} {
+# Each command writes its own output where it needs it, since its standard
+# output is read and dropped. Returns one list a command, in the order of
+# the commands, of the catch status, message and options of closing its
+# pipe, so a failed command does not stop the others.
+proc ::pointbias::spice::run_commands {commands workers} {
     variable ended
     if {![regexp {^[0-9]+$} $workers] || $workers < 1} {
         error "workers must be a whole number of 1 or more, got '$workers'" {} {POINTBIAS SPICE}
     }
-    set count [llength $jobs]
+    set count [llength $commands]
     set outcomes [lrepeat $count {}]
     set running [dict create]
     set next 0
     set ended {}
 
     while {$next < $count || [dict size $running] > 0} {
-        # start jobs while a worker is free
+        # start commands while a worker is free
         while {$next < $count && [dict size $running] < $workers} {
-            lassign [lindex $jobs $next] folder deck files
-            set status [catch {
-                set command [command $folder]
-                fill $folder $deck $files
-                open |$command r
-            } channel options]
-            if {$status} {
-                lset outcomes $next [list $status $channel]
+            if {[catch {open |[lindex $commands $next] r} channel options]} {
+                lset outcomes $next [list 1 $channel $options]
             } else {
                 fconfigure $channel -blocking 0
                 fileevent $channel readable [list ::pointbias::spice::Ended $channel]
-                dict set running $channel [list $next $folder]
+                dict set running $channel $next
             }
             incr next
         }
@@ -401,17 +396,54 @@ proc ::pointbias::spice::run_parallel {jobs workers} {
             continue
         }
 
-        # collect every run that has ended
+        # collect every command that has ended
         vwait ::pointbias::spice::ended
         foreach channel $ended {
-            lassign [dict get $running $channel] index folder
+            set index [dict get $running $channel]
             dict unset running $channel
             fconfigure $channel -blocking 1
             set status [catch {close $channel} message options]
-            set status [catch {outcome $folder $status $message $options} result]
-            lset outcomes $index [list $status $result]
+            lset outcomes $index [list $status $message $options]
         }
         set ended {}
+    }
+    return $outcomes
+}
+
+# run decks side by side, at most workers at a time
+#
+# Each job is a list of folder, deck and files as run takes them. Returns
+# one list of catch code and result a job, in the order of the jobs, so a
+# failed run does not stop the others.
+proc ::pointbias::spice::run_parallel {jobs workers} {
+    if {![regexp {^[0-9]+$} $workers] || $workers < 1} {
+        error "workers must be a whole number of 1 or more, got '$workers'" {} {POINTBIAS SPICE}
+    }
+
+    # fill every run folder, and keep a failure as that job's outcome
+    set outcomes {}
+    set commands {}
+    set started {}
+    foreach job $jobs {
+        lassign $job folder deck files
+        if {[catch {
+            set command [command $folder]
+            fill $folder $deck $files
+        } message]} {
+            lappend outcomes [list 1 $message]
+            continue
+        }
+        lappend outcomes {}
+        lappend commands $command
+        lappend started [list [expr {[llength $outcomes] - 1}] $folder]
+    }
+
+    # run them and read each run's figures
+    foreach run [run_commands $commands $workers] item $started {
+        lassign $run status message options
+        lassign $item index folder
+        set status [catch {outcome $folder $status $message $options} result]
+        lset outcomes $index [list $status $result]
     }
     return $outcomes
 }
