@@ -40,8 +40,11 @@ proc run_bench {bench args} {
     set log [file join $::root build test driver $bench.log]
     file mkdir [file dirname $log]
     progress "signoff sim signoff/driver.toml $bench --schematic $args"
+    set start [clock milliseconds]
     set status [catch {exec -ignorestderr signoff sim signoff/driver.toml $bench --schematic {*}$args \
         > $log 2>@1}]
+    progress [format "%s took %.1f s" [string trim "$bench [join $args]"] \
+        [expr {([clock milliseconds] - $start) / 1000.0}]]
     set channel [open $log]
     set text [read $channel]
     close $channel
@@ -284,5 +287,80 @@ test cm-direct {the cm bench's least mu at typical equals a direct run with 25 o
     list [expr {abs([dict get $direct mu_min] / $bench - 1) <= 0.005}] \
         [expr {abs([dict get $direct mu_min_hz] / 1e9 / $frequency - 1) <= 0.01}]
 } -result {1 1}
+
+# the small-signal and noise benches at every corner
+# The finer grid below runs the typical deck of the first run. The second
+# run is the typical corner with the 30 mismatch samples of the gain row,
+# run here for its time alone, since signoff judges that row.
+package require pointbias::ac
+set ac [run_bench ac --samples 0]
+run_bench ac --corner typical --samples 30
+set noise [run_bench noise]
+
+foreach corner $corners {
+    if {[dict exists $ac $corner] && [dict exists $noise $corner]} {
+        dict with ac $corner {}
+        progress [format "%-10s gain %.3f dB, worst S11 %.3f dB at %.2f GHz, S22 %.3f dB, least mu %.4f at %.2f GHz, NF %.3f dB" \
+            $corner $gain_db $s11_db $s11_ghz $s22_db $mu_min $mu_min_ghz [dict get $noise $corner nf_db]]
+    }
+}
+
+test ac-corners {the ac bench ran at every corner with every figure} -body {
+    missing $ac $corners {gain_db s11_db s11_ghz s22_db mu_min mu_min_ghz}
+} -result {}
+
+test noise-corners {the noise bench ran at every corner with its figure} -body {
+    missing $noise $corners {nf_db}
+} -result {}
+
+# the bench's grid against one ten times finer
+proc fine_grid {} {
+    set source [file join $::root build signoff driver.sim.ac spec ac typical]
+    set files [dict create]
+    foreach name {run.sp cells.spice} {
+        set channel [open [file join $source $name]]
+        dict set files $name [read $channel]
+        close $channel
+    }
+    # Print the band sweep's length, since the runner asks for a figure.
+    set deck [string map {"sp dec 100 100meg 21g" "sp dec 1000 100meg 21g"
+        "sp lin 151 1.5g 3g" "sp lin 1501 1.5g 3g"
+        ".endc" "let points = length(frequency)\necho \"points = $&points\"\n.endc"} \
+        [dict get $files run.sp]]
+    if {[regexp -all {sp dec 1000 100meg 21g|sp lin 1501 1.5g 3g} $deck] != 2} {
+        error "$source/run.sp lacks a sweep of the ac bench"
+    }
+    set folder [file join $::root build test driver ac_fine]
+    ::pointbias::spice::run $folder $deck [dict remove $files run.sp]
+    set wide [::pointbias::stability::two_port \
+        [::pointbias::stability::read_sparameters [file join $folder ac_wide.txt]] two-port]
+    set band [::pointbias::stability::two_port \
+        [::pointbias::stability::read_sparameters [file join $folder ac_band.txt]] two-port]
+    return [::pointbias::ac::measure $wide $band]
+}
+
+test ac-grid {a grid ten times finer at typical moves the least mu by under 0.5 % and the worst S11 by under 0.05 dB} -body {
+    set fine [fine_grid]
+    dict with ac typical {}
+    progress [format "typical on a ten times finer grid: least mu %.5f at %.4f GHz (bench %.5f at %.4f GHz), worst S11 %.4f dB at %.4f GHz (bench %.4f dB at %.4f GHz)" \
+        [dict get $fine mu_min] [expr {[dict get $fine mu_min_hz] / 1e9}] $mu_min $mu_min_ghz \
+        [dict get $fine s11_db] [expr {[dict get $fine s11_hz] / 1e9}] $s11_db $s11_ghz]
+    list [expr {abs([dict get $fine mu_min] / $mu_min - 1) < 0.005}] \
+        [expr {abs([dict get $fine s11_db] - $s11_db) < 0.05}]
+} -result {1 1}
+
+# S22 by hand at typical
+# The cascodes' collectors leave the two loads, 2 RL across the port, so
+# S22 = (2 RL - 100) / (2 RL + 100). At 2.4 GHz the collector capacitance
+# moves it by a few hundredths of a dB.
+package require pointbias::card
+test ac-output-match {the ac bench's S22 at typical is within 0.3 dB of the two loads by hand} -body {
+    set sizing [::pointbias::emit::read_sizing [file join $root design driver sizing.tcl]]
+    set load [::pointbias::card::resistor rppd [dict get $sizing core load_w] [dict get $sizing core load_l]]
+    set hand [expr {20 * log10((2 * $load - 100) / (2 * $load + 100))}]
+    set bench [dict get $ac typical s22_db]
+    progress [format "S22 at typical: bench %.3f dB, hand %.3f dB from two loads of %.2f ohm" $bench $hand $load]
+    expr {abs($bench - $hand) < 0.3}
+} -result 1
 
 cleanupTests

@@ -62,8 +62,11 @@ namespace eval ::pointbias::emit {
     # the benches' nets for the driver's ports
     variable bench_nets {VCC vcc GND 0 INP inp INN inn OUTP outp OUTN outn IBIAS ibias}
 
-    # the benches, each written to bench/NAME.cir, with their writers
-    variable benches {dc Dc loop Loop cm Cm startup Startup}
+    # the benches, each with its writer and its file under bench/
+    variable benches {
+        dc {Dc dc.cir} loop {Loop loop.cir} cm {Cm cm.cir} startup {Startup startup.cir}
+        ac {Ac ac.sp} noise {Noise noise.sp}
+    }
 
     # The loop bench breaks the replica loop at the follower's base, in a
     # copy of the bias cell whose follower base is its own pin.
@@ -756,6 +759,71 @@ proc ::pointbias::emit::Cm {sizing derived cells header} {
     return "[join $lines \n]\n"
 }
 
+# the small-signal bench
+proc ::pointbias::emit::Ac {sizing derived cells header} {
+    set vectors {S_1_1 S_1_2 S_2_1 S_2_2}
+    set lines [Title "driver small-signal S-parameters" $header]
+    lappend lines "" \
+        "* device under test" \
+        "xdut vcc 0 inp inn outp outn ibias driver" \
+        "" \
+        "* supply and bias reference" \
+        "vcc vcc 0 \{vdd\}" \
+        [Reference $sizing] \
+        "" \
+        "* two floating 100 ohm ports" \
+        "* Each port lies between the pins of a pair, as an ideal balun would, so" \
+        "* it drives and reads the differential mode alone. The cm bench holds the" \
+        "* common mode." \
+        "vport1 inp inn dc 0 ac 1 portnum 1 z0 100" \
+        "vport2 outp outn dc 0 ac 1 portnum 2 z0 100" \
+        "" \
+        ".control" \
+        {*}[Threads] \
+        "* S-parameters from 0.1 to 20 GHz" \
+        "* A decade sweep to 20g stops at 19.95 GHz, so this one runs on to" \
+        "* 20.9 GHz. pointbias::ac takes the least mu from 0.1 to 20 GHz over this" \
+        "* sweep and the next." \
+        "sp dec 100 100meg 21g" \
+        {*}[Write_data ac_wide.txt $vectors] \
+        "" \
+        "* S-parameters over the input band in 10 MHz steps" \
+        "* The step puts a point on 2.4 GHz exactly." \
+        "sp lin 151 1.5g 3g" \
+        {*}[Write_data ac_band.txt $vectors] \
+        ".endc" "" ".end"
+    return "[join $lines \n]\n"
+}
+
+# the noise bench
+proc ::pointbias::emit::Noise {sizing derived cells header} {
+    set lines [Title "driver noise figure" $header]
+    lappend lines "" \
+        "* device under test" \
+        "xdut vcc 0 inp inn outp outn ibias driver" \
+        "" \
+        "* supply and bias reference" \
+        "vcc vcc 0 \{vdd\}" \
+        [Reference $sizing] \
+        "" \
+        "* floating 100 ohm source and load, both noiseless" \
+        "* pointbias::noise adds the source's noise at 290 K itself, so the" \
+        "* figure does not follow the corner's temperature. The load's noise is" \
+        "* no part of the block's." \
+        "vsource source inn dc 0 ac 1" \
+        "rsource source inp 100 noisy=0" \
+        "rload outp outn 100 noisy=0" \
+        "" \
+        ".control" \
+        {*}[Threads] \
+        "* input-referred noise at 2.4 GHz" \
+        "noise v(outp,outn) vsource lin 1 2.4g 2.4g" \
+        "setplot noise1" \
+        {*}[Write_data noise_spectrum.txt {inoise_spectrum onoise_spectrum}] \
+        ".endc" "" ".end"
+    return "[join $lines \n]\n"
+}
+
 # the start-up bench
 proc ::pointbias::emit::Startup {sizing derived cells header} {
     variable bench_nets
@@ -841,7 +909,8 @@ proc ::pointbias::emit::Time {seconds} {
 proc ::pointbias::emit::benches {sizing derived cells header} {
     variable benches
     set result [dict create]
-    dict for {name writer} $benches {
+    dict for {name entry} $benches {
+        set writer [lindex $entry 0]
         dict set result $name [$writer $sizing $derived $cells $header]
     }
     return $result
@@ -895,8 +964,8 @@ proc ::pointbias::emit::files {} {
     set result {design/driver_core/driver_core.sym design/driver_core/driver_core.sch
                 design/driver_bias/driver_bias.sym design/driver_bias/driver_bias.sch
                 design/driver/driver.sym design/driver/driver.sch}
-    foreach name [dict keys $benches] {
-        lappend result bench/$name.cir
+    dict for {name entry} $benches {
+        lappend result bench/[lindex $entry 1]
     }
     return $result
 }
@@ -905,6 +974,7 @@ proc ::pointbias::emit::files {} {
 proc ::pointbias::emit::write {path folder} {
     variable kit_symbols
     variable ports
+    variable benches
     set sizing [read_sizing $path]
     if {[catch {derive $sizing} derived options]} {
         if {[lindex [dict get $options -errorcode] 0] eq "POINTBIAS"} {
@@ -946,7 +1016,7 @@ proc ::pointbias::emit::write {path folder} {
 
     # benches
     dict for {name text} [benches $sizing $derived $cells $header] {
-        Save [file join $folder bench $name.cir] $text
+        Save [file join $folder bench [lindex [dict get $benches $name] 1]] $text
     }
     return $derived
 }

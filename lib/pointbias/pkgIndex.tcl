@@ -22,3 +22,5 @@ package ifneeded pointbias::startup 0.1 [list source [file join $dir startup.tcl
 package ifneeded pointbias::corners 0.1 [list source [file join $dir corners.tcl]]
 package ifneeded pointbias::sizing 0.1 [list source [file join $dir sizing.tcl]]
 package ifneeded pointbias::confirm 0.1 [list source [file join $dir confirm.tcl]]
+package ifneeded pointbias::ac 0.1 [list source [file join $dir ac.tcl]]
+package ifneeded pointbias::noise 0.1 [list source [file join $dir noise.tcl]]
