@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := driver_core driver_bias driver
 LAYOUTS := driver_core
 
-.PHONY: all netlist layout extract emit size check-ring check-imd3 check-corners sensitivity test signoff clean
+.PHONY: all netlist layout extract emit size check-ring check-imd3 check-corners sensitivity plot test signoff clean
 
 # keep the device GDS between runs, and drop a target whose recipe failed
 .SECONDARY:
@@ -27,7 +27,7 @@ extract: $(LAYOUTS:%=build/extracted/%.spice)
 size:
 	bin/pointbias size design/driver/target.tcl --output design/driver/sizing.tcl --report doc/sizing.md
 
-# write the driver's schematics, symbols and dc bench from its sizing
+# write the driver's schematics, symbols and benches from its sizing
 # The written files are committed, and tests/emit.test holds them to a fresh
 # emit, so run this after each change of the sizing or the tool.
 emit:
@@ -94,6 +94,12 @@ check-corners:
 # move each junction term and write doc/sensitivity.md
 sensitivity:
 	bin/pointbias sensitivity
+
+# simulate the driver's S-parameters at the typical corner and draw them
+plot: netlist
+	signoff sim signoff/driver.toml ac --schematic --corner typical --samples 0
+	tclsh lib/pointbias/plot.tcl --title 'driver S-parameters at the typical corner, schematic' \
+	    build/signoff/driver.sim.ac/spec/ac/typical/ac_wide.txt doc/ac_typical.svg
 
 test: all
 	tclsh tests/all.tcl
