@@ -14,7 +14,7 @@ The driver is a pseudo-differential cascode with rppd loads and a shunt-resistiv
 | OUTP, OUTN | output | differential RF output for a 100 ohm differential load |
 | IBIAS | input | reference current of 100 uA from the chip's bias generator, sunk by the block |
 
-The driver's schematic, design/driver/driver.sch, holds driver_core, the bias cell driver_bias, the two match resistors and the supply decoupling. The driver has no layout yet, so signoff holds its schematic to the rows that the dc and cm benches serve.
+The driver's schematic, design/driver/driver.sch, holds driver_core, the bias cell driver_bias, the two match resistors and the supply decoupling. The driver has no layout yet, so signoff holds its schematic to the rows that the dc, cm, ac and noise benches serve.
 
 ### Operating point
 
@@ -129,6 +129,37 @@ signoff runs no start-up row, so tests/driver.test runs `signoff sim signoff/dri
 
 The bias follows the ramp, and VB and the core current reach their band before VCC reaches 2.5 V. The peak VCC current lies 0.10 mA over the current at rest at slow_cold and 0.07 mA at fast_hot.
 
+### Gain, match, stability and noise
+
+bench/ac.sp runs ngspice's `sp` analysis with two 100 ohm port sources. Port 1 lies between INP and INN and port 2 between OUTP and OUTN, so each port drives and reads the differential mode alone, as an ideal balun would. The common mode is the cm bench's. The bench writes a sweep from 0.1 to 20.9 GHz at 100 points a decade and a sweep of the band from 1.5 to 3 GHz in 10 MHz steps, which holds 2.4 GHz as a point. A decade sweep that stops at 20g ends at 19.95 GHz, which is why the first sweep runs on. pointbias::ac reads both files and prints these figures.
+
+| figure | meaning |
+|---|---|
+| gain_db | \|S21\| at 2.4 GHz in dB, the transducer gain between 100 ohm terminations |
+| s11_db, s11_ghz | the worst \|S11\| from 1.5 to 3 GHz, and its frequency |
+| s22_db | \|S22\| at 2.4 GHz |
+| mu_min, mu_min_ghz | the least Edwards-Sinsky mu from 0.1 to 20 GHz over both sweeps, and its frequency |
+
+bench/noise.sp drives INP against INN from 100 ohm and runs ngspice's noise analysis at 2.4 GHz on the differential output, with a floating 100 ohm load. The source and load resistors are noiseless. pointbias::noise adds the source's noise at 290 K to the input-referred noise that ngspice writes, so nf_db follows the standard definition at every corner temperature. Both measurements exit 1 with one line and print no figure when a file is missing or garbled, or a sweep misses 2.4 GHz or a band edge.
+
+The runs of `signoff sim signoff/driver.toml ac --schematic` and `signoff sim signoff/driver.toml noise --schematic` on this commit gave these figures on the schematic.
+
+| corner | gain | worst S11 | S22 | least mu | NF |
+|---|---|---|---|---|---|
+| typical | 12.540 dB | -24.769 dB at 3.00 GHz | -7.567 dB | 2.2908 at 19.95 GHz | 5.234 dB |
+| slow_cold | 12.958 dB | -23.146 dB at 3.00 GHz | -6.874 dB | 2.1105 at 19.95 GHz | 4.741 dB |
+| slow_hot | 11.394 dB | -23.326 dB at 3.00 GHz | -6.741 dB | 2.0724 at 19.95 GHz | 6.166 dB |
+| fast_cold | 13.539 dB | -24.856 dB at 3.00 GHz | -8.556 dB | 2.5725 at 19.95 GHz | 4.489 dB |
+| fast_hot | 11.743 dB | -23.147 dB at 3.00 GHz | -8.390 dB | 2.5211 at 19.95 GHz | 5.980 dB |
+
+Over the 30 mismatch samples at typical, the gain ran from 11.446 dB (sample 25) to 13.26 dB, with a sigma of 0.44 dB. The rows gain, gain_corners, s11, stability and the stretch row noise_figure are met on the schematic at every corner. They stand on signoff/pending until the driver has a layout whose extraction they can judge.
+
+S22 is poor by design, since the two 122 ohm loads sit across the port. By hand, S22 = (2 RL - 100) / (2 RL + 100) gives -7.562 dB at typical, and tests/driver.test holds the bench to it within 0.3 dB. The same test runs the typical deck on a grid ten times finer, which moved the least mu by 0.02 % and the worst S11 by 0.0004 dB, so the bench's grid misses neither between points. The least mu lies at the top of the range at every corner, and the worst S11 at the band's upper edge.
+
+doc/ac_typical.svg plots |S21| and |S11| against frequency at the typical corner. `make plot` runs the ac bench at typical and writes it with lib/pointbias/plot.tcl.
+
+![S21 and S11 of the driver at the typical corner](doc/ac_typical.svg)
+
 ### Sizing
 
 `pointbias size` sizes the driver's core from a target. It searches the collector current of a half, the input devices and their Nx, the degeneration and the load, ranks the candidates with the analytic model at the five corners, and simulates the best of them as the whole core at every corner. The simulated figures decide. You size the driver with this command. It took 314 s on two cores in the CI run of tests/sizing.test, and longer where other jobs share the cores.
@@ -197,7 +228,7 @@ design/driver/sizing.tcl is the driver's sizing, one Tcl dict of device counts a
 bin/pointbias emit design/driver/sizing.tcl
 ```
 
-It writes the schematics and symbols of driver, driver_core and driver_bias into design/, and the dc, loop, cm and start-up benches into bench/. `make emit` runs the same command. Each written file says in its first lines that emit wrote it from that sizing file. The written files are committed. Change the sizing, not the files, and emit again. tests/emit.test emits into a scratch folder and fails on any difference from the committed files.
+It writes the schematics and symbols of driver, driver_core and driver_bias into design/, and the dc, loop, cm, start-up, ac and noise benches into bench/. `make emit` runs the same command. Each written file says in its first lines that emit wrote it from that sizing file. The written files are committed. Change the sizing, not the files, and emit again. tests/emit.test emits into a scratch folder and fails on any difference from the committed files.
 
 emit derives what the sizing file leaves out. It solves each rppd length from the card module's R(W, L, T) at the typical corner and 27 C, rounded to 5 nm. A sizing that needs a length under 0.5 um, or a finger count that is no whole number, is refused with one line that names it.
 
@@ -448,6 +479,9 @@ tclsh lib/pointbias/dft.tcl --f1 2.40g --f2 2.44g --start 50n --period 25n FILE
 | stress | reads the dc bench's operating point file and picks the largest VCE and lv terminal pair |
 | loop | finds the crossings of a loop gain and its least phase and gain margins |
 | stability | forms a two-port from a two-port or four-port S-parameter file and finds its least Edwards-Sinsky mu |
+| ac | reads the ac bench's two sweeps and finds the gain and S22 at 2.4 GHz, the worst S11 over the band and the least mu |
+| noise | reads the noise bench's input-referred noise and gives the noise figure at 2.4 GHz |
+| plot | draws \|S21\| and \|S11\| of a sweep against frequency as an SVG |
 | startup | measures settling, overshoot, ringing, peak supply current and the largest VCE of a start-up run |
 | command | the command line of bin/pointbias |
 
@@ -484,6 +518,12 @@ Each kind of figure is held to a second source by the tests.
 | the driver's loop phase margin | a two-pole hand calculation at typical, within 10 degrees | tests/driver.test |
 | mu and the mixed-mode two-ports | hand two-ports within 1e-6, and four-ports built from known halves | tests/stability.test |
 | the driver's common-mode mu | a direct run with 25 ohm ports on the tied pins at typical, within 0.5 % | tests/driver.test |
+| gain, S11, S22 and mu of the ac bench | bench/ac.sp on a resistive pad of 30 ohm legs and 300 ohm across the output, by hand within 0.001 dB, forward and reversed | tests/ac.test |
+| worst S11 and least mu over the sweeps | hand cases with the worst first and last, a tie, and points outside the band or the range left out | tests/ac.test |
+| noise figure | bench/noise.sp on a matched 6.02 dB attenuator at 290 K, whose noise figure is its loss, within 0.01 dB | tests/noise.test |
+| the driver's S22 | the two loads by hand at typical, within 0.3 dB | tests/driver.test |
+| the ac bench's grid | a grid ten times finer at typical, the least mu within 0.5 % and the worst S11 within 0.05 dB | tests/driver.test |
+| the plot's axes and curves | a synthetic sweep whose points land on known grid lines, with the curves told apart | tests/plot.test |
 | start-up figures | exponential and ringing waveforms by hand, and values just past each band | tests/startup.test |
 | the loop bench's bias cell | the netlist of driver_bias that xschem wrote, with the follower's base joined again | tests/emit.test |
 | worst value over the corners | hand cases with the worst first and last, in both senses, and a missing corner, a value that is no number and an unknown corner | tests/corners.test |
