@@ -759,17 +759,17 @@ proc ::pointbias::emit::Cm {sizing derived cells header} {
     return "[join $lines \n]\n"
 }
 
+# the device under test on an ideal supply, with its bias reference
+proc ::pointbias::emit::Supplied {sizing} {
+    return [list "* device under test" "xdut vcc 0 inp inn outp outn ibias driver" "" \
+        "* supply and bias reference" "vcc vcc 0 \{vdd\}" [Reference $sizing]]
+}
+
 # the small-signal bench
 proc ::pointbias::emit::Ac {sizing derived cells header} {
     set vectors {S_1_1 S_1_2 S_2_1 S_2_2}
     set lines [Title "driver small-signal S-parameters" $header]
-    lappend lines "" \
-        "* device under test" \
-        "xdut vcc 0 inp inn outp outn ibias driver" \
-        "" \
-        "* supply and bias reference" \
-        "vcc vcc 0 \{vdd\}" \
-        [Reference $sizing] \
+    lappend lines "" {*}[Supplied $sizing] \
         "" \
         "* two floating 100 ohm ports" \
         "* Each port lies between the pins of a pair, as an ideal balun would, so" \
@@ -798,13 +798,7 @@ proc ::pointbias::emit::Ac {sizing derived cells header} {
 # the noise bench
 proc ::pointbias::emit::Noise {sizing derived cells header} {
     set lines [Title "driver noise figure" $header]
-    lappend lines "" \
-        "* device under test" \
-        "xdut vcc 0 inp inn outp outn ibias driver" \
-        "" \
-        "* supply and bias reference" \
-        "vcc vcc 0 \{vdd\}" \
-        [Reference $sizing] \
+    lappend lines "" {*}[Supplied $sizing] \
         "" \
         "* floating 100 ohm source and load, both noiseless" \
         "* pointbias::noise adds the source's noise at 290 K itself, so the" \
