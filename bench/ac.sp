@@ -29,6 +29,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata ac_wide.txt S_1_1 S_1_2 S_2_1 S_2_2
+let wide_points = length(frequency)
+echo "wide_points = $&wide_points"
 
 * S-parameters over the input band in 10 MHz steps
 * The step puts a point on 2.4 GHz exactly.
@@ -37,6 +39,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata ac_band.txt S_1_1 S_1_2 S_2_1 S_2_2
+let band_points = length(frequency)
+echo "band_points = $&band_points"
 .endc
 
 .end

@@ -28,6 +28,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata noise_spectrum.txt inoise_spectrum onoise_spectrum
+let noise_points = length(frequency)
+echo "noise_points = $&noise_points"
 .endc
 
 .end

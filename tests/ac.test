@@ -110,8 +110,7 @@ proc real_mu {s11 s12 s21 s22} {
 
 # run bench/ac.sp with a subcircuit in place of the driver
 # The deck adds the supply voltage and the temperature, which the bench
-# leaves to its corner, and a count of the band's points, since
-# pointbias::spice::run needs a printed figure.
+# leaves to its corner.
 proc bench_run {name subcircuit} {
     set bench [file join $::root bench ac.sp]
     set text [slurp $bench]
@@ -120,11 +119,11 @@ proc bench_run {name subcircuit} {
             error "$bench: expected one line matching $pattern"
         }
     }
-    set deck [string map [list "\n.control\n" "\n.param vdd=2.5\n.temp 16.85\n.include driver.spice\n\n.control\n" \
-        "\n.endc\n" "\nlet points = length(frequency)\necho \"points = \$&points\"\n.endc\n"] $text]
+    set deck [string map [list "\n.control\n" "\n.param vdd=2.5\n.temp 16.85\n.include driver.spice\n\n.control\n"] \
+        $text]
     set run [file join $::folder $name]
     set printed [::pointbias::spice::run $run $deck [dict create driver.spice [slurp [case $subcircuit]]]]
-    progress "$name: ngspice wrote [dict get $printed points] band points"
+    progress "$name: ngspice wrote [dict get $printed wide_points] wide and [dict get $printed band_points] band points"
     figures $name [file join $run ac_wide.txt] [file join $run ac_band.txt]
 }
 

@@ -322,11 +322,8 @@ proc fine_grid {} {
         dict set files $name [read $channel]
         close $channel
     }
-    # Print the band sweep's length, since the runner asks for a figure.
     set deck [string map {"sp dec 100 100meg 21g" "sp dec 1000 100meg 21g"
-        "sp lin 151 1.5g 3g" "sp lin 1501 1.5g 3g"
-        ".endc" "let points = length(frequency)\necho \"points = $&points\"\n.endc"} \
-        [dict get $files run.sp]]
+        "sp lin 151 1.5g 3g" "sp lin 1501 1.5g 3g"} [dict get $files run.sp]]
     if {[regexp -all {sp dec 1000 100meg 21g|sp lin 1501 1.5g 3g} $deck] != 2} {
         error "$source/run.sp lacks a sweep of the ac bench"
     }

@@ -117,13 +117,13 @@ test attenuator {the attenuator through the noise bench has a noise figure equal
         }
     }
 
-    # add the supply, the temperature and the pad, and print a figure
-    set deck [string map [list "\n.control\n" "\n.param vdd=2.5\n.temp 16.85\n.include driver.spice\n\n.control\n" \
-        "\n.endc\n" "\nlet points = length(frequency)\necho \"points = \$&points\"\n.endc\n"] $text]
+    # add the supply, the temperature and the pad
+    set deck [string map [list "\n.control\n" "\n.param vdd=2.5\n.temp 16.85\n.include driver.spice\n\n.control\n"] \
+        $text]
     set run [file join $folder attenuator]
     set printed [::pointbias::spice::run $run $deck \
         [dict create driver.spice [slurp [case noise_attenuator.spice]]]]
-    progress "attenuator: ngspice wrote [dict get $printed points] noise point"
+    progress "attenuator: ngspice wrote [dict get $printed noise_points] noise point"
 
     # read the densities and the figure
     set lines [split [string trim [slurp [file join $run noise_spectrum.txt]]] \n]

@@ -786,11 +786,15 @@ proc ::pointbias::emit::Ac {sizing derived cells header} {
         "* sweep and the next." \
         "sp dec 100 100meg 21g" \
         {*}[Write_data ac_wide.txt $vectors] \
+        "let wide_points = length(frequency)" \
+        {echo "wide_points = $&wide_points"} \
         "" \
         "* S-parameters over the input band in 10 MHz steps" \
         "* The step puts a point on 2.4 GHz exactly." \
         "sp lin 151 1.5g 3g" \
         {*}[Write_data ac_band.txt $vectors] \
+        "let band_points = length(frequency)" \
+        {echo "band_points = $&band_points"} \
         ".endc" "" ".end"
     return "[join $lines \n]\n"
 }
@@ -814,6 +818,8 @@ proc ::pointbias::emit::Noise {sizing derived cells header} {
         "noise v(outp,outn) vsource lin 1 2.4g 2.4g" \
         "setplot noise1" \
         {*}[Write_data noise_spectrum.txt {inoise_spectrum onoise_spectrum}] \
+        "let noise_points = length(frequency)" \
+        {echo "noise_points = $&noise_points"} \
         ".endc" "" ".end"
     return "[join $lines \n]\n"
 }
