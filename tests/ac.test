@@ -272,15 +272,15 @@ foreach {name wide band message} {
     garbled_wide ac_garbled ac_band {error: CASES/ac_garbled.txt line 3: the real part of S_2_1 is '5.0000000O0000e-01', not a number}
     garbled_band ac_wide ac_garbled {error: CASES/ac_garbled.txt line 3: the real part of S_2_1 is '5.0000000O0000e-01', not a number}
     short_row ac_wide ac_short_row {error: CASES/ac_short_row.txt line 3: expected 9 numbers, got 8}
-    no_centre ac_wide ac_no_centre {error: CASES/ac_wide.txt and CASES/ac_no_centre.txt: the band sweep has no point at 2.4000 GHz}
-    wide_short ac_wide_short ac_band {error: CASES/ac_wide_short.txt and CASES/ac_band.txt: the wide sweep runs from 0.1000 to 19.9526 GHz and does not cover 0.1000 to 20.0000 GHz}
-    wide_late ac_wide_late ac_band {error: CASES/ac_wide_late.txt and CASES/ac_band.txt: the wide sweep runs from 0.1001 to 20.9000 GHz and does not cover 0.1000 to 20.0000 GHz}
-    band_late ac_wide ac_band_late {error: CASES/ac_wide.txt and CASES/ac_band_late.txt: the band sweep runs from 1.5010 to 3.0000 GHz and does not cover 1.5000 to 3.0000 GHz}
-    band_short ac_wide ac_band_short {error: CASES/ac_wide.txt and CASES/ac_band_short.txt: the band sweep runs from 1.5000 to 2.9990 GHz and does not cover 1.5000 to 3.0000 GHz}
-    swapped ac_band ac_wide {error: CASES/ac_band.txt and CASES/ac_wide.txt: the wide sweep runs from 1.5000 to 3.0000 GHz and does not cover 0.1000 to 20.0000 GHz}
+    no_centre ac_wide ac_no_centre {error: CASES/ac_wide.txt and CASES/ac_no_centre.txt: the band sweep has no point at 2.4 GHz}
+    wide_short ac_wide_short ac_band {error: CASES/ac_wide_short.txt and CASES/ac_band.txt: the wide sweep runs from 0.1 to 19.9526231 GHz and does not cover 0.1 to 20 GHz}
+    wide_late ac_wide_late ac_band {error: CASES/ac_wide_late.txt and CASES/ac_band.txt: the wide sweep runs from 0.1001 to 20.9 GHz and does not cover 0.1 to 20 GHz}
+    band_late ac_wide ac_band_late {error: CASES/ac_wide.txt and CASES/ac_band_late.txt: the band sweep runs from 1.501 to 3 GHz and does not cover 1.5 to 3 GHz}
+    band_short ac_wide ac_band_short {error: CASES/ac_wide.txt and CASES/ac_band_short.txt: the band sweep runs from 1.5 to 2.999 GHz and does not cover 1.5 to 3 GHz}
+    swapped ac_band ac_wide {error: CASES/ac_band.txt and CASES/ac_wide.txt: the wide sweep runs from 1.5 to 3 GHz and does not cover 0.1 to 20 GHz}
     four_ports_wide ac_four_ports ac_band {error: CASES/ac_four_ports.txt: expected a two-port file, got 4 ports}
     four_ports_band ac_wide ac_four_ports {error: CASES/ac_four_ports.txt: expected a two-port file, got 4 ports}
-    zero_gain ac_wide ac_zero_gain {error: CASES/ac_wide.txt and CASES/ac_zero_gain.txt: S21 is zero at 2.4000 GHz, so it has no value in dB}
+    zero_gain ac_wide ac_zero_gain {error: CASES/ac_wide.txt and CASES/ac_zero_gain.txt: S21 is zero at 2.4 GHz, so it has no value in dB}
 } {
     test bad-$name "the command refuses $wide.txt with $band.txt" -body {
         lassign [command $name [list [case $wide.txt] [case $band.txt]]] status lines errors

@@ -13,7 +13,7 @@ package provide pointbias::ac 0.1
 # match and the gain. Both hold S-parameters against the ports' own 100 ohm,
 # so |S21| in dB is the transducer gain between those terminations.
 namespace eval ::pointbias::ac {
-    namespace export measure report main
+    namespace export read_two_port decibels covers measure report main
 
     # frequencies of the figures, in Hz
     variable centre 2.4e9
@@ -30,13 +30,13 @@ proc ::pointbias::ac::Fail {message} {
     error $message {} {POINTBIAS AC}
 }
 
-# a frequency in GHz for messages
+# a frequency in GHz for messages, with the digits that tell it apart
 proc ::pointbias::ac::Ghz {frequency} {
-    return [format %.4f [expr {$frequency / 1e9}]]
+    return [format %.9g [expr {$frequency / 1e9}]]
 }
 
 # the magnitude of one S-parameter in dB
-proc ::pointbias::ac::Decibels {value label frequency} {
+proc ::pointbias::ac::decibels {value label frequency} {
     set magnitude [expr {hypot([lindex $value 0], [lindex $value 1])}]
     if {$magnitude == 0.0} {
         Fail "$label is zero at [Ghz $frequency] GHz, so it has no value in dB"
@@ -45,12 +45,13 @@ proc ::pointbias::ac::Decibels {value label frequency} {
 }
 
 # check that a sweep reaches both ends of a span
-proc ::pointbias::ac::Covers {parameters low high label} {
+# Label names the sweep in the message, such as 'wide sweep'.
+proc ::pointbias::ac::covers {parameters low high label} {
     variable tolerance
     set first [lindex $parameters 0 0]
     set last [lindex $parameters end 0]
     if {$first > $low * (1.0 + $tolerance) || $last < $high * (1.0 - $tolerance)} {
-        Fail "the $label sweep runs from [Ghz $first] to [Ghz $last] GHz and does not cover [Ghz $low] to [Ghz $high] GHz"
+        Fail "the $label runs from [Ghz $first] to [Ghz $last] GHz and does not cover [Ghz $low] to [Ghz $high] GHz"
     }
 }
 
@@ -83,14 +84,14 @@ proc ::pointbias::ac::measure {wide band} {
     }
 
     # check the spans
-    Covers $wide {*}$range wide
-    Covers $band {*}$edges band
+    covers $wide {*}$range "wide sweep"
+    covers $band {*}$edges "band sweep"
 
     # read gain and output match at the centre
     lassign [At $band $centre band] frequency -> -> s21 s22
     set result [dict create \
-        gain_db [Decibels $s21 S21 $frequency] \
-        s22_db [Decibels $s22 S22 $frequency]]
+        gain_db [decibels $s21 S21 $frequency] \
+        s22_db [decibels $s22 S22 $frequency]]
 
     # find the worst input match over the band
     lassign $edges low high
@@ -100,7 +101,7 @@ proc ::pointbias::ac::measure {wide band} {
         if {$frequency < $low * (1.0 - $tolerance) || $frequency > $high * (1.0 + $tolerance)} {
             continue
         }
-        set value [Decibels [lindex $row 1] S11 $frequency]
+        set value [decibels [lindex $row 1] S11 $frequency]
         if {$worst eq {} || $value > [lindex $worst 0]} {
             set worst [list $value $frequency]
         }
@@ -131,19 +132,19 @@ proc ::pointbias::ac::measure {wide band} {
 proc ::pointbias::ac::report {result} {
     variable centre
     dict with result {}
-    puts [format "S21 %.3f dB and S22 %.3f dB at %s GHz" $gain_db $s22_db [Ghz $centre]]
-    puts [format "worst S11 %.3f dB at %s GHz" $s11_db [Ghz $s11_hz]]
-    puts [format "least mu %.5f at %s GHz" $mu_min [Ghz $mu_min_hz]]
+    puts [format "S21 %.3f dB and S22 %.3f dB at %.4f GHz" $gain_db $s22_db [expr {$centre / 1e9}]]
+    puts [format "worst S11 %.3f dB at %.4f GHz" $s11_db [expr {$s11_hz / 1e9}]]
+    puts [format "least mu %.5f at %.4f GHz" $mu_min [expr {$mu_min_hz / 1e9}]]
     puts [format "gain_db = %.4f" $gain_db]
     puts [format "s11_db = %.4f" $s11_db]
-    puts [format "s11_ghz = %s" [Ghz $s11_hz]]
+    puts [format "s11_ghz = %.4f" [expr {$s11_hz / 1e9}]]
     puts [format "s22_db = %.4f" $s22_db]
     puts [format "mu_min = %.5f" $mu_min]
-    puts [format "mu_min_ghz = %s" [Ghz $mu_min_hz]]
+    puts [format "mu_min_ghz = %.4f" [expr {$mu_min_hz / 1e9}]]
 }
 
-# read one two-port file
-proc ::pointbias::ac::Read {path} {
+# read one two-port file into the rows of pointbias::stability::two_port
+proc ::pointbias::ac::read_two_port {path} {
     set data [::pointbias::stability::read_sparameters $path]
     if {[dict get $data ports] != 2} {
         Fail "$path: expected a two-port file, got [dict get $data ports] ports"
@@ -160,8 +161,8 @@ proc ::pointbias::ac::main {arguments} {
 
     # read both sweeps and measure
     if {[catch {
-        set wide [Read $wide_path]
-        set band [Read $band_path]
+        set wide [read_two_port $wide_path]
+        set band [read_two_port $band_path]
     } message]} {
         puts stderr "error: [string map {\n { }} $message]"
         return 1

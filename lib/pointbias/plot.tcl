@@ -6,6 +6,7 @@ package require Tcl 8.6
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require pointbias::spice 0.1
 package require pointbias::stability 0.1
+package require pointbias::ac 0.1
 package provide pointbias::plot 0.1
 
 # The plot draws |S21| and |S11| in dB of a wide sweep, as the ac bench
@@ -24,10 +25,6 @@ namespace eval ::pointbias::plot {
     variable marker 2.4e9
     variable band {1.5e9 3.0e9}
 
-    # A sweep point within this fraction of a frequency stands for it, as in
-    # pointbias::ac, since ngspice adds its steps in floating point.
-    variable tolerance 1e-6
-
     # most intervals of the 5 dB grid, past which the grid takes 10 dB
     variable fine_intervals 8
 
@@ -45,20 +42,6 @@ namespace eval ::pointbias::plot {
 # raise one line of error
 proc ::pointbias::plot::Fail {message} {
     error $message {} {POINTBIAS PLOT}
-}
-
-# a frequency in GHz for messages
-proc ::pointbias::plot::Ghz {frequency} {
-    return [format %.9g [expr {$frequency / 1e9}]]
-}
-
-# the magnitude of one S-parameter in dB
-proc ::pointbias::plot::Decibels {value label frequency} {
-    set magnitude [expr {hypot([lindex $value 0], [lindex $value 1])}]
-    if {$magnitude == 0.0} {
-        Fail "$label is zero at [Ghz $frequency] GHz, so it has no value in dB"
-    }
-    return [expr {20.0 * log10($magnitude)}]
 }
 
 # a point between two points, linear in dB against log frequency
@@ -81,24 +64,21 @@ proc ::pointbias::plot::Between {before after frequency} {
 # the point at that end is placed between the sweep points on each side.
 proc ::pointbias::plot::curves {parameters} {
     variable range
-    variable tolerance
+    set tolerance $::pointbias::ac::tolerance
     if {[llength $parameters] == 0} {
         Fail "the sweep has no frequencies"
     }
 
     # check the span
     lassign $range low high
-    set first [lindex $parameters 0 0]
-    set last [lindex $parameters end 0]
-    if {$first > $low * (1.0 + $tolerance) || $last < $high * (1.0 - $tolerance)} {
-        Fail "the sweep runs from [Ghz $first] to [Ghz $last] GHz and does not cover [Ghz $low] to [Ghz $high] GHz"
-    }
+    ::pointbias::ac::covers $parameters $low $high sweep
 
     # convert every point to dB
     set points {}
     foreach row $parameters {
         lassign $row frequency s11 -> s21
-        lappend points [list $frequency [Decibels $s21 S21 $frequency] [Decibels $s11 S11 $frequency]]
+        lappend points [list $frequency [::pointbias::ac::decibels $s21 S21 $frequency] \
+            [::pointbias::ac::decibels $s11 S11 $frequency]]
     }
 
     # keep the points on the axis
@@ -368,14 +348,8 @@ proc ::pointbias::plot::main {arguments} {
     }
 
     # read the sweep
-    if {[catch {
-        set data [::pointbias::stability::read_sparameters $path]
-        if {[dict get $data ports] != 2} {
-            Fail "$path: expected a two-port file, got [dict get $data ports] ports"
-        }
-        set parameters [::pointbias::stability::two_port $data two-port]
-    } message]} {
-        puts stderr "error: [string map {\n { }} $message]"
+    if {[catch {::pointbias::ac::read_two_port $path} parameters]} {
+        puts stderr "error: [string map {\n { }} $parameters]"
         return 1
     }
 
