@@ -85,6 +85,14 @@ test run-nan {a value of nan is refused} -body {
     ::pointbias::spice::run [file join $folder nan] [deck {"let x = sqrt(-1)" {echo "x = nan"}}]
 } -returnCodes error -match glob -result {*value 'nan' of x is not a number}
 
+test run-hexadecimal {a hexadecimal value is refused} -body {
+    ::pointbias::spice::run [file join $folder hexadecimal] [deck {{echo "x = 0x11"}}]
+} -returnCodes error -match glob -result {*value '0x11' of x is not a number}
+
+test run-overflow {a value too large for a double is refused} -body {
+    ::pointbias::spice::run [file join $folder overflow] [deck {{echo "x = 1e999"}}]
+} -returnCodes error -match glob -result {*value of x is '1e999', not a finite number}
+
 test run-extra-file {extra files are written beside the deck} -body {
     ::pointbias::spice::run [file join $folder extra] \
         [join [list "extra file test" ".include values.spice" "r1 a 0 {r}" "v1 a 0 1" \

@@ -153,10 +153,10 @@ proc ::pointbias::spice::figures {log} {
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             continue
         }
-        if {![string is double -strict $value] || [string match -nocase *nan* $value]
-                || [string match -nocase *inf* $value]} {
+        if {![decimal $value]} {
             error "$log line $number: value '$value' of $name is not a number" {} {POINTBIAS SPICE}
         }
+        finite "$log line $number" "value of $name" $value {POINTBIAS SPICE}
         dict set result $name $value
     }
     if {[dict size $result] == 0} {
