@@ -65,7 +65,8 @@ namespace eval ::pointbias::emit {
     # the benches, each with its writer and its file under bench/
     variable benches {
         dc {Dc dc.cir} loop {Loop loop.cir} cm {Cm cm.cir} startup {Startup startup.cir}
-        ac {Ac ac.sp} noise {Noise noise.sp}
+        ac {Ac ac.sp} noise {Noise noise.sp} twotone {Twotone twotone.sp} p1db {P1db p1db.sp}
+        twotone_ideal_vb {Twotone_ideal_vb twotone_ideal_vb.sp}
     }
 
     # The loop bench breaks the replica loop at the follower's base, in a
@@ -74,6 +75,23 @@ namespace eval ::pointbias::emit {
 
     # the start-up ramp's end, the transient's stop and its step, in seconds
     variable ramp {1e-6 3e-6 1e-9}
+
+    # two-tone grid, as tones in Hz, the beat in s, points a beat and beats
+    # of settling before the final beat
+    # One beat of the 40 MHz spacing holds 60 and 61 cycles of the tones, so
+    # both tones and both third-order products fall on bins. With the real
+    # bias network at typical, the tones moved 0.004 dB and the products
+    # 0.3 dB from the first beat to the second, and at most 0.001 dB from
+    # the second to the third.
+    variable twotone {tones {2.40e9 2.44e9} beat 25e-9 points 8192 settling 2}
+
+    # single-tone grid, as the tone in Hz, points a period, periods a window
+    # and the start of the settling window in s
+    variable p1db {tone 2.4e9 points 64 periods 24 start 20e-9}
+
+    # drive search of the p1db bench, as output levels at the small-signal
+    # gain in dBm, the coarse step, the fine spacing and the step limit
+    variable p1db_search {reference -20 start 0 coarse 3 coarse_count 8 fine 0.09 gap 0.099 limit 24}
 }
 
 # raise one line of error
@@ -824,6 +842,416 @@ proc ::pointbias::emit::Noise {sizing derived cells header} {
     return "[join $lines \n]\n"
 }
 
+# the two-tone bench
+proc ::pointbias::emit::Twotone {sizing derived cells header} {
+    return [Two_tones [Title "driver two-tone intermodulation" $header] [Supplied $sizing] {}]
+}
+
+# the two-tone study with VB and VCAS held by ideal sources
+# The bias cell is left out of the driver's top cell, and two sources hold
+# VB and VCAS at the rest voltages of a whole driver beside it, which is
+# not driven.
+proc ::pointbias::emit::Twotone_ideal_vb {sizing derived cells header} {
+    variable ports
+    set placed {}
+    foreach row [Top $sizing $derived] {
+        foreach instance [lindex $row 1] {
+            if {[dict get $instance name] ne "xbias"} {
+                lappend placed [Line $instance $ports]
+            }
+        }
+    }
+    set circuit [list "* the driver's top cell without its bias cell" {*}$placed \
+        "" \
+        "* ideal VB and VCAS, set from the reference driver" \
+        "vb vb 0 dc 0" \
+        "vcas vcas 0 dc 0" \
+        "" \
+        "* reference driver at rest, with its source and load" \
+        "xreference vcc 0 reference_inp reference_inn reference_outp reference_outn ibias driver" \
+        "rreference_source reference_inp reference_inn 100" \
+        "rreference_load reference_outp reference_outn 100" \
+        "" \
+        "* supply and bias reference" \
+        "vcc vcc 0 \{vdd\}" \
+        [Reference $sizing]]
+    set setup [list "* rest voltages of the reference driver" \
+        "op" \
+        "let vb_v = v(xreference.vb)" \
+        "let vcas_v = v(xreference.vcas)" \
+        {echo "vb_v = $&vb_v"} \
+        {echo "vcas_v = $&vcas_v"} \
+        "alter vb dc = \$&vb_v" \
+        "alter vcas dc = \$&vcas_v" \
+        ""]
+    return [Two_tones [Title "driver two-tone intermodulation with an ideal VB" $header] $circuit $setup]
+}
+
+# a two-tone bench around a circuit on the nets inp, inn, outp and outn
+proc ::pointbias::emit::Two_tones {title circuit setup} {
+    variable twotone
+    lassign [dict get $twotone tones] low high
+    set beat [dict get $twotone beat]
+    set points [dict get $twotone points]
+    set settling [dict get $twotone settling]
+
+    # grid in ps, exact in binary for a beat of 25 ns and 8192 points
+    set step [expr {$beat * 1e12 / $points}]
+    set start [expr {($settling - 1) * $beat * 1e12}]
+    set stop [expr {($settling + 1) * $beat * 1e12 - $step}]
+    set tran [format "tran %.15gp %.15gp %.15gp %.15gp" $step $stop $start $step]
+
+    # bins of the tones and products
+    set spacing [expr {1.0 / $beat}]
+    set lower [expr {round($low / $spacing)}]
+    set upper [expr {round($high / $spacing)}]
+    set last [expr {$points - 1}]
+
+    set lines $title
+    lappend lines "" {*}$circuit \
+        "" \
+        "* output power per tone, in dBm into the 100 ohm load" \
+        ".param tone_dbm = -5" \
+        ".csparam target_dbm = \{tone_dbm\}" \
+        "" \
+        "* two unit tones" \
+        "* They drive a controlled source whose gain the control block sets from" \
+        "* the ac gain. An alter of the tones themselves would round their" \
+        "* frequencies to six digits." \
+        "vtone1 tone1 0 dc 0 ac 1 sin(0 1 [Frequency $low])" \
+        "vtone2 tone2 tone1 dc 0 sin(0 1 [Frequency $high])" \
+        "" \
+        "* floating 100 ohm source and load" \
+        "edrive source inn tone2 0 1" \
+        "rsource source inp 100" \
+        "rload outp outn 100" \
+        "" \
+        ".control" \
+        {*}[Threads] \
+        "* search vectors" \
+        "* They are made before the first analysis. A vector made after one" \
+        "* belongs to its plot and is not found once the next analysis runs." \
+        "let gain = 0" \
+        "let amplitude = 0" \
+        "let amplitude_v = 0" \
+        "let drive_dbm = 0" \
+        "let pout_dbm = 0" \
+        "let missed_db = 0" \
+        "let transients = 0" \
+        "" \
+        {*}$setup \
+        "* small-signal gain at the lower tone" \
+        "ac lin 1 [Frequency $low] [Frequency $low]" \
+        "let gain = abs(2 * (v(outp) - v(outn)) / (v(source) - v(inn)))" \
+        "let gain_ac_db = 20 * log10(gain)" \
+        {echo "gain_ac_db = $&gain_ac_db"} \
+        "" \
+        "* drive for the target at the small-signal gain" \
+        "* A tone of P watts in 100 ohm has a peak of sqrt(200 P) volts, and the" \
+        "* source needs 2 / gain of it." \
+        "let amplitude = 2 * sqrt(0.2 * 10^(target_dbm / 10)) / gain" \
+        "" \
+        "* one transient, and a second at a corrected drive" \
+        "* The second runs only when the tones land more than 0.25 dB from the" \
+        "* target. pointbias::spectrum refers IMD3 to the target." \
+        "set specwindow = none" \
+        "while transients < 2" \
+        "  alter edrive gain = \$&amplitude" \
+        "" \
+        "  * read the drive back, since the substitution passes six digits" \
+        "  let amplitude_v = @edrive\[gain\]" \
+        "  let drive_dbm = 10 * log10(amplitude_v^2 / 0.8)" \
+        "  $tran" \
+        "  let transients = transients + 1" \
+        "" \
+        "  * split the grid into the settling beat and the final beat" \
+        "  linearize v(outp) v(outn)" \
+        "  set beats = \$curplot" \
+        "  let vout = v(outp) - v(outn)" \
+        "  let settling_time = time\[0,$last\]" \
+        "  let settling_vout = vout\[0,$last\]" \
+        "  let final_time = time\[$points,[expr {2 * $points - 1}]\]" \
+        "  let final_vout = vout\[$points,[expr {2 * $points - 1}]\]" \
+        "" \
+        "  * spectrum of the settling beat" \
+        "  setplot new" \
+        "  let time = \{\$beats\}.settling_time" \
+        "  let vout = \{\$beats\}.settling_vout" \
+        "  setscale time" \
+        "  fft vout" \
+        "  let magnitude = abs(vout)" \
+        {*}[lmap line [Write_data twotone_settling.txt magnitude] {string cat "  " $line}] \
+        "" \
+        "  * waveform and spectrum of the final beat" \
+        "  setplot new" \
+        "  let time = \{\$beats\}.final_time" \
+        "  let vout = \{\$beats\}.final_vout" \
+        "  setscale time" \
+        "" \
+        "  * Write the waveform with no header, as pointbias::dft reads it." \
+        "  set wr_singlescale" \
+        "  unset wr_vecnames" \
+        "  option numdgt=7" \
+        "  wrdata twotone_wave.txt vout" \
+        "  fft vout" \
+        "  let magnitude = abs(vout)" \
+        {*}[lmap line [Write_data twotone_spectrum.txt magnitude] {string cat "  " $line}] \
+        "" \
+        "  * tone power, the mean of both tones in dB" \
+        [format "  let pout_dbm = 5 * log10(magnitude\[%d\]^2 * magnitude\[%d\]^2 / 0.04)" $lower $upper] \
+        "  let missed_db = target_dbm - pout_dbm" \
+        "  if abs(missed_db) <= 0.25" \
+        "    break" \
+        "  end" \
+        "  let amplitude = amplitude * 10^(missed_db / 20)" \
+        "end" \
+        "" \
+        "* drive and target" \
+        {echo "drive_dbm = $&drive_dbm"} \
+        {echo "transients = $&transients"} \
+        {echo "target_dbm $&target_dbm" > twotone_target.txt} \
+        ".endc" "" ".end"
+    return "[join $lines \n]\n"
+}
+
+# every npn13G2 of the driver, with its collector-emitter voltage
+# Returns a list of {path expression}. A device with both terminals on
+# ground gets a vector as long as the run's, since a bare 0 would be a
+# single value.
+proc ::pointbias::emit::Collectors {cells} {
+    variable bench_nets
+    set result {}
+    foreach device [Flatten $cells driver $bench_nets xdut {}] {
+        lassign $device path symbol nodes
+        if {$symbol ne "npn"} {
+            continue
+        }
+        set collector [Node [dict get $nodes C]]
+        set emitter [Node [dict get $nodes E]]
+        if {$collector eq "0" && $emitter eq "0"} {
+            lappend result [list $path "0 * time"]
+        } else {
+            lappend result [list $path "$collector - $emitter"]
+        }
+    }
+    return $result
+}
+
+# the compression bench
+proc ::pointbias::emit::P1db {sizing derived cells header} {
+    variable p1db
+    variable p1db_search
+    set tone [dict get $p1db tone]
+    set points [dict get $p1db points]
+    set periods [dict get $p1db periods]
+    dict with p1db_search {}
+
+    # two windows of whole periods on a uniform grid, in ps
+    set step [expr {1e12 / $tone / $points}]
+    set window [expr {$points * $periods}]
+    set begin [expr {[dict get $p1db start] * 1e12}]
+    set stop [expr {$begin + (2 * $window - 1) * $step}]
+    set tran [format "tran %.12gp %.12gp %.12gp %.12gp" $step $stop $begin $step]
+    set settling "0,[expr {$window - 1}]"
+    set final "$window,[expr {2 * $window - 1}]"
+    set devices [Collectors $cells]
+
+    set lines [Title "driver output compression" $header]
+    lappend lines "" {*}[Supplied $sizing] \
+        "" \
+        "* one unit tone" \
+        "* It drives a controlled source whose gain the control block sets from" \
+        "* the ac gain. An alter of the tone itself would round its frequency to" \
+        "* six digits." \
+        "vtone tone 0 dc 0 ac 1 sin(0 1 [Frequency $tone])" \
+        "" \
+        "* floating 100 ohm source and load" \
+        "edrive source inn tone 0 1" \
+        "rsource source inp 100" \
+        "rload outp outn 100" \
+        "" \
+        ".control" \
+        {*}[Threads] \
+        "* search vectors" \
+        "* They are made before the first analysis. A vector made after one" \
+        "* belongs to its plot and is not found once the next analysis runs." \
+        "* A level is the output power at the small-signal gain, in dBm." \
+        "let gain = 0" \
+        "let amplitude = 0" \
+        "let amplitude_v = 0" \
+        "let drive_dbm = 0" \
+        "let pout_dbm = 0" \
+        "let reference_gain = 0" \
+        "let compression = 0" \
+        "let steps = 0" \
+        "let coarse = 0" \
+        "let phase = 0" \
+        "let direction = 0" \
+        "let level = $reference" \
+        "let low_level = $reference" \
+        "let low_compression = 0" \
+        "let high_level = 0" \
+        "let high_compression = 0" \
+        "let bracketed = 0" \
+        "let queued = 0" \
+        "let next_level = 0" \
+        "let chosen = 0" \
+        "let fraction = 0" \
+        "let estimate = 0" \
+        "let done = 0" \
+        "" \
+        "* small-signal gain" \
+        "ac lin 1 [Frequency $tone] [Frequency $tone]" \
+        "let gain = abs(2 * (v(outp) - v(outn)) / (v(source) - v(inn)))" \
+        "let gain_ac_db = 20 * log10(gain)" \
+        {echo "gain_ac_db = $&gain_ac_db"} \
+        "" \
+        "* name every npn13G2 for pointbias::compression"
+    set index 0
+    foreach device $devices {
+        set redirect [expr {$index == 0 ? ">" : ">>"}]
+        lappend lines "echo \"npn [incr index] [lindex $device 0]\" $redirect p1db_devices.txt"
+    }
+    lappend lines {echo "steps" > p1db_steps.txt} \
+        "" \
+        "* one transient a step, from a reference step to the 1 dB point" \
+        "* The reference step sits 20 dB under the coarse start and sets the" \
+        "* gain against which each step's compression is taken. Coarse steps of" \
+        "* 3 dB run until the compression crosses 1 dB, and pairs of fine steps" \
+        "* then close in on it from the estimate." \
+        "while steps < $limit" \
+        "  let amplitude = 2 * sqrt(0.2 * 10^(level / 10)) / gain" \
+        "  alter edrive gain = \$&amplitude" \
+        "" \
+        "  * read the drive back, since the substitution passes six digits" \
+        "  let amplitude_v = @edrive\[gain\]" \
+        "  let drive_dbm = 10 * log10(amplitude_v^2 / 0.8)" \
+        "  $tran" \
+        "  let steps = steps + 1" \
+        "  linearize" \
+        "" \
+        "  * fundamental of each window by correlation over whole periods" \
+        "  let vout = v(outp) - v(outn)" \
+        "  let in_phase = vout * cos(2 * pi * [Frequency $tone] * time)" \
+        "  let quadrature = vout * sin(2 * pi * [Frequency $tone] * time)" \
+        "  let settling_amplitude = 2 * sqrt(mean(in_phase\[$settling\])^2 + mean(quadrature\[$settling\])^2)" \
+        "  let final_amplitude = 2 * sqrt(mean(in_phase\[$final\])^2 + mean(quadrature\[$final\])^2)" \
+        "  let settling_pout_dbm = 10 * log10(settling_amplitude^2 / 0.2)" \
+        "  let pout_dbm = 10 * log10(final_amplitude^2 / 0.2)" \
+        "" \
+        "  * average VCC current of each window" \
+        "  let idd = -i(vcc)" \
+        "  let settling_idd_ma = 1000 * mean(idd\[$settling\])" \
+        "  let idd_ma = 1000 * mean(idd\[$final\])" \
+        "" \
+        "  * peak collector-emitter voltage of every npn13G2 over the final window"
+    set row "step \$&steps level \$&level drive_dbm \$&drive_dbm pout_dbm \$&pout_dbm\
+        settling_pout_dbm \$&settling_pout_dbm idd_ma \$&idd_ma settling_idd_ma \$&settling_idd_ma"
+    set index 0
+    foreach device $devices {
+        incr index
+        lappend lines "  let vce = [lindex $device 1]" "  let vce_$index = vecmax(vce\[$final\])"
+        append row " vce_$index \$&vce_$index"
+    }
+    lappend lines "  echo \"$row\" >> p1db_steps.txt" \
+        "" \
+        "  * compression against the reference step" \
+        "  if steps = 1" \
+        "    let reference_gain = pout_dbm - drive_dbm" \
+        "  end" \
+        "  let compression = reference_gain - (pout_dbm - drive_dbm)" \
+        "" \
+        "  * narrow the bracket around 1 dB" \
+        "  if compression >= 1" \
+        "    if bracketed = 0 | level < high_level" \
+        "      let high_level = level" \
+        "      let high_compression = compression" \
+        "      let bracketed = 1" \
+        "    end" \
+        "  else" \
+        "    if level > low_level" \
+        "      let low_level = level" \
+        "      let low_compression = compression" \
+        "    end" \
+        "  end" \
+        "" \
+        "  * go from the reference to the coarse start" \
+        "  let chosen = 0" \
+        "  if phase = 0" \
+        "    let phase = 1" \
+        "    let level = $start" \
+        "    let chosen = 1" \
+        "  end" \
+        "" \
+        "  * take coarse steps up, or down when the start is already compressed" \
+        "  if phase = 1 & chosen = 0" \
+        "    let coarse = coarse + 1" \
+        "    if coarse = 1" \
+        "      let direction = 1" \
+        "      if compression >= 1" \
+        "        let direction = -1" \
+        "      end" \
+        "    end" \
+        "    if (direction > 0 & compression >= 1) | (direction < 0 & compression < 1)" \
+        "      let phase = 2" \
+        "    else" \
+        "      let level = level + $coarse * direction" \
+        "      let chosen = 1" \
+        "      if coarse >= $coarse_count | level <= $reference" \
+        "        echo \"error: no 1 dB of compression between the coarse steps, \$&compression dB at \$&drive_dbm dBm of drive after \$&steps steps\"" \
+        "        quit 1" \
+        "      end" \
+        "    end" \
+        "  end" \
+        "" \
+        "  * stop once the bracket is one fine step wide" \
+        "  if phase = 2 & chosen = 0" \
+        "    if high_level - low_level <= $gap" \
+        "      let done = 1" \
+        "      break" \
+        "    end" \
+        "" \
+        "    * take the second step of a pair that still lies inside" \
+        "    if queued = 1" \
+        "      let queued = 0" \
+        "      if next_level > low_level + 0.001 & next_level < high_level - 0.001" \
+        "        let level = next_level" \
+        "        let chosen = 1" \
+        "      end" \
+        "    end" \
+        "" \
+        "    * estimate the crossing and place a pair around it" \
+        "    * Compression at third order grows as the drive power, so its log is" \
+        "    * near linear in dB of drive and a linear estimate falls short." \
+        "    if chosen = 0" \
+        "      let fraction = (1 - low_compression) / (high_compression - low_compression)" \
+        "      if low_compression > 0" \
+        "        let fraction = ln(1 / low_compression) / ln(high_compression / low_compression)" \
+        "      end" \
+        "      let estimate = low_level + fraction * (high_level - low_level)" \
+        [format "      let level = estimate - %g" [expr {$fine / 2}]] \
+        [format "      let next_level = estimate + %g" [expr {$fine / 2}]] \
+        "      let queued = 1" \
+        "" \
+        "      * go straight to the upper step when the lower falls outside" \
+        "      if level <= low_level + 0.001" \
+        "        let level = next_level" \
+        "        let queued = 0" \
+        "      end" \
+        "    end" \
+        "  end" \
+        "end" \
+        "" \
+        "* fail a search that ran out of steps" \
+        "if done = 0" \
+        "  echo \"error: 1 dB of compression still lies between the levels \$&low_level and \$&high_level dBm after \$&steps steps\"" \
+        "  quit 1" \
+        "end" \
+        {echo "steps = $&steps"} \
+        ".endc" "" ".end"
+    return "[join $lines \n]\n"
+}
+
 # the start-up bench
 proc ::pointbias::emit::Startup {sizing derived cells header} {
     variable bench_nets
@@ -903,6 +1331,11 @@ proc ::pointbias::emit::Time {seconds} {
         }
     }
     return [format %g $seconds]
+}
+
+# a frequency in SPICE notation, such as 2.44g
+proc ::pointbias::emit::Frequency {hertz} {
+    return "[format %.9g [expr {$hertz / 1e9}]]g"
 }
 
 # every bench, by name
