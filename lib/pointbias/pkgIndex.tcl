@@ -25,3 +25,4 @@ package ifneeded pointbias::confirm 0.1 [list source [file join $dir confirm.tcl
 package ifneeded pointbias::ac 0.1 [list source [file join $dir ac.tcl]]
 package ifneeded pointbias::noise 0.1 [list source [file join $dir noise.tcl]]
 package ifneeded pointbias::plot 0.1 [list source [file join $dir plot.tcl]]
+package ifneeded pointbias::spectrum 0.1 [list source [file join $dir spectrum.tcl]]
