@@ -346,6 +346,153 @@ test ac-grid {a grid ten times finer at typical moves the least mu by under 0.5 
         [expr {abs([dict get $fine s11_db] - $s11_db) < 0.05}]
 } -result {1 1}
 
+# the time of each run of a bench
+# signoff writes run.sp before it starts ngspice and the reader's post.log
+# once the run ends, so their times of change bracket each run.
+proc run_times {bench} {
+    set result {}
+    set spec [file join $::root build signoff driver.sim.$bench spec $bench]
+    foreach folder [lsort -dictionary [glob -nocomplain -type d -directory $spec *]] {
+        set files [list [file join $folder run.sp] [file join $folder post.log]]
+        if {[catch {exec stat -c %.3Y {*}$files} text] || [llength $text] != 2} {
+            error "$folder: no times of run.sp and post.log"
+        }
+        lassign $text begin end
+        lappend result [file tail $folder] [expr {$end - $begin}]
+    }
+    return $result
+}
+
+# print the times of a bench's runs, each and in all
+proc print_times {bench} {
+    set times [run_times $bench]
+    set total 0.0
+    set longest 0.0
+    dict for {run seconds} $times {
+        set total [expr {$total + $seconds}]
+        set longest [expr {max($longest, $seconds)}]
+        if {![string match *_sample_* $run]} {
+            progress [format "%s at %s ran %.1f s" $bench $run $seconds]
+        }
+    }
+    set samples [dict filter $times key *_sample_*]
+    if {[dict size $samples] > 0} {
+        set sum 0.0
+        foreach seconds [dict values $samples] {
+            set sum [expr {$sum + $seconds}]
+        }
+        progress [format "%s ran %d samples in %.1f s of run time, %.1f s a sample" \
+            $bench [dict size $samples] $sum [expr {$sum / [dict size $samples]}]]
+    }
+}
+
+# the large-signal benches at every corner
+# The twotone bench also runs at typical with the 30 mismatch samples of the
+# imd3 row, for its time and its spread, and the ideal-VB study at typical.
+package require pointbias::spectrum
+package require pointbias::dft
+set twotone [run_bench twotone --samples 0]
+print_times twotone
+set ideal [run_bench twotone_ideal_vb --corner typical --samples 0]
+print_times twotone_ideal_vb
+set p1db [run_bench p1db --samples 0]
+print_times p1db
+
+foreach corner $corners {
+    if {[dict exists $twotone $corner] && [dict exists $p1db $corner]} {
+        dict with twotone $corner {}
+        progress [format "%-10s IMD3 %.3f dBc (lower %.3f, upper %.3f, measured %.3f at %.4f dBm a tone), drive %.4f dBm, %d transients" \
+            $corner $imd3_dbc $imd3_lower_dbc $imd3_upper_dbc $imd3_measured_dbc $pout_tone_dbm $drive_dbm \
+            [expr {int($transients)}]]
+        dict with p1db $corner {}
+        progress [format "%-10s OP1dB %.3f dBm at %.4f dBm of drive, VCC current %.3f mA, peak VCE %.4f V, %d steps" \
+            $corner $op1db_dbm $drive_1db_dbm $idd_ma $vce_peak_v [expr {int($steps)}]]
+    }
+}
+
+test twotone-corners {the twotone bench ran at every corner with every figure} -body {
+    missing $twotone $corners {imd3_dbc imd3_lower_dbc imd3_upper_dbc imd3_measured_dbc pout_tone_dbm
+        drive_dbm transients gain_ac_db}
+} -result {}
+
+test p1db-corners {the p1db bench ran at every corner with every figure} -body {
+    missing $p1db $corners {op1db_dbm idd_ma vce_peak_v drive_1db_dbm gain_small_db steps gain_ac_db}
+} -result {}
+
+# the mismatch samples of the imd3 row
+# signoff prints their range, and each sample's reader log holds its figure.
+run_bench twotone --corner typical --samples 30
+print_times twotone
+
+test twotone-samples {the twotone bench printed IMD3 for each of the 30 samples at typical} -body {
+    set spec [file join $root build signoff driver.sim.twotone spec twotone]
+    set values {}
+    for {set sample 1} {$sample <= 30} {incr sample} {
+        set figures [::pointbias::spice::figures [file join $spec typical_sample_$sample post.log]]
+        lappend values [list $sample [dict get $figures imd3_dbc]]
+    }
+    set sorted [lsort -real -index 1 $values]
+    set sum 0.0
+    foreach pair $values {
+        set sum [expr {$sum + [lindex $pair 1]}]
+    }
+    set mean [expr {$sum / 30}]
+    set square 0.0
+    foreach pair $values {
+        set square [expr {$square + ([lindex $pair 1] - $mean) ** 2}]
+    }
+    progress [format "IMD3 over 30 samples at typical: mean %.3f dBc, sigma %.3f dB, best %.3f dBc (sample %d), worst %.3f dBc (sample %d)" \
+        $mean [expr {sqrt($square / 29)}] [lindex $sorted 0 1] [lindex $sorted 0 0] \
+        [lindex $sorted end 1] [lindex $sorted end 0]]
+    llength $values
+} -result 30
+
+# the fft reading against the DFT on one driver run
+# pointbias::dft correlates the final beat that the bench wrote at the exact
+# tone and product frequencies.
+test twotone-dft {the fft's tones and products at typical agree with the DFT of the same samples within 0.1 dB} -body {
+    set folder [file join $root build signoff driver.sim.twotone spec twotone typical]
+    set final [::pointbias::spectrum::read_spectrum [file join $folder twotone_spectrum.txt]]
+    set samples [::pointbias::dft::read_wrdata [file join $folder twotone_wave.txt]]
+    set frequencies {2.36e9 2.40e9 2.44e9 2.48e9}
+    set amplitudes [::pointbias::dft::amplitudes $samples 50e-9 25e-9 $frequencies]
+    set worst 0.0
+    foreach bin {59 60 61 62} frequency $frequencies {
+        set fft [lindex $final $bin]
+        set dft [dict get $amplitudes $frequency]
+        set difference [expr {20 * log10($fft / $dft)}]
+        progress [format "bin %d at %.2f GHz: fft %.6g V, DFT %.6g V, %+.4f dB" \
+            $bin [expr {$frequency / 1e9}] $fft $dft $difference]
+        set worst [expr {max($worst, abs($difference))}]
+    }
+    expr {$worst <= 0.1}
+} -result 1
+
+# the study of the architecture with VB held by an ideal source
+test twotone-ideal-vb {IMD3 with the real bias network is within 1 dB of that with an ideal VB at typical} -body {
+    set real [dict get $twotone typical imd3_dbc]
+    set held [dict get $ideal typical imd3_dbc]
+    progress [format "IMD3 at typical: %.3f dBc with the bias network, %.3f dBc with VB at %.4f V and VCAS at %.4f V held, %+.3f dB" \
+        $real $held [dict get $ideal typical vb_v] [dict get $ideal typical vcas_v] [expr {$real - $held}]]
+    expr {abs($real - $held) <= 1.0}
+} -result 1
+
+# the p1db bench's reference step against the ac gain
+# The reference step runs 20 dB under the coarse start, so its transducer
+# gain from the transient must equal the ac bench's gain at 2.4 GHz.
+test p1db-reference {the p1db bench's small-signal gain equals the ac gain within 0.05 dB at every corner} -body {
+    set off {}
+    foreach corner $corners {
+        set small [dict get $p1db $corner gain_small_db]
+        set gain [dict get $ac $corner gain_db]
+        progress [format "%-10s p1db reference gain %.4f dB, ac gain %.4f dB" $corner $small $gain]
+        if {!(abs($small - $gain) <= 0.05)} {
+            lappend off "$corner $small $gain"
+        }
+    }
+    set off
+} -result {}
+
 # S22 by hand at typical
 # The cascodes' collectors leave the two loads, 2 RL across the port, so
 # S22 = (2 RL - 100) / (2 RL + 100). At 2.4 GHz the collector capacitance
