@@ -7,6 +7,7 @@ lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require pointbias::spice 0.1
 package require pointbias::stability 0.1
 package require pointbias::ac 0.1
+package require pointbias::chart 0.1
 package provide pointbias::plot 0.1
 
 # The plot draws |S21| and |S11| in dB of a wide sweep, as the ac bench
@@ -119,34 +120,12 @@ proc ::pointbias::plot::levels {points} {
     variable deepest
 
     # find the extremes
-    set least Inf
-    set greatest -Inf
-    foreach point $points {
-        foreach value [lrange $point 1 end] {
-            set least [expr {min($least, $value)}]
-            set greatest [expr {max($greatest, $value)}]
-        }
-    }
+    set values [concat {*}[lmap point $points {lrange $point 1 end}]]
+    lassign [::pointbias::chart::extremes $values] least greatest
 
     # pick the step
-    foreach step {5 10} {
-        set low [expr {$step * floor($least / $step)}]
-        set high [expr {$step * ceil($greatest / $step)}]
-        if {$least - $low < 1.0} {
-            set low [expr {$low - $step}]
-        }
-        if {$high - $greatest < 1.0} {
-            set high [expr {$high + $step}]
-        }
-        if {($high - $low) / $step <= $fine_intervals} {
-            break
-        }
-    }
-    if {$high - $low > $deepest} {
-        Fail [format "the curves span %.1f to %.1f dB, wider than the %d dB that the axis shows" \
-            $least $greatest $deepest]
-    }
-    return [list [expr {int($low)}] [expr {int($high)}] $step]
+    return [::pointbias::chart::axis $least $greatest $fine_intervals $deepest \
+        "the curves" dB {POINTBIAS PLOT}]
 }
 
 # the x of a frequency in the frame
@@ -157,28 +136,14 @@ proc ::pointbias::plot::X {frequency} {
     lassign $range low high
     set fraction [expr {log10($frequency / $low) / log10($high / $low)}]
     set fraction [expr {min(1.0, max(0.0, $fraction))}]
-    return [format %.2f [expr {$left + $fraction * ($right - $left)}]]
+    return [::pointbias::chart::place $fraction 0.0 1.0 $left $right]
 }
 
 # the y of a level in the frame
 proc ::pointbias::plot::Y {level low high} {
     variable frame
     lassign $frame -> top -> bottom
-    set fraction [expr {($level - $low) / double($high - $low)}]
-    return [format %.2f [expr {$bottom - $fraction * ($bottom - $top)}]]
-}
-
-# text for XML content and attributes
-proc ::pointbias::plot::Escape {text} {
-    return [string map {& &amp; < &lt; > &gt; \" &quot;} $text]
-}
-
-# the id of a level grid line, such as grid-minus-10-db
-proc ::pointbias::plot::Level_id {level} {
-    if {$level < 0} {
-        return grid-minus-[expr {-$level}]-db
-    }
-    return grid-$level-db
+    return [::pointbias::chart::place $level $low $high $bottom $top]
 }
 
 # the SVG text of the curves
@@ -196,20 +161,9 @@ proc ::pointbias::plot::svg {points title source} {
     variable curves
     lassign $frame left top right bottom
     lassign [levels $points] low high step
-    set middle [format %.2f [expr {($left + $right) / 2.0}]]
-
-    # A comment may not hold two hyphens in a row.
-    regsub -all -- {-{2,}} $source - named
 
     # open the document
-    set lines {}
-    lappend lines {<?xml version="1.0" encoding="UTF-8"?>}
-    lappend lines "<!-- written by lib/pointbias/plot.tcl from $named -->"
-    lappend lines "<!-- Run make plot again rather than edit this file. -->"
-    lappend lines [format {<svg xmlns="http://www.w3.org/2000/svg" version="1.1" width="%d" height="%d" viewBox="0 0 %d %d" font-family="sans-serif">} \
-        $width $height $width $height]
-    lappend lines "<title>[Escape $title]</title>"
-    lappend lines [format {<rect x="0" y="0" width="%d" height="%d" fill="#ffffff"/>} $width $height]
+    set lines [::pointbias::chart::begin $width $height $title lib/pointbias/plot.tcl $source]
 
     # shade the band
     lassign $band band_low band_high
@@ -227,8 +181,7 @@ proc ::pointbias::plot::svg {points title source} {
             if {$frequency >= $range_high * (1.0 - 1e-9)} {
                 break
             }
-            set x [X $frequency]
-            lappend lines [format {<line x1="%s" y1="%d" x2="%s" y2="%d"/>} $x $top $x $bottom]
+            lappend lines [::pointbias::chart::vertical "" [X $frequency] $frame]
         }
     }
     lappend lines {</g>}
@@ -236,14 +189,11 @@ proc ::pointbias::plot::svg {points title source} {
     # draw the decade and level lines
     lappend lines {<g stroke="#b4b4b4" stroke-width="1">}
     foreach {frequency label} {1.0e8 0.1 1.0e9 1 1.0e10 10} {
-        set x [X $frequency]
-        lappend lines [format {<line id="grid-%s-ghz" x1="%s" y1="%d" x2="%s" y2="%d"/>} \
-            $label $x $top $x $bottom]
+        lappend lines [::pointbias::chart::vertical grid-$label-ghz [X $frequency] $frame]
     }
     for {set level $low} {$level <= $high} {incr level $step} {
-        set y [Y $level $low $high]
-        lappend lines [format {<line id="%s" x1="%d" y1="%s" x2="%d" y2="%s"/>} \
-            [Level_id $level] $left $y $right $y]
+        lappend lines [::pointbias::chart::horizontal grid-[::pointbias::chart::signed $level]-db \
+            [Y $level $low $high] $frame]
     }
     lappend lines {</g>}
 
@@ -260,34 +210,25 @@ proc ::pointbias::plot::svg {points title source} {
         set coordinates [lmap point $points {
             string cat [X [lindex $point 0]] , [Y [lindex $point $column] $low $high]
         }]
-        lappend lines [format {<polyline id="%s" points="%s" fill="none" stroke="%s" stroke-width="1.8" stroke-linejoin="round"/>} \
-            $name [join $coordinates " "] $colour]
+        lappend lines [::pointbias::chart::polyline $name $coordinates $colour]
     }
 
     # draw the frame
-    lappend lines [format {<rect id="frame" x="%d" y="%d" width="%d" height="%d" fill="none" stroke="#333333" stroke-width="1"/>} \
-        $left $top [expr {$right - $left}] [expr {$bottom - $top}]]
+    lappend lines [::pointbias::chart::frame $frame]
 
     # label the axes
     lappend lines {<g font-size="12" fill="#333333">}
     foreach {frequency label} {1.0e8 0.1 1.0e9 1 1.0e10 10} {
-        lappend lines [format {<text x="%s" y="%d" text-anchor="middle">%s</text>} \
-            [X $frequency] [expr {$bottom + 18}] $label]
+        lappend lines [::pointbias::chart::bottom_label [X $frequency] $label $frame]
     }
     for {set level $low} {$level <= $high} {incr level $step} {
-        lappend lines [format {<text x="%d" y="%.2f" text-anchor="end">%d</text>} \
-            [expr {$left - 8}] [expr {[Y $level $low $high] + 4}] $level]
+        lappend lines [::pointbias::chart::side_label [Y $level $low $high] $level $frame]
     }
-    lappend lines [format {<text x="%s" y="%d" text-anchor="middle">frequency (GHz)</text>} \
-        $middle [expr {$bottom + 42}]]
-    set centre [format %.2f [expr {($top + $bottom) / 2.0}]]
-    lappend lines [format {<text x="22" y="%s" text-anchor="middle" transform="rotate(-90 22 %s)">magnitude (dB)</text>} \
-        $centre $centre]
+    lappend lines {*}[::pointbias::chart::axis_titles $frame "frequency (GHz)" "magnitude (dB)"]
     lappend lines {</g>}
 
     # write the title
-    lappend lines [format {<text x="%s" y="24" font-size="15" font-weight="bold" text-anchor="middle" fill="#222222">%s</text>} \
-        $middle [Escape $title]]
+    lappend lines [::pointbias::chart::heading $frame $title]
 
     # write the legend above the frame, right-aligned
     set x [expr {$right - 330}]
@@ -295,11 +236,8 @@ proc ::pointbias::plot::svg {points title source} {
     lappend lines {<g font-size="12" fill="#333333">}
     foreach curve $curves {
         lassign $curve name label column colour
-        lappend lines [format {<g id="legend-%s">} $name]
-        lappend lines [format {<line x1="%d" y1="%d" x2="%d" y2="%d" stroke="%s" stroke-width="1.8"/>} \
-            $x [expr {$y - 4}] [expr {$x + 22}] [expr {$y - 4}] $colour]
-        lappend lines [format {<text x="%d" y="%d">%s</text>} [expr {$x + 28}] $y $label]
-        lappend lines {</g>}
+        set stroke [::pointbias::chart::legend_stroke $x $y $colour]
+        lappend lines {*}[::pointbias::chart::legend_entry $name $x $y $label [list $stroke]]
         incr x 72
     }
     lappend lines [format {<rect x="%d" y="%d" width="22" height="10" fill="#fbeecb" stroke="#e0c88a" stroke-width="0.5"/>} \
@@ -307,24 +245,7 @@ proc ::pointbias::plot::svg {points title source} {
     lappend lines [format {<text x="%d" y="%d">band %g to %g GHz</text>} \
         [expr {$x + 28}] $y [expr {$band_low / 1e9}] [expr {$band_high / 1e9}]]
     lappend lines {</g>}
-
-    lappend lines {</svg>}
-    return "[join $lines \n]\n"
-}
-
-# write a file only through a whole new copy
-proc ::pointbias::plot::Save {path text} {
-    if {[catch {
-        set channel [open $path.new w]
-        fconfigure $channel -translation lf -encoding utf-8
-        puts -nonewline $channel $text
-        close $channel
-        file rename -force $path.new $path
-    } message options]} {
-        catch {close $channel}
-        file delete $path.new
-        Fail "$path: cannot be written ([lindex [dict get $options -errorcode] end])"
-    }
+    return [::pointbias::chart::finish $lines]
 }
 
 proc ::pointbias::plot::main {arguments} {
@@ -336,14 +257,10 @@ proc ::pointbias::plot::main {arguments} {
     }
     lassign $arguments -> title path output
 
-    # Refuse a control character in the title, since XML 1.0 takes none
-    # but tab and newline and the title is drawn on one line.
-    if {[string trim $title] eq ""} {
-        puts stderr "error: the title is empty"
-        return 1
-    }
-    if {[regexp {[\x00-\x1f\x7f]} $title]} {
-        puts stderr "error: the title holds a control character"
+    # check the title
+    set problem [::pointbias::chart::title_error $title]
+    if {$problem ne ""} {
+        puts stderr "error: $problem"
         return 1
     }
 
@@ -358,7 +275,7 @@ proc ::pointbias::plot::main {arguments} {
         puts stderr "error: $path: [string map {\n { }} $text]"
         return 1
     }
-    if {[catch {Save $output $text} message]} {
+    if {[catch {::pointbias::chart::save $output $text {POINTBIAS PLOT}} message]} {
         puts stderr "error: [string map {\n { }} $message]"
         return 1
     }
