@@ -95,11 +95,21 @@ check-corners:
 sensitivity:
 	bin/pointbias sensitivity
 
-# simulate the driver's S-parameters at the typical corner and draw them
+# simulate the driver at the typical corner and draw its S-parameters and
+# its output power and IMD3 against drive
+# The two-tone sweep stops at -2 dBm a tone, since signoff sim exits 1 once
+# a run misses the imd3 row, which it does from -1 dBm at typical.
 plot: netlist
 	signoff sim signoff/driver.toml ac --schematic --corner typical --samples 0
 	tclsh lib/pointbias/plot.tcl --title 'driver S-parameters at the typical corner, schematic' \
 	    build/signoff/driver.sim.ac/spec/ac/typical/ac_wide.txt doc/ac_typical.svg
+	signoff sim signoff/driver.toml p1db --schematic --corner typical --samples 0
+	signoff sim signoff/driver.toml twotone --schematic --corner typical --samples 0 \
+	    --at tone_dbm=-20,-15,-10,-8,-6,-5,-4,-3,-2
+	tclsh lib/pointbias/drive.tcl --title 'typical corner, schematic' \
+	    --power doc/drive_power_typical.svg --imd3 doc/drive_imd3_typical.svg \
+	    build/signoff/driver.sim.p1db/spec/p1db/typical/p1db_steps.txt \
+	    build/signoff/driver.sim.twotone/spec/twotone/typical_tone_dbm_*
 
 test: all
 	tclsh tests/all.tcl
