@@ -842,6 +842,45 @@ proc ::pointbias::emit::Noise {sizing derived cells header} {
     return "[join $lines \n]\n"
 }
 
+# the floating 100 ohm source and load of the large-signal benches
+proc ::pointbias::emit::Source_and_load {tone} {
+    return [list "* floating 100 ohm source and load" "edrive source inn $tone 0 1" \
+        "rsource source inp 100" "rload outp outn 100"]
+}
+
+# the search vectors of a large-signal bench, each at its start value
+proc ::pointbias::emit::Search_vectors {starts {note {}}} {
+    set lines [list "* search vectors" \
+        "* They are made before the first analysis. A vector made after one" \
+        "* belongs to its plot and is not found once the next analysis runs."]
+    if {$note ne ""} {
+        lappend lines "* $note"
+    }
+    foreach {name start} [concat {gain 0 amplitude 0 amplitude_v 0 drive_dbm 0 pout_dbm 0} $starts] {
+        lappend lines "let $name = $start"
+    }
+    return $lines
+}
+
+# the small-signal gain of a large-signal bench, from source to load
+proc ::pointbias::emit::Small_signal {title frequency} {
+    return [list "* $title" \
+        "ac lin 1 [Frequency $frequency] [Frequency $frequency]" \
+        "let gain = abs(2 * (v(outp) - v(outn)) / (v(source) - v(inn)))" \
+        "let gain_ac_db = 20 * log10(gain)" \
+        {echo "gain_ac_db = $&gain_ac_db"} \
+        ""]
+}
+
+# the source set to the amplitude and its drive read back, inside a loop
+proc ::pointbias::emit::Drive {} {
+    return [list "  alter edrive gain = \$&amplitude" \
+        "" \
+        "  * read the drive back, since the substitution passes six digits" \
+        "  let amplitude_v = @edrive\[gain\]" \
+        "  let drive_dbm = 10 * log10(amplitude_v^2 / 0.8)"]
+}
+
 # the two-tone bench
 proc ::pointbias::emit::Twotone {sizing derived cells header} {
     return [Two_tones [Title "driver two-tone intermodulation" $header] [Supplied $sizing] {}]
@@ -921,31 +960,14 @@ proc ::pointbias::emit::Two_tones {title circuit setup} {
         "vtone1 tone1 0 dc 0 ac 1 sin(0 1 [Frequency $low])" \
         "vtone2 tone2 tone1 dc 0 sin(0 1 [Frequency $high])" \
         "" \
-        "* floating 100 ohm source and load" \
-        "edrive source inn tone2 0 1" \
-        "rsource source inp 100" \
-        "rload outp outn 100" \
+        {*}[Source_and_load tone2] \
         "" \
         ".control" \
         {*}[Threads] \
-        "* search vectors" \
-        "* They are made before the first analysis. A vector made after one" \
-        "* belongs to its plot and is not found once the next analysis runs." \
-        "let gain = 0" \
-        "let amplitude = 0" \
-        "let amplitude_v = 0" \
-        "let drive_dbm = 0" \
-        "let pout_dbm = 0" \
-        "let missed_db = 0" \
-        "let transients = 0" \
+        {*}[Search_vectors {missed_db 0 transients 0}] \
         "" \
         {*}$setup \
-        "* small-signal gain at the lower tone" \
-        "ac lin 1 [Frequency $low] [Frequency $low]" \
-        "let gain = abs(2 * (v(outp) - v(outn)) / (v(source) - v(inn)))" \
-        "let gain_ac_db = 20 * log10(gain)" \
-        {echo "gain_ac_db = $&gain_ac_db"} \
-        "" \
+        {*}[Small_signal "small-signal gain at the lower tone" $low] \
         "* drive for the target at the small-signal gain" \
         "* A tone of P watts in 100 ohm has a peak of sqrt(200 P) volts, and the" \
         "* source needs 2 / gain of it." \
@@ -956,11 +978,7 @@ proc ::pointbias::emit::Two_tones {title circuit setup} {
         "* target. pointbias::spectrum refers IMD3 to the target." \
         "set specwindow = none" \
         "while transients < 2" \
-        "  alter edrive gain = \$&amplitude" \
-        "" \
-        "  * read the drive back, since the substitution passes six digits" \
-        "  let amplitude_v = @edrive\[gain\]" \
-        "  let drive_dbm = 10 * log10(amplitude_v^2 / 0.8)" \
+        {*}[Drive] \
         "  $tran" \
         "  let transients = transients + 1" \
         "" \
@@ -1065,47 +1083,16 @@ proc ::pointbias::emit::P1db {sizing derived cells header} {
         "* six digits." \
         "vtone tone 0 dc 0 ac 1 sin(0 1 [Frequency $tone])" \
         "" \
-        "* floating 100 ohm source and load" \
-        "edrive source inn tone 0 1" \
-        "rsource source inp 100" \
-        "rload outp outn 100" \
+        {*}[Source_and_load tone] \
         "" \
         ".control" \
         {*}[Threads] \
-        "* search vectors" \
-        "* They are made before the first analysis. A vector made after one" \
-        "* belongs to its plot and is not found once the next analysis runs." \
-        "* A level is the output power at the small-signal gain, in dBm." \
-        "let gain = 0" \
-        "let amplitude = 0" \
-        "let amplitude_v = 0" \
-        "let drive_dbm = 0" \
-        "let pout_dbm = 0" \
-        "let reference_gain = 0" \
-        "let compression = 0" \
-        "let steps = 0" \
-        "let coarse = 0" \
-        "let phase = 0" \
-        "let direction = 0" \
-        "let level = $reference" \
-        "let low_level = $reference" \
-        "let low_compression = 0" \
-        "let high_level = 0" \
-        "let high_compression = 0" \
-        "let bracketed = 0" \
-        "let queued = 0" \
-        "let next_level = 0" \
-        "let chosen = 0" \
-        "let fraction = 0" \
-        "let estimate = 0" \
-        "let done = 0" \
+        {*}[Search_vectors [list reference_gain 0 compression 0 steps 0 coarse 0 phase 0 direction 0 \
+            level $reference low_level $reference low_compression 0 high_level 0 high_compression 0 \
+            bracketed 0 queued 0 next_level 0 chosen 0 fraction 0 estimate 0 done 0] \
+            "A level is the output power at the small-signal gain, in dBm."] \
         "" \
-        "* small-signal gain" \
-        "ac lin 1 [Frequency $tone] [Frequency $tone]" \
-        "let gain = abs(2 * (v(outp) - v(outn)) / (v(source) - v(inn)))" \
-        "let gain_ac_db = 20 * log10(gain)" \
-        {echo "gain_ac_db = $&gain_ac_db"} \
-        "" \
+        {*}[Small_signal "small-signal gain" $tone] \
         "* name every npn13G2 for pointbias::compression"
     set index 0
     foreach device $devices {
@@ -1121,11 +1108,7 @@ proc ::pointbias::emit::P1db {sizing derived cells header} {
         "* then close in on it from the estimate." \
         "while steps < $limit" \
         "  let amplitude = 2 * sqrt(0.2 * 10^(level / 10)) / gain" \
-        "  alter edrive gain = \$&amplitude" \
-        "" \
-        "  * read the drive back, since the substitution passes six digits" \
-        "  let amplitude_v = @edrive\[gain\]" \
-        "  let drive_dbm = 10 * log10(amplitude_v^2 / 0.8)" \
+        {*}[Drive] \
         "  $tran" \
         "  let steps = steps + 1" \
         "  linearize" \
