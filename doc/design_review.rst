@@ -1,16 +1,16 @@
 Design review
 =============
 
-This table tracks the findings of the design review of the plan. It has one row for each finding, DR1 to DR8, and one row for each case of the second review of the plan that was found to hold, numbered from SR1. DR9, DR10 and DR11 come from the review of the first core layout and the changed plan, and HO1 and RV1 from the reviews of the tool against held-out runs and of the sizing's confirmation. The failing cases and their figures come from those reviews. Each row names the test or run that covers it. Where no test covers a row yet, the row says so and names the part that will cover it.
+This table tracks the findings of the design review of the plan. It has one row for each finding, DR1 to DR8, and one row for each case of the second review of the plan that was found to hold, numbered from SR1. DR9, DR10 and DR11 come from the review of the first core layout and the changed plan, HO1 and the revised DR4 from the review of the tool against held-out runs, and RV1 to RV3 from the review of the sizing's confirmation and the benches. The failing cases and their figures come from those reviews. Each row names the test or run that covers it. Where no test covers a row yet, the row says so and names the part that will cover it.
 
 What is built
 -------------
 
-The driver is sized by ``bin/pointbias size design/driver/target.tcl``, which searches the core's collector current, input devices, degeneration and load, ranks them with the model at the five corners, simulates the best as the whole core at every corner and writes design/driver/sizing.tcl and doc/sizing.md. The whole driver is built at schematic level. ``bin/pointbias emit design/driver/sizing.tcl`` writes its schematics, driver on top with driver_core and the bias cell driver_bias below, and its dc, loop, cm and start-up benches. The bias cell holds the nmos and pmos mirrors from IBIAS, the replica with its cascode, the follower onto VB with its collector diode and its 0.5 mA pull-down, the VCAS stack and its follower, the cap from the replica's collector node to GND and the bypass caps of VB and VCAS. The top cell holds the match, two 50 ohm rppd from INP and INN to VB, and the supply decoupling. The driver has no layout yet.
+The driver is sized by ``bin/pointbias size design/driver/target.tcl``, which searches the core's collector current, input devices, degeneration and load, ranks them with the model at the five corners, simulates the best as the whole core at every corner and writes design/driver/sizing.tcl and doc/sizing.md. The whole driver is built at schematic level. ``bin/pointbias emit design/driver/sizing.tcl`` writes its schematics, driver on top with driver_core and the bias cell driver_bias below, and its dc, loop, cm, start-up, ac, noise, twotone and p1db benches. The bias cell holds the nmos and pmos mirrors from IBIAS, the replica with its cascode, the follower onto VB with its collector diode and its 0.5 mA pull-down, the VCAS stack and its follower, the cap from the replica's collector node to GND and the bypass caps of VB and VCAS. The top cell holds the match, two 50 ohm rppd from INP and INN to VB, and the supply decoupling. The driver has no layout yet.
 
 The core cell driver_core is carried through layout. It holds both cascode halves, two input devices in each half with their own emitter nodes, a pair of rppd degeneration segments under each input device and an rppd load, at the sizes of the sizing file, two dummy npn13G2 and a substrate ring. Its xschem schematic is the emitted one, and ``make layout`` builds its layout from the layout scripts and the width table. ``make extract`` writes signoff's rc extraction of it. In ``signoff run signoff/driver.toml``, drc, lvs and pex pass for driver_core with parasitics = "rc".
 
-The Tcl package reads the kit's model cards, maps the VBIC terms onto the Gummel-Poon terms, and predicts gain and IMD3 of one half against drive. It finds the I0 null and runs the sensitivity sweep of the junction terms. The half two-tone deck, bench/half_twotone.cir, and its DFT measurement serve the tool's tests. The driver's dc, loop, cm and start-up benches are built, and its ac, twotone, p1db and noise benches are not. The sizing's whole-core runs, pointbias::confirm, read gain, IMD3, OP1dB and the VCC current at the P1dB drive at every corner on the schematic core, and a row of the specification that needs one of the driver's benches has no test on the driver yet.
+The Tcl package reads the kit's model cards, maps the VBIC terms onto the Gummel-Poon terms, and predicts gain and IMD3 of one half against drive. It finds the I0 null and runs the sensitivity sweep of the junction terms. The half two-tone deck, bench/half_twotone.cir, and its DFT measurement serve the tool's tests. Every bench of the driver is built, and signoff holds the driver's schematic to each row of the specification at every corner until the driver has a layout. The sizing's whole-core runs, pointbias::confirm, read gain, IMD3, OP1dB and the VCC current at the P1dB drive at every corner on the schematic core.
 
 Review table
 ------------
@@ -28,7 +28,7 @@ Review table
      - The bias replica and its emitter follower sit above the 1.5 V vce_peak row at every corner, and the replica above the model's vce_max of 1.6 V. The hotter replica also sets the core current 6 to 10 % low.
      - serious
      - The replica is cascoded by an npn13G2 whose base is on VCAS, and the follower's collector is fed through a diode-connected npn13G2. Every npn13G2 is listed with its VCE.
-     - tests/driver.test runs the dc bench on the schematic at all five corners with ``signoff sim signoff/driver.toml dc --schematic`` and holds every npn13G2 at or under 1.5 V VCE at rest. Its run on this commit gave 1.082 to 1.282 V for the largest, the replica's cascode at slow_cold. The README gives the figures of every corner. doc/sizing.md lists every npn13G2 of the core with its peak and least VCE at the P1dB drive from the sizing's whole-core runs, and the largest peak is 1.276 V, the cascodes at fast_cold. The p1db bench (vce_peak_v) will cover the whole driver under drive and is not built yet.
+     - tests/driver.test runs the dc bench on the schematic at all five corners with ``signoff sim signoff/driver.toml dc --schematic`` and holds every npn13G2 at or under 1.5 V VCE at rest. Its run on this commit gave 1.082 to 1.282 V for the largest, the replica's cascode at slow_cold. The README gives the figures of every corner. doc/sizing.md lists every npn13G2 of the core with its peak and least VCE at the P1dB drive from the sizing's whole-core runs, and the largest peak is 1.276 V, the cascodes at fast_cold. The p1db bench covers the whole driver under drive through the vce_peak row. In the CI run of its change it gave 1.138 to 1.298 V at the P1dB drive on the schematic, the largest on the replica's cascode at slow_cold.
    * - DR2
      - Sizing rppd from rsh alone ignores the model's end resistance and width correction. The 3 ohm degeneration came out 4.6 ohm and the gain fell below 10 dB at slow_hot.
      - serious
@@ -43,12 +43,12 @@ Review table
      - ngspice's default fft applies a Hanning window and builds its frequency scale from N - 1 steps, so a true -46 dBc product reads -34 dBc and fails the IMD3 row.
      - serious
      - Tone amplitudes come from a DFT at the exact tone frequencies over one beat period. The fft is not used for figures.
-     - tests/dft.test feeds pointbias::dft synthetic two-tones with products at -40 and -46 dBc, in both orders, built in Tcl and made by ngspice through wrdata, and requires both sidebands within 0.1 dB. The driver's twotone bench is not built yet, and will take its amplitudes from the same measurement.
+     - tests/dft.test feeds pointbias::dft synthetic two-tones with products at -40 and -46 dBc, in both orders, built in Tcl and made by ngspice through wrdata, and requires both sidebands within 0.1 dB. The driver's twotone bench uses ngspice's fft on a grid where it leaks nothing (DR4, revised, below), and pointbias::dft is its second source.
    * - DR5
      - A fault entry on the IMD3 row would re-run the whole row, 35 twotone runs, on every landing. That takes the faults over their 10 min budget and CI to about 66 min against its 60 min limit.
      - serious
      - The IMD3 fault check is the project's own single run, and the twotone bench makes one transient unless the tone power misses. The budget is redone from measured times, and no sample, corner or fault is dropped.
-     - The CI time printed by .ci/run. It prints the time of each step and the total now. The bench budget is not measured yet because no bench is built.
+     - The CI time printed by .ci/run, which prints the time of each step and the total. The CI run of commit 5974222 on two cores took 1231 s in all, and signoff's spec check took 255 s for every bench at the five corners with the 30 samples of the ac and twotone benches. The README gives each bench's time at each corner and per sample. The IMD3 fault check is not built yet.
    * - DR6
      - Widths sized for the 11 mA rest current overload the rppd and its head contacts at the P1dB drive, and signoff does not check current density.
      - moderate
@@ -73,7 +73,7 @@ Review table
      - The plan's own budget does not close at the P1dB drive. 28 mA of core current with 0.7 mA for the replica, 1.0 mA for the follower and 0.5 mA for the mirrors is 30.2 mA. A schematic run put fast_hot at 29.9 mA at the exact 1 dB point, rising 0.93 mA for each dB of drive.
      - serious
      - The follower pull-down is halved to 0.5 mA. The sizing budgets the supply current at all five corners with 1 mA of margin before extraction, and reads the current at the exact 1 dB point of a stepped single tone.
-     - pointbias size runs the core's stepped single tone at every corner, reads the average VCC current at the exact 1 dB point by linear interpolation between steps 0.09 dB apart, adds the base currents and the bias circuit's current, and keeps 1 mA of margin under 30 mA. tests/sizing.test runs it on the committed target, and its run on this commit gave 24.61 mA at fast_hot for the pick, 7 mA a half. A run of the same confirmation outside the tests gave 29.42 mA at fast_hot for the plan's 11 mA a half, which keeps only 0.58 mA. The dc bench gives 15.37 to 16.04 mA at rest on the schematic. The p1db bench will cover the whole driver's current under drive at every corner through the supply_current_drive row, and is not built yet.
+     - pointbias size runs the core's stepped single tone at every corner, reads the average VCC current at the exact 1 dB point by linear interpolation between steps 0.09 dB apart, adds the base currents and the bias circuit's current, and keeps 1 mA of margin under 30 mA. tests/sizing.test runs it on the committed target, and its run on this commit gave 24.61 mA at fast_hot for the pick, 7 mA a half. A run of the same confirmation outside the tests gave 29.42 mA at fast_hot for the plan's 11 mA a half, which keeps only 0.58 mA. The dc bench gives 15.37 to 16.04 mA at rest on the schematic. The p1db bench interpolates the whole driver's average VCC current at the exact 1 dB point from steps at most 0.1 dB apart, for the supply_current_drive row. In the CI run of its change it gave 19.88 to 24.80 mA on the schematic, the most at fast_hot, 0.19 mA above the sizing's figure.
    * - DR11
      - The emitter-path figure as first written compared each device with its own rppd, while the ground return is shared. The 17.6 um Metal2 GND strap labelled at one end added 0.16 to 0.47 ohm along the row, so the far devices sat 16 to 18 % above their rppd.
      - moderate
@@ -89,11 +89,26 @@ Review table
      - serious
      - The sizing confirms on the whole core, both halves with their rppd shunts, an ideal VB and VCAS and a floating 100 ohm load, at the five corners, and reports the cascode's least VCE at the P1dB drive.
      - pointbias::confirm, with tests/confirm.test, which holds its two-tone and single-tone gains to the ac gain and bench/core_gain.cir and its 1 dB point to a synthetic curve. doc/sizing.md gives the cascodes' least VCE at the P1dB drive, 0.178 V at fast_hot for the pick.
+   * - RV2
+     - signoff runs a row with samples at the typical corner only, so the locked gain and imd3 rows, with 30 samples each, judged no other corner, and the twotone bench ran nowhere else.
+     - serious
+     - The locked limits add gain_corners and imd3_corners, with no samples, judged at all five corners.
+     - The rows themselves, in every run of ``signoff run signoff/driver.toml``. In the CI run of the twotone bench's change, imd3_corners was met on the schematic at every corner, worst -39.87 dBc at slow_cold, and imd3 over the 30 samples at typical, worst -40.21 dBc at sample 25.
+   * - RV3
+     - One whole 25 ns period at a 3.0518 ps step gives 8193 points after linearize, which the fft pads to 20 MHz bins, so the tone bins read nothing.
+     - moderate
+     - The step is exactly 25 ns / 8192 and the stop the start plus 8191 steps, and the bench fails unless it holds 8192 points and bins 60 and 61 are its two largest.
+     - pointbias::spectrum fails a spectrum of other than 4097 bins, whose bin 1 is not within 0.1 % of 40 MHz, or whose tones are not its two largest bins. tests/spectrum.test holds it to spectra of 4096 and 4098 bins, a 50 ns span and a spur above a tone, each of which must fail.
+   * - DR4, revised
+     - The fft is usable on one whole beat of exactly 8192 points with no window and the bins read by index, where a synthetic two-tone with -40.00 and -46.02 dBc products reads -40.0001 and -46.0208 dBc.
+     - none
+     - The twotone bench uses ngspice's fft on that grid, and the project's DFT is its second source.
+     - tests/spectrum.test runs bench/twotone.sp on behavioural stand-ins with products at -40.00 and -46.02 dBc in both orders. The fft read -39.9999 and -46.0201 dBc, and pointbias::dft on the same samples agreed within 0.0001 dB. tests/driver.test compares the fft with the DFT on the driver's run at typical within 0.1 dB.
    * - SR1
      - The stability row cannot see the common mode, where the pair with no tail has its full gain, because the ac bench has only differential ports and VB and VCAS are virtual grounds. Nor can it see the closed loop of the replica, its cascode and the emitter follower, whose poles may leave little phase margin.
      - serious
      - The follower carries a 0.5 mA pull-down on VB, and 10.1 pF of cap_cmim go from the replica's collector node to GND. Both were sized with the loop bench, and the review's 20.2 pF was halved. The driver has 10.1 pF of its own supply decoupling.
-     - The own rows loop_phase_margin, loop_gain_margin and cm_stability in signoff/driver.toml, at every corner. The run of ``signoff run signoff/driver.toml`` on this commit passed the loop rows with a least phase margin of 61.66 degrees at fast_hot and a least gain margin of 59.01 dB at slow_hot, with the core extracted and the bias cell as the loop bench's schematic copy. ``signoff sim signoff/driver.toml cm --schematic`` gave a least mu of 1.1984 at fast_hot, and that row stands on signoff/pending until the driver has a layout. tests/driver.test runs the start-up at slow_cold and fast_hot, and compares the loop's phase margin with the hand calculation below and the least mu with a second simulation. The comparison of IMD3 with an ideal VB waits for the twotone bench, and it stands on signoff/pending as pointbias:miss:replica_loop_layout with the loop's schematic bias cell.
+     - The own rows loop_phase_margin, loop_gain_margin and cm_stability in signoff/driver.toml, at every corner. The run of ``signoff run signoff/driver.toml`` on this commit passed the loop rows with a least phase margin of 61.66 degrees at fast_hot and a least gain margin of 59.01 dB at slow_hot, with the core extracted and the bias cell as the loop bench's schematic copy. ``signoff sim signoff/driver.toml cm --schematic`` gave a least mu of 1.1984 at fast_hot, and that row stands on signoff/pending until the driver has a layout. tests/driver.test runs the start-up at slow_cold and fast_hot, and compares the loop's phase margin with the hand calculation below and the least mu with a second simulation. bench/twotone_ideal_vb.sp holds VB and VCAS by ideal sources at a reference driver's rest voltages, and tests/driver.test holds IMD3 with the real bias network within 1 dB of it at typical. In the CI run of its change the two gave -41.73 and -41.92 dBc, 0.19 dB apart.
 
 The replica loop of SR1
 -----------------------

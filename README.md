@@ -14,7 +14,7 @@ The driver is a pseudo-differential cascode with rppd loads and a shunt-resistiv
 | OUTP, OUTN | output | differential RF output for a 100 ohm differential load |
 | IBIAS | input | reference current of 100 uA from the chip's bias generator, sunk by the block |
 
-The driver's schematic, design/driver/driver.sch, holds driver_core, the bias cell driver_bias, the two match resistors and the supply decoupling. The driver has no layout yet, so signoff holds its schematic to the rows that the dc, cm, ac and noise benches serve.
+The driver's schematic, design/driver/driver.sch, holds driver_core, the bias cell driver_bias, the two match resistors and the supply decoupling. The driver has no layout yet, so signoff holds its schematic to the rows that the dc, cm, ac, noise, twotone and p1db benches serve.
 
 ### Operating point
 
@@ -34,7 +34,7 @@ The supply_current and lv_stress rows are met on the schematic at every corner, 
 
 ### Supply current under drive
 
-The supply current rises under drive, because the stiff base bias lets the exponential rectify the signal, and fast_hot is the worst corner (design review DR10). The sizing therefore judges the VCC current at the exact 1 dB point of a stepped single tone at every corner, with 1 mA of margin before extraction. doc/sizing.md gives it for the pick from the whole-core runs, with the bias circuit's currents added. The pick draws 24.61 mA at fast_hot, 5.39 mA under the 30 mA row. The plan's sizing of 11 mA a half drew 29.42 mA there in a run of the same confirmation outside the tests, which kept only 0.58 mA. The driver's p1db bench, which signoff will run on the extraction, is not built yet.
+The supply current rises under drive, because the stiff base bias lets the exponential rectify the signal, and fast_hot is the worst corner (design review DR10). The sizing therefore judges the VCC current at the exact 1 dB point of a stepped single tone at every corner, with 1 mA of margin before extraction. doc/sizing.md gives it for the pick from the whole-core runs, with the bias circuit's currents added. The pick draws 24.61 mA at fast_hot, 5.39 mA under the 30 mA row. The plan's sizing of 11 mA a half drew 29.42 mA there in a run of the same confirmation outside the tests, which kept only 0.58 mA. The p1db bench of the whole driver gives 24.80 mA at fast_hot on the schematic, 0.19 mA above the sizing's figure (see Intermodulation, compression and peak VCE).
 
 ### The bias cell
 
@@ -161,6 +161,73 @@ The ac bench is short. In the CI run of this change on a clean clone, on two cor
 doc/ac_typical.svg plots |S21| and |S11| against frequency at the typical corner. `make plot` runs the ac bench at typical and writes it with lib/pointbias/plot.tcl.
 
 ![S21 and S11 of the driver at the typical corner](doc/ac_typical.svg)
+
+### Intermodulation, compression and peak VCE
+
+bench/twotone.sp drives INP against INN with two tones at 2.40 and 2.44 GHz from a floating 100 ohm source into a floating 100 ohm load. Its control block first runs an ac analysis at 2.40 GHz and sets the source for -5 dBm output per tone at that small-signal gain. One transient then settles for two 25 ns beats of the 40 MHz spacing and keeps a third. ngspice's fft, with `set specwindow=none`, takes the beat before the last and the last beat, each exactly 8192 points with a step of 25 ns / 8192 (3.0517578125 ps). On this grid each tone and each third-order product falls on a bin of its own (design review DR4 and RV3). When the tones land more than 0.25 dB from -5 dBm, a second transient runs at the corrected drive. pointbias::spectrum reads the bins by index and prints these figures.
+
+| figure | meaning |
+|---|---|
+| imd3_dbc | the worse third-order product, in dBc against its neighbouring tone, referred to exactly -5 dBm per tone with the slope of 2 dB per dB |
+| imd3_lower_dbc, imd3_upper_dbc | the products at 2.36 and 2.48 GHz, each referred |
+| imd3_measured_dbc | the worse product at the measured tone power, not referred |
+| pout_tone_dbm | the measured output power per tone, the mean of the two tones in dB |
+| drive_dbm | the available power per tone of the source, printed by the deck |
+
+The reader fails the run unless each spectrum holds 4097 bins, which is 8192 points with nothing padded, bin 1 lies within 0.1 % of 40 MHz, and bins 60 and 61 are the two largest of bins 1 to 4096. It also fails the run when a tone of the beat before the last differs from the last by more than 0.01 dB or a product by more than 0.1 dB, so every figure comes from a settled beat. A missing or garbled line fails the run with one line.
+
+bench/p1db.sp drives one tone at 2.4 GHz and steps the drive with one transient a step. A reference step 20 dB under the coarse start sets the small-signal gain. Coarse steps of 3 dB run up from 0 dBm at the ac gain until the gain has dropped by 1 dB, or down when the first step is already compressed, and pairs of steps 0.09 dB apart then close in on the crossing. Each transient settles for 20 ns and keeps two windows of 24 periods. The deck writes one line a step, with the fundamental in the load by correlation over whole periods, the average VCC current and the peak VCE of every npn13G2 in the last window. pointbias::compression interpolates every figure linearly in drive between the two steps that straddle 1 dB of compression, which must lie at most 0.1 dB apart (design review DR10). The reference step and both straddling steps must have settled to 0.01 dB and 0.01 mA from the window before.
+
+| figure | meaning |
+|---|---|
+| op1db_dbm | the output power at exactly 1 dB of compression |
+| idd_ma | the average VCC current at that drive, bias circuit included |
+| vce_peak_v | the largest VCE of any npn13G2 over the last window at that drive |
+| drive_1db_dbm, gain_small_db | the drive at the point, and the reference step's gain |
+
+The reader's log gives each npn13G2 by instance name with its peak VCE, and marks the largest.
+
+#### Results on the schematic
+
+The CI run of commit 2def1fa on a clean clone gave these figures in tests/driver.test, from `signoff sim` of each bench on the schematic. `signoff run` gave the same worst figures.
+
+| corner | IMD3 | drive per tone | transients | OP1dB | VCC current at the P1dB drive | peak VCE |
+|---|---|---|---|---|---|---|
+| typical | -41.73 dBc | -17.54 dBm | 1 | 6.214 dBm | 21.90 mA | 1.168 V, replica cascode |
+| slow_cold | -39.87 dBc | -17.71 dBm | 2 | 5.351 dBm | 19.88 mA | 1.298 V, replica cascode |
+| slow_hot | -41.74 dBc | -16.39 dBm | 1 | 5.445 dBm | 20.74 mA | 1.138 V, VCAS follower |
+| fast_cold | -41.23 dBc | -18.54 dBm | 1 | 6.708 dBm | 22.98 mA | 1.269 V, replica cascode |
+| fast_hot | -46.34 dBc | -16.74 dBm | 1 | 7.128 dBm | 24.80 mA | 1.182 V, VCAS follower |
+
+Over the 30 mismatch samples at typical, IMD3 had a mean of -41.80 dBc and a sigma of 0.80 dB, from -43.33 dBc (sample 24) to -40.21 dBc (sample 25). The rows imd3, imd3_corners, op1db, supply_current_drive and vce_peak are met on the schematic at every corner. They stand on signoff/pending until the driver has a layout whose extraction they can judge. The current at the P1dB drive keeps 5.2 mA of the 30 mA row at fast_hot.
+
+The architecture's study holds VB and VCAS by ideal sources in place of the bias cell. bench/twotone_ideal_vb.sp places the driver's top cell without driver_bias, sets the two sources to the rest voltages of a whole driver beside it, and runs the same two-tone flow. At typical it gave -41.92 dBc against -41.73 dBc with the real bias network, 0.19 dB apart, within the 1 dB that the architecture asks. tests/driver.test holds the two within 1 dB.
+
+doc/drive_power_typical.svg plots the single-tone output, the two-tone output per tone and the third-order product per tone against the drive, and doc/drive_imd3_typical.svg plots IMD3 against the drive with the row's limit. `make plot` runs the p1db bench and a two-tone sweep from -20 to -2 dBm a tone at typical and draws them with lib/pointbias/drive.tcl. A run of the same sweep outside the tests, on to -1 and 0 dBm a tone, gave -35.05 and -32.16 dBc, so IMD3 reaches the row's -36 dBc near -1.6 dBm a tone at typical.
+
+![Output power against drive at the typical corner](doc/drive_power_typical.svg)
+
+![IMD3 against drive at the typical corner](doc/drive_imd3_typical.svg)
+
+#### Second sources
+
+tests/spectrum.test runs bench/twotone.sp on behavioural stand-ins of the driver. With products planted at -40.00 and -46.02 dBc, in both orders, the fft read -39.9999 and -46.0201 dBc, and pointbias::dft on the same samples agreed to 0.0001 dB. A cubic stand-in that compresses by more than 0.25 dB at the first drive took the second transient, and its referred IMD3 lay 0.04 dB from the hand value at exactly -5 dBm. tests/driver.test compares the fft's tones and products with the DFT on the driver's own run at typical, within 0.1 dB.
+
+tests/compression.test runs bench/p1db.sp on a cubic stand-in, vout = a1 vin - a3 vin^3, whose 1 dB input amplitude is sqrt(0.145 a1 / a3), with a VCC current that rises with the square of the input. In one case the point lies above the coarse start and in the other below it, so the steps straddle it from either side. OP1dB agreed with the hand value within 0.004 dB and the current within 0.006 mA. The hand value counts the compression that the cubic already gives the reference step. tests/driver.test holds the p1db bench's reference gain to the ac gain within 0.05 dB at every corner, and it lay 0.010 to 0.011 dB under it.
+
+`linearize` interpolates the transient onto the grid, because ngspice's own time points do not fall on it. On the cubic stand-in the fundamental read 0.008 dB low for this reason, and a peak VCE can read up to 0.12 % of its swing low.
+
+#### Run times
+
+tests/driver.test prints the time of each `signoff sim` and of each run within it, from the times of change of the run folder's files. The CI run of commit 2def1fa on a clean clone, held to two cores, printed these. signoff runs the corners and samples side by side on the two cores, so a run's own time is longer than it would be alone.
+
+| bench | `signoff sim` at the five corners | each run at typical, slow_cold, slow_hot, fast_cold and fast_hot | `signoff sim` with 30 samples at typical | each sample's run |
+|---|---|---|---|---|
+| twotone | 47.7 s | 14.6, 26.9, 13.8, 15.4 and 18.5 s | 167.3 s | 10.7 s on average |
+| p1db | 81.3 s | 39.4, 31.3, 25.0, 32.5 and 24.3 s | not run | not run |
+| twotone_ideal_vb | 20.0 s at typical alone | 19.0 s at typical | not run | not run |
+
+The twotone bench ran one transient at every corner but slow_cold, where the tones of the first transient landed more than 0.25 dB from -5 dBm and a second transient ran. The p1db bench took 7 to 10 steps. `signoff run` leaves twotone_ideal_vb out, since no row reads it.
 
 ### Sizing
 
@@ -452,7 +519,7 @@ The page that tests/sensitivity.test regenerated on this commit shows small move
 
 ### The two-tone deck
 
-bench/half_twotone.cir holds one half with ideal sources and resistors, which is right for a characterisation bench. Its control block finds the base bias for the collector current and the VCE you ask for, then runs one transient, settles for two beat periods and writes the collector voltage over one beat period on a uniform grid. pointbias::dft takes the tone amplitudes from a DFT at the exact tone frequencies over that period. ngspice's fft is not used for figures, because its default window spreads each tone into the neighbouring 40 MHz bins (design review DR4). You can run the measurement on any wrdata file with this command.
+bench/half_twotone.cir holds one half with ideal sources and resistors, which is right for a characterisation bench. Its control block finds the base bias for the collector current and the VCE you ask for, then runs one transient, settles for two beat periods and writes the collector voltage over one beat period on a uniform grid. pointbias::dft takes the tone amplitudes from a DFT at the exact tone frequencies over that period. You can run the measurement on any wrdata file with this command. The driver's twotone bench uses ngspice's fft instead, on a grid where it leaks nothing, and holds it to this DFT (see Intermodulation, compression and peak VCE).
 
 ```
 tclsh lib/pointbias/dft.tcl --f1 2.40g --f2 2.44g --start 50n --period 25n FILE
@@ -484,6 +551,10 @@ tclsh lib/pointbias/dft.tcl --f1 2.40g --f2 2.44g --start 50n --period 25n FILE
 | ac | reads the ac bench's two sweeps and finds the gain and S22 at 2.4 GHz, the worst S11 over the band and the least mu |
 | noise | reads the noise bench's input-referred noise and gives the noise figure at 2.4 GHz |
 | plot | draws \|S21\| and \|S11\| of a sweep against frequency as an SVG |
+| chart | the SVG frame, axes, grid, curves and legend that plot and drive share |
+| spectrum | reads the twotone bench's two fft spectra, checks the grid and the settling, and gives IMD3 referred to -5 dBm per tone |
+| compression | reads the p1db bench's steps and gives OP1dB, the VCC current and the peak VCE at the 1 dB point |
+| drive | draws output power and IMD3 against drive as two SVGs |
 | startup | measures settling, overshoot, ringing, peak supply current and the largest VCE of a start-up run |
 | command | the command line of bin/pointbias |
 
@@ -534,6 +605,12 @@ Each kind of figure is held to a second source by the tests.
 | gain of a sized half | a hand calculation from gm, beta, rb, the degeneration and the load at low frequency, within 0.5 dB | tests/sizing.test |
 | IMD3 of a sized half | pointbias::twotone's table within 1e-6 dB, and the half two-tone deck at typical within 3 dB | tests/sizing.test |
 | 1 dB point of a stepped single tone | a synthetic compression curve with a known point, in both orders of drive | tests/confirm.test |
+| the twotone bench's fft reading | bench/twotone.sp on stand-ins with products at -40.00 and -46.02 dBc in both orders, against pointbias::dft on the same samples within 0.1 dB, and on the driver at typical | tests/spectrum.test, tests/driver.test |
+| IMD3 referred to -5 dBm | tones 0.2 dB off by hand, and a cubic stand-in that takes the second transient, within 0.3 dB of its hand value | tests/spectrum.test |
+| OP1dB and the VCC current at the P1dB drive | bench/p1db.sp on a cubic stand-in whose point lies above and below the coarse start, within 0.02 dB and 0.02 mA of the hand values, and hand step tables straddled nearer either step | tests/compression.test |
+| peak VCE at the P1dB drive | hand step tables with the largest peak first and last, one at 1.5001 V, and a missing device trace | tests/compression.test |
+| the p1db bench's reference step | the ac bench's gain at every corner, within 0.05 dB | tests/driver.test |
+| the drive plots' curves | hand step tables and run logs in any order, and the product as tone power plus IMD3 by hand | tests/drive.test |
 | whole-core gain | the ac gain of bench/core_gain.cir within 0.1 dB, and the two-tone and single-tone gains within 0.3 dB of the ac gain | tests/confirm.test |
 | the sizing file and its page | the output of pointbias size on the committed target, the same to the byte | tests/sizing.test |
 
@@ -578,15 +655,15 @@ A run takes minutes, so start it in the background. Only a last line of SIGNOFF 
 
 .ci/run installs the Debian packages it needs when they are missing (make, patch, tcl and tcllib) and checks for the other tools. It then runs `make test`, which builds what the tests read, prints signoff/pending and runs `signoff run signoff/driver.toml`, whose exit status decides the run. It prints the time of each step and the total.
 
-The CI run of this change on a clean clone, on two cores, printed these times. The whole run stays within the architecture's CI budget of 60 minutes.
+The CI run of commit 5974222 on a clean clone, held to two cores, printed these times. signoff's spec check took 255 s of its step, with every bench at the five corners and the 30 mismatch samples of the ac and twotone benches, against the 16 minutes that the architecture's CI budget gives them. The whole run stays within the budget of 60 minutes and leaves 39 minutes for the layout faults to come.
 
 | step | time |
 |---|---|
 | install | 0 s |
-| make test | 756 s |
+| make test | 957 s |
 | pending | 0 s |
-| signoff | 93 s |
-| total | 849 s |
+| signoff | 274 s |
+| total | 1231 s |
 
 ## Repository layout
 
