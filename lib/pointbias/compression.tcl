@@ -68,18 +68,8 @@ proc ::pointbias::compression::read_devices {path} {
             Fail "$where: npn index '$index' where $expected was expected; the devices must be numbered 1, 2, 3 in order"
         }
 
-        # Refuse a name with = in it, because the sign-off tool takes every
-        # 'name = number' line of the log as a figure.
-        if {[string first = $name] >= 0} {
-            Fail "$where: instance name '$name' holds '=', which the log would read as a figure"
-        }
-
-        # Compare names without case, as SPICE does.
-        set lower [string tolower $name]
-        if {[dict exists $seen $lower]} {
-            Fail "$where: instance $name is on line [dict get $seen $lower] already"
-        }
-        dict set seen $lower $number
+        # check the name
+        ::pointbias::spice::instance $where $name seen $number $code
         lappend devices $name
     }
     return $devices

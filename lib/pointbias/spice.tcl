@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide pointbias::spice 0.1
 
 namespace eval ::pointbias::spice {
-    namespace export run run_parallel run_commands cores version figures wrdata program kit_root value decimal log_errors statements subckt_ports rows
+    namespace export run run_parallel run_commands cores version figures wrdata program kit_root value decimal log_errors statements subckt_ports rows instance
     variable scales {t 12 g 9 meg 6 k 3 m -3 u -6 n -9 p -12 f -15}
 }
 
@@ -25,6 +25,24 @@ proc ::pointbias::spice::finite {where label text code} {
         error "$where: $label is '$text', not a finite number" {} $code
     }
     return $value
+}
+
+# check an instance name of a device list, or raise the caller's code
+#
+# Seen is the name of the caller's dict from each name, lower case, to its
+# line. A name with = in it is refused, because the sign-off tool takes
+# every 'name = number' line of a log as a figure. Names are compared
+# without case, as SPICE does.
+proc ::pointbias::spice::instance {where name seen number code} {
+    upvar 1 $seen lines
+    if {[string first = $name] >= 0} {
+        error "$where: instance name '$name' holds '=', which the log would read as a figure" {} $code
+    }
+    set key [string tolower $name]
+    if {[dict exists $lines $key]} {
+        error "$where: instance $name is on line [dict get $lines $key] already" {} $code
+    }
+    dict set lines $key $number
 }
 
 # read a measured file into lines, or raise the caller's code

@@ -73,18 +73,8 @@ proc ::pointbias::stress::read_point {path} {
         }
         set name [lindex $fields 1]
 
-        # Refuse a name with = in it, because the sign-off tool takes every
-        # 'name = number' line of the log as a figure and a row could read as one.
-        if {[string first = $name] >= 0} {
-            Fail "$where: instance name '$name' holds '=', which the log would read as a figure"
-        }
-
-        # Compare names without case, as SPICE does.
-        set key [string tolower $name]
-        if {[dict exists $seen $key]} {
-            Fail "$where: instance $name is on line [dict get $seen $key] already"
-        }
-        dict set seen $key $number
+        # check the name
+        ::pointbias::spice::instance $where $name seen $number {POINTBIAS STRESS}
 
         # read the voltages
         set device [dict create line $number]
