@@ -366,7 +366,7 @@ test steps-names {a step without its drive, output power or number is refused} -
 
 test steps-pairs {a step line with an odd field or a name given twice is refused} -body {
     list [refused_steps odd] [refused_steps twice]
-} -result {{1 {} 1 0 0 0 0 {error: CASES/drive_steps_odd.txt line 3: expected pairs of name and value, got 9 fields}} {1 {} 1 0 0 0 0 {error: CASES/drive_steps_twice.txt line 3: pout_dbm is given twice}}}
+} -result {{1 {} 1 0 0 0 0 {error: CASES/drive_steps_odd.txt line 3: expected pairs of name and value, got 9 fields}} {1 {} 1 0 0 0 0 {error: CASES/drive_steps_twice.txt line 3: pout_dbm is on the line twice}}}
 
 test steps-numbering {a step numbered out of order is refused} -body {
     refused_steps numbering

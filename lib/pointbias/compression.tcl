@@ -9,7 +9,7 @@ package require pointbias::confirm 0.1
 package provide pointbias::compression 0.1
 
 namespace eval ::pointbias::compression {
-    namespace export read_devices read_steps measure report main
+    namespace export read_devices step_lines read_steps measure report main
 
     # the two files of a run folder
     variable devices_file p1db_devices.txt
@@ -75,27 +75,21 @@ proc ::pointbias::compression::read_devices {path} {
     return $devices
 }
 
-# read the step lines that the p1db bench writes
+# read the step lines of a p1db steps file
 #
-# Devices is the list that read_devices returns. Returns one dict a step,
-# in step order, of line (its line number), the figures of the line as
-# doubles and vce, the list of the devices' peaks in device order.
-proc ::pointbias::compression::read_steps {path devices} {
-    variable names
-    set code {POINTBIAS COMPRESSION}
+# Returns one {number pairs} a step line, in file order, where pairs is a
+# dict from each name of the line to its text. The header must be 'steps'
+# and each line pairs of name and value with no name twice. Code is the
+# caller's error code.
+proc ::pointbias::compression::step_lines {path code} {
     set lines [::pointbias::spice::lines $path "p1db steps" $code]
     lassign [::pointbias::spice::header $path $lines $code] header fields
     if {$fields ne "steps"} {
-        Fail "$path line $header: expected the header 'steps', got '[join $fields]'"
-    }
-    set count [llength $devices]
-    set wanted $names
-    for {set index 1} {$index <= $count} {incr index} {
-        lappend wanted vce_$index
+        error "$path line $header: expected the header 'steps', got '[join $fields]'" {} $code
     }
 
     # read one step a line
-    set steps {}
+    set result {}
     set number $header
     foreach line [lrange $lines $header end] {
         incr number
@@ -105,15 +99,42 @@ proc ::pointbias::compression::read_steps {path devices} {
             continue
         }
         if {[llength $fields] % 2} {
-            Fail "$where: expected pairs of name and value, got [llength $fields] fields"
+            error "$where: expected pairs of name and value, got [llength $fields] fields" {} $code
         }
+        set pairs [dict create]
+        foreach {name text} $fields {
+            if {[dict exists $pairs $name]} {
+                error "$where: $name is on the line twice" {} $code
+            }
+            dict set pairs $name $text
+        }
+        lappend result [list $number $pairs]
+    }
+    return $result
+}
+
+# read the step lines that the p1db bench writes
+#
+# Devices is the list that read_devices returns. Returns one dict a step,
+# in step order, of line (its line number), the figures of the line as
+# doubles and vce, the list of the devices' peaks in device order.
+proc ::pointbias::compression::read_steps {path devices} {
+    variable names
+    set count [llength $devices]
+    set wanted $names
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend wanted vce_$index
+    }
+
+    # read one step a line
+    set steps {}
+    foreach line [step_lines $path {POINTBIAS COMPRESSION}] {
+        lassign $line number fields
+        set where "$path line $number"
 
         # read the pairs
         set values [dict create]
-        foreach {name text} $fields {
-            if {[dict exists $values $name]} {
-                Fail "$where: $name is on the line twice"
-            }
+        dict for {name text} $fields {
             if {$name ni $wanted} {
                 if {[regexp {^vce_([0-9]+)$} $name]} {
                     Fail "$where: $name has no npn [string range $name 4 end] in the devices file, which lists $count"
@@ -315,12 +336,7 @@ proc ::pointbias::compression::main {arguments} {
     # read and measure
     set folder [lindex $arguments 0]
     set status [catch {
-        if {![file exists $folder]} {
-            Fail "$folder: run folder not found"
-        }
-        if {![file isdirectory $folder]} {
-            Fail "$folder: not a folder"
-        }
+        ::pointbias::spice::run_folder $folder {POINTBIAS COMPRESSION}
         set devices [read_devices [file join $folder $devices_file]]
         set path [file join $folder $steps_file]
         measure [read_steps $path $devices] $devices $path

@@ -6,6 +6,7 @@ package require Tcl 8.6
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require pointbias::spice 0.1
 package require pointbias::chart 0.1
+package require pointbias::compression 0.1
 package provide pointbias::drive 0.1
 
 # The plots draw the p1db bench's single-tone steps and the twotone bench's
@@ -54,35 +55,16 @@ proc ::pointbias::drive::Fail {message} {
 # the small-signal reference. Every value of a step line must be a number,
 # and the steps must be numbered 1, 2, 3 in order.
 proc ::pointbias::drive::read_steps {path} {
-    # read the file and its header
-    set code {POINTBIAS DRIVE}
-    set lines [::pointbias::spice::lines $path "p1db steps" $code]
-    lassign [::pointbias::spice::header $path $lines $code] number header
-    if {$header ne "steps"} {
-        Fail "$path line $number: expected the header 'steps', got '[join $header]'"
-    }
-
     # read one step a line
+    set code {POINTBIAS DRIVE}
     set steps {}
-    foreach line [lrange $lines $number end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
+    foreach line [::pointbias::compression::step_lines $path $code] {
+        lassign $line number texts
         set where "$path line $number"
-        if {[llength $fields] % 2 != 0} {
-            Fail "$where: expected pairs of name and value, got [llength $fields] fields"
-        }
 
         # read every value
-        set texts [dict create]
         set values [dict create]
-        foreach {name text} $fields {
-            if {[dict exists $texts $name]} {
-                Fail "$where: $name is given twice"
-            }
-            dict set texts $name $text
+        dict for {name text} $texts {
             dict set values $name [::pointbias::spice::finite $where $name $text $code]
         }
         foreach name {step drive_dbm pout_dbm} {
