@@ -273,13 +273,10 @@ proc ::pointbias::spectrum::main {arguments} {
         return 1
     }
     set folder [lindex $arguments 0]
-    if {![file isdirectory $folder]} {
-        puts stderr "error: $folder: run folder not found"
-        return 1
-    }
 
     # read and check both beats and the target
     if {[catch {
+        ::pointbias::spice::run_folder $folder {POINTBIAS SPECTRUM}
         set final [read_spectrum [file join $folder $final_file]]
         set settling [read_spectrum [file join $folder $settling_file]]
         set target [read_target [file join $folder $target_file]]

@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide pointbias::spice 0.1
 
 namespace eval ::pointbias::spice {
-    namespace export run run_parallel run_commands cores version figures wrdata program kit_root value decimal log_errors statements subckt_ports rows instance
+    namespace export run run_parallel run_commands cores version figures wrdata program kit_root value decimal log_errors statements subckt_ports rows instance run_folder
     variable scales {t 12 g 9 meg 6 k 3 m -3 u -6 n -9 p -12 f -15}
 }
 
@@ -25,6 +25,16 @@ proc ::pointbias::spice::finite {where label text code} {
         error "$where: $label is '$text', not a finite number" {} $code
     }
     return $value
+}
+
+# check that a bench's run folder exists, or raise the caller's code
+proc ::pointbias::spice::run_folder {folder code} {
+    if {![file exists $folder]} {
+        error "$folder: run folder not found" {} $code
+    }
+    if {![file isdirectory $folder]} {
+        error "$folder: not a folder" {} $code
+    }
 }
 
 # check an instance name of a device list, or raise the caller's code

@@ -443,12 +443,7 @@ proc ::pointbias::startup::main {arguments} {
     # read and measure
     set folder [lindex $arguments 0]
     set status [catch {
-        if {![file exists $folder]} {
-            Fail "$folder: run folder not found"
-        }
-        if {![file isdirectory $folder]} {
-            Fail "$folder: not a folder"
-        }
+        ::pointbias::spice::run_folder $folder {POINTBIAS STARTUP}
         set point [read_point [file join $folder $point_file]]
         set wave [read_wave [file join $folder $wave_file] [dict get $point devices]]
 
