@@ -187,6 +187,18 @@ test garbled-parameter {a garbled rppd parameter names its line} -body {
     measure emitter_garbled_parameter
 } -returnCodes error -match glob -result {*emitter_garbled_parameter.spice line 10: expected a value of l in SPICE notation, got '0.5uu'}
 
+# The reader joins 'name = value' as SPICE does, so a node field written
+# as =5u becomes a parameter of the node before it, and the line fails.
+test equals-node {a node field that begins with = names its line} -body {
+    measure emitter_equals_node
+} -returnCodes error -match glob -result {*emitter_equals_node.spice line 10: expected parameters after the model name, got 'GND' after them}
+
+# Call the instance reader on split fields, since the netlist reader's
+# join never leaves a field that begins with =.
+test equals-field {a field that begins with = is a parameter without its name} -body {
+    ::pointbias::emitter::Instance "case line 1" {X5 emitter_n2 =5u GND rppd l=0.5u w=16.5u}
+} -returnCodes error -result {case line 1: expected a parameter as name=value, got '=5u'}
+
 test unknown-line {an element the reader does not take names its line} -body {
     measure emitter_unknown_line
 } -returnCodes error -match glob -result {*emitter_unknown_line.spice line 11: expected an R, C or X line, got 'L1 VCC OUTP 1n'}
