@@ -2,13 +2,17 @@ driver start-up
 * written by pointbias emit from design/driver/sizing.tcl
 * Edit the sizing file and run bin/pointbias emit design/driver/sizing.tcl again, not this file.
 
+* supply ramp time in ns
+.param ramp_ns = 100
+.csparam ramp_end = {ramp_ns * 1e-9}
+
 * device under test
 xdut vcc 0 inp inn outp outn ibias driver
 
 * supply ramp and bias reference
 * The operating point takes the dc value, and the transient the ramp from
 * 0 V, with the reference current applied throughout.
-vcc vcc 0 dc {vdd} pwl(0 0 1u {vdd})
+vcc vcc 0 dc {vdd} pwl(0 0 {ramp_ns * 1e-9} {vdd})
 ibias 0 ibias dc 100u
 
 * floating 100 ohm source and load
@@ -24,7 +28,7 @@ set num_threads = 1
 op
 let vb_op = v(xdut.vb)
 let core_op = (@q.xdut.xcore.xq2_p.qnpn13g2[ic] + @q.xdut.xcore.xq2_n.qnpn13g2[ic])
-echo "ramp_end 1e-06" > startup_point.txt
+echo "ramp_end $&ramp_end" > startup_point.txt
 echo "vb $&vb_op" >> startup_point.txt
 echo "core $&core_op" >> startup_point.txt
 echo "npn 1 xcore.XQ2_p" >> startup_point.txt
@@ -45,7 +49,11 @@ echo "npn 15 xbias.XQvcas_follower" >> startup_point.txt
 
 * ramp from zero
 save all @q.xdut.xcore.xq2_p.qnpn13g2[ic] @q.xdut.xcore.xq2_n.qnpn13g2[ic]
-tran 1n 3u 0 1n
+let step = ramp_end / 50
+if step > 1e-09
+  let step = 1e-09
+end
+tran $&step 3u 0 $&step
 let vcc = v(vcc)
 let vb = v(xdut.vb)
 let core = (@q.xdut.xcore.xq2_p.qnpn13g2[ic] + @q.xdut.xcore.xq2_n.qnpn13g2[ic])

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table tracks the findings of the design review of the plan. It has one row for each finding, DR1 to DR8, and one row for each case of the second review of the plan that was found to hold, numbered from SR1. DR9, DR10 and DR11 come from the review of the first core layout and the changed plan, HO1 and the revised DR4 from the review of the tool against held-out runs, and RV1 to RV3 from the review of the sizing's confirmation and the benches. The failing cases and their figures come from those reviews. Each row names the test or run that covers it. Where no test covers a row yet, the row says so and names the part that will cover it.
+This table tracks the findings of the design review of the plan. It has one row for each finding, DR1 to DR8, and one row for each case of the second review of the plan that was found to hold, numbered from SR1. DR9, DR10 and DR11 come from the review of the first core layout and the changed plan, HO1 and the revised DR4 from the review of the tool against held-out runs, HO3 from its start-up findings, and RV1 to RV3 from the review of the sizing's confirmation and the benches. The failing cases and their figures come from those reviews. Each row names the test or run that covers it. Where no test covers a row yet, the row says so and names the part that will cover it.
 
 What is built
 -------------
@@ -84,6 +84,11 @@ Review table
      - serious
      - The sizing ranks by the model and decides by simulation. Every candidate within 1 mA of the least predicted VCC current at the P1dB drive, and the pick's nearest rejected neighbour, are simulated at the five corners, and the simulated figures decide.
      - tests/sizing.test runs ``pointbias size`` on the committed target and requires the committed sizing file and doc/sizing.md, which lists each simulated candidate with its predicted and simulated figures. Its run on this commit simulated four candidates. The model's worst IMD3 of the pick, -39.40 dBc, lay 0.54 dB above the simulation's -39.94 dBc, on the pessimistic side. The test also holds a sized half's IMD3 within 3 dB of the half two-tone deck at typical, and the whole core's IMD3, gain and OP1dB within 3, 1 and 2 dB of the model there.
+   * - HO3
+     - A VCC ramp of 10 ns, with IBIAS applied, gave a largest VCE of 1.92 V at slow_cold and 2.07 V at fast_hot once VCC had settled. The review took the VCAS bypass, charged from the stack current, as the cause.
+     - moderate
+     - The start-up bench ramps VCC in 100 ns, and the own rows startup_vce (1.5 V) and startup_ring (1 %) hold it at every corner. The 10 ns case was run at every corner outside CI and is not mended. The cause is the follower's base, whose compensation caps only the pmos mirror charges, so VB reaches its rest value about 38 ns after the ramp starts at typical. VCAS reached 1.34 V by the end of the 10 ns ramp. The README states a ramp of 80 ns or longer as a requirement of the driver, and signoff/pending lists the 10 ns case as pointbias:miss:startup_10ns.
+     - The rows in every run of ``signoff run signoff/driver.toml``, on the schematic until the driver has a layout. ``signoff sim signoff/driver.toml startup --samples 0`` on the change that added them met both at every corner, largest VCE 1.300 V at slow_cold. The sweep ``--at ramp_ns=10,20,30,40,50,60,70,80`` on the same change gave 1.931 to 2.071 V at 10 ns, in xbias.XQfollower, and 1.318 V at slow_cold at 80 ns. The README gives the whole sweep.
    * - RV1
      - Halves misstate the large-signal figures. A half with a 33 ohm load read the VCC current at P1dB 2.3 to 2.5 mA low and OP1dB 0.8 to 1.4 dB high, because the floating 100 ohm load carries no DC and no even-order current.
      - serious
@@ -108,7 +113,7 @@ Review table
      - The stability row cannot see the common mode, where the pair with no tail has its full gain, because the ac bench has only differential ports and VB and VCAS are virtual grounds. Nor can it see the closed loop of the replica, its cascode and the emitter follower, whose poles may leave little phase margin.
      - serious
      - The follower carries a 0.5 mA pull-down on VB, and 10.1 pF of cap_cmim go from the replica's collector node to GND. Both were sized with the loop bench, and the review's 20.2 pF was halved. The driver has 10.1 pF of its own supply decoupling.
-     - The own rows loop_phase_margin, loop_gain_margin and cm_stability in signoff/driver.toml, at every corner. The run of ``signoff run signoff/driver.toml`` on this commit passed the loop rows with a least phase margin of 61.66 degrees at fast_hot and a least gain margin of 59.01 dB at slow_hot, with the core extracted and the bias cell as the loop bench's schematic copy. ``signoff sim signoff/driver.toml cm --schematic`` gave a least mu of 1.1984 at fast_hot, and that row stands on signoff/pending until the driver has a layout. tests/driver.test runs the start-up at slow_cold and fast_hot, and compares the loop's phase margin with the hand calculation below and the least mu with a second simulation. bench/twotone_ideal_vb.sp holds VB and VCAS by ideal sources at a reference driver's rest voltages, and tests/driver.test holds IMD3 with the real bias network within 1 dB of it at typical. In the CI run of its change the two gave -41.73 and -41.92 dBc, 0.19 dB apart.
+     - The own rows loop_phase_margin, loop_gain_margin and cm_stability in signoff/driver.toml, at every corner. The run of ``signoff run signoff/driver.toml`` on this commit passed the loop rows with a least phase margin of 61.66 degrees at fast_hot and a least gain margin of 59.01 dB at slow_hot, with the core extracted and the bias cell as the loop bench's schematic copy. ``signoff sim signoff/driver.toml cm --schematic`` gave a least mu of 1.1984 at fast_hot, and that row stands on signoff/pending until the driver has a layout. The own rows startup_vce and startup_ring judge the start-up run at every corner. tests/driver.test compares the loop's phase margin with the hand calculation below and the least mu with a second simulation. bench/twotone_ideal_vb.sp holds VB and VCAS by ideal sources at a reference driver's rest voltages, and tests/driver.test holds IMD3 with the real bias network within 1 dB of it at typical. In the CI run of its change the two gave -41.73 and -41.92 dBc, 0.19 dB apart.
 
 The replica loop of SR1
 -----------------------

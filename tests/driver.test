@@ -18,13 +18,6 @@ set corners {typical slow_cold slow_hot fast_cold fast_hot}
 set vce_limit 1.5
 set tracking_limit 5.0
 
-# limits of the start-up run, at its two corners
-# VB and the core current settle within 1 % of their operating point, which
-# pointbias::startup measures, ring by at most 1 % of their step from 200 ns
-# after the ramp, and no npn13G2 exceeds 1.5 V VCE once VCC has settled.
-set startup_corners {slow_cold fast_hot}
-set ring_limit 1.0
-
 # the hand phase margin agrees with the loop bench within this, in degrees
 set margin_tolerance 10.0
 
@@ -148,43 +141,6 @@ test tables {each corner's log holds the VCE of every npn13G2 and the largest pa
         }
     }
     set short
-} -result {}
-
-# run the start-up bench at its two corners
-set startup [run_bench startup --corner [join $startup_corners ,]]
-
-test startup-figures {the start-up run settled and printed every figure at slow_cold and fast_hot} -body {
-    missing $startup $startup_corners {settle_ns vb_overshoot_pct idd_peak_ma ring_pct vce_max_v}
-} -result {}
-
-foreach corner $startup_corners {
-    if {[dict exists $startup $corner]} {
-        dict with startup $corner {}
-        progress [format "%-10s start-up settles at %.1f ns, VB overshoot %.4f %%, peak supply %.3f mA, ringing %.4f %%, largest VCE %.4f V" \
-            $corner $settle_ns $vb_overshoot_pct $idd_peak_ma $ring_pct $vce_max_v]
-    }
-}
-
-test startup-ring {VB and the core current ring by at most 1 % of their step from 200 ns after the ramp} -body {
-    set over {}
-    foreach corner $startup_corners {
-        set ring [dict get $startup $corner ring_pct]
-        if {!($ring <= $ring_limit)} {
-            lappend over "$corner $ring"
-        }
-    }
-    set over
-} -result {}
-
-test startup-vce {every npn13G2 is at or under 1.5 V VCE once VCC has settled} -body {
-    set over {}
-    foreach corner $startup_corners {
-        set vce [dict get $startup $corner vce_max_v]
-        if {!($vce <= $vce_limit)} {
-            lappend over "$corner $vce"
-        }
-    }
-    set over
 } -result {}
 
 # the loop's phase margin by hand at typical

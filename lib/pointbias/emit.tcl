@@ -73,8 +73,11 @@ namespace eval ::pointbias::emit {
     # copy of the bias cell whose follower base is its own pin.
     variable loop_pins {follower_base follower_input}
 
-    # the start-up ramp's end, the transient's stop and its step, in seconds
-    variable ramp {1e-6 3e-6 1e-9}
+    # the start-up ramp in ns, and the transient's stop and longest step in s
+    # The deck takes the ramp from the parameter ramp_ns, so that a study can
+    # run another ramp with signoff sim --at ramp_ns=10. The step is a
+    # fiftieth of the ramp, and at most 1 ns.
+    variable ramp {100 3e-6 1e-9}
 
     # two-tone grid, as tones in Hz, the beat in s, points a beat and beats
     # of settling before the final beat
@@ -1245,17 +1248,21 @@ proc ::pointbias::emit::Startup {sizing derived cells header} {
             lappend devices $device
         }
     }
-    lassign $ramp ramp_end stop step
+    lassign $ramp ramp_ns stop step
 
     set lines [Title "driver start-up" $header]
     lappend lines "" \
+        "* supply ramp time in ns" \
+        ".param ramp_ns = $ramp_ns" \
+        ".csparam ramp_end = \{ramp_ns * 1e-9\}" \
+        "" \
         "* device under test" \
         "xdut vcc 0 inp inn outp outn ibias driver" \
         "" \
         "* supply ramp and bias reference" \
         "* The operating point takes the dc value, and the transient the ramp from" \
         "* 0 V, with the reference current applied throughout." \
-        [format "vcc vcc 0 dc \{vdd\} pwl(0 0 %s \{vdd\})" [Time $ramp_end]] \
+        "vcc vcc 0 dc \{vdd\} pwl(0 0 \{ramp_ns * 1e-9\} \{vdd\})" \
         [Reference $sizing] \
         "" \
         "* floating 100 ohm source and load" \
@@ -1269,7 +1276,7 @@ proc ::pointbias::emit::Startup {sizing derived cells header} {
         "op" \
         "let vb_op = v(xdut.vb)" \
         "let core_op = [Core_current]" \
-        [format {echo "ramp_end %g" > startup_point.txt} $ramp_end] \
+        {echo "ramp_end $&ramp_end" > startup_point.txt} \
         {echo "vb $&vb_op" >> startup_point.txt} \
         {echo "core $&core_op" >> startup_point.txt}
     set index 0
@@ -1279,7 +1286,11 @@ proc ::pointbias::emit::Startup {sizing derived cells header} {
     lappend lines "" \
         "* ramp from zero" \
         "save all @q.xdut.xcore.xq2_p.qnpn13g2\[ic\] @q.xdut.xcore.xq2_n.qnpn13g2\[ic\]" \
-        "tran [Time $step] [Time $stop] 0 [Time $step]" \
+        "let step = ramp_end / 50" \
+        "if step > [format %g $step]" \
+        "  let step = [format %g $step]" \
+        "end" \
+        "tran \$&step [Time $stop] 0 \$&step" \
         "let vcc = v(vcc)" \
         "let vb = v(xdut.vb)" \
         "let core = [Core_current]" \

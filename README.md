@@ -110,7 +110,7 @@ The supply decoupling puts the resonance of the cm bench's 1 nH with the block a
 
 ### Start-up
 
-bench/startup.cir ramps VCC from 0 to 2.5 V in 1 us with 100 uA in IBIAS throughout, and runs a transient to 3 us in steps of 1 ns after an operating point at the full supply. pointbias::startup reads the run folder and prints these figures.
+bench/startup.cir ramps VCC from 0 to 2.5 V in 100 ns with 100 uA in IBIAS throughout, and runs a transient to 3 us after an operating point at the full supply. Its time step is a fiftieth of the ramp, at most 1 ns. The deck takes the ramp from its parameter ramp_ns, so that you can run another ramp with `signoff sim signoff/driver.toml startup --at ramp_ns=10`. pointbias::startup reads the run folder and prints these figures.
 
 | figure | meaning |
 |---|---|
@@ -120,14 +120,34 @@ bench/startup.cir ramps VCC from 0 to 2.5 V in 1 us with 100 uA in IBIAS through
 | ring_pct | the largest deviation of VB or the core current from their operating point, from 200 ns after the ramp, in percent of their step |
 | vce_max_v | the largest VCE of any npn13G2 once VCC has settled |
 
-signoff runs no start-up row, so tests/driver.test runs `signoff sim signoff/driver.toml startup --schematic --corner slow_cold,fast_hot` and holds ringing to 1 % and VCE to 1.5 V. A run that does not settle within 1 % prints no figure and fails. The run on this commit gave these figures.
+Two own rows of signoff/driver.toml hold the start-up run at every corner. startup_vce holds vce_max_v to 1.5 V and startup_ring holds ring_pct to 1 %. signoff judges them on the schematic until the driver has a layout, and they stand on signoff/pending until then. A run that does not settle within 1 % prints no figure and fails. `signoff sim signoff/driver.toml startup --samples 0` on the change that added the rows gave these figures.
 
 | corner | settled | VB overshoot | peak VCC current | ringing | largest VCE |
 |---|---|---|---|---|---|
-| slow_cold | 976.3 ns | 0.034 % | 15.47 mA | 0.0001 % | 1.284 V |
-| fast_hot | 952.3 ns | 0.028 % | 16.11 mA | 0.0003 % | 1.113 V |
+| typical | 115.5 ns | 1.092 % | 18.11 mA | 0.0004 % | 1.147 V |
+| slow_cold | 115.5 ns | 1.289 % | 18.32 mA | 0.0001 % | 1.300 V |
+| slow_hot | 124.5 ns | 3.006 % | 21.10 mA | 0.0003 % | 1.082 V |
+| fast_cold | 111.5 ns | 0.464 % | 17.07 mA | 0.0003 % | 1.259 V |
+| fast_hot | 116.5 ns | 1.306 % | 18.67 mA | 0.0004 % | 1.112 V |
 
-The bias follows the ramp, and VB and the core current reach their band before VCC reaches 2.5 V. The peak VCC current lies 0.10 mA over the current at rest at slow_cold and 0.07 mA at fast_hot.
+#### The supply ramp
+
+The driver needs a VCC ramp of 80 ns or longer. On a faster ramp, VCC settles before the bias has come up, and an npn13G2 sees more than 1.5 V. The table gives the largest VCE from one run of `signoff sim signoff/driver.toml startup --samples 0 --at ramp_ns=10,20,30,40,50,60,70,80` on the same change. The 10 ns case is listed on signoff/pending as pointbias:miss:startup_10ns.
+
+| ramp | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| 10 ns | 1.991 V | 1.931 V | 2.065 V | 1.939 V | 2.071 V |
+| 20 ns | 1.925 V | 1.877 V | 2.010 V | 1.841 V | 1.955 V |
+| 30 ns | 1.750 V | 1.817 V | 1.863 V | 1.808 V | 1.665 V |
+| 40 ns | 1.743 V | 1.814 V | 1.648 V | 1.820 V | 1.660 V |
+| 50 ns | 1.736 V | 1.804 V | 1.648 V | 1.816 V | 1.379 V |
+| 60 ns | 1.477 V | 1.808 V | 1.654 V | 1.264 V | 1.112 V |
+| 70 ns | 1.162 V | 1.505 V | 1.353 V | 1.260 V | 1.112 V |
+| 80 ns | 1.151 V | 1.318 V | 1.082 V | 1.259 V | 1.112 V |
+
+The bias comes up at a fixed pace, whatever the ramp. The follower's base carries the two compensation caps of the replica loop, about 13.5 pF, and only the pmos mirror's output charges it. A hand run of the typical 10 ns deck outside the tests, with the bias nodes saved, showed that base rising at about 50 mV/ns. VB stayed at 0 V until 20 ns and reached its rest value at about 38 ns. On ramps of 10 and 20 ns, and at slow_hot up to 30 ns, the largest VCE is the follower's, xbias.XQfollower. Its collector sits one diode under VCC, about 2.0 V, while VB is still at 0 V. On ramps of 30 to 70 ns it is the cascode xcore.XQ2_p, whose emitter sits at VCAS less one VBE while VCC has settled and no core current yet drops a voltage across the load. VCAS does not lag. It reached 1.34 V by the end of the 10 ns ramp in the same hand run. A start-up path that charges the follower's base faster would let a 10 ns ramp hold, and it is not built.
+
+At 10 ns the VB overshoot was 3.1 to 4.8 % and the VCC current peaked at 22.7 to 26.4 mA over the five corners.
 
 ### Gain, match, stability and noise
 
