@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := driver_core driver_bias driver
 LAYOUTS := driver_core
 
-.PHONY: all netlist layout extract emit size check-ring check-imd3 check-corners sensitivity plot test signoff clean
+.PHONY: all netlist layout extract emit size check-ring check-imd3 check-corners sensitivity plot mc test signoff clean
 
 # keep the device GDS between runs, and drop a target whose recipe failed
 .SECONDARY:
@@ -110,6 +110,20 @@ plot: netlist
 	    --power doc/drive_power_typical.svg --imd3 doc/drive_imd3_typical.svg \
 	    build/signoff/driver.sim.p1db/spec/p1db/typical/p1db_steps.txt \
 	    build/signoff/driver.sim.twotone/spec/twotone/typical_tone_dbm_*
+
+# simulate the mismatch samples of gain and IMD3 at the typical corner, and
+# write doc/mc.md with a histogram of each into build/mc
+# signoff's seed of sample K is K, so a run with the same count repeats.
+# The twotone bench takes most of the time, and MC_SAMPLES=4 gives a quick
+# trial.
+MC_SAMPLES ?= 300
+MC_RUN ?= make mc at commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- 2>/dev/null || echo ' with uncommitted changes')
+mc: netlist
+	tclsh lib/pointbias/mc.tcl run --samples $(MC_SAMPLES) signoff/driver.toml ac
+	tclsh lib/pointbias/mc.tcl run --samples $(MC_SAMPLES) signoff/driver.toml twotone
+	tclsh lib/pointbias/mc.tcl report --limits signoff/driver.limits.toml --output doc/mc.md \
+	    --histograms build/mc --run '$(MC_RUN)' \
+	    build/signoff/driver.sim.ac/spec/values.csv build/signoff/driver.sim.twotone/spec/values.csv
 
 test: all
 	tclsh tests/all.tcl

@@ -8,7 +8,7 @@ package require pointbias::spice 0.1
 package provide pointbias::corners 0.1
 
 namespace eval ::pointbias::corners {
-    namespace export worst margin read_limits
+    namespace export worst margin read_limits read_specs tables
 
     # the keys of a corner table and their defaults
     # The specification's typical corner names no res, cap or hbt section,
@@ -90,6 +90,53 @@ proc ::pointbias::corners::margin {value sense limit} {
     return [expr {$limit - $value}]
 }
 
+# read the tables of one kind from a TOML file
+#
+# Returns one dict a [[table]] table, in the order of the file, from key to
+# value with the key line holding the table's line number. An empty table
+# name reads the keys above the first table as one dict. Values are strings,
+# quoted or bare, or an array or inline table on one line, kept as written.
+proc ::pointbias::corners::tables {path lines table} {
+    set heading "\[\[$table\]\]"
+    set tables {}
+    set current [expr {$table eq "" ? [dict create line 1] : ""}]
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim $line]
+        if {$text eq "" || [string index $text 0] eq "#"} {
+            continue
+        }
+
+        # start or end a table at each heading
+        if {[string index $text 0] eq "\["} {
+            if {$current ne ""} {
+                lappend tables $current
+            }
+            set current [expr {$table ne "" && $text eq $heading ? [dict create line $number] : ""}]
+            continue
+        }
+        if {$current eq ""} {
+            continue
+        }
+
+        # take one key line
+        set kind [expr {$table eq "" ? "above the tables" : "in a $table table"}]
+        if {![regexp {^([A-Za-z_]+)\s*=\s*(?:"([^"]*)"|(\[[^\]]*\]|\{[^\}]*\}|[^\s"#\[\{]\S*))\s*(?:#.*)?$} \
+                $text -> key quoted bare]} {
+            Fail "$path line $number: expected 'key = value' $kind, got '$text'"
+        }
+        if {$key eq "line"} {
+            Fail "$path line $number: the key 'line' is not read here"
+        }
+        dict set current $key [expr {$bare ne "" ? $bare : $quoted}]
+    }
+    if {$current ne ""} {
+        lappend tables $current
+    }
+    return $tables
+}
+
 # read the corner tables of a limits file
 #
 # The file is the specification's TOML. Only its [[corner]] tables are read,
@@ -98,35 +145,7 @@ proc ::pointbias::corners::margin {value sense limit} {
 proc ::pointbias::corners::read_limits {path} {
     variable corner_keys
     set lines [::pointbias::spice::lines $path limits {POINTBIAS CORNERS}]
-
-    # collect the key lines of each corner table
-    set corners {}
-    set current {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set text [string trim $line]
-        if {$text eq "" || [string index $text 0] eq "#"} {
-            continue
-        }
-        if {[string index $text 0] eq "\["} {
-            if {$current ne ""} {
-                lappend corners $current
-            }
-            set current [expr {$text eq {[[corner]]} ? [dict create line $number] : ""}]
-            continue
-        }
-        if {$current eq ""} {
-            continue
-        }
-        if {![regexp {^([A-Za-z_]+)\s*=\s*(?:"([^"]*)"|(\S+))\s*(?:#.*)?$} $text -> key quoted bare]} {
-            Fail "$path line $number: expected 'key = value' in a corner table, got '$text'"
-        }
-        dict set current $key [expr {$quoted ne "" ? $quoted : $bare}]
-    }
-    if {$current ne ""} {
-        lappend corners $current
-    }
+    set corners [tables $path $lines corner]
     if {[llength $corners] == 0} {
         Fail "$path: no \[\[corner\]\] table"
     }
@@ -151,6 +170,58 @@ proc ::pointbias::corners::read_limits {path} {
             }
         }
         lappend result $corner
+    }
+    return $result
+}
+
+# read the rows of a limits or configuration file
+#
+# Returns one dict a [[spec]] table, in the order of the file, with name,
+# figure, unit, limits (a dict from min or max to the number), samples (the
+# count, or empty when the row has none) and line. A file with no [[spec]]
+# table gives an empty list.
+proc ::pointbias::corners::read_specs {path} {
+    set lines [::pointbias::spice::lines $path limits {POINTBIAS CORNERS}]
+    set result {}
+    foreach table [tables $path $lines spec] {
+        set where "$path line [dict get $table line]"
+
+        # take the names
+        foreach key {name figure} {
+            if {![dict exists $table $key] || [dict get $table $key] eq ""} {
+                Fail "$where: the spec table has no $key"
+            }
+        }
+        set row [dict create name [dict get $table name] figure [dict get $table figure] \
+            unit "" limits {} samples "" line [dict get $table line]]
+        if {[dict exists $table unit]} {
+            dict set row unit [dict get $table unit]
+        }
+
+        # read the limits
+        foreach sense {min max} {
+            if {![dict exists $table $sense]} {
+                continue
+            }
+            set value [dict get $table $sense]
+            if {![::pointbias::spice::decimal $value]} {
+                Fail "$where: $sense '$value' is not a number"
+            }
+            dict set row limits $sense $value
+        }
+        if {[dict size [dict get $row limits]] == 0} {
+            Fail "$where: row [dict get $table name] has neither min nor max"
+        }
+
+        # read the sample count
+        if {[dict exists $table samples]} {
+            set samples [dict get $table samples]
+            if {![regexp {^[1-9][0-9]{0,5}$} $samples]} {
+                Fail "$where: samples '$samples' is not a whole number from 1"
+            }
+            dict set row samples $samples
+        }
+        lappend result $row
     }
     return $result
 }
