@@ -249,6 +249,45 @@ tests/driver.test prints the time of each `signoff sim` and of each run within i
 
 The twotone bench ran one transient at every corner but slow_cold, where the tones of the first transient landed more than 0.25 dB from -5 dBm and a second transient ran. The p1db bench took 7 to 10 steps. `signoff run` leaves twotone_ideal_vb out, since no row reads it.
 
+### Corners, mismatch and crossings
+
+signoff judges every row of the specification at the five corners, and the gain and imd3 rows over 30 mismatch samples at typical. The driver has no layout yet, so signoff judges its rows on the schematic and they stand on signoff/pending until it has one. The loop rows alone see an extraction, that of driver_core. `signoff run signoff/driver.toml --only spec` on a clean clone of commit e215cbe gave these figures, from its spec/values.csv.
+
+| row | limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| gain_corners | at least 10 dB | 12.541 dB | 12.958 dB | 11.394 dB | 13.539 dB | 11.743 dB |
+| imd3_corners | at most -36 dBc | -41.727 dBc | -39.866 dBc | -41.738 dBc | -41.228 dBc | -46.335 dBc |
+| op1db | at least 2 dBm | 6.214 dBm | 5.351 dBm | 5.445 dBm | 6.708 dBm | 7.128 dBm |
+| s11 | at most -10 dB | -24.769 dB | -23.146 dB | -23.326 dB | -24.856 dB | -23.147 dB |
+| supply_current | at most 30 mA | 15.549 mA | 15.373 mA | 15.426 mA | 15.653 mA | 16.043 mA |
+| supply_current_drive | at most 30 mA | 21.895 mA | 19.882 mA | 20.735 mA | 22.978 mA | 24.802 mA |
+| vce_peak | at most 1.5 V | 1.168 V | 1.298 V | 1.138 V | 1.269 V | 1.182 V |
+| stability | at least 1 | 2.291 | 2.111 | 2.072 | 2.573 | 2.521 |
+| lv_stress | at most 1.65 V | 1.278 V | 1.298 V | 1.400 V | 1.335 V | 1.266 V |
+| noise_figure | at most 8 dB | 5.234 dB | 4.741 dB | 6.166 dB | 4.489 dB | 5.980 dB |
+| loop_phase_margin | at least 45 degrees | 62.92 degrees | 64.08 degrees | 64.87 degrees | 62.56 degrees | 61.66 degrees |
+| loop_gain_margin | at least 10 dB | 59.76 dB | 59.67 dB | 59.01 dB | 60.88 dB | 60.22 dB |
+| cm_stability | at least 1 | 1.226 | 1.245 | 1.221 | 1.241 | 1.198 |
+| startup_vce | at most 1.5 V | 1.147 V | 1.300 V | 1.082 V | 1.259 V | 1.112 V |
+| startup_ring | at most 1 % | 0.0004 % | 0.0001 % | 0.0003 % | 0.0003 % | 0.0004 % |
+
+The same run gave these figures over the 30 mismatch samples at typical. Sigma is taken over N - 1.
+
+| row | limit | mean | sigma | worst |
+|---|---|---|---|---|
+| gain | at least 10 dB | 12.579 dB | 0.441 dB | 11.446 dB at sample 25 |
+| imd3 | at most -36 dBc | -41.798 dBc | 0.803 dB | -40.206 dBc at sample 25 |
+
+#### The longer Monte Carlo
+
+`make mc` runs the ac and twotone benches with 300 mismatch samples at typical, through `signoff sim signoff/driver.toml ac --samples 300` and the same for twotone. Sample K runs with seed K, so a run with the same count repeats. It prints its progress as "twotone: sample K of 300", and writes doc/mc.md with each row's mean, sigma, least and greatest sample, the samples past its limit and the margin of its 3-sigma point. It draws a histogram of each row into build/mc/, with the limit as a red dashed line and the 3-sigma point as a grey one. The twotone bench takes most of the time, so you run the target in the background, and `make mc MC_SAMPLES=4` gives a quick trial. tests/mc.test holds the statistics to a hand-made set of 10, 12 and 14, whose mean is 12 and sigma 2.
+
+`make mc` on a clean clone of commit b80ee63, on seven cores, took 462 s and wrote the committed doc/mc.md. No sample of the 300 missed its limit. The gain had a mean of 12.623 dB and a sigma of 0.397 dB, least 11.416 dB at sample 152, and its mean less 3 sigma stands 1.433 dB over the limit. IMD3 had a mean of -41.891 dBc and a sigma of 0.786 dB, worst -40.200 dBc at sample 152, and its mean plus 3 sigma stands 3.533 dB under the limit.
+
+#### The crossing study
+
+The specification's ranges also allow the kit's corners to move apart and VCC to sit at 2.375 V. doc/crossings.md runs every bench of the driver once at twelve such crossings, outside CI, with signoff/crossings.toml, and gives every figure there. Every row was met at every crossing. The gain has the least margin, 10.601 dB with bcs resistors and capacitors against wcs HBT at 100 C.
+
 ### Sizing
 
 `pointbias size` sizes the driver's core from a target. It searches the collector current of a half, the input devices and their Nx, the degeneration and the load, ranks the candidates with the analytic model at the five corners, and simulates the best of them as the whole core at every corner. The simulated figures decide. You size the driver with this command. It took 314 s on two cores in the CI run of tests/sizing.test, and longer where other jobs share the cores.
@@ -576,6 +615,7 @@ tclsh lib/pointbias/dft.tcl --f1 2.40g --f2 2.44g --start 50n --period 25n FILE
 | compression | reads the p1db bench's steps and gives OP1dB, the VCC current and the peak VCE at the 1 dB point |
 | drive | draws output power and IMD3 against drive as two SVGs |
 | startup | measures settling, overshoot, ringing, peak supply current and the largest VCE of a start-up run |
+| mc | runs the mismatch samples of a bench through signoff sim and writes the spread of each row with samples, with its histogram |
 | command | the command line of bin/pointbias |
 
 Each kind of figure is held to a second source by the tests.
@@ -618,6 +658,7 @@ Each kind of figure is held to a second source by the tests.
 | the ac bench's grid | a grid ten times finer at typical, the least mu within 0.5 % and the worst S11 within 0.05 dB | tests/driver.test |
 | the plot's axes and curves | a synthetic sweep whose points land on known grid lines, with the curves told apart | tests/plot.test |
 | start-up figures | exponential and ringing waveforms by hand, and values just past each band | tests/startup.test |
+| the Monte Carlo statistics | the mean and sigma of 10, 12 and 14 by hand, 12 and 2, and samples just past a lower and an upper limit | tests/mc.test |
 | the loop bench's bias cell | the netlist of driver_bias that xschem wrote, with the follower's base joined again | tests/emit.test |
 | worst value over the corners | hand cases with the worst first and last, in both senses, and a missing corner, a value that is no number and an unknown corner | tests/corners.test |
 | the target's rows and corners | signoff/driver.limits.toml | tests/sizing.test |
@@ -692,10 +733,10 @@ The CI run of commit 5974222 on a clean clone, held to two cores, printed these 
 | bench/ | the ngspice decks of the tool, and the driver's benches that `pointbias emit` writes |
 | bin/pointbias | the command |
 | design/ | the driver's target and the sizing file that `pointbias size` writes from it, the xschem schematics and symbols that `pointbias emit` writes from the sizing, and design/xschemrc |
-| doc/ | the project's design review table and the generated sizing and sensitivity pages |
+| doc/ | the project's design review table, the crossing study, and the generated sizing, sensitivity and Monte Carlo pages |
 | layout/ | the KLayout device script, the Magic assembly scripts, the step that reads the resistor sizes from the sizing file, and the width table |
 | lib/pointbias/ | the Tcl package |
-| signoff/ | driver.toml, the locked limits driver.limits.toml, and pending |
+| signoff/ | driver.toml, the locked limits driver.limits.toml, crossings.toml for the crossing study, and pending |
 | tests/ | tcltest files, with their inputs in tests/cases/ and the fault patches in tests/faults/ |
 | .ci/run | the CI script |
 | build/ | everything that make and signoff write, never committed |
