@@ -385,13 +385,17 @@ test report-garbled-file {a garbled values file fails in one line naming its lin
     list $status [llength $errors] [string match {error: *garbled_short.csv line 3: *} [lindex $errors 0]]
 } -result {1 1 1}
 
-test report-usage {an option left out or a bad count fails with the usage or one line} -body {
+test report-usage {an option left out, a bad count or an unknown step fails with one line naming it} -body {
     set first [command usage [list report --limits [case limits.toml] --output [scratch usage.md] \
         --run text [case hand_gain.csv]]]
     set second [command count [list run --samples 1 signoff/driver.toml ac]]
     set third [command empty_run [list report --limits [case limits.toml] --output [scratch usage.md] \
         --histograms [scratch usage] --run " " [case hand_gain.csv]]]
-    list [lindex $first 0] [string match usage:* [lindex $first 2 0]] $second $third
-} -result {1 1 {1 {} {{error: --samples '1' is not a whole number from 2 to 99999}}} {1 {} {{error: --run: the text is empty}}}}
+    set fourth [command unknown [list run --samples 4 --corner typical signoff/driver.toml ac]]
+    set fifth [command words [list run --samples 4 signoff/driver.toml]]
+    set sixth [command step [list plot]]
+    list $first $second $third $fourth $fifth [lindex $sixth 0] [llength [lindex $sixth 2]] \
+        [string match {error: expected the step run or report, got 'plot'; usage: *} [lindex $sixth 2 0]]
+} -result {{1 {} {{error: --histograms is missing}}} {1 {} {{error: --samples '1' is not a whole number from 2 to 99999}}} {1 {} {{error: --run: the text is empty}}} {1 {} {{error: unknown option --corner, expected --samples}}} {1 {} {{error: run takes CONFIG and BENCH after its option, got 'signoff/driver.toml'}}} 1 1 1}
 
 cleanupTests

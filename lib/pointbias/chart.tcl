@@ -74,14 +74,15 @@ proc ::pointbias::chart::escape {text} {
 }
 
 # the opening lines of a document
-# Source names the input in the opening comment. A comment may not hold
-# two hyphens in a row, so each run of them is written as one.
-proc ::pointbias::chart::begin {width height title script source} {
+# Source names the input in the opening comment, and target the make
+# target that writes the file again. A comment may not hold two hyphens in
+# a row, so each run of them is written as one.
+proc ::pointbias::chart::begin {width height title script source target} {
     regsub -all -- {-{2,}} $source - named
     set lines {}
     lappend lines {<?xml version="1.0" encoding="UTF-8"?>}
     lappend lines "<!-- written by $script from $named -->"
-    lappend lines "<!-- Run make plot again rather than edit this file. -->"
+    lappend lines "<!-- Run make $target again rather than edit this file. -->"
     lappend lines [format {<svg xmlns="http://www.w3.org/2000/svg" version="1.1" width="%d" height="%d" viewBox="0 0 %d %d" font-family="sans-serif">} \
         $width $height $width $height]
     lappend lines "<title>[escape $title]</title>"

@@ -229,7 +229,7 @@ proc ::pointbias::drive::Open {title source x_axis y_axis unit} {
     variable width
     variable height
     variable frame
-    set lines [::pointbias::chart::begin $width $height $title lib/pointbias/drive.tcl $source]
+    set lines [::pointbias::chart::begin $width $height $title lib/pointbias/drive.tcl $source plot]
 
     # draw the grid
     lassign [Marks $x_axis $y_axis] x_marks y_marks

@@ -435,10 +435,7 @@ proc ::pointbias::mc::histogram_svg {row stats samples title source} {
     set top_count [expr {$count_step * (($most / $count_step) + 1)}]
 
     # open the page and draw the grid
-    set lines [::pointbias::chart::begin $width $height $title lib/pointbias/mc.tcl $source]
-    # The chart parts name make plot in their opening comment, so this page
-    # names its own target in that line instead.
-    lset lines 2 "<!-- Run make mc again rather than edit this file. -->"
+    set lines [::pointbias::chart::begin $width $height $title lib/pointbias/mc.tcl $source mc]
     set value_marks {}
     set intervals [expr {int(round(($high - $low) / $step))}]
     for {set index 0} {$index <= $intervals} {incr index} {
@@ -757,48 +754,52 @@ proc ::pointbias::mc::report {limits output histograms run paths command} {
 }
 
 # take the options of a step
-# Returns the dict of options and the words after them, or an empty dict
-# when an option is unknown, given twice or left out.
+# Returns the dict of options and the words after them. An unknown option,
+# one given twice, with no value or left out fails with one line.
 proc ::pointbias::mc::Options {arguments names} {
     set options [dict create]
     while {[string match --* [lindex $arguments 0]]} {
         set arguments [lassign $arguments name value]
-        if {$name ni $names || [dict exists $options $name] || $value eq ""} {
-            return [list {} {}]
+        if {$name ni $names} {
+            Fail "unknown option $name, expected [join $names {, }]"
+        }
+        if {[dict exists $options $name]} {
+            Fail "$name is given twice"
+        }
+        if {$value eq ""} {
+            Fail "$name needs a value"
         }
         dict set options $name $value
     }
-    if {[dict size $options] != [llength $names]} {
-        return [list {} {}]
+    foreach name $names {
+        if {![dict exists $options $name]} {
+            Fail "$name is missing"
+        }
     }
     return [list $options $arguments]
 }
 
-proc ::pointbias::mc::main {arguments} {
-    set usage [join {
-        "usage: tclsh mc.tcl run --samples N CONFIG BENCH"
-        "   or: tclsh mc.tcl report --limits LIMITS.toml --output PAGE.md --histograms FOLDER --run TEXT VALUES.csv..."
-    } \n]
-    set arguments [lassign $arguments step]
-
-    # check the command line
+# check a step's command line
+# Returns the job to run.
+proc ::pointbias::mc::Job {step arguments} {
     if {$step eq "run"} {
         lassign [Options $arguments --samples] options words
-        if {$options eq {} || [llength $words] != 2 || [lsearch -glob $words -*] >= 0} {
-            puts stderr $usage
-            return 1
+        if {[llength $words] != 2 || [lsearch -glob $words -*] >= 0} {
+            Fail "run takes CONFIG and BENCH after its option, got '[join $words]'"
         }
         set samples [dict get $options --samples]
         if {![regexp {^[1-9][0-9]{0,4}$} $samples] || $samples < 2} {
-            puts stderr "error: --samples '$samples' is not a whole number from 2 to 99999"
-            return 1
+            Fail "--samples '$samples' is not a whole number from 2 to 99999"
         }
-        set job [list run $samples {*}$words]
-    } elseif {$step eq "report"} {
+        return [list run $samples {*}$words]
+    }
+    if {$step eq "report"} {
         lassign [Options $arguments {--limits --output --histograms --run}] options paths
-        if {$options eq {} || [llength $paths] == 0 || [lsearch -glob $paths -*] >= 0} {
-            puts stderr $usage
-            return 1
+        if {[llength $paths] == 0} {
+            Fail "report takes at least one values file after its options"
+        }
+        if {[lsearch -glob $paths -*] >= 0} {
+            Fail "report takes values files after its options, got '[lsearch -inline -glob $paths -*]'"
         }
         set run [dict get $options --run]
         set problem [::pointbias::chart::title_error $run]
@@ -806,19 +807,24 @@ proc ::pointbias::mc::main {arguments} {
             set problem "the title holds a backquote, which would end the page's code"
         }
         if {$problem ne ""} {
-            puts stderr "error: --run: [string map {title text} $problem]"
-            return 1
+            Fail "--run: [string map {title text} $problem]"
         }
         set command [Typed [list tclsh lib/pointbias/mc.tcl report {*}$arguments]]
-        set job [list report [dict get $options --limits] [dict get $options --output] \
+        return [list report [dict get $options --limits] [dict get $options --output] \
             [dict get $options --histograms] $run $paths $command]
-    } else {
-        puts stderr $usage
-        return 1
     }
+    Fail "expected the step run or report, got '$step'; usage: tclsh mc.tcl run --samples N CONFIG BENCH,\
+or tclsh mc.tcl report --limits LIMITS.toml --output PAGE.md --histograms FOLDER --run TEXT VALUES.csv..."
+}
 
-    # run the step
-    if {[catch {{*}$job} message]} {
+proc ::pointbias::mc::main {arguments} {
+    set arguments [lassign $arguments step]
+
+    # check the command line and run the step
+    if {[catch {
+        set job [Job $step $arguments]
+        {*}$job
+    } message]} {
         puts stderr "error: [string map {\n { }} $message]"
         return 1
     }

@@ -163,7 +163,7 @@ proc ::pointbias::plot::svg {points title source} {
     lassign [levels $points] low high step
 
     # open the document
-    set lines [::pointbias::chart::begin $width $height $title lib/pointbias/plot.tcl $source]
+    set lines [::pointbias::chart::begin $width $height $title lib/pointbias/plot.tcl $source plot]
 
     # shade the band
     lassign $band band_low band_high
