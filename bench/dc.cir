@@ -116,7 +116,7 @@ let t58 = v(xdut.xbias.pmos_gate)
 let t59 = v(vcc)
 let t60 = v(vcc)
 echo "lv xbias.XMpmos_output $&t57 $&t58 $&t59 $&t60" >> operating_point.txt
-let t61 = v(xdut.xbias.follower_base)
+let t61 = v(xdut.follower_base)
 let t62 = v(xdut.xbias.pmos_cascode_gate)
 let t63 = v(xdut.xbias.pmos_output_middle)
 let t64 = v(vcc)
@@ -126,7 +126,7 @@ let t66 = v(xdut.xbias.pmos_gate)
 let t67 = v(vcc)
 let t68 = v(vcc)
 echo "lv xbias.XMpmos_vcas_feed $&t65 $&t66 $&t67 $&t68" >> operating_point.txt
-let t69 = v(xdut.xbias.follower_base)
+let t69 = v(xdut.follower_base)
 let t70 = v(xdut.vcas)
 let t71 = v(xdut.xbias.replica_collector)
 echo "npn xbias.XQreplica_cascode $&t69 $&t70 $&t71" >> operating_point.txt
@@ -139,7 +139,7 @@ let t76 = v(vcc)
 let t77 = v(xdut.xbias.follower_collector)
 echo "npn xbias.XQfollower_feed $&t75 $&t76 $&t77" >> operating_point.txt
 let t78 = v(xdut.xbias.follower_collector)
-let t79 = v(xdut.xbias.follower_base)
+let t79 = v(xdut.follower_base)
 let t80 = v(xdut.vb)
 echo "npn xbias.XQfollower $&t78 $&t79 $&t80" >> operating_point.txt
 let t81 = v(xdut.xbias.vcas_follower_base)

@@ -123,7 +123,7 @@ while steps < 24
   let vce_7 = vecmax(vce[1536,3071])
   let vce = 0 * time
   let vce_8 = vecmax(vce[1536,3071])
-  let vce = v(xdut.xbias.follower_base) - v(xdut.xbias.replica_collector)
+  let vce = v(xdut.follower_base) - v(xdut.xbias.replica_collector)
   let vce_9 = vecmax(vce[1536,3071])
   let vce = v(xdut.xbias.replica_collector) - v(xdut.xbias.replica_emitter)
   let vce_10 = vecmax(vce[1536,3071])

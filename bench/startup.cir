@@ -66,7 +66,7 @@ let vce_5 = v(xdut.xcore.cascode_n) - v(xdut.xcore.emitter_n1)
 let vce_6 = v(xdut.xcore.cascode_n) - v(xdut.xcore.emitter_n2)
 let vce_7 = 0 * time
 let vce_8 = 0 * time
-let vce_9 = v(xdut.xbias.follower_base) - v(xdut.xbias.replica_collector)
+let vce_9 = v(xdut.follower_base) - v(xdut.xbias.replica_collector)
 let vce_10 = v(xdut.xbias.replica_collector) - v(xdut.xbias.replica_emitter)
 let vce_11 = v(vcc) - v(xdut.xbias.follower_collector)
 let vce_12 = v(xdut.xbias.follower_collector) - v(xdut.vb)

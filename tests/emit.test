@@ -64,11 +64,57 @@ test headers {every emitted file names the sizing file in its first lines} -body
 
 # derived sizes by hand
 # The core half has 2 devices of 8 emitters at 7 mA and 2.357 ohm, so the
-# replica of one emitter carries 7 mA / 16 through 16 x 2.357 ohm.
+# replica of one emitter carries 7 mA / 16 through 16 x 2.357 ohm, of which
+# its wiring takes 4.813 ohm.
 test replica {the replica's current and resistance are the core half's scaled by its emitters} -body {
     list [format %.4f [expr {[dict get $derived replica_current] * 1e6}]] \
-        [format %.3f [dict get $derived replica_ohm]] [dict get $derived replica_scale]
-} -result {437.5000 37.712 32.0}
+        [format %.3f [dict get $derived replica_ohm]] [dict get $derived replica_scale] \
+        [format %.3f [dict get $derived replica_drawn_ohm]]
+} -result {437.5000 37.712 32.0 32.899}
+
+# the replica's length by hand
+# The rppd is close to linear in its length, so two lengths of the kit's
+# card give the length of 32.899 ohm, which derive rounds to the 5 nm grid.
+test replica-length {the replica's length draws 16 x 2.357 less 4.813 ohm within the grid} -body {
+    set width [dict get [::pointbias::emit::read_sizing $sizing] replica resistor_w]
+    set short [::pointbias::card::resistor rppd $width 0.5e-6]
+    set long [::pointbias::card::resistor rppd $width 1e-6]
+    set hand [expr {0.5e-6 + (32.899 - $short) * 0.5e-6 / ($long - $short)}]
+    progress [format "replica at %.3f um: %.4f um by hand, %.4f um derived" [expr {$width * 1e6}] \
+        [expr {$hand * 1e6}] [expr {[dict get $derived replica_l] * 1e6}]]
+    expr {abs([dict get $derived replica_l] - $hand) <= 2.5e-9}
+} -result 1
+
+# the committed sizing with the replica's wiring replaced
+proc wired {ohm} {
+    set copy [::pointbias::emit::read_sizing $::sizing]
+    dict set copy replica wiring_extracted $ohm
+    return $copy
+}
+
+# The kit's shortest rppd sets the most wiring that the committed width
+# takes, and a wiring at the replica's resistance leaves nothing to draw.
+test replica-wiring-most {a wiring that leaves the shortest rppd draws 0.5 um} -body {
+    set width [dict get [::pointbias::emit::read_sizing $sizing] replica resistor_w]
+    set most [expr {[dict get $derived replica_ohm] - [::pointbias::card::resistor rppd $width 0.5e-6]}]
+    format %.4f [expr {[dict get [::pointbias::emit::derive [wired $most]] replica_l] * 1e6}]
+} -result 0.5000
+
+test replica-wiring-past-most {a wiring 0.1 ohm past the most asks for under 0.5 um} -body {
+    set width [dict get [::pointbias::emit::read_sizing $sizing] replica resistor_w]
+    set most [expr {[dict get $derived replica_ohm] - [::pointbias::card::resistor rppd $width 0.5e-6]}]
+    ::pointbias::emit::derive [wired [expr {$most + 0.1}]]
+} -returnCodes error -match glob -result {replica resistor: * ohm needs an rppd length of * um at *, under the 0.5 um the kit draws}
+
+# A wiring just under the replica's resistance passes the wiring's own check
+# and leaves a length that the kit cannot draw.
+test replica-wiring-under {a wiring just under the replica's resistance passes its own check} -body {
+    ::pointbias::emit::derive [wired [expr {[dict get $derived replica_ohm] - 0.001}]]
+} -returnCodes error -match glob -result {replica resistor: 0.001 ohm needs an rppd length of *, under the 0.5 um the kit draws}
+
+test replica-wiring-at {a wiring at the replica's resistance fails with one line} -body {
+    ::pointbias::emit::derive [wired [dict get $derived replica_ohm]]
+} -returnCodes error -result {replica wiring_extracted: 37.71 ohm must lie under the 37.71 ohm of the replica's emitter}
 
 # 8 reference fingers carry 100 uA, so 125 uA and 500 uA take 10 and 40.
 # 4 pmos fingers carry 125 uA, so 437.5 uA and 125 uA take 14 and 4.
@@ -114,8 +160,9 @@ proc simulated {name} {
     return [dict get $figures r_ohm]
 }
 
-# Targets: 2.357 x 16, 50, 0.29 V / 100 uA, 0.3 V / 125 uA, 1.40 V / 100 uA.
-foreach {name target} {Rreplica 37.712 Rmatch_p 50.0 Rnmos_cascode 2900.0 Rpmos_cascode 2400.0
+# Targets: 2.357 x 16 less 4.813, 50, 0.29 V / 100 uA, 0.3 V / 125 uA,
+# 1.40 V / 100 uA.
+foreach {name target} {Rreplica 32.899 Rmatch_p 50.0 Rnmos_cascode 2900.0 Rpmos_cascode 2400.0
         Rvcas_pull 14000.0} {
     test resistor-$name "X$name simulates within 1 % of $target ohm" -constraints {} -body {
         set ohm [simulated $name]
@@ -156,7 +203,7 @@ proc capacitance {node} {
     return [list [llength $lines] [dict get $figures c_f] $hand]
 }
 
-foreach node {follower_base VB VCAS VCC} count {2 2 1 2} {
+foreach node {FB VB VCAS VCC} count {2 2 1 2} {
     test capacitors-$node "the $count cap_cmim on $node simulate within 0.5 % of the hand value" -body {
         lassign [capacitance $node] found farad hand
         progress [format "%s: %d cap_cmim, %.3f pF in ngspice, %.3f pF by hand" $node $found \
@@ -170,7 +217,7 @@ test netlists {xschem netlisted each emitted cell with its ports in order} -body
     set result {}
     foreach {cell ports} {
         driver_core {VCC GND INP INN VCAS OUTP OUTN}
-        driver_bias {VCC GND IBIAS VB VCAS}
+        driver_bias {VCC GND IBIAS VB VCAS FB FOLLOW}
         driver {VCC GND INP INN OUTP OUTN IBIAS}
     } {
         set found {}
@@ -260,37 +307,88 @@ proc subcircuit {path name} {
     error "$path: no subcircuit $name"
 }
 
-# the loop bench's broken cells against the netlists
-# Each copy must equal its cell as xschem netlisted it once the follower's
-# base is joined again, and differ from it in one device line alone.
-foreach {copy cell joins} {
-    driver_bias_loop driver_bias {
-        ".subckt driver_bias_loop VCC GND IBIAS VB VCAS follower_base follower_input"
-        ".subckt driver_bias VCC GND IBIAS VB VCAS"
-        "XQfollower follower_collector follower_input VB GND npn13G2 Nx=1"
-        "XQfollower follower_collector follower_base VB GND npn13G2 Nx=1"
+# the nets on the bias cell's FB and FOLLOW in one cell of a netlist
+# The pins' order comes from the bias cell's netlist as xschem wrote it.
+proc loop_nets {path cell} {
+    set ports [::pointbias::spice::subckt_ports [file join $::root build netlist driver_bias.spice] \
+        driver_bias {}]
+    foreach line [subcircuit $path $cell] {
+        set fields [split $line]
+        if {![string equal -nocase [lindex $fields 0] xbias]} {
+            continue
+        }
+        if {[lindex $fields end] ne "driver_bias"} {
+            error "$path: xbias of $cell places [lindex $fields end], expected driver_bias"
+        }
+        set nets [lrange $fields 1 end-1]
+        if {[llength $nets] != [llength $ports]} {
+            error "$path: xbias of $cell has [llength $nets] nets, expected [llength $ports] for driver_bias"
+        }
+        return [list [lindex $nets [lsearch -exact $ports FB]] [lindex $nets [lsearch -exact $ports FOLLOW]]]
     }
-    driver_loop driver {
+    error "$path: $cell places no xbias"
+}
+
+# the one net that joins the bias cell's FB and FOLLOW in a cell
+proc loop_joined {path cell} {
+    lassign [loop_nets $path $cell] feedback follow
+    if {$feedback ne $follow} {
+        error "$path: xbias of $cell has FB on $feedback and FOLLOW on $follow, expected one net"
+    }
+    return $feedback
+}
+
+# the replica loop at the bias cell's boundary
+# The driver closes the loop on follower_base, and the loop bench places
+# the cell itself with FB and FOLLOW on the two ends of its break.
+test loop-joined {the driver's netlist joins FB and FOLLOW of xbias on follower_base} -body {
+    loop_joined $netlist driver
+} -result follower_base
+
+test loop-apart {the loop bench places driver_bias with FB and FOLLOW on the ends of its break} -body {
+    loop_nets [file join $root bench loop.cir] driver_loop
+} -result {follower_base follower_input}
+
+test loop-apart-fails {a driver with FB and FOLLOW on two nets fails with one line} -body {
+    loop_joined [case driver_bias_apart.spice] driver
+} -returnCodes error -match glob -result {*driver_bias_apart.spice: xbias of driver has FB on follower_base and FOLLOW on follower_input, expected one net}
+
+test loop-short-fails {a driver that places the bias cell on five nets fails with one line} -body {
+    loop_joined [case driver_bias_short.spice] driver
+} -returnCodes error -match glob -result {*driver_bias_short.spice: xbias of driver has 5 nets, expected 7 for driver_bias}
+
+test loop-no-copy {the loop bench defines driver_loop alone and copies no cell} -body {
+    set names {}
+    foreach statement [::pointbias::spice::statements [file join $root bench loop.cir]] {
+        set line [lindex $statement 1]
+        if {[string equal -nocase [lindex $line 0] .subckt]} {
+            lappend names [lindex $line 1]
+        }
+    }
+    set names
+} -result driver_loop
+
+# the loop bench's driver against the netlist
+# driver_loop must equal the driver as xschem netlisted it once FOLLOW is
+# joined to FB again, and differ from it in the xbias line alone.
+test loop-copy-driver {the loop bench's driver_loop is the driver with FB and FOLLOW apart} -body {
+    set broken [subcircuit [file join $root bench loop.cir] driver_loop]
+    set netlisted [subcircuit $netlist driver]
+    set joined [string map {
         ".subckt driver_loop VCC GND INP INN OUTP OUTN IBIAS follower_base follower_input"
         ".subckt driver VCC GND INP INN OUTP OUTN IBIAS"
-        "xbias VCC GND IBIAS VB VCAS follower_base follower_input driver_bias_loop"
-        "xbias VCC GND IBIAS VB VCAS driver_bias"
-    }
-} {
-    test loop-copy-$cell "the loop bench's $copy is $cell with the follower's base on its own pin" -body {
-        set broken [subcircuit [file join $root bench loop.cir] $copy]
-        set netlisted [subcircuit [file join $root build netlist $cell.spice] $cell]
-        set joined [string map $joins $broken]
-        set changed 0
-        foreach line $broken {
-            if {$line ni $netlisted} {
-                incr changed
-            }
+        "xbias VCC GND IBIAS VB VCAS follower_base follower_input driver_bias"
+        "xbias VCC GND IBIAS VB VCAS follower_base follower_base driver_bias"
+    } $broken]
+    set changed 0
+    foreach line $broken {
+        if {$line ni $netlisted} {
+            incr changed
         }
-        progress "$copy: [llength $broken] statements, [expr {$changed - 1}] device line off the netlist"
-        list [expr {$joined eq $netlisted}] $changed
-    } -result {1 2}
-}
+    }
+    progress "driver_loop: [llength $broken] statements, [expr {$changed - 1}] instance line off the netlist"
+    list [expr {$joined eq $netlisted}] $changed
+} -result {1 2}
 
 # the start-up bench against the netlist
 test startup-devices {the start-up bench measures the VCE of every npn13G2 of the netlist} -body {
@@ -313,7 +411,11 @@ test startup-devices {the start-up bench measures the VCE of every npn13G2 of th
 # bad sizing files
 # Most cases are the committed sizing with one text replaced, written into
 # the scratch folder. A case whose old text is gone fails to be written.
+# The wiring's cases hold short_resistor at the replica's present width,
+# and replace the one of sizing_changes.tcl.
 source [case sizing_changes.tcl]
+source [case sizing_wiring_changes.tcl]
+set changes [dict merge $changes $wiring_changes]
 
 proc bad_case {name} {
     if {![dict exists $::changes $name]} {
@@ -358,6 +460,10 @@ foreach {name words} {
     scaled {ibias must be a positive number, got '100u'}
     fingers {follower pull-down: 40.8 fingers is not a whole number}
     short_resistor {under the 0.5 um the kit draws}
+    missing_wiring {replica wiring_extracted is missing}
+    text_wiring {replica wiring_extracted must be a positive number, got '4.813ohm'}
+    zero_wiring {replica wiring_extracted must be a positive number, got '0'}
+    wiring_above {replica wiring_extracted: 40 ohm must lie under the 37.71 ohm of the replica's emitter}
 } {
     test bad-$name "sizing_$name fails with one line naming the input" -body {
         lassign [failure $name] code lines message

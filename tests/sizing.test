@@ -132,6 +132,60 @@ test target-bad-range {a search range that runs downwards fails} -body {
     refused bad_range [changed {search load} {200 60 2}]
 } -result {{POINTBIAS SIZING} {TARGET: search load must run upwards by a positive step, got '200 60 2'}}
 
+# the replica's wiring in the target
+test target-wiring-missing {a replica without its wiring fails} -body {
+    set copy $target
+    dict unset copy bias replica wiring_ohm
+    refused wiring_missing $copy
+} -result {{POINTBIAS SIZING} {TARGET: bias replica wiring_ohm is missing}}
+
+test target-wiring-text {a replica wiring that is no number fails} -body {
+    refused wiring_text [changed {bias replica wiring_ohm} 4.813ohm]
+} -result {{POINTBIAS SIZING} {TARGET: bias replica wiring_ohm must be a positive number, got '4.813ohm'}}
+
+test target-wiring-zero {a replica wiring of 0 ohm fails} -body {
+    refused wiring_zero [changed {bias replica wiring_ohm} 0]
+} -result {{POINTBIAS SIZING} {TARGET: bias replica wiring_ohm must be a positive number, got '0'}}
+
+test target-wiring-least {a replica wiring of 0.001 ohm reads} -body {
+    refused wiring_least [changed {bias replica wiring_ohm} 0.001]
+} -result {no error}
+
+test target-wiring-run {a replica wiring without its run fails} -body {
+    refused wiring_run [changed {bias replica wiring_run} " "]
+} -result {{POINTBIAS SIZING} {TARGET: bias replica wiring_run must not be empty}}
+
+test target-no-replica {a bias section without the replica fails} -body {
+    set copy $target
+    dict unset copy bias replica
+    refused no_replica $copy
+} -result {{POINTBIAS SIZING} {TARGET: section bias replica is missing or not a dict}}
+
+# the replica of the committed pick
+# The core half of 2 devices of 8 emitters with 2.357 ohm asks for 37.712
+# ohm, and the drawn rppd takes that less the 4.813 ohm of wiring. Its width
+# is set for 0.6 um and rounded to the 5 nm grid, so the kit's card gives
+# 32.899 ohm within 0.1 %.
+set pick {input_count 2 input_nx 8 collector_current 7e-3 degeneration_w 22.72e-6 load_l 7.48e-6}
+
+test replica-width {the pick's replica width draws 16 x 2.357 less 4.813 ohm at 0.6 um} -body {
+    set replica [dict get [::pointbias::sizing::candidate_sizing $target $pick] replica]
+    set ohm [::pointbias::card::resistor rppd [dict get $replica resistor_w] 0.6e-6]
+    progress [format "replica %.3f um by 0.6 um: %.3f ohm by the card, 32.899 ohm asked" \
+        [expr {1e6 * [dict get $replica resistor_w]}] $ohm]
+    list [lsort [dict keys $replica]] [expr {abs($ohm / 32.899 - 1) <= 1e-3}]
+} -result {{cascode_nx nx resistor_w wiring_extracted} 1}
+
+# A candidate whose replica's wiring reaches its resistance is left out.
+test replica-room {a wiring just under the replica's resistance leaves room, one at it none} -body {
+    set ohm [expr {16 * [dict get [::pointbias::sizing::candidate_sizing $target $pick] core \
+        degeneration_extracted]}]
+    set under [changed {bias replica wiring_ohm} [expr {$ohm - 0.001}]]
+    set at [changed {bias replica wiring_ohm} $ohm]
+    list [::pointbias::sizing::Replica_room $under $pick] [::pointbias::sizing::Replica_room $at $pick] \
+        [::pointbias::sizing::Buildable $at $pick]
+} -result {1 0 0}
+
 # The pick takes the least current, and a tie the fewer emitters, in either
 # order of the candidates.
 set low {name low idd_drive_ma 23.0 input_count 2 input_nx 8}

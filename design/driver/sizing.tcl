@@ -36,7 +36,11 @@ match {
 replica {
     nx 1
     cascode_nx 1
-    resistor_w 5.985e-6
+    resistor_w 6.86e-6
+
+    # The replica's wiring in series with its resistor on the bias cell's
+    # layout, in ohm, which the drawn resistor leaves out.
+    wiring_extracted 4.813
 }
 
 # follower onto VB, its collector diode and its pull-down current

@@ -82,17 +82,26 @@ search {
     vce_least 0.2
 }
 
-# the bias circuit, which the sizing file takes unchanged
+# the bias circuit, which the sizing file takes unchanged but for the
+# replica's wiring
 bias {
     ibias 100e-6
     match {
         resistance 50
         w 4e-6
     }
+
+    # the replica, with the wiring that the bias cell's layout adds to its
+    # emitter path
+    # The wiring runs from the replica's emitter to Rreplica and from
+    # Rreplica to GND, and the sizing draws Rreplica short by it (pointbias
+    # architecture, The bias cell and the top cell).
     replica {
         nx 1
         cascode_nx 1
         resistor_w 4.4e-6
+        wiring_ohm 4.813
+        wiring_run "signoff extract of the bias cell drawn with the replica's rppd at 6.955 um by 0.6 um, replica emitter to Rreplica 2.515 ohm and Rreplica to GND 2.298 ohm"
     }
     follower {
         nx 1

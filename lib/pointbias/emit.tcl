@@ -30,7 +30,7 @@ namespace eval ::pointbias::emit {
               degeneration_count count degeneration_w value degeneration_l value
               degeneration_extracted value load_w value load_l value}
         match {resistance value w value}
-        replica {nx nx cascode_nx nx resistor_w value}
+        replica {nx nx cascode_nx nx resistor_w value wiring_extracted value}
         follower {nx nx feed_nx nx pull_down value}
         vcas {voltage value stack_current value stack_nx nx resistor_w value resistor_l value
               follower_nx nx pull_down value pull_down_w value}
@@ -54,7 +54,7 @@ namespace eval ::pointbias::emit {
         driver_core {{VCC inout top} {GND inout bottom} {INP in left} {INN in left}
                      {VCAS in left} {OUTP out right} {OUTN out right}}
         driver_bias {{VCC inout top} {GND inout bottom} {IBIAS in left} {VB out right}
-                     {VCAS out right}}
+                     {VCAS out right} {FB out right} {FOLLOW in right}}
         driver {{VCC inout top} {GND inout bottom} {INP in left} {INN in left}
                 {OUTP out right} {OUTN out right} {IBIAS in left}}
     }
@@ -68,10 +68,6 @@ namespace eval ::pointbias::emit {
         ac {Ac ac.sp} noise {Noise noise.sp} twotone {Twotone twotone.sp} p1db {P1db p1db.sp}
         twotone_ideal_vb {Twotone_ideal_vb twotone_ideal_vb.sp}
     }
-
-    # The loop bench breaks the replica loop at the follower's base, in a
-    # copy of the bias cell whose follower base is its own pin.
-    variable loop_pins {follower_base follower_input}
 
     # the start-up ramp in ns, and the transient's stop and longest step in s
     # The deck takes the ramp from the parameter ramp_ns, so that a study can
@@ -193,13 +189,16 @@ proc ::pointbias::emit::Length {label resistance width} {
     variable grid
 
     # R(W, L) is close to linear in L, so a few secant steps settle it
+    # A resistance under the rppd's heads alone gives a length under zero,
+    # which the card refuses, so the steps stop there and the length is
+    # refused below.
     set l1 1e-6
     set l2 2e-6
     set r1 [::pointbias::card::resistor rppd $width $l1]
     set r2 [::pointbias::card::resistor rppd $width $l2]
     for {set step 0} {$step < 20} {incr step} {
         set length [expr {$l2 + ($resistance - $r2) * ($l2 - $l1) / ($r2 - $r1)}]
-        if {abs($length - $l2) < 1e-12} {
+        if {abs($length - $l2) < 1e-12 || $length <= 0} {
             break
         }
         set l1 $l2
@@ -243,7 +242,16 @@ proc ::pointbias::emit::derive {sizing} {
     dict set result replica_current $replica_current
     dict set result replica_ohm $replica_ohm
     dict set result replica_scale [expr {2.0 * $ratio}]
-    dict set result replica_l [Length "replica resistor" $replica_ohm [dict get $replica resistor_w]]
+
+    # draw the replica's resistor short by its wiring
+    set wiring [dict get $replica wiring_extracted]
+    if {$wiring >= $replica_ohm} {
+        Fail "replica wiring_extracted: [format %.4g $wiring] ohm must lie under the\
+            [format %.4g $replica_ohm] ohm of the replica's emitter"
+    }
+    set drawn [expr {$replica_ohm - $wiring}]
+    dict set result replica_drawn_ohm $drawn
+    dict set result replica_l [Length "replica resistor" $drawn [dict get $replica resistor_w]]
 
     # match resistors
     dict set result match_l [Length "match resistor" [dict get $match resistance] [dict get $match w]]
@@ -307,11 +315,11 @@ proc ::pointbias::emit::Mos {type name finger length fingers drain gate source b
         pins [list D $drain G $gate S $source B $bulk]]
 }
 
-# unit caps on one net, one instance each
+# unit caps on one net, one instance each, named by the sizing's key
 proc ::pointbias::emit::Caps {capacitors net key} {
     set devices {}
     for {set index 1} {$index <= [dict get $capacitors $key]} {incr index} {
-        lappend devices [Cap C[string tolower $net]_$index [dict get $capacitors w] \
+        lappend devices [Cap C${key}_$index [dict get $capacitors w] \
             [dict get $capacitors l] $net]
     }
     return $devices
@@ -386,17 +394,20 @@ proc ::pointbias::emit::Bias {sizing derived} {
             pmos_reference_middle VCC] \
         [Rppd Rpmos_cascode $resistor_width [dict get $derived pmos_resistor_l] pmos_gate pmos_cascode_gate] \
         [Mos pmos Mpmos_output $pmos_width $pmos_length [dict get $derived pmos_output] pmos_output_middle pmos_gate VCC VCC] \
-        [Mos pmos Mpmos_output_cascode $pmos_width $pmos_length [dict get $derived pmos_output] follower_base \
+        [Mos pmos Mpmos_output_cascode $pmos_width $pmos_length [dict get $derived pmos_output] FB \
             pmos_cascode_gate pmos_output_middle VCC] \
         [Mos pmos Mpmos_vcas_feed $pmos_width $pmos_length [dict get $derived pmos_vcas] vcas_follower_base pmos_gate VCC VCC]]]
 
     # replica with its cascode, and the follower onto VB
+    # The replica's collector FB and the follower's base FOLLOW are two pins,
+    # which the driver joins, so that the loop bench can break the loop at
+    # the cell's boundary and run on the cell's extraction.
     lappend rows [list "replica and follower" [list \
-        [Npn Qreplica_cascode [dict get $replica cascode_nx] follower_base VCAS replica_collector] \
+        [Npn Qreplica_cascode [dict get $replica cascode_nx] FB VCAS replica_collector] \
         [Npn Qreplica [dict get $replica nx] replica_collector VB replica_emitter] \
         [Rppd Rreplica [dict get $replica resistor_w] [dict get $derived replica_l] replica_emitter GND] \
         [Npn Qfollower_feed [dict get $follower feed_nx] VCC VCC follower_collector] \
-        [Npn Qfollower [dict get $follower nx] follower_collector follower_base VB]]]
+        [Npn Qfollower [dict get $follower nx] follower_collector FOLLOW VB]]]
 
     # VCAS stack, two diodes and a resistor, buffered by a follower
     lappend rows [list "VCAS stack" [list \
@@ -408,7 +419,7 @@ proc ::pointbias::emit::Bias {sizing derived} {
 
     # loop compensation and bypass
     set devices {}
-    foreach {net key} {follower_base follower_base VB vb VCAS vcas} {
+    foreach {net key} {FB follower_base VB vb VCAS vcas} {
         lappend devices {*}[Caps $capacitors $net $key]
     }
     lappend rows [list "compensation and bypass" $devices]
@@ -418,10 +429,13 @@ proc ::pointbias::emit::Bias {sizing derived} {
 # the top cell
 proc ::pointbias::emit::Top {sizing derived} {
     set match [dict get $sizing match]
+
+    # join the bias cell's FB and FOLLOW on follower_base
     return [list \
         [list "core and bias" [list \
             [Cell xcore driver_core {VCC VCC GND GND INP INP INN INN VCAS VCAS OUTP OUTP OUTN OUTN}] \
-            [Cell xbias driver_bias {VCC VCC GND GND IBIAS IBIAS VB VB VCAS VCAS}]]] \
+            [Cell xbias driver_bias {VCC VCC GND GND IBIAS IBIAS VB VB VCAS VCAS FB follower_base
+                FOLLOW follower_base}]]] \
         [list "input match" [list \
             [Rppd Rmatch_p [dict get $match w] [dict get $derived match_l] INP VB] \
             [Rppd Rmatch_n [dict get $match w] [dict get $derived match_l] INN VB]]] \
@@ -618,51 +632,29 @@ proc ::pointbias::emit::Subcircuit {name ports rows cell_ports} {
     return $lines
 }
 
-# the bias and top cells with the follower's base on its own pin
+# the top cell with the bias cell's FB and FOLLOW on pins of their own
 proc ::pointbias::emit::Broken {cells} {
     variable ports
-    variable loop_pins
 
-    # move the follower's base off its net
-    set bias {}
-    foreach row [dict get $cells driver_bias] {
-        lassign $row title instances
-        set list {}
-        foreach instance $instances {
-            if {[dict get $instance name] eq "Qfollower"} {
-                dict set instance pins B follower_input
-            }
-            lappend list $instance
-        }
-        lappend bias [list $title $list]
-    }
-
-    # place the broken cell in the top
+    # split FB from FOLLOW at the bias cell
     set top {}
     foreach row [dict get $cells driver] {
         lassign $row title instances
         set list {}
         foreach instance $instances {
             if {[dict exists $instance cell] && [dict get $instance cell] eq "driver_bias"} {
-                dict set instance cell driver_bias_loop
-                foreach pin $loop_pins {
-                    dict set instance pins $pin $pin
-                }
+                dict set instance pins FB follower_base
+                dict set instance pins FOLLOW follower_input
             }
             lappend list $instance
         }
         lappend top [list $title $list]
     }
 
-    # add the two pins to both cells' ports
-    set extra {}
-    foreach pin $loop_pins {
-        lappend extra [list $pin inout right]
-    }
-    set cell_ports [dict create driver_core [dict get $ports driver_core] \
-        driver_bias_loop [concat [dict get $ports driver_bias] $extra] \
-        driver_loop [concat [dict get $ports driver] $extra]]
-    return [dict create bias $bias top $top ports $cell_ports]
+    # add the two nets to the top's ports
+    set cell_ports [dict replace $ports driver_loop [concat [dict get $ports driver] \
+        {{follower_base inout right} {follower_input inout right}}]]
+    return [dict create top $top ports $cell_ports]
 }
 
 # the lines that hold a run to one thread
@@ -678,14 +670,10 @@ proc ::pointbias::emit::Loop {sizing derived cells header} {
 
     set lines [Title "driver replica loop gain" $header]
     lappend lines "" \
-        "* bias cell with the follower's base on its own pin" \
-        "* This copy of driver_bias differs from the cell in the follower's base" \
-        "* alone, so that the bench can break the loop there. tests/emit.test" \
-        "* holds it to the netlist of the cell." \
-        {*}[Subcircuit driver_bias_loop [dict get $cell_ports driver_bias_loop] \
-            [dict get $broken bias] $cell_ports] \
-        "" \
-        "* driver with the broken bias cell" \
+        "* driver with the bias cell's FB and FOLLOW apart" \
+        "* The bias cell is placed by its own name, so that signoff can put its" \
+        "* extraction in its place. tests/emit.test holds this copy to the" \
+        "* driver's netlist." \
         {*}[Subcircuit driver_loop [dict get $cell_ports driver_loop] \
             [dict get $broken top] $cell_ports] \
         "" \
@@ -717,11 +705,9 @@ proc ::pointbias::emit::Loop {sizing derived cells header} {
         "let vb_v = v(xdut.vb)" \
         "let replica_ma = @q.xdut.xbias.xqreplica.qnpn13g2\[ic\] * 1000" \
         "let follower_ma = @q.xdut.xbias.xqfollower.qnpn13g2\[ic\] * 1000" \
-        "let pull_down_ma = @n.xdut.xbias.xmnmos_pull.nsg13_lv_nmos\[ids\] * 1000" \
         {echo "vb_v = $&vb_v"} \
         {echo "replica_ma = $&replica_ma"} \
         {echo "follower_ma = $&follower_ma"} \
-        {echo "pull_down_ma = $&pull_down_ma"} \
         "" \
         "* loop gain, returned over injected" \
         "* pointbias::loop reads this file and finds the crossings." \

@@ -34,6 +34,7 @@ namespace eval ::pointbias::sizing {
         stage {cascode_nx nx degeneration_count count degeneration_l positive load_w positive}
         search {collector_current range input_count list input_nx list degeneration range load range
                 vce_least positive}
+        {bias replica} {wiring_ohm positive wiring_run text}
     }
 
     # the figure of each row, as the prediction and the confirmation name it
@@ -153,14 +154,16 @@ proc ::pointbias::sizing::read_target {path} {
     }
 
     # check every entry against its kind
+    # A section of two words, such as bias replica, lies inside the first.
     dict for {section names} $schema {
-        if {$section ne ""} {
-            if {![dict exists $target $section] || [catch {dict size [dict get $target $section]}]} {
-                Fail "$path: section $section is missing or not a dict"
+        for {set depth 1} {$depth <= [llength $section]} {incr depth} {
+            set inside [lrange $section 0 $depth-1]
+            if {![dict exists $target {*}$inside] || [catch {dict size [dict get $target {*}$inside]}]} {
+                Fail "$path: section [join $inside { }] is missing or not a dict"
             }
         }
         foreach {name kind} $names {
-            set key [expr {$section eq "" ? [list $name] : [list $section $name]}]
+            set key [list {*}$section $name]
             if {![dict exists $target {*}$key]} {
                 Fail "$path: [join $key { }] is missing"
             }
@@ -650,8 +653,8 @@ proc ::pointbias::sizing::Drive_current {candidate} {
 
 # the sizing file's dict of a candidate
 # The core section is the candidate's, and the rest the target's bias
-# circuit. The half's degeneration with its wiring, at typical, sets the
-# replica's resistor.
+# circuit. The half's degeneration with its wiring, at typical, less the
+# replica's wiring, sets the replica's resistor.
 proc ::pointbias::sizing::candidate_sizing {target candidate} {
     set stage [dict get $target stage]
     set typical {res typ temp 27}
@@ -671,15 +674,23 @@ proc ::pointbias::sizing::candidate_sizing {target candidate} {
         degeneration_extracted [format %.3f [expr {$device / [dict get $candidate input_count]}]]]
     set bias [dict get $target bias]
 
+    # take the replica's wiring as extracted
+    set replica [dict remove [dict get $bias replica] wiring_ohm wiring_run]
+    dict set replica wiring_extracted [dict get $bias replica wiring_ohm]
+    dict set bias replica $replica
+
     # narrow the replica's resistor where the target's width is too short
     # The replica carries the half's degeneration times the emitter ratio,
-    # so a small degeneration over few emitters asks for less than the
-    # shortest rppd at that width. The width then gives 0.6 um of length.
+    # and its drawn resistor that less its wiring, so a small degeneration
+    # over few emitters asks for less than the shortest rppd at that width.
+    # The width then gives 0.6 um of length. A resistance at or under the
+    # wiring is left to emit, which refuses it.
     set emitters [expr {[dict get $candidate input_count] * [dict get $candidate input_nx]}]
-    set replica_ohm [expr {[dict get $core degeneration_extracted] * $emitters / [dict get $bias replica nx]}]
-    set width [dict get $bias replica resistor_w]
-    if {[Rppd $width 0.5e-6 $typical] > $replica_ohm} {
-        dict set bias replica resistor_w [Width $replica_ohm 0.6e-6]
+    set replica_ohm [expr {[dict get $core degeneration_extracted] * $emitters / [dict get $replica nx]}]
+    set drawn [expr {$replica_ohm - [dict get $replica wiring_extracted]}]
+    set width [dict get $replica resistor_w]
+    if {$drawn > 0 && [Rppd $width 0.5e-6 $typical] > $drawn} {
+        dict set bias replica resistor_w [Width $drawn 0.6e-6]
     }
     return [dict create ibias [dict get $bias ibias] core $core {*}[dict remove $bias ibias]]
 }
@@ -702,6 +713,15 @@ proc ::pointbias::sizing::core_netlist {target candidate} {
     return "[join $lines \n]\n"
 }
 
+# check that the replica's emitter resistance lies above its wiring
+proc ::pointbias::sizing::Replica_room {target candidate} {
+    set sizing [candidate_sizing $target $candidate]
+    set emitters [expr {[dict get $candidate input_count] * [dict get $candidate input_nx]}]
+    set replica_ohm [expr {[dict get $sizing core degeneration_extracted] * $emitters
+        / [dict get $sizing replica nx]}]
+    return [expr {$replica_ohm > [dict get $sizing replica wiring_extracted]}]
+}
+
 # check that emit can build a candidate
 # emit refuses a mirror whose finger count is not whole, among others, and
 # such a candidate is left out.
@@ -713,14 +733,17 @@ proc ::pointbias::sizing::Buildable {target candidate} {
 # search the candidates
 #
 # The collector current runs upwards. At each current every device choice
-# that emit can build is centred. The search stops at the first current
-# whose rest supply alone lies above the least supply current at the drive
-# found so far, since the drive only adds to it. Returns a dict of the
-# centred candidates in order of search, and the counts.
+# that emit can build is centred, and a centred candidate whose replica's
+# wiring reaches the replica's emitter resistance is left out. The search
+# stops at the first current whose rest supply alone lies above the least
+# supply current at the drive found so far, since the drive only adds to
+# it. Returns a dict of the centred candidates in order of search, and the
+# counts.
 proc ::pointbias::sizing::search {target {report {}}} {
     set search [dict get $target search]
     set results {}
     set skipped 0
+    set wired 0
     set best {}
     foreach current [Steps [dict get $search collector_current]] {
         set current [format %.6g $current]
@@ -737,6 +760,10 @@ proc ::pointbias::sizing::search {target {report {}}} {
                     continue
                 }
                 set candidate [Drive_current [centre $target $device]]
+                if {![Replica_room $target $candidate]} {
+                    incr wired
+                    continue
+                }
                 if {![Buildable $target $candidate]} {
                     incr skipped
                     continue
@@ -752,7 +779,7 @@ proc ::pointbias::sizing::search {target {report {}}} {
             }
         }
     }
-    return [dict create candidates $results skipped $skipped]
+    return [dict create candidates $results skipped $skipped wired $wired]
 }
 
 # a number as the sizing file writes it, with an exponent of three
@@ -810,6 +837,7 @@ proc ::pointbias::sizing::sizing_text {sizing target_path} {
     }
     set comments {
         core {degeneration_extracted "The half's degeneration with the layout's wiring, in ohm, which\nthe replica's resistor is scaled from."}
+        replica {wiring_extracted "The replica's wiring in series with its resistor on the bias cell's\nlayout, in ohm, which the drawn resistor leaves out."}
         capacitors {follower_base "The replica's collector node (follower_base) and VB set the bias\nloop's two poles. Their counts come from the loop bench (README, bias loop)."}
     }
     dict for {section title} $titles {
@@ -1055,7 +1083,7 @@ proc ::pointbias::sizing::size {target folder workers {report {}}} {
         set pick $below
     }
     return [dict create pick $pick neighbours $neighbours rejected $rejected simulated $simulated \
-        candidates $candidates skipped [dict get $searched skipped]]
+        candidates $candidates skipped [dict get $searched skipped] wired [dict get $searched wired]]
 }
 
 # check that a verdict meets every row with its margin
@@ -1180,6 +1208,9 @@ proc ::pointbias::sizing::report {target result command} {
     set typical [lindex [dict values [dict get $target corners]] 0]
     set segment [Rppd [dict get $core degeneration_w] [dict get $core degeneration_l] $typical]
     set load [Rppd [dict get $core load_w] [dict get $core load_l] $typical]
+    set replica [dict get $sizing replica]
+    set derived [::pointbias::emit::derive $sizing]
+    set replica_drawn [Rppd [dict get $replica resistor_w] [dict get $derived replica_l] $typical]
     set candidates [dict get $result candidates]
     set accepted [llength [lmap c $candidates {expr {[dict get $c met] ? 1 : [continue]}}]]
 
@@ -1197,13 +1228,18 @@ proc ::pointbias::sizing::report {target result command} {
         [format "| degeneration a half with the wiring | %.3f ohm at typical, wiring %.3f ohm a device from %s |" \
             [dict get $core degeneration_extracted] [dict get $target emitter_wiring ohm] \
             [dict get $target emitter_wiring run]] \
+        [format "| replica's resistor | rppd of %.3f um by %.3f um, %.3f ohm at typical, for the replica's %.3f ohm less %.3f ohm of wiring from %s |" \
+            [expr {1e6 * [dict get $replica resistor_w]}] [expr {1e6 * [dict get $derived replica_l]}] \
+            $replica_drawn [dict get $derived replica_ohm] [dict get $replica wiring_extracted] \
+            [dict get $target bias replica wiring_run]] \
         [format "| load a half | rppd of %.3f um by %.3f um, %.2f ohm at typical |" \
             [expr {1e6 * [dict get $core load_w]}] [expr {1e6 * [dict get $core load_l]}] $load] \
         [Core_drive $target $pick] \
         [format "| binding row | %s |" [Binding $target $pick]] \
         "" "## The search" "" \
-        [format "The model centred %d candidates and predicted that %d meet every row with its margin at every corner. It left out %d device choices and currents that emit cannot build, since the bias mirror needs a whole number of fingers. The candidates within %.1f mA of the least predicted VCC current at the P1dB drive were simulated, and the pick is the one with the least simulated current that meets every row with its margin. Currents within %.1f mA count as equal, so that the one with fewer emitters wins. %d candidates were simulated in all, and the simulation rejected %d that the model accepted." \
-            [llength $candidates] $accepted [dict get $result skipped] $::pointbias::sizing::window \
+        [format "The model centred %d candidates. It left out %d of them, whose replica's emitter resistance, the half's degeneration times the emitter ratio, lies at or under the replica's %.3f ohm of wiring, and predicted that %d of the rest meet every row with its margin at every corner. It left out %d device choices and currents that emit cannot build, since the bias mirror needs a whole number of fingers. The candidates within %.1f mA of the least predicted VCC current at the P1dB drive were simulated, and the pick is the one with the least simulated current that meets every row with its margin. Currents within %.1f mA count as equal, so that the one with fewer emitters wins. %d candidates were simulated in all, and the simulation rejected %d that the model accepted." \
+            [expr {[llength $candidates] + [dict get $result wired]}] [dict get $result wired] \
+            [dict get $replica wiring_extracted] $accepted [dict get $result skipped] $::pointbias::sizing::window \
             $::pointbias::sizing::tie [llength [dict get $result simulated]] [llength [dict get $result rejected]]] \
         ""]
     lappend lines "| candidate | predicted VCC current at the P1dB drive | simulated | simulation |" "|---|---|---|---|"

@@ -23,6 +23,7 @@ bsupply vcc gnd i = {i0} + {k} * v(inp,inn) * v(inp,inn)
 * bias nodes
 vvb vb gnd 0.85
 vvcas vcas gnd 1.4
+vfollower_base follower_base gnd 1.7
 
 * nodes that the bench's VCE lines read
 xcore gnd core
@@ -44,7 +45,6 @@ vemitter_n2 emitter_n2 gnd 0.4
 
 * bias nodes, each VCE from 0.7 to 1.1 V
 .subckt bias gnd
-vfollower_base follower_base gnd 1.7
 vreplica_collector replica_collector gnd 0.95
 vreplica_emitter replica_emitter gnd 0.1
 vfollower_collector follower_collector gnd 1.6

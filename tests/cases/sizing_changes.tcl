@@ -11,7 +11,7 @@ set changes {
     negative {"ibias 100e-6\n" "ibias -100e-6\n"}
     scaled {"ibias 100e-6\n" "ibias 100u\n"}
     fingers {"    pull_down 500e-6\n" "    pull_down 510e-6\n"}
-    short_resistor {"    resistor_w 5.985e-6\n" "    resistor_w 4e-6\n"}
+    short_resistor {"    resistor_w 6.86e-6\n" "    resistor_w 4e-6\n"}
     no_section {"mirror \{" "mirrors \{"}
     unknown {"    input_nx 8\n" "    input_nx 8\n    input_nx_typo 8\n"}
 }

@@ -11,13 +11,14 @@ This page is generated. `bin/pointbias size design/driver/target.tcl --output de
 | collector current a half | 7.000 mA |
 | degeneration a device | 2 rppd of 22.720 um by 0.500 um, 8.800 ohm each at typical |
 | degeneration a half with the wiring | 2.357 ohm at typical, wiring 0.314 ohm a device from tests/emitter.test, stand-in, on the layout of 22.72 um segments |
+| replica's resistor | rppd of 6.860 um by 0.600 um, 32.905 ohm at typical, for the replica's 37.712 ohm less 4.813 ohm of wiring from signoff extract of the bias cell drawn with the replica's rppd at 6.955 um by 0.6 um, replica emitter to Rreplica 2.515 ohm and Rreplica to GND 2.298 ohm |
 | load a half | rppd of 16.500 um by 7.480 um, 122.02 ohm at typical |
 | core's VCC current at the P1dB drive | 22.84 mA at fast_hot, 11.42 mA a half |
 | binding row | gain at slow_hot, 1.193 dB past the limit with 1 dB kept, so 0.193 dB to spare |
 
 ## The search
 
-The model centred 145 candidates and predicted that 19 meet every row with its margin at every corner. It left out 155 device choices and currents that emit cannot build, since the bias mirror needs a whole number of fingers. The candidates within 1.0 mA of the least predicted VCC current at the P1dB drive were simulated, and the pick is the one with the least simulated current that meets every row with its margin. Currents within 0.1 mA count as equal, so that the one with fewer emitters wins. 4 candidates were simulated in all, and the simulation rejected 0 that the model accepted.
+The model centred 145 candidates. It left out 59 of them, whose replica's emitter resistance, the half's degeneration times the emitter ratio, lies at or under the replica's 4.813 ohm of wiring, and predicted that 19 of the rest meet every row with its margin at every corner. It left out 155 device choices and currents that emit cannot build, since the bias mirror needs a whole number of fingers. The candidates within 1.0 mA of the least predicted VCC current at the P1dB drive were simulated, and the pick is the one with the least simulated current that meets every row with its margin. Currents within 0.1 mA count as equal, so that the one with fewer emitters wins. 4 candidates were simulated in all, and the simulation rejected 0 that the model accepted.
 
 | candidate | predicted VCC current at the P1dB drive | simulated | simulation |
 |---|---|---|---|
