@@ -190,8 +190,13 @@ proc ::pointbias::loop::Reversal {first second} {
 # frequency_hz, phase_deg, margin_deg) and phase_crossings (each
 # frequency_hz, phase_deg, magnitude_db, margin_db) in frequency order, and
 # problems, a list of lines. It holds pm_deg and ugf_mhz only when the gain
-# crosses 0 dB, and gm_db only when the phase crosses an odd multiple of
-# 180 degrees.
+# crosses 0 dB. When the phase crosses an odd multiple of 180 degrees, gm_db
+# is the least margin of those crossings. When the gain crosses 0 dB and the
+# phase never does, gm_db is -20 log10 |T| at the row, of those above the
+# highest gain crossing, whose phase comes nearest -180 degrees. Then nearest
+# holds that row's frequency_hz, phase_deg (reduced into (-180, 180]),
+# magnitude_db and margin_deg (180 plus that phase). Without either crossing
+# there is no gm_db.
 proc ::pointbias::loop::measure {points} {
     if {[llength $points] < 2} {
         Fail "expected at least 2 points of the loop gain, got [llength $points]"
@@ -205,8 +210,10 @@ proc ::pointbias::loop::measure {points} {
 
     # find the gain crossings
     set least {}
+    set top {}
     foreach crossing [Crossings $polar 1 ::pointbias::loop::Unity] {
         lassign $crossing logarithm db phase
+        set top $logarithm
         set margin [Reduce [expr {180.0 + $phase}]]
         dict lappend result gain_crossings [dict create \
             frequency_hz [expr {10.0 ** $logarithm}] phase_deg $phase margin_deg $margin]
@@ -238,17 +245,52 @@ proc ::pointbias::loop::measure {points} {
     }
     if {$least ne {}} {
         dict set result gm_db $least
-    } else {
-        dict lappend result problems "the phase never crosses -180 degrees $range"
+        return $result
     }
+    if {$top eq {}} {
+        dict lappend result problems "the phase never crosses -180 degrees $range"
+        return $result
+    }
+
+    # find the nearest approach above the highest gain crossing
+    set nearest {}
+    foreach point $polar {
+        lassign $point logarithm db phase
+        if {$logarithm <= $top} {
+            continue
+        }
+
+        # Add 180 to the reduced phase and do not reduce again, so that a
+        # phase just above 0 degrees reads as far from -180, not as a margin
+        # near -180 degrees.
+        set reduced [Reduce $phase]
+        set margin [expr {180.0 + $reduced}]
+        if {$nearest eq {} || $margin < [dict get $nearest margin_deg]} {
+            set nearest [dict create frequency_hz [expr {10.0 ** $logarithm}] \
+                phase_deg $reduced magnitude_db $db margin_deg $margin]
+        }
+    }
+    if {$nearest eq {}} {
+        dict lappend result problems [format \
+            "the phase never crosses -180 degrees %s, and no row lies above the highest gain crossing at %.6g Hz" \
+            $range [expr {10.0 ** $top}]]
+        return $result
+    }
+
+    # The true gain margin of a loop that never reaches -180 degrees is
+    # unbounded, so this finite attenuation, the gain margin left if added
+    # lag closed the gap at this frequency alone, is the conservative figure.
+    dict set result nearest $nearest
+    dict set result gm_db [expr {-[dict get $nearest magnitude_db]}]
     return $result
 }
 
 # print the crossings, the figures and the problems
 #
 # The sign-off tool judges every 'name = number' line of the log, so only
-# the figure lines take that form. The problems go to stderr after the
-# figures, one line each.
+# the figure lines take that form. A gm_db taken without a phase crossing is
+# followed by one line on stdout that names its frequency and phase. The
+# problems go to stderr after the figures, one line each.
 proc ::pointbias::loop::report {result} {
     # print one row a gain crossing
     puts "gain crossings of the loop gain"
@@ -277,6 +319,13 @@ proc ::pointbias::loop::report {result} {
         if {[dict exists $result $name]} {
             puts [format "$name = $form" [dict get $result $name]]
         }
+    }
+
+    # name the row that gm_db was taken at without a phase crossing
+    if {[dict exists $result nearest]} {
+        set nearest [dict get $result nearest]
+        puts [format "no phase crossing: gm_db is the attenuation where the phase comes nearest -180 degrees, %.3f degrees at %.6e Hz" \
+            [dict get $nearest phase_deg] [dict get $nearest frequency_hz]]
     }
     flush stdout
 

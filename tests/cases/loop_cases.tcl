@@ -48,6 +48,54 @@ proc ::loop_cases::poles {gain poles} {
     return $rows
 }
 
+# T = A0 (1 + j f/z1)(1 + j f/z2)... / ((1 + j f/p1)(1 + j f/p2)...) over the sweep
+proc ::loop_cases::zeros_poles {gain zeros poles} {
+    set rows {}
+    foreach frequency [frequencies] {
+        # multiply the zero factors
+        set real $gain
+        set imaginary 0.0
+        foreach zero $zeros {
+            set ratio [expr {$frequency / $zero}]
+            lassign [list [expr {$real - $imaginary * $ratio}] [expr {$imaginary + $real * $ratio}]] \
+                real imaginary
+        }
+
+        # divide by each pole factor
+        foreach pole $poles {
+            set ratio [expr {$frequency / $pole}]
+            set square [expr {1.0 + $ratio * $ratio}]
+            lassign [list [expr {($real + $imaginary * $ratio) / $square}] \
+                [expr {($imaginary - $real * $ratio) / $square}]] real imaginary
+        }
+        lappend rows [list $frequency $real $imaginary]
+    }
+    return $rows
+}
+
+# the pole and zero of a lag-lead pair centred on a frequency
+#
+# The pair's pole sits at centre/ratio and its zero at centre*ratio, so its
+# phase dips by 90 - 2 atan(1/ratio) degrees at the centre and returns to 0.
+proc ::loop_cases::dip {centre ratio} {
+    return [list [expr {$centre / $ratio}] [expr {$centre * $ratio}]]
+}
+
+# a one-pole loop with two equal lag-lead pairs at 1 GHz and a set margin there
+#
+# A0 = 100 and a pole at 10 kHz put the gain crossing near 1 MHz. At 1 GHz,
+# a sweep row, the pole falls short of -90 degrees by atan(10 kHz / 1 GHz),
+# and the pairs' ratio is solved so that 180 degrees plus the phase there is
+# the margin asked for.
+proc ::loop_cases::near_reversal {margin} {
+    set degrees [expr {180.0 / acos(-1.0)}]
+    set centre 1e9
+    set shortfall [expr {atan(10e3 / $centre) * $degrees}]
+    set ratio [expr {1.0 / tan((90.0 + $margin - $shortfall) / 4.0 / $degrees)}]
+    lassign [dip $centre $ratio] pole zero
+    return [zeros_poles 100.0 [list $zero $zero] [list 10e3 $pole $pole]]
+}
+
 # rows from {frequency dB degrees} points
 proc ::loop_cases::polar {points} {
     set radians [expr {acos(-1.0) / 180.0}]
@@ -108,6 +156,33 @@ proc ::loop_cases::cases {} {
     # a phase step just inside and just past 180 degrees
     dict set cases loop_step_inside.txt [text [polar {{1e6 -6 -10} {1e7 -6 -189.9}}]]
     dict set cases loop_step_past.txt [text [polar {{1e6 -6 -10} {1e7 -6 -190.1}}]]
+
+    # a one-pole loop with a deep dip (ratio 8) and a shallow dip (ratio 4)
+    # above its 1 MHz gain crossing, at 30 MHz and 3 GHz in both orders
+    lassign [dip 30e6 8.0] deep_pole deep_zero
+    lassign [dip 3e9 4.0] shallow_pole shallow_zero
+    dict set cases loop_dip_deeper_first.txt [text [zeros_poles 100.0 \
+        [list $deep_zero $shallow_zero] [list 10e3 $deep_pole $shallow_pole]]]
+    lassign [dip 30e6 4.0] shallow_pole shallow_zero
+    lassign [dip 3e9 8.0] deep_pole deep_zero
+    dict set cases loop_dip_deeper_second.txt [text [zeros_poles 100.0 \
+        [list $shallow_zero $deep_zero] [list 10e3 $shallow_pole $deep_pole]]]
+
+    # the phase 0.005 degrees short of -180 at 1 GHz, and 0.005 degrees past it
+    dict set cases loop_reversal_inside.txt [text [near_reversal 0.005]]
+    dict set cases loop_reversal_past.txt [text [near_reversal -0.005]]
+
+    # The gain crosses at about 31.6 kHz, 316 kHz and 3.16 MHz. The row at
+    # 1 MHz, below the highest crossing, comes nearer -180 degrees than the
+    # row at 10 MHz, and the row at 1 GHz has a phase of +5 degrees.
+    dict set cases loop_nearest_above.txt [text [polar {
+        {1e4 10 -170} {1e5 -10 -120} {1e6 10 -160} {1e7 -10 -150} {1e8 -30 -60} {1e9 -40 5}}]]
+
+    # a two-pole loop below 0 dB over the sweep, with no crossing of either kind
+    dict set cases loop_below_two_pole.txt [text [poles 0.5 {10e3 100e6}]]
+
+    # a gain crossing exactly on the last row, with no row above it
+    dict set cases loop_crossing_last.txt [text [polar {{1e6 6 -60} {1e7 0 -90}}]]
 
     # garbled files
     set first " 1.000000000000e+03  9.999999500000e+02 -9.999999500000e-02"
