@@ -7,9 +7,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # cells with a schematic, and those with a layout too
 CELLS := driver_core driver_bias driver
-LAYOUTS := driver_core
+LAYOUTS := driver_core driver_bias
 
-.PHONY: all netlist layout extract emit size check-ring check-imd3 check-corners sensitivity plot mc test signoff clean
+.PHONY: all netlist layout extract emit size check-ring check-antenna check-imd3 check-corners sensitivity plot mc test signoff clean
 
 # keep the device GDS between runs, and drop a target whose recipe failed
 .SECONDARY:
@@ -51,11 +51,11 @@ build/netlist/%.spice: design/$$*/$$*.sch design/$$*/$$*.sym design/xschemrc \
 build/netlist/driver.spice: \
     $(foreach cell,driver_core driver_bias,design/$(cell)/$(cell).sch design/$(cell)/$(cell).sym)
 
-# read the core's resistor sizes from the driver's sizing
-build/gds/driver_core_sizes.txt: layout/sizes.tcl layout/common.tcl design/driver/sizing.tcl \
+# read a cell's device sizes from the driver's sizing
+build/gds/%_sizes.txt: layout/sizes.tcl layout/common.tcl design/driver/sizing.tcl \
     lib/pointbias/emit.tcl
 	mkdir -p build/gds
-	tclsh layout/sizes.tcl design/driver/sizing.tcl > $@
+	tclsh layout/sizes.tcl design/driver/sizing.tcl $* > $@
 
 # draw the kit devices into one GDS
 build/gds/%_devices.gds: layout/devices.py build/gds/%_sizes.txt
@@ -83,6 +83,10 @@ build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/driver.to
 check-ring: build/gds/driver_core.gds
 	klayout -zz -r layout/check_ring.py -rd gds=build/gds/driver_core.gds -rd cell=driver_core
 
+# hold the bias cell's layout to the kit's antenna deck; it fails on any marker
+check-antenna: build/gds/driver_bias.gds
+	python3 layout/check_antenna.py build/gds/driver_bias.gds driver_bias
+
 # hold the tool's IMD3 to the hand calculation and to the two-tone deck
 check-imd3:
 	tclsh tests/all.tcl -file imd3.test
@@ -96,10 +100,10 @@ sensitivity:
 	bin/pointbias sensitivity
 
 # simulate the driver at the typical corner and draw its S-parameters and
-# its output power and IMD3 against drive
+# its output power and IMD3 against drive, and draw each layout
 # The two-tone sweep stops at -2 dBm a tone, since signoff sim exits 1 once
 # a run misses the imd3 row, which it does from -1 dBm at typical.
-plot: netlist
+plot: netlist $(LAYOUTS:%=doc/%_layout.png)
 	signoff sim signoff/driver.toml ac --schematic --corner typical --samples 0
 	tclsh lib/pointbias/plot.tcl --title 'driver S-parameters at the typical corner, schematic' \
 	    build/signoff/driver.sim.ac/spec/ac/typical/ac_wide.txt doc/ac_typical.svg
@@ -110,6 +114,11 @@ plot: netlist
 	    --power doc/drive_power_typical.svg --imd3 doc/drive_imd3_typical.svg \
 	    build/signoff/driver.sim.p1db/spec/p1db/typical/p1db_steps.txt \
 	    build/signoff/driver.sim.twotone/spec/twotone/typical_tone_dbm_*
+
+# draw a layout in the kit's layer colours, with every level of its hierarchy
+# The pictures are committed, and layout/picture.py fails one over 200 kB.
+doc/%_layout.png: build/gds/%.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd cell=$* -rd output=$@
 
 # simulate the mismatch samples of gain and IMD3 at the typical corner, and
 # write doc/mc.md with a histogram of each into build/mc

@@ -53,6 +53,65 @@ proc sizes_read {path} {
     return $sizes
 }
 
+# the bias cell's counts that the floorplan draws
+# Every npn13G2 of the bias cell is drawn with one emitter, and the mirrors
+# are drawn in units of two fingers.
+set bias_floorplan {replica nx 1 replica cascode_nx 1 follower nx 1 follower feed_nx 1
+    vcas stack_nx 1 vcas follower_nx 1 capacitors follower_base 2 capacitors vb 2
+    capacitors vcas 1}
+
+# read the bias cell's device sizes from the sizing file
+# Lengths and widths are in um on the 5 nm grid, finger counts are those of
+# the emitted schematic.
+proc bias_sizes_read {path} {
+    set sizing [::pointbias::emit::read_sizing $path]
+
+    # check the counts against the floorplan
+    foreach {section name drawn} $::bias_floorplan {
+        set value [dict get $sizing $section $name]
+        if {$value != $drawn} {
+            error "$path: $section $name is $value, the bias floorplan draws $drawn" {} {POINTBIAS LAYOUT}
+        }
+    }
+    set derived [::pointbias::emit::derive $sizing]
+
+    # collect the sizes in um
+    set mirror [dict get $sizing mirror]
+    set vcas [dict get $sizing vcas]
+    set lengths [list \
+        nmos_w [dict get $mirror nmos_w] nmos_l [dict get $mirror nmos_l] \
+        pmos_w [dict get $mirror pmos_w] pmos_l [dict get $mirror pmos_l] \
+        mirror_resistor_w [dict get $mirror resistor_w] \
+        nmos_resistor_l [dict get $derived nmos_resistor_l] \
+        pmos_resistor_l [dict get $derived pmos_resistor_l] \
+        replica_w [dict get $sizing replica resistor_w] replica_l [dict get $derived replica_l] \
+        vcas_w [dict get $vcas resistor_w] vcas_l [dict get $vcas resistor_l] \
+        vcas_pull_w [dict get $vcas pull_down_w] vcas_pull_l [dict get $derived vcas_pull_l] \
+        cap_w [dict get $sizing capacitors w] cap_l [dict get $sizing capacitors l]]
+    set sizes [dict create]
+    foreach {name value} $lengths {
+        set value [expr {1e6 * $value}]
+        if {abs($value - [on_grid $value]) > 1e-6} {
+            error "$path: bias $name is [format %.6g $value] um, off the layout grid of 0.005 um" \
+                {} {POINTBIAS LAYOUT}
+        }
+        dict set sizes $name [on_grid $value]
+    }
+
+    # take the finger counts, each a whole number of units
+    foreach {name count} [list nmos_reference [dict get $mirror nmos_reference] \
+            nmos_feed [dict get $derived nmos_feed] nmos_pull [dict get $derived nmos_pull] \
+            pmos_reference [dict get $mirror pmos_reference] \
+            pmos_output [dict get $derived pmos_output] pmos_vcas [dict get $derived pmos_vcas]] {
+        if {$count % 2 != 0} {
+            error "$path: bias $name has $count fingers, the mirror rows draw units of two" \
+                {} {POINTBIAS LAYOUT}
+        }
+        dict set sizes $name $count
+    }
+    return $sizes
+}
+
 # look up one width or cut count
 proc widths_get {table name field} {
     if {![dict exists $table $name]} {

@@ -1,4 +1,4 @@
-# Driver core device cells
+# Driver device cells
 
 import pya
 
@@ -34,14 +34,39 @@ layout.technology_name = "sg13g2"
 if pya.Library.library_by_name("SG13_dev") is None:
     raise RuntimeError("the kit's PCell library SG13_dev is not loaded: set KLAYOUT_PATH")
 
-devices = {
-    "npn13G2_nx8": ("npn13G2", {"Nx": 8}),
-    "npn13G2_nx10": ("npn13G2", {"Nx": 10}),
-    "rppd_degeneration": ("rppd", {
-        "w": um(size("degeneration_w")), "l": um(size("degeneration_l")), "b": "0"}),
-    "rppd_load": ("rppd", {
-        "w": um(size("load_w")), "l": um(size("load_l")), "b": "0"}),
-}
+# pick the devices of the cell
+# The mirrors are drawn in units of two fingers, and every npn13G2 of the
+# bias cell has one emitter.
+if cell_name == "driver_core":
+    devices = {
+        "npn13G2_nx8": ("npn13G2", {"Nx": 8}),
+        "npn13G2_nx10": ("npn13G2", {"Nx": 10}),
+        "rppd_degeneration": ("rppd", {
+            "w": um(size("degeneration_w")), "l": um(size("degeneration_l")), "b": "0"}),
+        "rppd_load": ("rppd", {
+            "w": um(size("load_w")), "l": um(size("load_l")), "b": "0"}),
+    }
+elif cell_name == "driver_bias":
+    devices = {
+        "npn13G2_nx1": ("npn13G2", {"Nx": 1}),
+        "nmos_unit": ("nmos", {
+            "w": um(2 * size("nmos_w")), "l": um(size("nmos_l")), "ng": 2}),
+        "pmos_unit": ("pmos", {
+            "w": um(2 * size("pmos_w")), "l": um(size("pmos_l")), "ng": 2}),
+        "rppd_nmos_cascode": ("rppd", {
+            "w": um(size("mirror_resistor_w")), "l": um(size("nmos_resistor_l")), "b": "0"}),
+        "rppd_pmos_cascode": ("rppd", {
+            "w": um(size("mirror_resistor_w")), "l": um(size("pmos_resistor_l")), "b": "0"}),
+        "rppd_replica": ("rppd", {
+            "w": um(size("replica_w")), "l": um(size("replica_l")), "b": "0"}),
+        "rppd_vcas": ("rppd", {
+            "w": um(size("vcas_w")), "l": um(size("vcas_l")), "b": "0"}),
+        "rppd_vcas_pull": ("rppd", {
+            "w": um(size("vcas_pull_w")), "l": um(size("vcas_pull_l")), "b": "0"}),
+        "cmim_unit": ("cmim", {"w": um(size("cap_w")), "l": um(size("cap_l"))}),
+    }
+else:
+    raise RuntimeError(f"devices.py: cell must be driver_core or driver_bias, got '{cell_name}'")
 
 # instantiate and freeze each PCell
 top = layout.create_cell(f"{cell_name}_devices")

@@ -36,6 +36,18 @@ proc variant {name value} {
     return $path
 }
 
+# write a copy of the committed sizing with one value of a section changed
+proc section_variant {section name value} {
+    set sizing [::pointbias::emit::read_sizing $::sizing]
+    dict set sizing $section $name $value
+    file mkdir $::folder
+    set path [file join $::folder $section-$name-$value.tcl]
+    set channel [open $path w]
+    puts $channel $sizing
+    close $channel
+    return $path
+}
+
 # run the sizes step and return its exit status and output
 proc sizes_command {args} {
     set script [file join $::root layout sizes.tcl]
@@ -182,7 +194,37 @@ test sizes-step-refused {the sizes step prints one line and exits 1 on a refused
 
 test sizes-step-usage {the sizes step without a sizing prints its usage} -body {
     sizes_command
-} -result {1 {usage: tclsh layout/sizes.tcl SIZING}}
+} -result {1 {usage: tclsh layout/sizes.tcl SIZING ?CELL?}}
+
+test sizes-step-cell {the sizes step names a cell it does not draw in one line} -body {
+    sizes_command $sizing driver
+} -result {1 {error: cell must be driver_core or driver_bias, got 'driver'}}
+
+# the bias cell's sizes
+test bias-sizes-step {the bias sizes step prints the mirror, resistor and cap sizes} -body {
+    lassign [sizes_command $sizing driver_bias] status output
+    progress "layout/sizes.tcl driver_bias: $output"
+    set sizes [bias_sizes_read $sizing]
+    list $status [regexp -- {-rd nmos_w=2.500 -rd nmos_l=2.000 } $output] \
+        [regexp -- {-rd cap_w=58.000 -rd cap_l=58.000$} $output] \
+        [dict get $sizes nmos_pull] [dict get $sizes pmos_output]
+} -result {0 1 1 40 14}
+
+test bias-sizes-odd {an odd finger count stops the bias layout} -body {
+    bias_sizes_read [section_variant mirror pmos_reference 6]
+} -returnCodes error -match glob -result {*bias pmos_output has 21 fingers, the mirror rows draw units of two}
+
+test bias-sizes-nx {a replica of two emitters stops the bias layout} -body {
+    bias_sizes_read [section_variant replica nx 2]
+} -returnCodes error -match glob -result {*replica nx is 2, the bias floorplan draws 1}
+
+test bias-sizes-caps {a third compensation cap stops the bias layout} -body {
+    bias_sizes_read [section_variant capacitors follower_base 3]
+} -returnCodes error -match glob -result {*capacitors follower_base is 3, the bias floorplan draws 2}
+
+test bias-sizes-grid {a cap side off the 5 nm grid stops the bias layout} -body {
+    bias_sizes_read [section_variant capacitors w 58.002e-6]
+} -returnCodes error -match glob -result {*bias cap_w is 58.002 um, off the layout grid of 0.005 um}
 
 # drawn widths and cuts against the table
 test width-at-table {a width equal to the table's passes} -body {

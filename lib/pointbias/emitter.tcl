@@ -9,6 +9,7 @@ package provide pointbias::emitter 0.1
 
 namespace eval ::pointbias::emitter {
     namespace export read_netlist port write_port deck judge measure main
+    namespace export read_wires replica_deck judge_replica measure_replica
 
     # limits of the driver core
     # Each device's figure must lie within 10 % of twice its half's
@@ -27,6 +28,14 @@ namespace eval ::pointbias::emitter {
     # Every port but GND is tied to ground through this resistance, so that
     # the ports that only reach the removed devices do not float.
     variable tie_ohm 1e9
+
+    # limit of the bias cell's replica
+    # The replica's wiring on the extraction must lie within 2 % of the
+    # sizing's wiring_extracted, which the drawn resistor leaves out.
+    variable wiring_limit 0.02
+
+    # the replica's emitter net on the bias cell
+    variable replica_emitter replica_emitter
 
     # halves by the base port of their input devices
     variable halves {inp P inn N}
@@ -115,14 +124,12 @@ proc ::pointbias::emitter::Instance {where fields} {
     return [dict create kind $kind name $name nodes $nodes parameters $parameters]
 }
 
-# read one subcircuit of an extracted netlist
+# find one subcircuit of a netlist
 #
-# Returns a dict of the subcircuit's name, its ports, its body lines without
-# the npn13g2 lines, the input devices, P half first and each half in
-# netlist order, every resistor and every node name. Lines outside the
-# subcircuit are not read.
-proc ::pointbias::emitter::read_netlist {path {subckt driver_core}} {
-    variable halves
+# Returns a dict of the subcircuit's ports, the line of its header and its
+# body up to .ends as a list of line number and text, with each '=' joined
+# to its neighbours. The subcircuit must have a GND port.
+proc ::pointbias::emitter::Subcircuit {path subckt} {
     set statements [::pointbias::spice::statements $path]
 
     # find the subcircuit
@@ -154,26 +161,50 @@ proc ::pointbias::emitter::read_netlist {path {subckt driver_core}} {
         Fail "$path line $header_line: .subckt $subckt has no GND port"
     }
 
-    # read the body up to .ends
+    # take the body up to .ends
+    set body {}
+    set ended 0
+    foreach statement [lrange $statements $start+1 end] {
+        lassign $statement number text
+        set text [regsub -all {\s*=\s*} $text =]
+        set fields [regexp -all -inline {\S+} $text]
+        if {[string equal -nocase [lindex $fields 0] .ends]} {
+            if {[llength $fields] > 1 && ![string equal -nocase [lindex $fields 1] $subckt]} {
+                Fail "$path line $number: expected .ends $subckt, got '$text'"
+            }
+            set ended 1
+            break
+        }
+        lappend body [list $number $text]
+    }
+    if {!$ended} {
+        Fail "$path: .subckt $subckt on line $header_line has no .ends"
+    }
+    return [dict create ports $ports header_line $header_line body $body]
+}
+
+# read one subcircuit of an extracted netlist
+#
+# Returns a dict of the subcircuit's name, its ports, its body lines without
+# the npn13g2 lines, the input devices, P half first and each half in
+# netlist order, every resistor and every node name. Lines outside the
+# subcircuit are not read.
+proc ::pointbias::emitter::read_netlist {path {subckt driver_core}} {
+    variable halves
+    set subcircuit [Subcircuit $path $subckt]
+    set ports [dict get $subcircuit ports]
+
+    # read the body
     set body {}
     set npns {}
     set resistive {}
     set resistors {}
     set names [dict create]
-    set ended 0
-    foreach statement [lrange $statements $start+1 end] {
+    foreach statement [dict get $subcircuit body] {
         lassign $statement number text
         set where "$path line $number"
-        set text [regsub -all {\s*=\s*} $text =]
         set fields [regexp -all -inline {\S+} $text]
         set first [string tolower [lindex $fields 0]]
-        if {$first eq ".ends"} {
-            if {[llength $fields] > 1 && ![string equal -nocase [lindex $fields 1] $subckt]} {
-                Fail "$where: expected .ends $subckt, got '$text'"
-            }
-            set ended 1
-            break
-        }
         switch -glob -- $first {
             r* - c* {
                 set element [TwoTerminal $where $fields]
@@ -207,9 +238,6 @@ proc ::pointbias::emitter::read_netlist {path {subckt driver_core}} {
         } elseif {[dict get $element kind] eq "segment"} {
             lappend resistive {*}[lrange [dict get $element nodes] 0 1]
         }
-    }
-    if {!$ended} {
-        Fail "$path: .subckt $subckt on line $header_line has no .ends"
     }
 
     # pick the input devices by their base port
@@ -465,6 +493,28 @@ proc ::pointbias::emitter::deck {netlist {current 1e-3}} {
     return [join $lines \n]
 }
 
+# read a command's options over their defaults
+proc ::pointbias::emitter::Options {defaults arguments} {
+    if {[llength $arguments] % 2} {
+        Fail "option '[lindex $arguments end]' needs a value"
+    }
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            Fail "unknown option '$key'; use [join [dict keys $defaults] {, }]"
+        }
+        dict set defaults $key $value
+    }
+    return $defaults
+}
+
+# check a forced current in ampere
+proc ::pointbias::emitter::Current {text} {
+    if {[catch {::pointbias::spice::value $text} amps] || $amps <= 0} {
+        Fail "current must be a positive number of ampere, got '$text'"
+    }
+    return $amps
+}
+
 # check a target in ohm
 proc ::pointbias::emitter::Target {target} {
     if {[catch {::pointbias::spice::value $target} value] || $value <= 0} {
@@ -539,23 +589,11 @@ proc ::pointbias::emitter::judge {devices target} {
 # -port, which sets each input device's emitter port resistor first.
 proc ::pointbias::emitter::measure {path folder target args} {
     variable current
-    set options [dict create -subckt driver_core -current $current -port {}]
-    if {[llength $args] % 2} {
-        Fail "option '[lindex $args end]' needs a value"
-    }
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            Fail "unknown option '$key'; use [join [dict keys $options] {, }]"
-        }
-        dict set options $key $value
-    }
+    set options [Options [dict create -subckt driver_core -current $current -port {}] $args]
 
     # check the numbers before the run
     Target $target
-    set amps [dict get $options -current]
-    if {[catch {::pointbias::spice::value $amps} amps] || $amps <= 0} {
-        Fail "current must be a positive number of ampere, got '[dict get $options -current]'"
-    }
+    set amps [Current [dict get $options -current]]
 
     # read, simulate and judge
     set netlist [read_netlist $path [dict get $options -subckt]]
@@ -576,6 +614,257 @@ proc ::pointbias::emitter::measure {path folder target args} {
         lappend devices [dict merge $device [dict create ohm [dict get $lowered $name]]]
     }
     return [judge $devices $target]
+}
+
+# read the wire resistors of one subcircuit
+#
+# Returns a dict of the subcircuit's name, its ports, its resistors and its
+# rppd segments. Every other device and every capacitor is dropped, so that
+# the resistors are the layout's wiring alone.
+proc ::pointbias::emitter::read_wires {path {subckt driver_bias}} {
+    set subcircuit [Subcircuit $path $subckt]
+    set resistors {}
+    set segments {}
+    foreach statement [dict get $subcircuit body] {
+        lassign $statement number text
+        set where "$path line $number"
+        set fields [regexp -all -inline {\S+} $text]
+        switch -glob -- [string tolower [lindex $fields 0]] {
+            r* {
+                set element [TwoTerminal $where $fields]
+                dict set element line $number
+                lappend resistors $element
+            }
+            c* {
+                # drop the capacitors
+                continue
+            }
+            x* {
+                # keep the rppd lines and drop every other device
+                set model [lindex [lsearch -all -inline -not [lrange $fields 1 end] *=*] end]
+                if {[string equal -nocase $model rppd]} {
+                    set element [Instance $where $fields]
+                    dict set element line $number
+                    lappend segments $element
+                }
+            }
+            default {
+                Fail "$where: expected an R, C or X line, got '$text'"
+            }
+        }
+    }
+    return [dict create name $subckt ports [dict get $subcircuit ports] \
+        resistors $resistors segments $segments]
+}
+
+# group the nodes that resistors join
+#
+# Returns a dict from each node of a resistor, lower case, to the first
+# node of its group.
+proc ::pointbias::emitter::Groups {resistors} {
+    set parent [dict create]
+    foreach resistor $resistors {
+        # find the root of each end
+        set roots {}
+        foreach node [dict get $resistor nodes] {
+            set node [string tolower $node]
+            if {![dict exists $parent $node]} {
+                dict set parent $node $node
+            }
+            while {[dict get $parent $node] ne $node} {
+                set node [dict get $parent $node]
+            }
+            lappend roots $node
+        }
+
+        # join the two roots
+        lassign $roots first second
+        dict set parent $second $first
+    }
+
+    # point each node at its root
+    set groups [dict create]
+    foreach node [dict keys $parent] {
+        set root $node
+        while {[dict get $parent $root] ne $root} {
+            set root [dict get $parent $root]
+        }
+        dict set groups $node $root
+    }
+    return $groups
+}
+
+# find the replica's resistor and the ends of its two paths
+#
+# Magic names each piece of a net after the net with a '__' suffix, so the
+# replica's resistor is the one rppd with an end on the emitter's net. That
+# end closes the emitter path and the other end opens the ground path to
+# the GND port.
+proc ::pointbias::emitter::Replica {path netlist emitter} {
+    set subckt [dict get $netlist name]
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $emitter]} {
+        Fail "replica emitter node '$emitter' is not a plain name of letters, digits and _"
+    }
+    set net [string tolower $emitter]
+    set groups [Groups [dict get $netlist resistors]]
+    set ground [lsearch -inline -nocase -exact [dict get $netlist ports] GND]
+
+    # check the emitter node
+    if {![dict exists $groups $net]} {
+        Fail "$path: no wire resistor of .subckt $subckt has the node $emitter"
+    }
+
+    # find the rppd ends on the emitter's net
+    set found {}
+    foreach segment [dict get $netlist segments] {
+        lassign [dict get $segment nodes] first second
+        foreach {near far} [list $first $second $second $first] {
+            set key [string tolower $near]
+            if {$key eq $net || [string match ${net}__* $key]} {
+                lappend found [list $segment $near $far]
+            }
+        }
+    }
+    if {[llength $found] != 1} {
+        set names [lmap end $found {dict get [lindex $end 0] name}]
+        Fail "$path: expected one rppd end on net $emitter in .subckt $subckt, got [llength $found][expr {[llength $names] ? " ([join $names {, }])" : ""}]"
+    }
+    lassign [lindex $found 0] segment near far
+    set name [dict get $segment name]
+    set where "$path line [dict get $segment line]"
+
+    # check both paths
+    if {![Joined $groups $emitter $near]} {
+        Fail "$where: no wire path from $emitter to $near, the end of $name on its net"
+    }
+    if {![Joined $groups $far $ground]} {
+        Fail "$where: no wire path from $far, the other end of $name, to $ground"
+    }
+    if {[Joined $groups $emitter $far]} {
+        Fail "$where: the wires join $emitter to $far around $name"
+    }
+    return [dict create instance $name line [dict get $segment line] \
+        parameters [dict get $segment parameters] emitter $emitter \
+        replica_end $near ground_end $far ground $ground]
+}
+
+# check that two nodes are one or that resistors join them
+proc ::pointbias::emitter::Joined {groups first second} {
+    set first [string tolower $first]
+    set second [string tolower $second]
+    if {$first eq $second} {
+        return 1
+    }
+    if {![dict exists $groups $first] || ![dict exists $groups $second]} {
+        return 0
+    }
+    return [expr {[dict get $groups $first] eq [dict get $groups $second]}]
+}
+
+# the op deck of the replica's two paths
+#
+# Paths is the dict of Replica. One source drives the current into the
+# emitter node and takes it back at the resistor's replica end, and another
+# drives it into the ground end and takes it back at GND. Replica has
+# checked that the wires of the two paths do not meet, so that neither
+# current flows through the other path.
+proc ::pointbias::emitter::replica_deck {netlist paths {current 1e-3}} {
+    set amps [format %.10g $current]
+    dict with paths {}
+    set lines [list "[dict get $netlist name] replica wiring" ""]
+
+    # The emitter path and the nets that only reached the dropped devices
+    # have no DC path to ground, and ngspice then fails on a singular
+    # matrix. rshunt puts 1e12 ohm from every node to ground, which moves a
+    # path of a few ohm by less than 1e-10.
+    lappend lines "* every node to ground through 1e12 ohm" ".option rshunt=1e12" ""
+
+    # write the wires with GND as ground
+    lappend lines "* wire resistors alone, GND as ground"
+    foreach resistor [dict get $netlist resistors] {
+        set nodes [lmap node [dict get $resistor nodes] {Ground $node $ground}]
+        lappend lines "[dict get $resistor name] [join $nodes] [format %.10g [dict get $resistor value]]"
+    }
+    lappend lines ""
+
+    # force one current through each path
+    lappend lines "* one current through each path" \
+        "iemitter_path [Ground $replica_end $ground] [Ground $emitter $ground] $amps" \
+        "iground_path 0 [Ground $ground_end $ground] $amps" "" ".control" "op"
+
+    # print each path's drop over its current
+    lappend lines \
+        "let emitter_path_ohm = ([Voltage $emitter $ground] - [Voltage $replica_end $ground]) / $amps" \
+        "echo \"emitter_path_ohm = \$&emitter_path_ohm\"" \
+        "let ground_path_ohm = [Voltage $ground_end $ground] / $amps" \
+        "echo \"ground_path_ohm = \$&ground_path_ohm\"" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# write a node of the deck, with the GND port as ground
+proc ::pointbias::emitter::Ground {node ground} {
+    return [expr {[string equal -nocase $node $ground] ? "0" : $node}]
+}
+
+# the voltage of a node in a control block
+# ngspice prints nothing for v(0), so ground is written as 0.
+proc ::pointbias::emitter::Voltage {node ground} {
+    return [expr {[string equal -nocase $node $ground] ? "0" : "v($node)"}]
+}
+
+# judge the replica's wiring against the sizing's
+#
+# The deviation is the measured wiring over the sizing's, less one.
+proc ::pointbias::emitter::judge_replica {ohm wiring} {
+    variable wiring_limit
+    variable rounding
+    set wiring [Target $wiring]
+    if {![string is double -strict $ohm] || $ohm <= 0} {
+        Fail "replica wiring is '$ohm' ohm, not a positive number"
+    }
+    set deviation [expr {$ohm / $wiring - 1.0}]
+    return [dict create ohm $ohm wiring_ohm $wiring deviation $deviation limit $wiring_limit \
+        pass [expr {abs($deviation) <= $wiring_limit * (1.0 + $rounding)}]]
+}
+
+# measure the replica's wiring of a netlist in a run folder
+#
+# Wiring is the sizing's wiring_extracted in ohm. Options are -subckt
+# (default driver_bias), -emitter (default replica_emitter) and -current
+# (default 1 mA). The result holds the replica's resistor and the ends of
+# its paths, the emitter and ground paths in ohm, their sum and the
+# judgement.
+proc ::pointbias::emitter::measure_replica {path folder wiring args} {
+    variable current
+    variable replica_emitter
+    set options [Options [dict create -subckt driver_bias -emitter $replica_emitter \
+        -current $current] $args]
+
+    # check the numbers before the run
+    Target $wiring
+    set amps [Current [dict get $options -current]]
+
+    # read, find the paths and simulate
+    set netlist [read_wires $path [dict get $options -subckt]]
+    set paths [Replica $path $netlist [dict get $options -emitter]]
+    set figures [::pointbias::spice::run $folder [replica_deck $netlist $paths $amps]]
+
+    # take each path's figure
+    set lowered [dict create]
+    dict for {name value} $figures {
+        dict set lowered [string tolower $name] $value
+    }
+    foreach name {emitter_path_ohm ground_path_ohm} {
+        if {![dict exists $lowered $name]} {
+            Fail "the run in $folder printed no $name"
+        }
+    }
+    set emitter_ohm [dict get $lowered emitter_path_ohm]
+    set ground_ohm [dict get $lowered ground_path_ohm]
+
+    # judge the sum
+    set result [judge_replica [expr {$emitter_ohm + $ground_ohm}] $wiring]
+    return [dict merge $paths [dict create emitter_ohm $emitter_ohm ground_ohm $ground_ohm] $result]
 }
 
 proc ::pointbias::emitter::main {arguments} {

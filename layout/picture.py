@@ -1,0 +1,181 @@
+# Layout picture
+
+import os
+import struct
+import sys
+import traceback
+import zlib
+
+import pya
+
+# kit layer properties
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+LAYER_PROPERTIES = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+
+# picture size
+LONG_SIDE_PX = 1600
+LONG_SIDE_LIMITS_PX = (100, 8000)
+LIMIT_BYTES = 200_000
+
+# The cell's box is grown by this share of its long side on every side, so
+# that the outer shapes clear the picture's edge and the scale bar.
+MARGIN = 0.05
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+PNG_HEADER = b"\x89PNG\r\n\x1a\n"
+
+
+class CannotDraw(Exception):
+    pass
+
+
+def say(message):
+    # print one line with the script's prefix
+    print(f"picture: {message}", flush=True)
+
+
+def long_side(text):
+    # read the long side in pixels
+    low, high = LONG_SIDE_LIMITS_PX
+    try:
+        value = int(text)
+    except ValueError:
+        value = None
+    if value is None or not low <= value <= high:
+        raise CannotDraw(f"pixels={text}: the long side must be a whole number "
+                         f"of {low} to {high} pixels")
+    return value
+
+
+def check_arguments(path, cell_name, output):
+    # check the files before KLayout guesses their format
+    if not path:
+        raise CannotDraw("no GDS given; run with -rd gds=FILE")
+    if not cell_name:
+        raise CannotDraw("no cell given; run with -rd cell=NAME")
+    if not output:
+        raise CannotDraw("no picture given; run with -rd output=FILE.png")
+    if not os.path.isfile(path):
+        raise CannotDraw(f"{path}: GDS file not found")
+    with open(path, "rb") as handle:
+        header = handle.read(4)
+    if header != GDS_HEADER:
+        raise CannotDraw(f"{path}: not a GDS file (no GDS header record)")
+    if not os.path.isfile(LAYER_PROPERTIES):
+        raise CannotDraw(f"{LAYER_PROPERTIES}: the kit's layer properties not found; "
+                         f"set PDK_ROOT")
+    folder = os.path.dirname(output) or "."
+    if not os.path.isdir(folder):
+        raise CannotDraw(f"{output}: folder {folder} not found")
+
+
+def depth(layout, cell):
+    # count the levels from the cell down to its deepest leaf
+    return 1 + max((depth(layout, layout.cell(child)) for child in cell.each_child_cell()),
+                   default=0)
+
+
+def open_view(path, cell_name):
+    # load the layout into a view without a window
+    # Grid styles 1 and 2 hide the grid and its frame but keep the scale bar,
+    # which grid-visible false would hide too.
+    view = pya.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-style1", "invisible")
+    view.set_config("grid-style2", "invisible")
+    view.set_config("grid-show-ruler", "true")
+    try:
+        index = view.load_layout(path, False)
+    except RuntimeError as error:
+        raise CannotDraw(f"{path}: cannot read GDS: {error}") from error
+    layout = view.cellview(index).layout()
+
+    # find the cell
+    if not layout.has_cell(cell_name):
+        names = sorted(cell.name for cell in layout.each_cell())
+        raise CannotDraw(f"{path}: no cell {cell_name} (cells: {', '.join(names) or 'none'})")
+    cell = layout.cell(cell_name)
+    if cell.bbox().empty():
+        raise CannotDraw(f"{path}: cell {cell_name} is empty")
+    view.select_cell(cell.cell_index(), index)
+
+    # Layers that the properties leave out are added with KLayout's own
+    # colours, so that no shape of the GDS is hidden.
+    view.load_layer_props(LAYER_PROPERTIES, True)
+
+    # show every level of the hierarchy
+    view.min_hier_levels = 0
+    view.max_hier_levels = depth(layout, cell)
+    return view, cell
+
+
+def frame(cell, pixels):
+    # grow the cell's box and fit it to the long side
+    box = cell.dbbox()
+    margin = MARGIN * max(box.width(), box.height())
+    box = box.enlarged(margin, margin)
+    if box.width() >= box.height():
+        size = (pixels, round(pixels * box.height() / box.width()))
+    else:
+        size = (round(pixels * box.width() / box.height()), pixels)
+    return box, size
+
+
+def note(scratch, output, text):
+    # put a tEXt chunk after the PNG's header chunk
+    with open(scratch, "rb") as handle:
+        data = handle.read()
+    if data[:len(PNG_HEADER)] != PNG_HEADER or data[12:16] != b"IHDR":
+        raise CannotDraw(f"{output}: KLayout wrote no PNG")
+    end = 8 + 12 + struct.unpack(">I", data[8:12])[0]
+    body = b"tEXt" + b"Comment\0" + text.encode("latin-1", "replace")
+    chunk = struct.pack(">I", len(body) - 4) + body + struct.pack(">I", zlib.crc32(body))
+    with open(scratch, "wb") as handle:
+        handle.write(data[:end] + chunk + data[end:])
+
+
+def draw(view, cell, output, pixels, source):
+    # render into a scratch file beside the picture
+    box, (width, height) = frame(cell, pixels)
+    scratch = output + ".new"
+    try:
+        view.save_image_with_options(scratch, width, height, 0, 1, 0, box, False)
+        note(scratch, output, f"Generated by layout/picture.py from cell {cell.name} of {source}")
+
+        # hold the file to its limit
+        size = os.path.getsize(scratch)
+        if size > LIMIT_BYTES:
+            raise CannotDraw(f"{output}: {width} x {height} px takes {size / 1000:.0f} kB, "
+                             f"over the limit of {LIMIT_BYTES / 1000:.0f} kB")
+        os.replace(scratch, output)
+    finally:
+        if os.path.exists(scratch):
+            os.remove(scratch)
+    return width, height, size
+
+
+def main():
+    # read the arguments given with -rd
+    path = globals().get("gds", "")
+    cell_name = globals().get("cell", "")
+    output = globals().get("output", "")
+    try:
+        pixels = long_side(globals().get("pixels", str(LONG_SIDE_PX)))
+        check_arguments(path, cell_name, output)
+        view, cell = open_view(path, cell_name)
+        width, height, size = draw(view, cell, output, pixels, path)
+    except CannotDraw as error:
+        print(f"picture: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
+    except Exception:
+        trace = traceback.format_exc().strip().replace("\n", " | ")
+        print(f"picture: crashed: {trace}", file=sys.stderr, flush=True)
+        sys.exit(1)
+
+    # report the picture
+    box = cell.dbbox()
+    say(f"wrote {output}, cell {cell.name} of {box.width():.2f} x {box.height():.2f} um "
+        f"at {width} x {height} px, {size / 1000:.0f} kB")
+
+
+main()
