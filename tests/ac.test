@@ -240,6 +240,25 @@ test mu-outside {a smaller mu just below 0.1 GHz and above 20 GHz is left out} -
     pick [measure ac_mu_outside ac_band] {mu_min mu_min_ghz}
 } -result {2.36842 10.0000}
 
+# The human line of the least mu must name the same frequency as the
+# mu_min_ghz figure. In ac_mu_outside.txt the least mu within the range,
+# 2.36842, lies at 10 GHz, so the line reads 'least mu 2.36842 at 10.0000 GHz'.
+test mu-human-line {the 'least mu' line gives the frequency of mu_min_ghz} -body {
+    lassign [command mu_human_line [list [case ac_mu_outside.txt] [case ac_band.txt]]] status lines errors
+    set human [lsearch -all -inline -regexp $lines {^least mu }]
+    progress "mu human line: exit $status, [join $human {; }]"
+    set figures [dict create]
+    foreach line [figure_lines $lines] {
+        regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> figure value
+        dict set figures $figure $value
+    }
+    set mu {}
+    set ghz {}
+    set parsed [regexp {^least mu (\S+) at (\S+) GHz$} [lindex $human 0] -> mu ghz]
+    list $status $errors [llength $human] $parsed $mu $ghz [dict get $figures mu_min_ghz] \
+        [expr {$ghz == [dict get $figures mu_min_ghz]}] [expr {$mu == [dict get $figures mu_min]}]
+} -result {0 {} 1 1 2.36842 10.0000 10.0000 1 1}
+
 # the active two-port at 2.4 GHz
 # S21 = 2+1j is 20 log10 sqrt(5) = 6.9897 dB, S22 = 0.5-0.2j is
 # 10 log10 0.29 = -5.3760 dB and S11 = 0.3+0.4j is 20 log10 0.5 = -6.0206 dB.

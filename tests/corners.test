@@ -112,4 +112,18 @@ test limits-garbled {a corner with a garbled temperature fails} -body {
     list [dict get $options -errorcode] [string match {*temp 'warm' is not a number} $message]
 } -result {{POINTBIAS CORNERS} 1}
 
+# The garbled key line of tests/cases/corners/garbled_key.toml is its line 7,
+# after a comment, blank lines, a top key and the heading, which all count.
+# The message must name that line, not the one before or after it.
+test limits-garbled-line {a garbled key line in a corner table is named by its own line number} -body {
+    set path [file join $here cases corners garbled_key.toml]
+    set channel [open $path]
+    set seventh [lindex [split [read $channel] \n] 6]
+    close $channel
+    catch {::pointbias::corners::read_limits $path} message options
+    set message [string map [list [file join $here cases]/ CASES/] $message]
+    progress "garbled line: $message"
+    list $seventh [dict get $options -errorcode] $message
+} -result {{process: "tt"} {POINTBIAS CORNERS} {CASES/corners/garbled_key.toml line 7: expected 'key = value' in a corner table, got 'process: "tt"'}}
+
 cleanupTests
