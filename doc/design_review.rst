@@ -1,14 +1,14 @@
 Design review
 =============
 
-This table tracks the findings of the design review of the plan. It has one row for each finding, DR1 to DR8, and one row for each case of the second review of the plan that was found to hold, numbered from SR1. DR9, DR10 and DR11 come from the review of the first core layout and the changed plan, HO1 and the revised DR4 from the review of the tool against held-out runs, HO3 from its start-up findings, and RV1 to RV3 from the review of the sizing's confirmation and the benches. The failing cases and their figures come from those reviews. Each row names the test or run that covers it. Where no test covers a row yet, the row says so and names the part that will cover it.
+This table tracks the findings of the design review of the plan. It has one row for each finding, DR1 to DR8, and one row for each case of the second review of the plan that was found to hold, numbered from SR1. DR9, DR10 and DR11 come from the review of the first core layout and the changed plan, HO1 and the revised DR4 from the review of the tool against held-out runs, HO3 from its start-up findings, RV1 to RV3 from the review of the sizing's confirmation and the benches, and LR1 to LR5 from the review of the plan's section on the bias cell and the top cell. The failing cases and their figures come from those reviews. Each row names the test or run that covers it. Where no test covers a row yet, the row says so and names the part that will cover it.
 
 What is built
 -------------
 
-The driver is sized by ``bin/pointbias size design/driver/target.tcl``, which searches the core's collector current, input devices, degeneration and load, ranks them with the model at the five corners, simulates the best as the whole core at every corner and writes design/driver/sizing.tcl and doc/sizing.md. The whole driver is built at schematic level. ``bin/pointbias emit design/driver/sizing.tcl`` writes its schematics, driver on top with driver_core and the bias cell driver_bias below, and its dc, loop, cm, start-up, ac, noise, twotone and p1db benches. The bias cell holds the nmos and pmos mirrors from IBIAS, the replica with its cascode, the follower onto VB with its collector diode and its 0.5 mA pull-down, the VCAS stack and its follower, the cap from the replica's collector node to GND and the bypass caps of VB and VCAS. The top cell holds the match, two 50 ohm rppd from INP and INN to VB, and the supply decoupling. The driver has no layout yet.
+The driver is sized by ``bin/pointbias size design/driver/target.tcl``, which searches the core's collector current, input devices, degeneration and load, ranks them with the model at the five corners, simulates the best as the whole core at every corner and writes design/driver/sizing.tcl and doc/sizing.md. The whole driver is built at schematic level. ``bin/pointbias emit design/driver/sizing.tcl`` writes its schematics, driver on top with driver_core and the bias cell driver_bias below, and its dc, loop, cm, start-up, ac, noise, twotone and p1db benches. The bias cell holds the nmos and pmos mirrors from IBIAS, the replica with its cascode, the follower onto VB with its collector diode and its 0.5 mA pull-down, the VCAS stack and its follower, the cap from the replica's collector node to GND and the bypass caps of VB and VCAS. The top cell holds the match, two 50 ohm rppd from INP and INN to VB, and the supply decoupling. The driver's top cell has no layout yet.
 
-The core cell driver_core is carried through layout. It holds both cascode halves, two input devices in each half with their own emitter nodes, a pair of rppd degeneration segments under each input device and an rppd load, at the sizes of the sizing file, two dummy npn13G2 and a substrate ring. Its xschem schematic is the emitted one, and ``make layout`` builds its layout from the layout scripts and the width table. ``make extract`` writes signoff's rc extraction of it. In ``signoff run signoff/driver.toml``, drc, lvs and pex pass for driver_core with parasitics = "rc".
+The core cell driver_core is carried through layout. It holds both cascode halves, two input devices in each half with their own emitter nodes, a pair of rppd degeneration segments under each input device and an rppd load, at the sizes of the sizing file, two dummy npn13G2 and a substrate ring. Its xschem schematic is the emitted one, and ``make layout`` builds its layout from the layout scripts and the width table. ``make extract`` writes signoff's rc extraction of it. In ``signoff run signoff/driver.toml``, drc, lvs and pex pass for driver_core with parasitics = "rc". The bias cell driver_bias is carried through layout the same way, from layout/driver_bias.tcl, with its mirrors as interdigitated rows of two-finger units with end dummies, its npn13G2 row and resistors in ptap rings, and its five cap_cmim over the devices. drc, lvs and pex pass for it too, and the loop rows judge its extraction.
 
 The Tcl package reads the kit's model cards, maps the VBIC terms onto the Gummel-Poon terms, and predicts gain and IMD3 of one half against drive. It finds the I0 null and runs the sensitivity sweep of the junction terms. The half two-tone deck, bench/half_twotone.cir, and its DFT measurement serve the tool's tests. Every bench of the driver is built, and signoff holds the driver's schematic to each row of the specification at every corner until the driver has a layout. The sizing's whole-core runs, pointbias::confirm, read gain, IMD3, OP1dB and the VCC current at the P1dB drive at every corner on the schematic core.
 
@@ -89,6 +89,31 @@ Review table
      - moderate
      - The start-up bench ramps VCC in 100 ns, and the own rows startup_vce (1.5 V) and startup_ring (1 %) hold it at every corner. The 10 ns case was run at every corner outside CI and is not mended. The cause is the follower's base, whose compensation caps only the pmos mirror charges, so VB reaches its rest value about 38 ns after the ramp starts at typical. VCAS reached 1.34 V by the end of the 10 ns ramp. The README states a ramp of 80 ns or longer as a requirement of the driver, and signoff/pending lists the 10 ns case as pointbias:miss:startup_10ns.
      - The rows in every run of ``signoff run signoff/driver.toml``, on the schematic until the driver has a layout. ``signoff sim signoff/driver.toml startup --samples 0`` on the change that added them met both at every corner, largest VCE 1.300 V at slow_cold. The sweep ``--at ramp_ns=10,20,30,40,50,60,70,80`` on the same change gave 1.931 to 2.071 V at 10 ns, in xbias.XQfollower, and 1.318 V at slow_cold at 80 ns. The README gives the whole sweep.
+   * - LR1
+     - With every core segment at twice its width, the core current at typical rises from 13.94 to 16.19 mA and the gain from 12.30 to 14.15 dB. At the clean design's input drive IMD3 moves only 0.24 dB, so an IMD3 check at that drive never fails. At -5 dBm output per tone it moves 3.56 dB in the improving direction, 2.97 dB with signoff's emitter-port resistance.
+     - serious
+     - The project's IMD3 check runs at -5 dBm output per tone on the faulted extraction and fails when IMD3 lies more than 1.5 dB from the clean fixture in either direction.
+     - Not covered yet. The fault needs the whole driver's layout, and the issue that plants the layout faults builds the check and its fault entry.
+   * - LR2
+     - The faulted driver draws about 26.0 mA at the 1 dB point at fast_hot, 4 mA under the 30 mA row, so a fault entry on spec:supply_current_drive cannot fail without a weaker design.
+     - serious
+     - The second catch is the own row bias_tracking, the dc bench's core current against 32 times the replica's within 5 % at every corner. The bias cell's layout draws the replica's resistor short by the replica's own wiring, 4.813 ohm on its extraction, so that the replica tracks the core on the extraction.
+     - Not covered yet. The row judges the whole driver's extraction, which the issue that lays out the top cell builds. The replica's wiring is the target's bias replica wiring_ohm, measured with ``signoff extract signoff/driver.toml driver_bias`` on the layout drawn at the sizing's 6.86 um, where it read the same as at the 6.955 um of the sizing before it. tests/replica.test holds the wiring on the extraction within 2 % of the sizing's figure.
+   * - LR3
+     - Placing the compensation, VB and VCAS capacitors in the top cell takes them out of driver_bias, whose extraction the loop rows judge. Without the two compensation caps the phase margin is 17.7 degrees at fast_hot.
+     - serious
+     - The five cap_cmim stay in driver_bias, in its schematic and its layout, over the cell's own devices. The loop bench breaks the loop between the cell's pins FB and FOLLOW and instantiates the cell itself, so signoff judges the loop rows on its extraction. On the extraction the caps' wiring, about 9 to 10 ohm from the replica's collector node to each compensation cap, adds a zero near 1.6 GHz, and the loop's phase stays above -180 degrees up to 200 GHz. pointbias::loop then gives the gain margin as the loop's attenuation where the phase comes nearest -180 degrees, and says so on its own line.
+     - The loop rows, with cell = "driver_bias", in every run of ``signoff run signoff/driver.toml``. tests/loop.test holds the nearest-approach figure to hand values, with two dips in both orders and a phase 0.005 degrees short of -180 degrees and past it. The README gives the loop figures of the extraction beside the schematic's.
+   * - LR4
+     - The kit's antenna deck allows a metal ratio of 20000 on a gate net that touches diffusion, and every mirror gate net has a drain on it, so a planted long run on a mirror gate cannot fail the check.
+     - moderate
+     - The planted case adds its own minimum sg13_lv_nmos whose gate is reached only by a Metal1 run of 40 um by 0.2 um, 410 times its gate area, with no diffusion on that net.
+     - ``make check-antenna`` in every CI run, and the fault entry antenna_planted in signoff/driver.toml, which applies tests/faults/antenna_planted.patch and requires the check to fail. tests/antenna.test holds the check at a ratio of 200.00 and 199.99 and on missing and garbled inputs.
+   * - LR5
+     - The kit deck's only substrate tie rule (LU.b) is met by the nmos rows' own ring, so removing the driver's outer ring fails no drc rule, and LVS still passes while the inner rings tie the substrate.
+     - moderate
+     - The outer-ring fault is caught by the project's ring rule, which names the outer ring around the driver's outline. The core's ring faults stay as they are. The bias cell's nmos rows and npn row each sit in their own ptap ring.
+     - Not covered yet. The outer ring and its fault entry come with the whole driver's layout.
    * - RV1
      - Halves misstate the large-signal figures. A half with a 33 ohm load read the VCC current at P1dB 2.3 to 2.5 mA low and OP1dB 0.8 to 1.4 dB high, because the floating 100 ohm load carries no DC and no even-order current.
      - serious
@@ -113,7 +138,7 @@ Review table
      - The stability row cannot see the common mode, where the pair with no tail has its full gain, because the ac bench has only differential ports and VB and VCAS are virtual grounds. Nor can it see the closed loop of the replica, its cascode and the emitter follower, whose poles may leave little phase margin.
      - serious
      - The follower carries a 0.5 mA pull-down on VB, and 10.1 pF of cap_cmim go from the replica's collector node to GND. Both were sized with the loop bench, and the review's 20.2 pF was halved. The driver has 10.1 pF of its own supply decoupling.
-     - The own rows loop_phase_margin, loop_gain_margin and cm_stability in signoff/driver.toml, at every corner. The run of ``signoff run signoff/driver.toml`` on this commit passed the loop rows with a least phase margin of 61.66 degrees at fast_hot and a least gain margin of 59.01 dB at slow_hot, with the core extracted and the bias cell as the loop bench's schematic copy. ``signoff sim signoff/driver.toml cm --schematic`` gave a least mu of 1.1984 at fast_hot, and that row stands on signoff/pending until the driver has a layout. The own rows startup_vce and startup_ring judge the start-up run at every corner. tests/driver.test compares the loop's phase margin with the hand calculation below and the least mu with a second simulation. bench/twotone_ideal_vb.sp holds VB and VCAS by ideal sources at a reference driver's rest voltages, and tests/driver.test holds IMD3 with the real bias network within 1 dB of it at typical. In the CI run of its change the two gave -41.73 and -41.92 dBc, 0.19 dB apart.
+     - The own rows loop_phase_margin, loop_gain_margin and cm_stability in signoff/driver.toml, at every corner. The run of ``signoff run signoff/driver.toml`` on the commit that laid out the bias cell passed the loop rows on the bias cell's extraction, with a least phase margin of 64.29 degrees at fast_hot and a least gain margin of 42.39 dB at fast_cold, taken where the phase comes nearest -180 degrees (LR3). ``signoff sim signoff/driver.toml cm --schematic`` gave a least mu of 1.1984 at fast_hot, and that row stands on signoff/pending until the driver has a layout. The own rows startup_vce and startup_ring judge the start-up run at every corner. tests/driver.test compares the loop's phase margin with the hand calculation below and the least mu with a second simulation. bench/twotone_ideal_vb.sp holds VB and VCAS by ideal sources at a reference driver's rest voltages, and tests/driver.test holds IMD3 with the real bias network within 1 dB of it at typical. In the CI run of its change the two gave -41.73 and -41.92 dBc, 0.19 dB apart.
 
 The replica loop of SR1
 -----------------------

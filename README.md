@@ -14,7 +14,7 @@ The driver is a pseudo-differential cascode with rppd loads and a shunt-resistiv
 | OUTP, OUTN | output | differential RF output for a 100 ohm differential load |
 | IBIAS | input | reference current of 100 uA from the chip's bias generator, sunk by the block |
 
-The driver's schematic, design/driver/driver.sch, holds driver_core, the bias cell driver_bias, the two match resistors and the supply decoupling. The driver has no layout yet, so signoff holds its schematic to the rows that the dc, cm, ac, noise, twotone and p1db benches serve.
+The driver's schematic, design/driver/driver.sch, holds driver_core, the bias cell driver_bias, the two match resistors and the supply decoupling. driver_core and driver_bias are laid out, and the driver's top cell is not yet, so signoff holds the driver's schematic to the rows that the dc, cm, ac, noise, twotone and p1db benches serve.
 
 ### Operating point
 
@@ -46,7 +46,7 @@ driver_bias sinks IBIAS into an sg13_lv_nmos mirror and feeds a stacked sg13_lv_
 | nmos outputs | a feed of the pmos mirror, 10 fingers, and the follower pull-down on VB, 40 fingers | 125 uA and 500 uA |
 | pmos reference | cascoded sg13_lv_pmos, 4 fingers of 2.5 um by 1 um, with 2.4 kohm of rppd | 125 uA |
 | pmos outputs | the replica feed, 14 fingers and cascoded, and the VCAS stack feed, 4 fingers | 437.5 uA and 125 uA |
-| replica | npn13G2 with Nx = 1 over 37.71 ohm of rppd, 5.985 um by 0.6 um, and its cascode with Nx = 1 on VCAS | 437.5 uA |
+| replica | npn13G2 with Nx = 1 over 37.71 ohm, an rppd of 6.86 um by 0.6 um and 4.81 ohm of its layout's wiring, and its cascode with Nx = 1 on VCAS | 437.5 uA |
 | follower | npn13G2 with Nx = 1 onto VB, its collector fed from VCC through a diode-connected npn13G2 | 0.5 mA and the base currents |
 | VCAS stack | two diode-connected npn13G2 over an rppd of 1 um by 19 um, fed from the pmos mirror and buffered by an npn13G2 follower with a 14 kohm pull-down | 125 uA and 100 uA |
 | compensation | two cap_cmim of 58 um by 58 um from the replica's collector node to GND | 10.1 pF |
@@ -54,6 +54,35 @@ driver_bias sinks IBIAS into an sg13_lv_nmos mirror and feeds a stacked sg13_lv_
 | supply decoupling | two such cap_cmim from VCC to GND, in the driver's top cell | 10.1 pF |
 
 VCAS sits one VBE above the stack resistor's drop, so the input devices' VCE stays near 0.5 V as VBE moves with temperature. The follower buffers the stack because the cascode bases draw a current that moves with beta over the corners. In a hand run outside the tests with an unbuffered stack, a resistor from VCC over a diode-connected npn13G2 and a resistor to GND, VCAS fell to 1.16 V at slow_hot, where the bases drew about 100 uA, and the input devices' VCE to 0.29 V. The capacitances are those of tests/emit.test, which simulates the emitted caps in ngspice.
+
+### The bias cell's layout
+
+`make layout` draws driver_bias from layout/driver_bias.tcl, the width table and the sizing file, as it draws the core. layout/devices.py draws each kit device once from its PCell, and Magic places and wires them. Nothing is edited by hand.
+
+![driver_bias layout](doc/driver_bias_layout.png)
+
+The cell is 190.4 um by 125.2 um, 23906 um2. Five cap_cmim of 58 um by 58 um cover it in two rows of three, over the devices. The devices sit under the lower row.
+
+| block | what is placed | ring |
+|---|---|---|
+| nmos mirror | the lower devices of the three nmos mirrors in one row of 29 units of two fingers, their cascodes in a second row above, each with a dummy at each end | ptap on GND |
+| pmos mirror | the lower devices of the pmos mirror and the VCAS feed in one row of 11 units, the cascodes in a row of 9 above, each with a dummy at each end | ntap on VCC, in one n-well |
+| npn row | the replica, its cascode, the follower, its collector diode, the VCAS follower and the two stack diodes, in that order | ptap on GND |
+| resistors | the replica's rppd under the replica and the stack's rppd under the stack, inside the npn row's ring, and the two mirror resistors and the VCAS pull-down in the free area over the mirrors | none |
+
+Each mirror's units are spread along its row by their share of the row, so every device reaches from end to end. The reference device has 4 units among the 29, the feed of the pmos mirror 5 and the pull-down 20. A unit's gates are joined by a poly bar under it, and its sources, gate and drain run on Metal1 to Metal2 tracks above and below the row. The middle nodes of the cascodes run on tracks between the two rows. Nets that pass between blocks rise on Metal3 lanes in the gap between the pmos block and the npn row, and VCAS in the gap right of the row.
+
+The capacitors' bottom plates are GND, joined on Metal5 between the two rows of caps and tied to the rings by via stacks. Each top plate leaves on a TopMetal1 tab into a gap between the columns, where TopVia1 lands on a Metal5 island over its net's lane. The replica's rppd is drawn with the head construction of a core degeneration segment. Its emitter strap lands on a Metal1 bar over the emitter head through a row of Via1, and its ground head's plate goes through Via1 to a Metal2 island and through Via2 to Metal3. The 4.81 ohm of wiring that the extraction shows in series with the replica's rppd, 2.52 ohm on the emitter side and 2.30 ohm to the GND port, is the target's bias replica wiring_ohm. The sizing draws the rppd short by it (see The sizing file and pointbias emit).
+
+| port | metal |
+|---|---|
+| VCC | Metal1, the pmos block's ntap ring |
+| GND | Metal1, the nmos block's ptap ring |
+| IBIAS | Metal2, the cascodes' gate track of the nmos block |
+| VB, VCAS | Metal2, their tracks over the npn row |
+| FB, FOLLOW | Metal2, the two adjacent tracks over the npn row, labelled at their right ends |
+
+FB is the replica's collector node with the compensation caps, and FOLLOW is the follower's base alone. The driver's schematic joins them, and the driver's top cell will join them with a short Metal2 strap between the two labels. In `signoff run signoff/driver.toml` on the commit of the layout, drc passed with zero errors on the kit's deck, lvs matched with pins and device sizes, and pex wrote the rc netlist, for driver_core and driver_bias.
 
 ### The bias loop and the common mode
 
@@ -65,9 +94,7 @@ The replica, its cascode and the follower form a closed loop, and the pair has n
 | loop_gain_margin | loop.gm_db | at least 10 dB | bench/loop.cir |
 | cm_stability | cm.mu_min | at least 1 | bench/cm.cir |
 
-bench/loop.cir breaks the loop at the follower's base. The follower's base sits on its own pin in the bench's copy of driver_bias, and a 1 GH inductor joins it to the replica's collector node, so the operating point stays closed. A 1 F capacitor puts an AC source on the follower's base alone, and the loop gain is the collector node's voltage over the base's, negated, from 1 kHz to 20 GHz. pointbias::loop reads that sweep, finds each 0 dB crossing and each crossing of -180 degrees, and prints the least margin of each. It prints no figure and exits 1 when the gain never crosses 0 dB or the phase never crosses -180 degrees in the sweep. The bench also prints the loop devices' currents and the collector node's resistance at 1 kHz with the loop open.
-
-The bench's copy of driver_bias is written by emit from the same rows as the cell, and tests/emit.test holds it to the cell's netlist with the follower's base joined again. In `signoff run` the loop rows therefore judge the core's extraction with the bias cell at schematic level, since the bias cell has no layout yet. That limit stands on signoff/pending.
+bench/loop.cir breaks the loop between the bias cell's pins FB, the replica's collector node, and FOLLOW, the follower's base. The bench instantiates driver_bias itself with the two pins apart, so signoff supplies the cell's extraction, and a 1 GH inductor joins them, so the operating point stays closed. A 1 F capacitor puts an AC source on FOLLOW alone, and the loop gain is FB's voltage over FOLLOW's, negated, from 1 kHz to 20 GHz. pointbias::loop reads that sweep, finds each 0 dB crossing and each crossing of -180 degrees, and prints the least margin of each. When the gain crosses 0 dB and the phase never reaches -180 degrees, the gain margin has no bound, and pointbias::loop prints as gm_db the loop's attenuation where the phase comes nearest -180 degrees above the gain crossing, with a line that names that phase and frequency. It prints no figure and exits 1 when the gain never crosses 0 dB. The bench also prints the loop devices' currents and the collector node's resistance at 1 kHz with the loop open. tests/emit.test holds the driver's netlist to have FB and FOLLOW on one net, and the loop bench to have them apart and no copy of the cell.
 
 bench/cm.cir feeds VCC through 0.2 ohm and 1 nH and puts a 50 ohm port, AC coupled, on each of INP, INN, OUTP and OUTN. pointbias::stability forms the common-mode two-port of the four-port S-parameters, whose ports are 25 ohm, and prints the least Edwards-Sinsky mu from 0.1 to 20 GHz and its frequency. You can run either measurement on a run folder's file.
 
@@ -76,17 +103,27 @@ tclsh lib/pointbias/loop.tcl build/signoff/driver.sim.loop/spec/loop/typical/loo
 tclsh lib/pointbias/stability.tcl --mode common build/signoff/driver.sim.cm/spec/cm/typical/cm_sparameters.txt
 ```
 
-The runs of `signoff sim signoff/driver.toml loop --schematic` and `signoff sim signoff/driver.toml cm --schematic` on this commit gave these figures.
+The loop rows judge the bias cell's extraction, and `signoff run signoff/driver.toml` on the commit that laid out the bias cell gave the first table. The gain margin there is the attenuation where the phase comes nearest -180 degrees, since on the extraction the phase never reaches it. The wiring to the compensation caps, about 9 to 10 ohm from the replica's collector node to each cap, puts a zero near 1.6 GHz, so the loop gain levels off near -43 dB above a few GHz while its phase turns back. In a hand run of the fast_hot deck outside the tests, swept on to 200 GHz, the phase still stayed above -180 degrees.
 
-| corner | phase margin | gain margin | unity gain | collector node | follower current | pull-down current | least mu |
-|---|---|---|---|---|---|---|---|
-| typical | 63.15 degrees | 59.65 dB | 96.1 MHz | 23.02 kohm | 0.522 mA | 0.503 mA | 1.226 at 1.58 GHz |
-| slow_cold | 64.30 degrees | 59.58 dB | 85.9 MHz | 13.84 kohm | 0.523 mA | 0.502 mA | 1.245 at 1.51 GHz |
-| slow_hot | 65.32 degrees | 58.97 dB | 70.9 MHz | 25.71 kohm | 0.555 mA | 0.504 mA | 1.221 at 1.51 GHz |
-| fast_cold | 62.67 degrees | 60.70 dB | 129.0 MHz | 22.24 kohm | 0.509 mA | 0.503 mA | 1.241 at 1.66 GHz |
-| fast_hot | 61.88 degrees | 60.09 dB | 103.9 MHz | 41.00 kohm | 0.527 mA | 0.511 mA | 1.198 at 1.66 GHz |
+| corner | phase margin | gain margin | nearest phase | unity gain | collector node | follower current |
+|---|---|---|---|---|---|---|
+| typical | 65.55 degrees | 43.38 dB | -173.16 degrees at 12.6 GHz | 96.5 MHz | 21.66 kohm | 0.519 mA |
+| slow_cold | 66.62 degrees | 43.43 dB | -173.24 degrees at 11.5 GHz | 86.7 MHz | 12.97 kohm | 0.520 mA |
+| slow_hot | 67.01 degrees | 44.24 dB | -173.95 degrees at 11.0 GHz | 71.5 MHz | 24.39 kohm | 0.550 mA |
+| fast_cold | 65.72 degrees | 42.39 dB | -171.99 degrees at 14.5 GHz | 129.2 MHz | 20.80 kohm | 0.508 mA |
+| fast_hot | 64.29 degrees | 43.63 dB | -173.26 degrees at 13.8 GHz | 103.8 MHz | 38.96 kohm | 0.525 mA |
 
-The loop rows pass at every corner in `signoff run`, where the core is extracted, with a least phase margin of 61.66 degrees at fast_hot and a least gain margin of 59.01 dB at slow_hot. The cm row passes at every corner on the schematic and stands on signoff/pending until the driver has a layout. tests/driver.test compares the typical phase margin with a two-pole hand calculation (design review SR1) and the typical least mu with a second simulation, in which each pair's pins are tied to one 25 ohm port.
+The runs of `signoff sim signoff/driver.toml loop --schematic` on the same commit gave the schematic's figures beside them, and the cm figures are those of the same `signoff run`, on the schematic.
+
+| corner | phase margin | gain margin | unity gain | collector node | follower current | least mu |
+|---|---|---|---|---|---|---|
+| typical | 62.36 degrees | 59.38 dB | 99.0 MHz | 23.47 kohm | 0.521 mA | 1.225 at 1.58 GHz |
+| slow_cold | 63.44 degrees | 59.28 dB | 88.8 MHz | 14.17 kohm | 0.522 mA | 1.244 at 1.51 GHz |
+| slow_hot | 64.58 degrees | 58.72 dB | 72.9 MHz | 26.22 kohm | 0.553 mA | 1.220 at 1.51 GHz |
+| fast_cold | 61.82 degrees | 60.41 dB | 133.3 MHz | 22.66 kohm | 0.509 mA | 1.240 at 1.66 GHz |
+| fast_hot | 61.19 degrees | 59.87 dB | 106.7 MHz | 41.57 kohm | 0.527 mA | 1.198 at 1.66 GHz |
+
+The extraction gains 2.1 to 3.9 degrees of phase margin over the schematic, from the same zero. The cm row passes at every corner on the schematic and stands on signoff/pending until the driver has a layout. tests/driver.test compares the typical phase margin with a two-pole hand calculation (design review SR1) and the typical least mu with a second simulation, in which each pair's pins are tied to one 25 ohm port.
 
 ### Sizing the compensation
 
@@ -104,7 +141,7 @@ The follower pull-down and the cap on the replica's collector node were sized wi
 
 The sizing keeps at least 60 degrees at every corner on the schematic, which leaves 15 degrees for mismatch and extraction. Of those points, 0.5 mA with two caps holds VB lowest in impedance at 40 MHz and takes the least area. A larger cap slows the dominant pole and so lowers the loop gain at 40 MHz, which is why VB's impedance rises with the cap. The sweep took two caps from the review's four, and the two are now the supply decoupling.
 
-The compensation costs the pull-down's 0.50 to 0.51 mA of VCC current, and the caps cost none. Without the pull-down the follower would carry only the base currents of the core and the replica, which are its current less the pull-down's in the table above, 0.01 to 0.05 mA. The sizing counts the pull-down in the bias circuit's current.
+The compensation costs the pull-down's 0.50 to 0.51 mA of VCC current, and the caps cost none. Without the pull-down the follower would carry only the base currents of the core and the replica, 0.01 to 0.05 mA, which were its current less the pull-down's in the loop bench's runs before the bench dropped the pull-down's probe. The sizing counts the pull-down in the bias circuit's current.
 
 The supply decoupling puts the resonance of the cm bench's 1 nH with the block at about 1.6 GHz, under the 2.4 GHz band, where the least mu falls. A hand run outside the tests, with the review's four caps on the collector node, gave a least mu of 1.155 at 20 GHz at fast_hot with no decoupling, and one decoupling cap moved the least mu to 2.1 to 2.3 GHz, in the band.
 
@@ -251,7 +288,7 @@ The twotone bench ran one transient at every corner but slow_cold, where the ton
 
 ### Corners, mismatch and crossings
 
-signoff judges every row of the specification at the five corners, and the gain and imd3 rows over 30 mismatch samples at typical. The driver has no layout yet, so signoff judges its rows on the schematic and they stand on signoff/pending until it has one. The loop rows alone see an extraction, that of driver_core. `signoff run signoff/driver.toml --only spec` on a clean clone of commit e215cbe gave these figures, from its spec/values.csv.
+signoff judges every row of the specification at the five corners, and the gain and imd3 rows over 30 mismatch samples at typical. The driver has no layout yet, so signoff judges its rows on the schematic and they stand on signoff/pending until it has one. The loop rows alone see an extraction, that of driver_bias. `signoff run signoff/driver.toml --only spec` on a clean clone of commit e215cbe gave these figures, from its spec/values.csv. Since then the replica's rppd is drawn short by its layout wiring. The schematic has no such wiring, so there the replica and the core run about 2 % low, and signoff/pending quotes each row's worst figure of the latest run.
 
 | row | limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -308,7 +345,7 @@ design/driver/target.tcl is the target, one Tcl dict like the sizing file.
 | emitter_wiring | the wiring that the layout adds to each input device's emitter path, with the run that measured it |
 | stage | what the search keeps, the cascode of Nx = 10, two segments of 0.5 um a device and a load 16.5 um wide |
 | search | the ranges of the search and the least VCE that the prediction lets the cascode reach at the P1dB drive |
-| bias | the bias circuit, which the sizing file takes unchanged |
+| bias | the bias circuit, which the sizing file takes unchanged but for the replica's wiring_ohm, the wiring that the bias cell's layout adds in series with the replica's rppd, with the run that measured it as wiring_run |
 
 tests/sizing.test holds the target's rows and corners to signoff/driver.limits.toml. The core's layout draws the input devices as one common-centroid row, P N N P, so the driver's target searches two input devices a half and Nx from 1 to 10. The search takes other counts for a stage whose floorplan allows them. The floorplan's pitch is drawn for Nx = 8, and the layout refuses another Nx in one line, so a pick of another Nx would need the row drawn again.
 
@@ -363,13 +400,13 @@ emit derives what the sizing file leaves out. It solves each rppd length from th
 | derived | rule | value |
 |---|---|---|
 | replica current | the collector current of a half, 7 mA, over its 16 emitters | 437.5 uA |
-| replica resistor | the half's degeneration with its wiring, 2.357 ohm, times 16 | 37.71 ohm, 0.6 um long at 5.985 um |
+| replica resistor | the half's degeneration with its wiring, 2.357 ohm, times 16, less the replica's own wiring of 4.813 ohm | 32.90 ohm drawn, 0.6 um long at 6.86 um |
 | match resistors | 50 ohm at 4 um | 0.5 um long |
 | mirror fingers | the reference fingers times each current over the reference current | 10, 40, 14 and 4 |
 | mirror resistors | each cascode drop over its reference current, 0.29 V and 0.3 V | 2.9 kohm and 2.4 kohm |
 | VCAS pull-down | VCAS over its current | 14 kohm |
 
-The half's degeneration with its wiring, degeneration_extracted, is the segments' resistance at typical with the wiring of the target's emitter_wiring, which comes from the stand-in figure of the emitter path below. signoff's extraction reads more because of its emitter port, which stands on signoff/pending as a tool miss, so the sizing does not take that figure. The target's bias section gives the replica's resistor 4.4 um of width. Where that width would ask for less than 0.5 um of length, as 37.71 ohm does, pointbias size narrows it so that the resistor is 0.6 um long.
+The half's degeneration with its wiring, degeneration_extracted, is the segments' resistance at typical with the wiring of the target's emitter_wiring, which comes from the stand-in figure of the emitter path below. signoff's extraction reads more because of its emitter port, which stands on signoff/pending as a tool miss, so the sizing does not take that figure. The replica's rppd is drawn for its 37.71 ohm less the wiring that the bias cell's extraction shows around it, 4.813 ohm, so the replica tracks the core on the extraction. The sizing file carries that wiring as replica wiring_extracted, and emit refuses a wiring at or above the replica's resistance. The target's bias section gives the replica's resistor 4.4 um of width. Where that width would ask for less than 0.5 um of length, as 32.90 ohm does, pointbias size widens or narrows it so that the resistor is 0.6 um long. The wiring was measured on the layout drawn at 6.955 um and again at the sizing's 6.86 um, and read 4.813 ohm both times to the printed digit, with `signoff extract signoff/driver.toml driver_bias` and a nodal solve of the extraction's resistors outside the tests. tests/replica.test measures the same two paths on the extraction with an ngspice op and holds their sum within 2 % of the sizing's wiring_extracted. On the committed layout it reads 4.814 ohm.
 
 ### The dc testbench
 
@@ -414,6 +451,10 @@ driver_core is the core of the 2.4 GHz driver. Each half is a cascode. Two npn13
 | dummy npn13G2 | one at each end of the input row | Nx = 8, every terminal on GND |
 
 The sizes are those of design/driver/sizing.tcl, and the resistances the kit model's at the typical corner, from tests/resistors.test.
+
+![driver_core layout](doc/driver_core_layout.png)
+
+The pictures of driver_core and driver_bias are generated files. `make plot` draws each from its GDS with layout/picture.py in KLayout, in the kit's layer colours, and fails a picture over 200 kB. Each PNG holds a note that names its generator, and tests/picture.test holds the script.
 
 The layout places the four input devices as a common-centroid row, P N N P, at a 21 um pitch with a dummy at each end. Each input device has its own pair of degeneration segments under it, so the segments interleave in the same order. The device's Metal2 emitter strap comes straight down to the emitter heads in the middle of its pair, and no tie joins the emitters of a half. The ground heads face outwards onto two Metal1 plates. Each plate pair goes up through its own Via1 and Via2 arrays to a ground plane of Metal3, Metal4 and Metal5 that covers the row. Two Metal2 buses join the input collectors to the cascodes above them, and the loads sit over the cascodes. A continuous p+ substrate ring on GND surrounds the cell, and the dummies' ground columns tie the ring's strap to the plane at both ends. Every port is labelled on metal in the top cell. GND is labelled on Metal5 at the centre of the plane, so the P devices at both ends of the row see the same return. VCC is on Metal2, INP, INN and VCAS are on Metal3, and OUTP and OUTN are on Metal1. The segments and loads are drawn at the sizing file's sizes (see The width table), so the layout follows each new sizing.
 
@@ -734,7 +775,7 @@ The CI run of commit 5974222 on a clean clone, held to two cores, printed these 
 | bin/pointbias | the command |
 | design/ | the driver's target and the sizing file that `pointbias size` writes from it, the xschem schematics and symbols that `pointbias emit` writes from the sizing, and design/xschemrc |
 | doc/ | the project's design review table, the crossing study, and the generated sizing, sensitivity and Monte Carlo pages |
-| layout/ | the KLayout device script, the Magic assembly scripts, the step that reads the resistor sizes from the sizing file, and the width table |
+| layout/ | the KLayout device script, the Magic assembly scripts of driver_core and driver_bias, the step that reads the device sizes from the sizing file, the width table, the ring rule, the antenna check and the picture script |
 | lib/pointbias/ | the Tcl package |
 | signoff/ | driver.toml, the locked limits driver.limits.toml, crossings.toml for the crossing study, and pending |
 | tests/ | tcltest files, with their inputs in tests/cases/ and the fault patches in tests/faults/ |
@@ -743,7 +784,7 @@ The CI run of commit 5974222 on a clean clone, held to two cores, printed these 
 
 ## The width table
 
-layout/widths.csv holds one row for each current path of the layout. A row gives the path's name, its layer, the largest average current it carries in mA, and either the drawn width in um (metal1 to metal5, rppd) or the number of contacts or vias in parallel (cont, via1 to via4). The current is the largest average at the P1dB drive over the corners. These currents are the plan's estimates, 14 mA a half and 30 mA for the supplies. They lie above what the sizing's whole-core runs give for the pick, 11.42 mA a half at the P1dB drive at fast_hot (doc/sizing.md), so the table keeps them. The layout script takes its metal widths from this table and its resistor sizes from the sizing file, and it stops with an error when a drawn width, or the least number of cuts that a via area holds, falls under the table's.
+layout/widths.csv holds one row for each current path of the layout. A row gives the path's name, its layer, the largest average current it carries in mA, and either the drawn width in um (metal1 to metal5, rppd) or the number of contacts or vias in parallel (cont, via1 to via4). The current is the largest average at the P1dB drive over the corners. These currents are the plan's estimates, 14 mA a half and 30 mA for the supplies. They lie above what the sizing's whole-core runs give for the pick, 11.42 mA a half at the P1dB drive at fast_hot (doc/sizing.md), so the table keeps them. The layout script takes its metal widths from this table and its resistor sizes from the sizing file, and it stops with an error when a drawn width, or the least number of cuts that a via area holds, falls under the table's. The rows whose names start with bias_ or replica_ are the bias cell's paths. They carry the follower's 0.5 mA, the replica's 0.44 mA and the mirrors' rails, and layout/driver_bias.tcl holds its drawing to them. The replica's head vias keep at least the via density of a core segment's heads, scaled to the replica's width, 9 cuts a head.
 
 The layout draws the degeneration segments and the loads at the sizes in design/driver/sizing.tcl. layout/sizes.tcl passes them to the KLayout device script, and the Magic script reads them itself, so `make layout` redraws the core whenever the sizing changes. A sizing whose counts the floorplan does not draw, two input devices of Nx = 8 a half, a cascode of Nx = 10, dummies of Nx = 8 and two segments a device, is refused in one line. So is a resistor size off the 5 nm grid of the kit's DRC deck (rule 3.1 Offgrid). The width table's rppd rows give the least width that 1.2 mA/um allows (SG13G2 Process Specification, section 2.8), and the layout stops when a drawn segment or load is narrower.
 
@@ -764,6 +805,18 @@ make check-ring
 ```
 
 tests/ring.test runs it on the built layout and on small layouts that tests/cases/ring_cases.py writes, each with one fault.
+
+## The antenna check
+
+layout/check_antenna.py runs the kit's KLayout antenna deck, libs.tech/klayout/tech/drc/rule_decks/antenna.drc, where it lies, on one cell of a GDS file. It reads the report that the deck writes into build/antenna/, prints one line for each violated rule with its count of markers and their place, and exits 1 on any marker. It exits 2, with one line that names the cause, when the GDS, the cell, the deck or klayout is missing, when the deck fails, or when the report is missing or cannot be parsed. It removes the old report before each run. You check the bias cell with this command.
+
+```
+make check-antenna
+```
+
+A net of gate poly and Metal1 alone, with no diffusion, fails Ant.b_Metal1 from a Metal1 area of 200 times its gate area on: the deck flags 200.00 and passes 199.99. tests/antenna.test holds this and the failures on inputs, with a minimum sg13_lv_nmos that tests/cases/antenna/antenna_cases.py draws from the kit's PCell.
+
+CI runs `make check-antenna` as its own step after `make test`, and the bias cell passes with no marker. The fault entry antenna_planted in signoff/driver.toml applies tests/faults/antenna_planted.patch to a copy, which adds a minimum sg13_lv_nmos to the bias cell whose gate is reached only by a Metal1 run of 40 um by 0.2 um, 410 times its gate area, and requires the check to fail. A long run on a mirror gate would not do, since every mirror gate net touches a drain and the deck allows such a net a ratio of 20000 (design review LR4).
 
 ## Faults
 
