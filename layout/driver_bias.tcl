@@ -148,6 +148,26 @@ proc draw_ring {kind left bottom right top} {
     }
 }
 
+# lay out the tracks of a mirror block
+# The lower row's rail and gate track sit under it, the middle nodes between
+# the rows, the cascodes' gate track under the upper row and the outputs over
+# it. Returns the two rows' y, the block's top with its ring, and each set of
+# tracks.
+proc mirror_tracks {bottom finger rail gate middles cascode_gate outputs} {
+    set lower_y [expr {$bottom + $::ring_width + $::ring_space + $::rail_height + 2.4}]
+    set lower [dict create \
+        $rail [list [expr {$lower_y - 3.2}] [expr {$lower_y - 2.0}]] \
+        $gate [list [expr {$lower_y - 1.65}] [expr {$lower_y - 1.15}]]]
+    set middle [stack_tracks $middles [expr {$lower_y + $finger + 0.6}]]
+    set gate_low [expr {[lindex [dict get $middle [lindex $middles end]] 1] + 0.4}]
+    set upper_y [expr {$gate_low + 1.15}]
+    set upper [dict create $cascode_gate [list $gate_low [expr {$gate_low + 0.5}]]]
+    set output [stack_tracks $outputs [expr {$upper_y + $finger + 0.6}]]
+    set top [expr {[lindex [dict get $output [lindex $outputs end]] 1] + $::ring_space + $::ring_width}]
+    return [dict create lower_y $lower_y upper_y $upper_y top $top \
+        lower $lower middle $middle upper $upper output $output]
+}
+
 # nmos mirror block
 # The lower row carries the three mirrors' lower devices on one gate, the
 # upper row their cascodes on IBIAS. The middle nodes run on tracks between
@@ -163,18 +183,16 @@ set nmos_pitch [expr {[unit_width $nmos_length] + $unit_gap}]
 set nmos_x0 [expr {$ring_width + $ring_space}]
 set nmos_ring_right [expr {$nmos_x0 + $nmos_units * $nmos_pitch - $unit_gap + $ring_space}]
 
-# lay out the lower row's tracks
-set lower_y [expr {$ring_width + $ring_space + $rail_height + 2.4}]
-set lower_tracks [dict create \
-    GND [list [expr {$lower_y - 3.2}] [expr {$lower_y - 2.0}]] \
-    nmos_gate [list [expr {$lower_y - 1.65}] [expr {$lower_y - 1.15}]]]
-set middle_tracks [stack_tracks {nmos_reference_middle nmos_feed_middle nmos_pull_middle} \
-    [expr {$lower_y + $nmos_finger + 0.6}]]
-set upper_gate_low [expr {[lindex [dict get $middle_tracks nmos_pull_middle] 1] + 0.4}]
-set upper_y [expr {$upper_gate_low + 1.15}]
-set upper_tracks [dict create IBIAS [list $upper_gate_low [expr {$upper_gate_low + 0.5}]]]
-set output_tracks [stack_tracks {nmos_gate_upper pmos_cascode_gate VB} [expr {$upper_y + $nmos_finger + 0.6}]]
-set nmos_top [expr {[lindex [dict get $output_tracks VB] 1] + $ring_space}]
+# lay out the nmos tracks
+set block [mirror_tracks 0 $nmos_finger GND nmos_gate \
+    {nmos_reference_middle nmos_feed_middle nmos_pull_middle} IBIAS {nmos_gate_upper pmos_cascode_gate VB}]
+set lower_y [dict get $block lower_y]
+set upper_y [dict get $block upper_y]
+set lower_tracks [dict get $block lower]
+set middle_tracks [dict get $block middle]
+set upper_tracks [dict get $block upper]
+set output_tracks [dict get $block output]
+set nmos_top [dict get $block top]
 
 # draw the lower row
 set nets [dict create \
@@ -196,7 +214,6 @@ mos_row nmos_unit $nmos_length $nmos_finger $nmos_x0 $upper_y $nmos_devices $net
 set track_left [expr {$nmos_x0 + $nmos_pitch}]
 set track_right [expr {$nmos_x0 + ($nmos_units - 1) * $nmos_pitch - $unit_gap}]
 draw_tracks [dict merge $lower_tracks $middle_tracks $upper_tracks $output_tracks] $track_left $track_right
-set nmos_top [expr {$nmos_top + $ring_width}]
 draw_ring ptap 0 0 [expr {$nmos_ring_right + $ring_width}] $nmos_top
 
 # pmos mirror block
@@ -218,18 +235,15 @@ set pmos_x0 [expr {$ring_width + $ring_space}]
 set pmos_ring_right [expr {$pmos_x0 + $pmos_units * $pmos_pitch - $unit_gap + $ring_space}]
 
 # lay out the pmos tracks
-set pmos_lower_y [expr {$pmos_bottom + $ring_width + $ring_space + $rail_height + 2.4}]
-set pmos_lower_tracks [dict create \
-    VCC [list [expr {$pmos_lower_y - 3.2}] [expr {$pmos_lower_y - 2.0}]] \
-    pmos_gate [list [expr {$pmos_lower_y - 1.65}] [expr {$pmos_lower_y - 1.15}]]]
-set pmos_middle_tracks [stack_tracks {pmos_reference_middle pmos_output_middle vcas_follower_base} \
-    [expr {$pmos_lower_y + $pmos_finger + 0.6}]]
-set pmos_upper_gate_low [expr {[lindex [dict get $pmos_middle_tracks vcas_follower_base] 1] + 0.4}]
-set pmos_upper_y [expr {$pmos_upper_gate_low + 1.15}]
-set pmos_upper_tracks [dict create pmos_cascode_gate \
-    [list $pmos_upper_gate_low [expr {$pmos_upper_gate_low + 0.5}]]]
-set pmos_output_tracks [stack_tracks {pmos_gate_upper FB} [expr {$pmos_upper_y + $pmos_finger + 0.6}]]
-set pmos_top [expr {[lindex [dict get $pmos_output_tracks FB] 1] + $ring_space + $ring_width}]
+set block [mirror_tracks $pmos_bottom $pmos_finger VCC pmos_gate \
+    {pmos_reference_middle pmos_output_middle vcas_follower_base} pmos_cascode_gate {pmos_gate_upper FB}]
+set pmos_lower_y [dict get $block lower_y]
+set pmos_upper_y [dict get $block upper_y]
+set pmos_lower_tracks [dict get $block lower]
+set pmos_middle_tracks [dict get $block middle]
+set pmos_upper_tracks [dict get $block upper]
+set pmos_output_tracks [dict get $block output]
+set pmos_top [dict get $block top]
 
 # draw the lower pmos row
 set nets [dict create \
