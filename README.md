@@ -757,15 +757,20 @@ A run takes minutes, so start it in the background. Only a last line of SIGNOFF 
 
 .ci/run installs the Debian packages it needs when they are missing (make, patch, tcl and tcllib) and checks for the other tools. It then runs `make test`, which builds what the tests read, prints signoff/pending and runs `signoff run signoff/driver.toml`, whose exit status decides the run. It prints the time of each step and the total.
 
-The CI run of commit 5974222 on a clean clone, held to two cores, printed these times. signoff's spec check took 255 s of its step, with every bench at the five corners and the 30 mismatch samples of the ac and twotone benches, against the 16 minutes that the architecture's CI budget gives them. The whole run stays within the budget of 60 minutes and leaves 39 minutes for the layout faults to come.
+.ci/run also runs `make check-antenna` as its own step after `make test`, on the bias cell.
+
+The CI run of commit 41acc0e on a clean clone, held to two cores and with an empty HOME, printed these times. make test ran 1179 tests with 0 failures. signoff's spec check took 296 s of its step, with every bench at the five corners and the 30 mismatch samples of the ac and twotone benches. drc took 20 s, lvs 3 s and pex 43 s for driver_core and driver_bias together, and the six fault entries 31 s.
 
 | step | time |
 |---|---|
 | install | 0 s |
-| make test | 957 s |
+| make test | 788 s |
+| antenna | 3 s |
 | pending | 0 s |
-| signoff | 274 s |
-| total | 1231 s |
+| signoff | 328 s |
+| total | 1119 s |
+
+The run took 58 s more than the CI run of 5f002aa, which took 1061 s before the bias cell had a layout. Timed alone on two cores outside CI, the new steps of make test take about 6 s to draw and extract the bias cell, 28 s for tests/antenna.test, 13 s for tests/picture.test and under 1 s for tests/replica.test. The antenna step takes 3 s. The whole run stays within the budget of 60 minutes.
 
 ## Repository layout
 
