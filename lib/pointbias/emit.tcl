@@ -10,7 +10,7 @@ package require pointbias::xschem 0.1
 package provide pointbias::emit 0.1
 
 namespace eval ::pointbias::emit {
-    namespace export read_sizing check_entry derive cells benches files write
+    namespace export read_sizing check_entry replica_ohm derive cells benches files write
 
     # the repository, against which the sizing file is named
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -227,18 +227,24 @@ proc ::pointbias::emit::Fingers {label reference ratio} {
     return [expr {round($count)}]
 }
 
+# the replica's emitter resistance
+# It is the core half's degeneration with its wiring, scaled by the emitter
+# count. Core and replica are the sizing's sections.
+proc ::pointbias::emit::replica_ohm {core replica} {
+    set emitters [expr {[dict get $core input_count] * [dict get $core input_nx]}]
+    return [expr {[dict get $core degeneration_extracted] * double($emitters) / [dict get $replica nx]}]
+}
+
 # derive the sizes that the sizing file does not give
 proc ::pointbias::emit::derive {sizing} {
     dict with sizing {}
     set result [dict create]
 
     # replica at the core's current density
-    # The replica's emitter resistance is the core half's, as extracted with
-    # its wiring, scaled by the emitter count.
     set emitters [expr {[dict get $core input_count] * [dict get $core input_nx]}]
     set ratio [expr {double($emitters) / [dict get $replica nx]}]
     set replica_current [expr {[dict get $core collector_current] / $ratio}]
-    set replica_ohm [expr {[dict get $core degeneration_extracted] * $ratio}]
+    set replica_ohm [replica_ohm $core $replica]
     dict set result replica_current $replica_current
     dict set result replica_ohm $replica_ohm
     dict set result replica_scale [expr {2.0 * $ratio}]

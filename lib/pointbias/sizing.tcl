@@ -685,8 +685,7 @@ proc ::pointbias::sizing::candidate_sizing {target candidate} {
     # over few emitters asks for less than the shortest rppd at that width.
     # The width then gives 0.6 um of length. A resistance at or under the
     # wiring is left to emit, which refuses it.
-    set emitters [expr {[dict get $candidate input_count] * [dict get $candidate input_nx]}]
-    set replica_ohm [expr {[dict get $core degeneration_extracted] * $emitters / [dict get $replica nx]}]
+    set replica_ohm [::pointbias::emit::replica_ohm $core $replica]
     set drawn [expr {$replica_ohm - [dict get $replica wiring_extracted]}]
     set width [dict get $replica resistor_w]
     if {$drawn > 0 && [Rppd $width 0.5e-6 $typical] > $drawn} {
@@ -716,9 +715,7 @@ proc ::pointbias::sizing::core_netlist {target candidate} {
 # check that the replica's emitter resistance lies above its wiring
 proc ::pointbias::sizing::Replica_room {target candidate} {
     set sizing [candidate_sizing $target $candidate]
-    set emitters [expr {[dict get $candidate input_count] * [dict get $candidate input_nx]}]
-    set replica_ohm [expr {[dict get $sizing core degeneration_extracted] * $emitters
-        / [dict get $sizing replica nx]}]
+    set replica_ohm [::pointbias::emit::replica_ohm [dict get $sizing core] [dict get $sizing replica]]
     return [expr {$replica_ohm > [dict get $sizing replica wiring_extracted]}]
 }
 
