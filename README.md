@@ -12,7 +12,7 @@ The driver is a pseudo-differential cascode with rppd loads and a shunt-resistiv
 | GND | supply | ground and substrate |
 | INP, INN | input | differential RF input at the DC level of VB, driven through a balun or coupling capacitors |
 | OUTP, OUTN | output | differential RF output for a 100 ohm differential load |
-| IBIAS | input | reference current of 100 uA from the chip's bias generator, sunk by the block |
+| IBIAS | input | reference current of 100 uA from the chip's bias generator, sunk by the block. It must flow whenever VCC is up. |
 
 The driver's schematic, design/driver/driver.sch, holds driver_core, the bias cell driver_bias, the two match resistors and the supply decoupling. driver_core and driver_bias are laid out, and the driver's top cell is not yet, so signoff holds the driver's schematic to the rows that the dc, cm, ac, noise, twotone and p1db benches serve.
 
@@ -38,7 +38,7 @@ The supply current rises under drive, because the stiff base bias lets the expon
 
 ### The bias cell
 
-driver_bias sinks IBIAS into an sg13_lv_nmos mirror and feeds a stacked sg13_lv_pmos mirror from it. The pmos mirror drives the replica, an npn13G2 of one emitter at the core's current density, through the replica's cascode on VCAS. The replica's collector node drives an emitter follower onto VB, which closes the loop. Both mirrors are self-biased cascodes. The cascodes' gates sit on the reference node and the lower devices' gates under an rppd in the reference leg, whose drop keeps the lower devices saturated. The 1.2 V devices then see at most the figures in the table above on a 2.5 V supply.
+driver_bias sinks IBIAS into an sg13_lv_nmos mirror and feeds a stacked sg13_lv_pmos mirror from it. The pmos mirror drives the replica, an npn13G2 of one emitter at the core's current density, through the replica's cascode on VCAS. The replica's collector node drives an emitter follower onto VB, which closes the loop. Both mirrors are self-biased cascodes. The cascodes' gates sit on the reference node and the lower devices' gates under an rppd in the reference leg, whose drop keeps the lower devices saturated. The 1.2 V devices then see at most the figures in the table above on a 2.5 V supply. This holds only while IBIAS flows. With IBIAS removed and VCC up, the 1.2 V devices see more than the 1.65 V of lv_stress, so the block must not be turned off by its reference.
 
 | part | devices | current |
 |---|---|---|
@@ -169,7 +169,7 @@ Two own rows of signoff/driver.toml hold the start-up run at every corner. start
 
 #### The supply ramp
 
-The driver needs a VCC ramp of 80 ns or longer. On a faster ramp, VCC settles before the bias has come up, and an npn13G2 sees more than 1.5 V. The table gives the largest VCE from one run of `signoff sim signoff/driver.toml startup --samples 0 --at ramp_ns=10,20,30,40,50,60,70,80` on the same change. The 10 ns case is listed on signoff/pending as pointbias:miss:startup_10ns.
+With 100 uA in IBIAS from the start of the ramp and a balun on the inputs, the driver needs a VCC ramp of 80 ns or longer. With coupling capacitors on INP and INN, or with IBIAS coming up with VCC, an 80 ns ramp fails startup_vce, and the ramp must be longer. On a faster ramp, VCC settles before the bias has come up, and an npn13G2 sees more than 1.5 V. The table gives the largest VCE from one run of `signoff sim signoff/driver.toml startup --samples 0 --at ramp_ns=10,20,30,40,50,60,70,80` on the same change. The 10 ns case is listed on signoff/pending as pointbias:miss:startup_10ns.
 
 | ramp | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
